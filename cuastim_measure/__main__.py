@@ -1,0 +1,279 @@
+"""Command line: python3 -m cuastim_measure BENCH DIR [options].
+
+Each bench reads its wrdata files from DIR and prints its figures as
+'name = value' lines. Any input that can't give a trustworthy figure ends the
+run with a message on stderr and a non-zero exit, before anything is printed.
+"""
+
+import argparse
+import contextlib
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, figures
+from .phases import integral, mean_over, windows
+from .wrdata import read
+
+# fixed so that 1.8 V logic at 1.62 to 1.98 V is read the same
+THRESHOLD = 0.8
+FULL_SCALE = 310e-6
+LOADS = (0, 1000, 2000, 3500, 5000, 7000)
+REFERENCE_LOAD = 3500
+STABILITY_LOADS = (0, 7000)
+TAIL = 2e-6
+
+
+@contextlib.contextmanager
+def _about(path):
+    """Name the file in any error raised below."""
+    try:
+        yield
+    except MeasureError as error:
+        if str(error).startswith(str(path)):
+            raise
+        raise MeasureError(f"{path}: {error}") from error
+
+
+def _windows(data, control, path):
+    with _about(f"{path}: {control}"):
+        return windows(data["time"], data[control], THRESHOLD)
+
+
+def _one_window(data, control, path):
+    found = _windows(data, control, path)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one {control} phase, found {len(found)}")
+    return found[0]
+
+
+def _signed(data, polarity):
+    # both polarities are measured in their own direction
+    return data["ie"] if polarity == "cath" else -data["ie"]
+
+
+def _load(directory, args):
+    currents = {"cath": {}, "anod": {}}
+    vint_1k = []
+    for load in LOADS:
+        path = directory / f"load_{load}.txt"
+        data = read(path, ["time", "ie", "vint", "cath", "anod"])
+        for polarity in ("cath", "anod"):
+            start, end = _one_window(data, polarity, path)
+            with _about(path):
+                current = figures.phase_current(
+                    data["time"], _signed(data, polarity), start, end)
+                if load == 1000:
+                    vint_1k.append(mean_over(data["time"], data["vint"], end - 40e-6, end))
+            currents[polarity][load] = current
+
+    lines = []
+    for polarity in ("cath", "anod"):
+        reference = currents[polarity][REFERENCE_LOAD]
+        if not reference > 0:
+            raise MeasureError(
+                f"{polarity} current at {REFERENCE_LOAD} ohm is {reference:.6g} A "
+                "in its own direction, so the sign or the drive is wrong")
+        errors = figures.current_error_pct(currents[polarity], REFERENCE_LOAD)
+        lines += [("ierr_pct", errors[load]) for load in LOADS if load != REFERENCE_LOAD]
+    lines += [("vint_1k_v", value) for value in vint_1k]
+    return lines
+
+
+def _settle(directory, args):
+    path = directory / "settle.txt"
+    data = read(path, ["time", "ie", "vint", "cath", "anod"])
+    settle, sag = [], []
+    for polarity in ("cath", "anod"):
+        start, end = _one_window(data, polarity, path)
+        settle.append(figures.settle_time(data["time"], _signed(data, polarity), start, end))
+        sag.append(figures.droop(data["time"], data["vint"], start))
+    return ([("t_settle_us", value * 1e6) for value in settle]
+            + [("vint_droop_v", value) for value in sag])
+
+
+def _mismatch(directory, args):
+    path = directory / "mismatch.txt"
+    data = read(path, ["time", "ie", "cath", "anod"])
+    cath = figures.phase_current(data["time"], data["ie"], *_one_window(data, "cath", path))
+    anod = figures.phase_current(data["time"], data["ie"], *_one_window(data, "anod", path))
+    if not (cath > 0 and anod < 0):
+        raise MeasureError(
+            f"{path}: cathodic current {cath:.6g} A and anodic current {anod:.6g} A "
+            "must be positive and negative")
+    return [("mismatch_pct", figures.mismatch_pct(cath, anod))]
+
+
+def _decode(data, time):
+    code = 0
+    for bit in range(5):
+        if np.interp(time, data["time"], data[f"d{bit}"]) > THRESHOLD:
+            code |= 1 << bit
+    return code
+
+
+def _linearity(directory, args):
+    path = directory / "linearity.txt"
+    bits = [f"d{bit}" for bit in range(5)]
+    data = read(path, ["time", "ie", "cath", "anod"] + bits)
+    lines = []
+    for polarity in ("cath", "anod"):
+        found = _windows(data, polarity, path)
+        if polarity == "anod" and not found:
+            continue
+        by_code = {}
+        for start, end in found:
+            code = _decode(data, (start + end) / 2)
+            if code == 0 or code in by_code:
+                raise MeasureError(
+                    f"{path}: {polarity} phase at {start:.6g} s reads code {code}, "
+                    "which is zero or already seen")
+            with _about(path):
+                by_code[code] = figures.phase_current(
+                    data["time"], _signed(data, polarity), start, end)
+        if sorted(by_code) != list(range(1, 32)):
+            missing = sorted(set(range(1, 32)) - set(by_code))
+            raise MeasureError(f"{path}: {polarity} phases lack codes {missing}")
+        dnl, inl = figures.linearity([by_code[code] for code in range(1, 32)])
+        lines += [("dnl_lsb", dnl), ("inl_lsb", inl)]
+    return lines
+
+
+def _stability(directory, args):
+    # check every operating point before any margin is reported
+    for load in STABILITY_LOADS:
+        path = directory / f"op_{load}.txt"
+        data = read(path, ["vfb", "vref", "ie"])
+        if len(data["ie"]) != 1:
+            raise MeasureError(f"{path}: expected one operating-point row, found {len(data['ie'])}")
+        vfb, vref, ie = (float(data[name][0]) for name in ("vfb", "vref", "ie"))
+        if abs(vfb - vref) > 0.02:
+            raise MeasureError(
+                f"{path}: operating point has vfb - vref = {vfb - vref:.4g} V, beyond 20 mV, "
+                "so the loop is not in regulation")
+        if abs(ie - FULL_SCALE) > 0.02 * FULL_SCALE:
+            raise MeasureError(
+                f"{path}: operating point has ie = {ie * 1e6:.4g} uA, not within 2% of 310 uA")
+
+    lines = []
+    for load in STABILITY_LOADS:
+        path = directory / f"stability_{load}.txt"
+        data = read(path, ["frequency", "lg_db", "lg_deg"])
+        if any(np.iscomplexobj(data[name]) for name in ("frequency", "lg_db", "lg_deg")):
+            raise MeasureError(f"{path}: frequency, lg_db and lg_deg must be real vectors")
+        try:
+            margin = figures.phase_margin(data["frequency"], (data["lg_db"], data["lg_deg"]))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}")
+        lines.append(("pm_deg", margin))
+    return lines
+
+
+def _startup(directory, args):
+    path = directory / "startup.txt"
+    data = read(path, ["time", "vint", "ie", "vddh"])
+    rising = np.flatnonzero(data["vddh"] > 0.1)
+    if rising.size == 0 or rising[0] == 0:
+        raise MeasureError(f"{path}: vddh does not rise through 0.1 V within the data")
+    index = rising[0]
+    t0, t1 = data["time"][index - 1], data["time"][index]
+    v0, v1 = data["vddh"][index - 1], data["vddh"][index]
+    ramp_start = t0 + (0.1 - v0) * (t1 - t0) / (v1 - v0)
+    t_start, q_stray = figures.startup(data["time"], data["vint"], data["ie"], ramp_start)
+    return [("t_start_us", t_start * 1e6), ("q_stray_pc", q_stray * 1e12)]
+
+
+def _supply(directory, args):
+    path = directory / "supply.txt"
+    data = read(path, ["time", "isupply", "ie", "cath", "anod"])
+    lines = []
+    for polarity in ("cath", "anod"):
+        start, end = _one_window(data, polarity, path)
+        supply = figures.phase_current(data["time"], data["isupply"], start, end)
+        stimulus = figures.phase_current(data["time"], np.abs(data["ie"]), start, end)
+        lines.append(("iq_ua", (supply - stimulus) * 1e6))
+    return lines
+
+
+def _channel(directory, args):
+    path = directory / "channel.txt"
+    data = read(path, ["time", "ie", "cath", "anod"])
+    time = data["time"]
+    phases = sorted(
+        [(start, end, polarity)
+         for polarity in ("cath", "anod")
+         for start, end in _windows(data, polarity, path)])
+    if len(phases) != 2 * len(args.codes):
+        raise MeasureError(
+            f"{path}: found {len(phases)} phases for {len(args.codes)} pulses")
+    expected = ["cath", "anod"] * len(args.codes)
+    if [polarity for _, _, polarity in phases] != expected:
+        raise MeasureError(f"{path}: phases are not in cathodic, anodic order")
+    for (_, end, _), (start, _, _) in zip(phases, phases[1:]):
+        if start <= end:
+            raise MeasureError(f"{path}: phases overlap at {start:.6g} s")
+
+    lines = []
+    starts = [start for start, _, _ in phases]
+    for index, (start, end, polarity) in enumerate(phases):
+        # the tail collects charge still flowing after the control falls
+        later = [edge for edge in starts if edge > end]
+        stop = min([end + TAIL] + later)
+        charge = integral(time, _signed(data, polarity), start, stop)
+        code = args.codes[index // 2]
+        lines.append(("qerr_pct", figures.charge_error_pct(charge, code, args.width_us * 1e-6)))
+    return lines
+
+
+# bench -> (function, the file named in its errors when it reads only one)
+BENCHES = {
+    "load": (_load, None),
+    "settle": (_settle, "settle.txt"),
+    "mismatch": (_mismatch, "mismatch.txt"),
+    "linearity": (_linearity, "linearity.txt"),
+    "stability": (_stability, None),
+    "startup": (_startup, "startup.txt"),
+    "supply": (_supply, "supply.txt"),
+    "channel": (_channel, "channel.txt"),
+}
+
+
+def _codes(text):
+    try:
+        codes = [int(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"codes must be integers separated by commas: {text}")
+    if not codes or any(not 1 <= code <= 31 for code in codes):
+        raise argparse.ArgumentTypeError(f"codes must lie in 1 to 31: {text}")
+    return codes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cuastim_measure")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("directory", type=Path)
+    parser.add_argument("--codes", type=_codes, default=[31, 16],
+                        help="pulse codes of the channel bench, in order")
+    parser.add_argument("--width-us", type=float, default=50.0,
+                        help="phase width of the channel bench")
+    args = parser.parse_args(argv)
+
+    function, single_file = BENCHES[args.bench]
+    try:
+        with _about(args.directory / (single_file or "")):
+            lines = function(args.directory, args)
+    except MeasureError as error:
+        print(f"cuastim_measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        if not np.isfinite(value):
+            print(f"cuastim_measure {args.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,144 @@
+`timescale 1ns/1ps
+
+module cuastim_sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       trigger,
+    input  logic [4:0] code,
+    input  logic [7:0] width_cath,
+    input  logic [7:0] width_gap,
+    input  logic [7:0] width_anod,
+    input  logic [7:0] width_short,
+    output logic       cath,
+    output logic       anod,
+    output logic       short,
+    output logic [4:0] dac,
+    output logic       busy
+);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        RELEASE,
+        LEAD,
+        CATHODIC,
+        GAP,
+        ANODIC,
+        TRAIL,
+        SHORTING
+    } state_t;
+
+    localparam logic [7:0] LEAD_CYCLES = 8'd4;
+
+    state_t     state, state_next;
+    logic [7:0] count, count_next;
+
+    logic       trigger_meta, trigger_sync, trigger_last;
+    logic       start;
+
+    logic [4:0] code_held;
+    logic [7:0] cath_held, gap_held, anod_held, short_held;
+
+    // trigger synchroniser and edge detect
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trigger_meta <= 1'b0;
+            trigger_sync <= 1'b0;
+            trigger_last <= 1'b0;
+        end else begin
+            trigger_meta <= trigger;
+            trigger_sync <= trigger_meta;
+            trigger_last <= trigger_sync;
+        end
+    end
+
+    // the zero-width check sees the same samples that are latched below
+    assign start = (state == IDLE) && trigger_sync && !trigger_last
+                   && (width_cath != 8'd0) && (width_anod != 8'd0);
+
+    // pulse settings
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_held  <= 5'd0;
+            cath_held  <= 8'd0;
+            gap_held   <= 8'd0;
+            anod_held  <= 8'd0;
+            short_held <= 8'd0;
+        end else if (start) begin
+            code_held  <= code;
+            cath_held  <= width_cath;
+            gap_held   <= width_gap;
+            anod_held  <= width_anod;
+            short_held <= width_short;
+        end
+    end
+
+    // phase sequence
+    always_comb begin
+        state_next = state;
+        count_next = (count != 8'd0) ? count - 8'd1 : 8'd0;
+
+        case (state)
+            IDLE:
+                if (start)
+                    state_next = RELEASE;
+            RELEASE: begin
+                state_next = LEAD;
+                count_next = LEAD_CYCLES - 8'd1;
+            end
+            LEAD:
+                if (count == 8'd0) begin
+                    state_next = CATHODIC;
+                    count_next = cath_held - 8'd1;
+                end
+            CATHODIC:
+                if (count == 8'd0) begin
+                    state_next = GAP;
+                    count_next = (gap_held != 8'd0) ? gap_held - 8'd1 : 8'd0;
+                end
+            GAP:
+                if (count == 8'd0) begin
+                    state_next = ANODIC;
+                    count_next = anod_held - 8'd1;
+                end
+            ANODIC:
+                if (count == 8'd0)
+                    state_next = TRAIL;
+            TRAIL:
+                if (short_held != 8'd0) begin
+                    state_next = SHORTING;
+                    count_next = short_held - 8'd1;
+                end else begin
+                    state_next = IDLE;
+                end
+            SHORTING:
+                if (count == 8'd0)
+                    state_next = IDLE;
+            default:
+                state_next = IDLE;
+        endcase
+    end
+
+    // outputs are decoded from the next state so that every port is a flop
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            count <= 8'd0;
+            cath  <= 1'b0;
+            anod  <= 1'b0;
+            short <= 1'b1;
+            dac   <= 5'd0;
+            busy  <= 1'b0;
+        end else begin
+            state <= state_next;
+            count <= count_next;
+            cath  <= (state_next == CATHODIC);
+            anod  <= (state_next == ANODIC);
+            short <= (state_next == IDLE) || (state_next == SHORTING);
+            dac   <= (state_next == LEAD || state_next == CATHODIC
+                      || state_next == GAP || state_next == ANODIC
+                      || state_next == TRAIL) ? code_held : 5'd0;
+            busy  <= (state_next != IDLE);
+        end
+    end
+
+endmodule

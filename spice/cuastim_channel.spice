@@ -1,0 +1,19 @@
+* cuastim_channel
+.subckt cuastim_channel VDDH VDD18 VSS VREF IREF CH REF VINT D0 D1 D2 D3 D4 CATH ANOD SHORT
+XDAC IREF NBIAS IDAC D0 D1 D2 D3 D4 VSS cuastim_dac
+XSHIFTC CATH CATHV CATHVB VDD18 VINT VSS cuastim_level_shifter
+XSHIFTA ANOD ANODV ANODVB VDD18 VINT VSS cuastim_level_shifter
+XCORE VINT VDDH IDAC CH REF FB TAIL CATHV CATHVB ANODV ANODVB SHORT VSS cuastim_core
+XREG VDDH VREF NBIAS FB TAIL VINT VSS cuastim_regulator
+
+* wire load estimates between blocks
+CWIDAC IDAC VSS 100f
+CWNBIAS NBIAS VSS 50f
+CWFB FB VSS 20f
+CWTAIL TAIL VSS 20f
+CWVINT VINT VSS 200f
+CWCATHV CATHV VSS 30f
+CWCATHVB CATHVB VSS 30f
+CWANODV ANODV VSS 30f
+CWANODVB ANODVB VSS 30f
+.ends

@@ -1,0 +1,102 @@
+* cuastim_hbridge
+.subckt cuastim_hbridge VINT VDDH IDAC CH REF IFEED CATH CATHB ANOD ANODB SHORT VSS
+
+* reference diode PM2 with its cascode, self-biased through RB
+XPM2 S2 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPC2 PG IDAC S2 S2 sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+* 0.3 V across RB at 31 uA sets every mirror's V_SD
+XRB PG IDAC VSS sky130_fd_pr__res_high_po W=1 L=30
+
+* reference monitor PM7, cascode to IFEED or the dummy path
+XPM7 S7 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPC7T IFEED G7T S7 S7 sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPC7D VSS G7D S7 S7 sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+
+* anodic source PM5, ten units, 2000 um2 of gate for matching
+XPM5_0 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM5_1 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM5_2 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM5_3 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM5_4 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM5_5 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM5_6 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM5_7 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM5_8 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM5_9 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+* cascodes ten units wide, same density as PC2
+XPC5T CH G5T S5 S5 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
+XPC5D VSS G5D S5 S5 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
+
+* cathodic source PM9, same as PM5
+XPM9_0 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM9_1 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM9_2 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM9_3 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM9_4 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM9_5 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM9_6 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM9_7 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM9_8 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM9_9 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPC9T REF G9T S9 S9 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
+XPC9D VSS G9D S9 S9 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
+
+* cascode gate drivers, low rail at IDAC
+XGU5T G5T ANOD VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD5T G5T ANOD IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGU5D G5D ANODB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD5D G5D ANODB IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGU9T G9T CATH VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD9T G9T CATH IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGU9D G9D CATHB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD9D G9D CATHB IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PM7 to IFEED in either phase
+XGU7TA G7TA CATH VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGU7TB G7T ANOD G7TA VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD7TA G7T CATH IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD7TB G7T ANOD IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGU7DA G7D CATHB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGU7DB G7D ANODB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD7DA G7D CATHB G7DA VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD7DB G7DA ANODB IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* shared sink, wide-swing cascode diode with the lower gate on the top node
+XNS1_0 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNS1_1 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNS1_2 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNS1_3 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNS1_4 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNS1_5 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNS1_6 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNS1_7 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNS1_8 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNS1_9 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNC1 SNK VBC X1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=1 nf=10 ad=87 as=87 pd=603 ps=603
+* stimulus monitor, one unit of the sink
+XNSM XM SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNCM IFEED VBC XM VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* sink cascode bias, a quarter of the DAC current so VBC tracks the code
+XPB SB PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=25 L=2 nf=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XPCB VBC IDAC SB SB sky130_fd_pr__pfet_g5v0d10v5 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
+* six times the cascode's current density puts about 0.25 V on the sink's drain
+XNB VBC VBC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sink steering, gates at VDDH for 20 mV at 310 uA
+XSWC CH CATHH SNK VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+XSWR REF ANODH SNK VSS sky130_fd_pr__nfet_g5v0d10v5 W=30 L=0.5 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+
+* V_INT to VDDH translation for the steering gates
+XTCN1 CATHHB CATH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTCN2 CATHH CATHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTCP1 CATHHB CATHH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTCP2 CATHH CATHHB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAN1 ANODHB ANOD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTAN2 ANODH ANODB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTAP1 ANODHB ANODH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAP2 ANODH ANODHB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BALEN, electrodes to VSS from 1.8 V SHORT
+XBC CH SHORT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XBR REF SHORT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+.ends
