@@ -23,6 +23,7 @@ LOADS = (0, 1000, 2000, 3500, 5000, 7000)
 REFERENCE_LOAD = 3500
 STABILITY_LOADS = (0, 7000)
 TAIL = 2e-6
+OP_CURRENT_TOLERANCE = 0.05
 
 
 @contextlib.contextmanager
@@ -152,9 +153,12 @@ def _stability(directory, args):
             raise MeasureError(
                 f"{path}: operating point has vfb - vref = {vfb - vref:.4g} V, beyond 20 mV, "
                 "so the loop is not in regulation")
-        if abs(ie - FULL_SCALE) > 0.02 * FULL_SCALE:
+        # at 7 kOhm the loop holds the source at the edge of saturation, so the
+        # current is 310 uA less 10 dI, which the current_error row allows up to 5 %
+        if abs(ie - FULL_SCALE) > OP_CURRENT_TOLERANCE * FULL_SCALE:
             raise MeasureError(
-                f"{path}: operating point has ie = {ie * 1e6:.4g} uA, not within 2% of 310 uA")
+                f"{path}: operating point has ie = {ie * 1e6:.4g} uA, "
+                f"not within {OP_CURRENT_TOLERANCE:.0%} of 310 uA")
 
     lines = []
     for load in STABILITY_LOADS:

@@ -2,6 +2,7 @@
 .subckt cuastim_hbridge VINT VDDH IDAC CH REF IFEED CATH CATHB ANOD ANODB SHORT VSS
 
 * reference diode PM2 with its cascode, self-biased through RB
+* unit 100/2 at 31 uA: gm/ID 10, V_SG 1.18 V (tt) to 1.26 V (ss), 200 um2 of gate
 XPM2 S2 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 XPC2 PG IDAC S2 S2 sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 * 0.3 V across RB at 31 uA sets every mirror's V_SD
@@ -23,7 +24,7 @@ XPM5_6 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 p
 XPM5_7 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 XPM5_8 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 XPM5_9 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-* cascodes ten units wide, same density as PC2
+* cascodes ten units wide, same density as PC2 (gm/ID 14, L = 1 for a low V_SG)
 XPC5T CH G5T S5 S5 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
 XPC5D VSS G5D S5 S5 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
 
@@ -61,6 +62,7 @@ XGD7DA G7D CATHB G7DA VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as
 XGD7DB G7DA ANODB IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * shared sink, wide-swing cascode diode with the lower gate on the top node
+* unit 50/2 at 31 uA: gm/ID 11, V_GS 0.93 V (tt) to 0.98 V (ss)
 XNS1_0 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XNS1_1 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XNS1_2 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
@@ -79,7 +81,7 @@ XNCM IFEED VBC XM VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=1 nf=1 ad=14.5 as=14.5
 * sink cascode bias, a quarter of the DAC current so VBC tracks the code
 XPB SB PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=25 L=2 nf=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
 XPCB VBC IDAC SB SB sky130_fd_pr__pfet_g5v0d10v5 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
-* six times the cascode's current density puts about 0.25 V on the sink's drain
+* gm/ID 4.7 against the cascode's 15 puts about 0.25 V on the sink's drain
 XNB VBC VBC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink steering, gates at VDDH for 20 mV at 310 uA

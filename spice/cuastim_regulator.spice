@@ -13,11 +13,12 @@ XMT7 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.
 XMT8 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMT9 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* native input pair, gm/ID near 5 keeps V* high for slew
-XMN1 OD FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMN2 OUT VREF TAIL VSS sky130_fd_pr__nfet_05v0_nvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* native input pair at 2.5 uA/um, gm/ID 4.7 to 5.5 over the corners, so V* near 0.4 V keeps the slew
+* and gm1 near 25 uS puts the 7 kOhm crossover near 1.2 MHz
+XMN1 OD FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 OUT VREF TAIL VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* mirror load
+* mirror load, gm/ID near 5 at L = 2 keeps OD's pole far above the crossover
 XMP1 OD OD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 OUT OD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -25,11 +26,14 @@ XMP2 OUT OD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 
 XMPP VINT OUT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=200 L=1 nf=4 ad=43.5 as=58 pd=304 ps=406
 
 * divider, V_INT rests at 2.3 V
-XR1 VINT FB VSS sky130_fd_pr__res_high_po W=1 L=3538
-XR2 FB VSS VSS sky130_fd_pr__res_high_po W=1 L=3846
+* minimum width, because the poly's substrate capacitance at FB (0.1 fF/um2) sets the FB pole
+XR1 VINT FB VSS sky130_fd_pr__res_high_po W=0.35 L=1155
+XR2 FB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=1255
 
-* output and Miller capacitors
+* output and Miller capacitors, 50 pF puts the output pole (3.3 mS of pass gm) near 10 MHz
+* and 9.8 pF slews at 1 V/us on the 10 uA tail before the boost
 XCOUT VINT VSS sky130_fd_pr__cap_mim_m3_1 W=158 L=158
 XCC OUT CZ sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+* zero resistor, about 10 kOhm against 300 ohm of 1/gm in the pass device, so the zero is in the left half plane
 XRZ CZ VINT VSS sky130_fd_pr__res_high_po W=1 L=30
 .ends

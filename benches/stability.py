@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Regulator loop gain with the dI path closed, at full scale into 0 and 7 kOhm.
+
+The loop is broken at the OTA's FB-side gate, where the divider tap and the dI
+current have already summed. That gate sits inside the regulator cell, so the
+cell and the channel are copied with the gate moved onto a port FBG.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LOADS = (0, 7000)
+
+# electrode capacitor halfway through a 25 us phase at 310 uA into 100 nF
+CAP_MIDPHASE = 310e-6 * 25e-6 / 100e-9
+
+# ngspice prints these when the operating point was not found by gmin or
+# source stepping, or when a simulation stopped
+LOG_FAILURES = (
+    "transient op",
+    "transient operating point",
+    "gmin stepping failed",
+    "source stepping failed",
+    "no convergence",
+    "timestep too small",
+    "singular matrix",
+    "fatal",
+    "error:",
+    "could not find",
+    "unknown subckt",
+)
+
+
+class SplitError(ValueError):
+    pass
+
+
+def _replace_once(text, pattern, replacement, what):
+    found = list(re.finditer(pattern, text, flags=re.MULTILINE | re.IGNORECASE))
+    if len(found) != 1:
+        raise SplitError(f"{what}: expected exactly one match of /{pattern}/, found {len(found)}")
+    match = found[0]
+    return text[:match.start()] + match.expand(replacement) + text[match.end():]
+
+
+def _subckt_span(text, name):
+    pattern = rf"^[ \t]*\.subckt[ \t]+{name}\b.*?^[ \t]*\.ends\b[^\n]*$"
+    found = list(re.finditer(pattern, text, flags=re.MULTILINE | re.IGNORECASE | re.DOTALL))
+    if len(found) != 1:
+        raise SplitError(f"subckt {name}: expected exactly one definition, found {len(found)}")
+    return found[0].span()
+
+
+def split_feedback_gate(netlist, channel):
+    """Move the regulator's FB-side input gate onto a new port FBG.
+
+    netlist holds cuastim_regulator and channel holds cuastim_channel. Both
+    are returned changed: the regulator gets port FBG with XMN1's gate on it,
+    and the channel brings FB and FBG out as ports through XREG.
+
+    A copy of XMN1 with drain and source on its source node stays on FB, so FB
+    keeps the gate's capacitance (a little more, as the copy's channel is in
+    triode) and the FB pole is not moved up by the break.
+    """
+    start, end = _subckt_span(netlist, "cuastim_regulator")
+    body = netlist[start:end]
+    body = _replace_once(
+        body, r"^([ \t]*\.subckt[ \t]+cuastim_regulator(?:[ \t]+[^\s=]+){7})[ \t]*$",
+        r"\1 FBG", "regulator port list")
+    body = _replace_once(
+        body, r"^[ \t]*XMN1[ \t]+(\S+)[ \t]+FB[ \t]+(\S+)[ \t]+(\S+)[ \t]+(.*)$",
+        r"XMN1 \1 FBG \2 \3 \4\nXMN1LOAD \2 FB \2 \3 \4", "regulator XMN1")
+    netlist = netlist[:start] + body + netlist[end:]
+
+    start, end = _subckt_span(channel, "cuastim_channel")
+    body = channel[start:end]
+    body = _replace_once(
+        body, r"^([ \t]*\.subckt[ \t]+cuastim_channel(?:[ \t]+[^\s=]+)+?)[ \t]*$",
+        r"\1 FB FBG", "channel port list")
+    body = _replace_once(
+        body, r"^([ \t]*XREG(?:[ \t]+\S+){7})([ \t]+cuastim_regulator)[ \t]*$",
+        r"\1 FBG\2", "channel XREG instance")
+    channel = channel[:start] + body + channel[end:]
+    return netlist, channel
+
+
+def deck(load, header):
+    electrode = (f"RE ref mid {load}\nVCAP mid ch dc {CAP_MIDPHASE:.6g}" if load
+                 else f"VCAP ref ch dc {CAP_MIDPHASE:.6g}")
+    return f"""\
+stability at {load} ohm
+.include {header}
+.include netlist.spice
+.include channel.spice
+
+* supplies and references
+VDDH vddh 0 {{vdd}}
+VDD18 vdd18 0 {{vdd18}}
+VREFS vref_src 0 1.2
+RREF vref_src vref_in 1k
+IREF 0 iref 10u
+RIREF iref 0 1G
+
+* code 31, cathodic phase
+RD0 vdd18 d0 1k
+RD1 vdd18 d1 1k
+RD2 vdd18 d2 1k
+RD3 vdd18 d3 1k
+RD4 vdd18 d4 1k
+RCATH vdd18 cath 1k
+RANOD anod 0 1k
+RSHORT short 0 1k
+
+XCH vddh vdd18 0 vref_in iref ch ref vint d0 d1 d2 d3 d4 cath anod short fb fbg cuastim_channel
+
+* electrode, its capacitor held at the mid-phase voltage
+{electrode}
+
+* loop break, closed at DC and open above a microhertz
+LBREAK fb fbg 1T
+CINJ fbg inj 1T
+VINJ inj 0 dc 0 ac 1
+
+.nodeset v(vint)=2.3 v(fb)=1.2 v(fbg)=1.2
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vfb = v(fb)
+let vref = v(vref_in)
+let ie = i(vcap)
+wrdata op_{load}.txt vfb vref ie
+ac dec 20 10 1G
+let lg = -v(fb)/v(fbg)
+let lg_db = db(lg)
+let lg_deg = 180/pi*cph(lg)
+wrdata stability_{load}.txt lg_db lg_deg
+.endc
+.end
+"""
+
+
+def simulate(directory, load, header):
+    for name in (f"op_{load}.txt", f"stability_{load}.txt"):
+        (directory / name).unlink(missing_ok=True)
+    path = directory / f"stability_{load}.sp"
+    path.write_text(deck(load, header))
+    log = directory / f"stability_{load}.log"
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=directory,
+                                stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    lowered = text.lower()
+    failures = [phrase for phrase in LOG_FAILURES if phrase in lowered]
+    if result.returncode != 0 or failures:
+        sys.stderr.write(text[-3000:])
+        reason = f"exit {result.returncode}" if result.returncode else ", ".join(failures)
+        sys.exit(f"stability: ngspice at {load} ohm failed ({reason}), see {log}")
+    for name in (f"op_{load}.txt", f"stability_{load}.txt"):
+        if not (directory / name).is_file():
+            sys.exit(f"stability: ngspice at {load} ohm wrote no {name}, see {log}")
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    directory.mkdir(parents=True, exist_ok=True)
+
+    channel = ((ROOT / "spice/cuastim_core.spice").read_text() + "\n"
+               + (ROOT / "spice/cuastim_channel.spice").read_text())
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    try:
+        netlist, channel = split_feedback_gate(netlist, channel)
+    except SplitError as error:
+        sys.exit(f"stability: {error}")
+    (directory / "netlist.spice").write_text(netlist)
+    (directory / "channel.spice").write_text(channel)
+
+    for load in LOADS:
+        simulate(directory, load, header)
+
+    result = subprocess.run([sys.executable, "-m", "cuastim_measure", "stability", str(directory)],
+                            cwd=ROOT)
+    sys.exit(result.returncode)
+
+
+if __name__ == "__main__":
+    main()
