@@ -16,7 +16,7 @@ module cuastim_sequencer (
     output logic       busy
 );
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
         RELEASE,
         LEAD,
@@ -24,6 +24,7 @@ module cuastim_sequencer (
         GAP,
         ANODIC,
         TRAIL,
+        DEAD,
         SHORTING
     } state_t;
 
@@ -104,6 +105,10 @@ module cuastim_sequencer (
                 if (count == 8'd0)
                     state_next = TRAIL;
             TRAIL:
+                state_next = DEAD;
+            // one cycle with dac and short both low, so that the balance
+            // switches never close while a source still carries current
+            DEAD:
                 if (short_held != 8'd0) begin
                     state_next = SHORTING;
                     count_next = short_held - 8'd1;

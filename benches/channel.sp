@@ -1,0 +1,57 @@
+cuastim channel with its sequencer, two biphasic pulses at 3.5 kOhm
+.include sequencer.inc
+.include ../spice/cuastim_core.spice
+.include ../spice/cuastim_channel.spice
+
+.param vdd=5 vdd18=1.8 rl=3500
+
+* supplies and references
+vdd vddh 0 {vdd}
+v18 vdd18 0 {vdd18}
+vref vref_source 0 1.2
+rref vref_source vref 1k
+iref 0 iref 10u
+rpar iref 0 1G
+
+* clock rises at 0.5 us and every 1 us after
+vclk clk_source 0 pulse(0 {vdd18} 0.5u 5n 5n 495n 1u)
+rclk clk_source clk 1k
+
+vrst rst_source 0 pwl(0 0 3u 0 3.005u {vdd18})
+rrst rst_source rst_n 1k
+
+* the second trigger lands half a cycle after the sequencer returns to idle,
+* because an edge seen during the short phase is dropped
+vtrig trig_source 0 pwl(0 0 5u 0 5.005u {vdd18} 10u {vdd18} 10.005u 0
++ 144u 0 144.005u {vdd18} 149u {vdd18} 149.005u 0)
+rtrig trig_source trigger 1k
+
+* code 31, then 16 from 40 us while the first pulse runs
+vcode_high code_high_source 0 {vdd18}
+vcode_low code_low_source 0 pwl(0 {vdd18} 40u {vdd18} 40.005u 0)
+rc0 code_low_source c0 1k
+rc1 code_low_source c1 1k
+rc2 code_low_source c2 1k
+rc3 code_low_source c3 1k
+rc4 code_high_source c4 1k
+
+* sequencer and channel
+xseq clk rst_n trigger c0 c1 c2 c3 c4 vdd18 0 cath anod short d0 d1 d2 d3 d4 busy
++ cuastim_seq_drive wcath=50 wgap=10 wanod=50 wshort=20
+x1 vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short cuastim_channel
+
+* electrode
+re ref mid {rl}
+vprobe mid mid2 0
+ce mid2 ch 100n
+
+.control
+save i(vprobe) v(cath) v(anod) v(short) v(d0) v(d4) v(vint)
+tran 50n 264u 0 50n
+let ie = i(vprobe)
+set wr_singlescale
+set wr_vecnames
+wrdata channel.txt ie cath anod
+wrdata channel_drive.txt short d0 d4 vint
+.endc
+.end
