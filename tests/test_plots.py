@@ -1,0 +1,127 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "tools" / "plots.py"
+STEP = 1e-6
+LOGIC = 1.8
+FULL_SCALE = 310e-6
+
+
+def write(path, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = list(columns)
+    lines = ["".join(f" {name:<17}" for name in names)]
+    for row in zip(*columns.values()):
+        lines.append("".join(f" {value: .10e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def phases(time, intervals):
+    control = np.zeros_like(time)
+    for start, end in intervals:
+        control[(time > start) & (time < end)] = LOGIC
+    return control
+
+
+def pulse_files(time, current, rail):
+    cath = phases(time, [(10e-6, 60e-6)])
+    anod = phases(time, [(70e-6, 120e-6)])
+    ie = current * (cath - anod) / LOGIC
+    vint = 2.3 + rail * (cath + anod) / LOGIC
+    return ie, cath, anod, vint
+
+
+def make_run(folder, corner="tt"):
+    time = np.arange(0, 130e-6 + STEP / 2, STEP)
+
+    # channel
+    ie, cath, anod, vint = pulse_files(time, FULL_SCALE, 0.3)
+    bench = folder / "channel" / corner
+    write(bench / "channel.txt", {"time": time, "ie": ie, "cath": cath, "anod": anod})
+    write(bench / "channel_drive.txt", {"time": time, "short": LOGIC - cath - anod,
+                                        "d0": cath + anod, "d4": cath + anod, "vint": vint})
+
+    # load
+    for load in (0, 1000, 2000, 3500, 5000, 7000):
+        ie, cath, anod, vint = pulse_files(time, FULL_SCALE * (1 - load * 1e-6), load * 1e-4)
+        write(folder / "load" / corner / f"load_{load}.txt",
+              {"time": time, "ie": ie, "vint": vint, "cath": cath, "anod": anod})
+
+    # stability
+    frequency = np.logspace(1, 9, 81)
+    for load in (0, 7000):
+        pole = 100.0 * (1 + load / 7000)
+        gain = 1e3 / (1 + 1j * frequency / pole) / (1 + 1j * frequency / 1e7)
+        write(folder / "stability" / corner / f"stability_{load}.txt",
+              {"frequency": frequency, "lg_db": 20 * np.log10(np.abs(gain)),
+               "lg_deg": np.degrees(np.angle(gain))})
+
+    # linearity
+    length = 31 * 60e-6 + 20e-6
+    time = np.arange(0, length + STEP / 2, STEP)
+    intervals = [(10e-6 + 60e-6 * index, 60e-6 + 60e-6 * index) for index in range(31)]
+    cath = phases(time, intervals)
+    bits = {f"d{bit}": np.zeros_like(time) for bit in range(5)}
+    ie = np.zeros_like(time)
+    for code, (start, end) in enumerate(intervals, start=1):
+        inside = (time > start - 2e-6) & (time < end + 2e-6)
+        for bit in range(5):
+            if code >> bit & 1:
+                bits[f"d{bit}"][inside] = LOGIC
+        ie[(time > start) & (time < end)] = code * 10e-6 * (1 + 0.01 * np.sin(code))
+    write(folder / "linearity" / corner / "linearity.txt",
+          {"time": time, "ie": ie, "cath": cath, "anod": np.zeros_like(time), **bits})
+
+
+def plots(*args):
+    return subprocess.run([sys.executable, str(SCRIPT)] + [str(arg) for arg in args],
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_every_plot_is_made(tmp_path):
+    run = tmp_path / "spec"
+    make_run(run)
+    out = tmp_path / "plots"
+    result = plots(run, out)
+    assert result.returncode == 0, result.stderr
+    for name in ("channel.png", "load.png", "loop.png", "linearity.png"):
+        image = out / name
+        assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        assert image.stat().st_size < 100_000
+        assert f"made {image}" in result.stdout
+
+
+def test_absent_bench_is_skipped(tmp_path):
+    run = tmp_path / "spec"
+    make_run(run)
+    for path in (run / "linearity" / "tt").iterdir():
+        path.unlink()
+    result = plots(run, tmp_path / "plots")
+    assert result.returncode == 0, result.stderr
+    assert "skipped linearity.png" in result.stdout
+    assert not (tmp_path / "plots" / "linearity.png").exists()
+
+
+def test_garbled_file_fails(tmp_path):
+    run = tmp_path / "spec"
+    make_run(run)
+    path = run / "stability" / "tt" / "stability_7000.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = plots(run, tmp_path / "plots")
+    assert result.returncode != 0
+    assert "stability_7000.txt" in result.stderr
+    assert "loop.png" in result.stderr
+
+
+def test_nothing_to_plot_fails(tmp_path):
+    run = tmp_path / "spec"
+    run.mkdir()
+    result = plots(run, tmp_path / "plots")
+    assert result.returncode != 0
+    assert "skipped channel.png" in result.stdout
