@@ -13,12 +13,9 @@ RESULT = re.compile(r"^(PASS|FAIL) pulses (\d+) checks (\d+) errors (\d+)$", re.
 # the bench finishes in about a second and stops itself at 50 ms of simulated time
 TIMEOUT_S = 30
 
-pytestmark = pytest.mark.skipif(
-    shutil.which("iverilog") is None or shutil.which("vvp") is None,
-    reason="Icarus Verilog is not installed")
-
-
 def simulate(rtl, directory):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not installed, so the sequencer can't be checked"
     image = directory / "tb_latch.vvp"
     subprocess.run(
         ["iverilog", "-g2012", "-o", str(image), str(BENCH), str(rtl)],
