@@ -42,24 +42,66 @@ XPM9_9 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 p
 XPC9T REF G9T S9 S9 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
 XPC9D VSS G9D S9 S9 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
 
-* cascode gate drivers, low rail at IDAC
-XGU5T G5T ANOD VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGD5T G5T ANOD IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGU5D G5D ANODB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGD5D G5D ANODB IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGU9T G9T CATH VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGD9T G9T CATH IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGU9D G9D CATHB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGD9D G9D CATHB IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* phase memory, set by the cathodic phase and cleared by SHORT, so that
+* PM9 runs in the dummy path only in the lead and PM5 only in the gap and trail
+XFS FLAGB CATH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/0.5 at 1.62 V overpowers the 0.42/8 keeper at 5.5 V by ten
+XFR FLAG SHORT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFP1 FLAG FLAGB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP2 FLAGB FLAG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFN1 FLAG FLAGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFN2 FLAGB FLAG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* cascode gate drivers: pmos to V_INT for off, transmission gates to IDAC for on.
+* IDAC sits about 1 V below V_INT at low codes, where an nmos alone would not conduct.
+
+* PM9 to REF in the cathodic phase
+XU9T G9T CATH VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN9T G9T CATH IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP9T G9T CATHB IDAC VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PM5 to CH in the anodic phase
+XU5T G5T ANOD VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN5T G5T ANOD IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP5T G5T ANODB IDAC VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * PM7 to IFEED in either phase
-XGU7TA G7TA CATH VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGU7TB G7T ANOD G7TA VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGD7TA G7T CATH IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGD7TB G7T ANOD IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGU7DA G7D CATHB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGU7DB G7D ANODB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGD7DA G7D CATHB G7DA VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGD7DB G7DA ANODB IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU7TA G7TA CATH VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU7TB G7T ANOD G7TA VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN7TA G7T CATH IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP7TA G7T CATHB IDAC VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN7TB G7T ANOD IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP7TB G7T ANODB IDAC VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PM7 to the dummy path between phases
+XU7DA G7D CATHB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU7DB G7D ANODB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN7DA G7D CATHB G7DX VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP7DA G7D CATH G7DX VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN7DB G7DX ANODB IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP7DB G7DX ANOD IDAC VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PM9 to the dummy path in the lead
+XU9DA G9D CATHB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU9DB G9D ANODB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU9DC G9D FLAGB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN9DA G9D CATHB G9DX VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP9DA G9D CATH G9DX VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN9DB G9DX ANODB G9DY VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP9DB G9DX ANOD G9DY VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN9DC G9DY FLAGB IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP9DC G9DY FLAG IDAC VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PM5 to the dummy path in the gap and trail
+XU5DA G5D CATHB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU5DB G5D ANODB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU5DC G5D FLAG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN5DA G5D CATHB G5DX VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP5DA G5D CATH G5DX VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN5DB G5DX ANODB G5DY VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP5DB G5DX ANOD G5DY VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN5DC G5DY FLAG IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP5DC G5DY FLAGB IDAC VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * shared sink, wide-swing cascode diode with the lower gate on the top node
 * unit 50/2 at 31 uA: gm/ID 11, V_GS 0.93 V (tt) to 0.98 V (ss)

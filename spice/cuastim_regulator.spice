@@ -13,6 +13,19 @@ XMT7 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.
 XMT8 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMT9 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* minimum load of 10 uA, ten DAC units. Without it only the divider discharges C_OUT,
+* and V_INT takes 50 us to come down after the supply ramp overshoots it.
+XMBL0 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBL1 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBL2 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBL3 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBL4 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBL5 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBL6 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBL7 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBL8 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMBL9 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * native input pair at 2.5 uA/um, gm/ID 4.7 to 5.5 over the corners, so V* near 0.4 V keeps the slew
 * and gm1 near 25 uS puts the 7 kOhm crossover near 1.2 MHz
 XMN1 OD FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
