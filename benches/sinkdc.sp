@@ -14,7 +14,7 @@ rd3 vdd18 d3 1k
 rd4 vdd18 d4 1k
 
 * rail at rest, FB held at V_REF and the tail at its operating point by the regulator
-vint vint 0 2.3
+vint vint 0 2.1
 vfb fb 0 1.2
 vtail tail 0 0.9
 

@@ -41,6 +41,14 @@ Stability bench operating-point check
    allows the 5 % of the current_error row, and FB must still sit within
    20 mV of V_REF.
 
+Regulator minimum load
+   The first start-up run overshot V_INT to 3.1 V at the end of the supply
+   ramp, while the OTA was not yet in control, and V_INT then fell at
+   0.02 V/us because only the divider's 2 uA discharged C_OUT. It took 55 to
+   66 us to reach its 2 % band against the 50 us of startup_time. Ten DAC
+   units now sink 10 uA from V_INT as a minimum load, and V_INT settles in
+   14 us at tt. The supply current grows by 10 uA.
+
 DAC and bias
 ------------
 
@@ -61,6 +69,37 @@ Reference source impedance
    The first channel transient fed I_REF with 10 MOhm in parallel, which
    lost 1 % of the reference at NBIAS near 1 V. The benches use 1 GOhm, the
    order of a cascoded reference's output resistance.
+
+H-bridge
+--------
+
+Both sources in the dummy path during a phase
+   The first H-bridge drove each source's dummy cascode from the inverse of
+   its own phase, so the idle source ran into the dummy path during the
+   other source's phase. The 5 V supply drew about 700 uA whenever the DAC
+   was on, and supply_current read 392 uA against 250 uA. A small latch on
+   V_INT, set by the cathodic phase and cleared by SHORT, now sends PM9 to
+   the dummy path only in the lead and PM5 only in the gap and trail. The
+   rail carries one source at every moment, and supply_current reads 92 uA
+   at tt.
+
+Phase mismatch from two regimes
+   The first whole run read -1.75 % to +1.23 % for mean and three sigma of
+   the phase mismatch, against ±1.5 %. With V_INT at rest at 2.3 V the
+   anodic phase at 3.5 kOhm, helped by the electrode capacitor's 155 mV,
+   barely needed the loop and ran on its source's own current, while the
+   cathodic phase ran on the loop. Samples whose source was weaker than ten
+   times the reference monitor then split by up to 1.85 %. A stronger source
+   (attempt 1) made it worse. V_INT now rests at 2.1 V (R2 = 1.53 MOhm), both
+   phases need the loop, and the band reads -0.65 % to +0.35 % (attempt 2).
+
+Cascode gates stuck at low codes
+   The cascode gates were pulled to IDAC by an NMOS alone. At low codes IDAC
+   sits about 1 V below V_INT, and that NMOS, with its source far above its
+   body, stopped conducting. Codes below 8 to 12 delivered almost no current,
+   and the monitor error then drove V_INT to the supply. DNL read 6.8 to
+   8.6 LSB and INL 6.0 to 8.9 LSB. Transmission gates now connect the gates
+   to IDAC, and DNL and INL read 0.02 and 0.10 LSB at tt.
 
 Sequencer and co-simulation
 ---------------------------
@@ -89,4 +128,18 @@ Missing co-simulation file
 Recorded attempts at missed limits
 ----------------------------------
 
-None so far.
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempt
+     - Record
+     - Figure
+   * - phase_mismatch
+     - sources a fifth of a unit stronger
+     - runs/attempts/phase_mismatch_1_source_trim.md
+     - -3.35 % to +1.36 %, missed
+   * - phase_mismatch
+     - V_INT at rest 2.1 V
+     - runs/attempts/phase_mismatch_2_rest_voltage.md
+     - -0.65 % to +0.35 %, met

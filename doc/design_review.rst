@@ -3,9 +3,10 @@ Design review
 
 The channel plan was reviewed before design by reviewers who had only the
 specification and the plan, and who worked concrete cases by hand. A second
-reading of the plan added two more cases (S1 and S2). Every case below held
-for the plan as first written, and each is fixed in the design that was
-built. No limit was eased.
+reading of the plan added two more cases (S1 and S2), and the first mismatch
+run of the built channel found a third (S3), which changed the plan's rest
+voltage. Every case below held for the plan as first written, and each is
+fixed in the design that was built. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +76,8 @@ built. No limit was eased.
      - fast_hot, and ss at 0 C with resistors low. R1 falls to 0.84 to
        0.87 MOhm, so the 1.085 V between 3.5 and 7 kOhm costs 4.0 to 4.2 %.
      - medium
-     - R1 = 1.15 MOhm and R2 = 1.25 MOhm, V_INT at rest 2.3 V.
+     - R1 = 1.15 MOhm (1.0 MOhm at resistors low and 70 C). R2 was set to
+       1.25 MOhm for a 2.3 V rest and is 1.53 MOhm since case S3.
      - Row current_error at fast_hot
    * - 8
      - tt, code 31, 3.5 kOhm, charge of a phase. The diode-to-source V_SD
@@ -106,3 +108,17 @@ built. No limit was eased.
        node. Sink and monitor both sit at about 0.25 V of V_DS under one
        cascode bias (VBC), which tracks the code, so IFEED has room.
      - Row vint_1k at slow_cold, load bench
+   * - S3
+     - tt, 3.5 kOhm, 30 mismatch samples, V_INT at rest 2.3 V. The anodic
+       phase starts with the electrode capacitor's 155 mV in its favour and
+       needs almost no rise of V_INT, so it runs on the source's own current,
+       while the cathodic phase is set by the loop. In samples whose source is
+       weaker than ten times the reference monitor the two phases differ by
+       up to 1.85 %, and three sigma reads -1.75 % against ±1.5 %.
+     - high
+     - R2 = 1.53 MOhm, so V_INT rests at 2.1 V and both phases at 3.5 kOhm
+       need the loop, whose current comes from the shared monitors. Three
+       sigma then reads -0.65 % to +0.35 %. V_INT at 1 kOhm still stays at
+       rest (2.14 V at tt).
+     - Row phase_mismatch; runs/attempts/phase_mismatch_1_source_trim.md and
+       phase_mismatch_2_rest_voltage.md

@@ -38,10 +38,10 @@ XMP2 OUT OD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 
 * pass device, 0.3 V dropout at 400 uA
 XMPP VINT OUT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=200 L=1 nf=4 ad=43.5 as=58 pd=304 ps=406
 
-* divider, V_INT rests at 2.3 V
+* divider, V_INT rests at 2.1 V, low enough that both phases at 3.5 kOhm need the loop
 * minimum width, because the poly's substrate capacitance at FB (0.1 fF/um2) sets the FB pole
 XR1 VINT FB VSS sky130_fd_pr__res_high_po W=0.35 L=1155
-XR2 FB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=1255
+XR2 FB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=1540
 
 * output and Miller capacitors, 50 pF puts the output pole (3.3 mS of pass gm) near 10 MHz
 * and 9.8 pF slews at 1 V/us on the 10 uA tail before the boost

@@ -1,0 +1,200 @@
+Cuastim channel datasheet
+=========================
+
+Cuastim is one biphasic current-stimulator channel on the SKY130 5 V devices.
+A 5-bit DAC sets a reference current of code x 1 uA. A cascoded PMOS mirror
+multiplies it by ten into the electrode, so the stimulus is code x 10 uA, up
+to 310 uA. The driver rail V_INT is set by a regulator with two feedback
+paths into one node, the divider and the monitor error dI, so that
+
+    V_INT = V_REF (1 + R1/R2) + R1 dI
+
+with R1 = 1.15 MOhm and R2 = 1.53 MOhm. V_INT rests at 2.1 V and rises only
+when the source starts to lose current into a high-impedance electrode.
+
+Both phases share one source reference (PM2), one reference monitor (PM7),
+one sink diode and one stimulus monitor, so their ratio errors cancel
+between the phases. Only the source pair PM5 and PM9 differs between them.
+
+Changes from the reference design
+---------------------------------
+
+The technique is that of "Current Stimulator with Adaptive Supply Regulator
+for Artificial Retina Prosthesis" (section 2.2), built in a 0.35 um BCD
+process with rails up to 15 V. On SKY130 the rail is 5 V, so the load range
+is 0 to 7 kOhm in place of 0 to 20 kOhm, and the step is 10 uA in place of
+20 uA to keep 310 uA within the compliance of a 5 V rail. The 10:1 source
+mirror and the 1/10 monitor mirrors are kept. The design adds cascodes on
+every mirror, a sink and monitor shared by both phases, a dummy path that
+keeps the rail's load constant around the phases, and a native OTA input
+pair with a tail boost of k dI for slew.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDH
+     - supply
+     - 4.5 to 5.5 V
+     - main supply
+   * - VDD18
+     - supply
+     - 1.62 to 1.98 V
+     - logic supply of the level shifters
+   * - VSS
+     - supply
+     - 0 V
+     - ground, also the electrode return through BALEN
+   * - VREF
+     - input
+     - 1.2 V
+     - regulator reference
+   * - IREF
+     - input
+     - 10 uA
+     - DAC reference current, sunk by the DAC's diode
+   * - D0 to D4
+     - input
+     - 1.8 V logic
+     - amplitude code, D4 is the MSB
+   * - CATH, ANOD
+     - input
+     - 1.8 V logic
+     - source to the electrode for the cathodic or anodic phase, into the
+       dummy path otherwise
+   * - SHORT
+     - input
+     - 1.8 V logic
+     - BALEN, both electrodes to VSS
+   * - CH, REF
+     - output
+     - 0 to V_INT
+     - electrode terminals
+   * - VINT
+     - output
+     - 2.1 V to VDDH
+     - regulated driver rail, for observation only
+
+Operation
+---------
+
+A pulse is run by the sequencer (rtl/cuastim_sequencer.sv) from a 1 MHz
+clock, so widths are counted in 1 us steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - SHORT
+     - D[4:0]
+     - CATH
+     - ANOD
+   * - release
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lead, source into the dummy path
+     - 4
+     - 0
+     - code
+     - 0
+     - 0
+   * - cathodic
+     - width_cath
+     - 0
+     - code
+     - 1
+     - 0
+   * - gap
+     - width_gap, at least 1
+     - 0
+     - code
+     - 0
+     - 0
+   * - anodic
+     - width_anod
+     - 0
+     - code
+     - 0
+     - 1
+   * - trail, source into the dummy path
+     - 1
+     - 0
+     - code
+     - 0
+     - 0
+   * - break
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - short
+     - width_short, then idle
+     - 1
+     - 0
+     - 0
+     - 0
+
+Code and the four widths are latched together when a trigger is accepted.
+A zero cathodic or anodic width refuses the pulse, and a trigger during a
+pulse is ignored. SHORT is asserted while idle and under reset.
+
+.. list-table:: Sequencer ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 1 MHz clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - trigger
+     - in
+     - 1
+     - starts one pulse on a rising edge, synchronised inside
+   * - code
+     - in
+     - 5
+     - amplitude
+   * - width_cath, width_gap, width_anod, width_short
+     - in
+     - 8 each
+     - step widths in clock cycles
+   * - cath, anod, short
+     - out
+     - 1 each
+     - phase controls and BALEN
+   * - dac
+     - out
+     - 5
+     - latched code while a source runs, zero otherwise
+   * - busy
+     - out
+     - 1
+     - a pulse is in progress
+
+Electrical characteristics
+--------------------------
+
+CHARACTERISTICS_TABLE
+
+Curves
+------
+
+PLOTS

@@ -9,7 +9,7 @@ out of the regulator's feedback node, so
 
     V_INT = V_REF (1 + R1/R2) + R1 dI
 
-and V_INT rests at 2.3 V between pulses. The technique follows "Current
+and V_INT rests at 2.1 V between pulses. The technique follows "Current
 Stimulator with Adaptive Supply Regulator for Artificial Retina Prosthesis"
 (section 2.2), carried from a 0.35 um BCD process at up to 15 V onto a 5 V
 rail. The rail is 5 V, the step is 10 uA instead of 20 uA, and the load
