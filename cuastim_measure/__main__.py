@@ -42,14 +42,14 @@ def _windows(data, control, path):
         return windows(data["time"], data[control], THRESHOLD)
 
 
-def _one_window(data, control, path):
+def one_window(data, control, path):
     found = _windows(data, control, path)
     if len(found) != 1:
         raise MeasureError(f"{path}: expected one {control} phase, found {len(found)}")
     return found[0]
 
 
-def _signed(data, polarity):
+def signed(data, polarity):
     # both polarities are measured in their own direction
     return data["ie"] if polarity == "cath" else -data["ie"]
 
@@ -61,10 +61,10 @@ def _load(directory, args):
         path = directory / f"load_{load}.txt"
         data = read(path, ["time", "ie", "vint", "cath", "anod"])
         for polarity in ("cath", "anod"):
-            start, end = _one_window(data, polarity, path)
+            start, end = one_window(data, polarity, path)
             with _about(path):
                 current = figures.phase_current(
-                    data["time"], _signed(data, polarity), start, end)
+                    data["time"], signed(data, polarity), start, end)
                 if load == 1000:
                     vint_1k.append(mean_over(data["time"], data["vint"], end - 40e-6, end))
             currents[polarity][load] = current
@@ -87,8 +87,8 @@ def _settle(directory, args):
     data = read(path, ["time", "ie", "vint", "cath", "anod"])
     settle, sag = [], []
     for polarity in ("cath", "anod"):
-        start, end = _one_window(data, polarity, path)
-        settle.append(figures.settle_time(data["time"], _signed(data, polarity), start, end))
+        start, end = one_window(data, polarity, path)
+        settle.append(figures.settle_time(data["time"], signed(data, polarity), start, end))
         sag.append(figures.droop(data["time"], data["vint"], start))
     return ([("t_settle_us", value * 1e6) for value in settle]
             + [("vint_droop_v", value) for value in sag])
@@ -97,8 +97,8 @@ def _settle(directory, args):
 def _mismatch(directory, args):
     path = directory / "mismatch.txt"
     data = read(path, ["time", "ie", "cath", "anod"])
-    cath = figures.phase_current(data["time"], data["ie"], *_one_window(data, "cath", path))
-    anod = figures.phase_current(data["time"], data["ie"], *_one_window(data, "anod", path))
+    cath = figures.phase_current(data["time"], data["ie"], *one_window(data, "cath", path))
+    anod = figures.phase_current(data["time"], data["ie"], *one_window(data, "anod", path))
     if not (cath > 0 and anod < 0):
         raise MeasureError(
             f"{path}: cathodic current {cath:.6g} A and anodic current {anod:.6g} A "
@@ -132,7 +132,7 @@ def _linearity(directory, args):
                     "which is zero or already seen")
             with _about(path):
                 by_code[code] = figures.phase_current(
-                    data["time"], _signed(data, polarity), start, end)
+                    data["time"], signed(data, polarity), start, end)
         if sorted(by_code) != list(range(1, 32)):
             missing = sorted(set(range(1, 32)) - set(by_code))
             raise MeasureError(f"{path}: {polarity} phases lack codes {missing}")
@@ -193,7 +193,7 @@ def _supply(directory, args):
     data = read(path, ["time", "isupply", "ie", "cath", "anod"])
     lines = []
     for polarity in ("cath", "anod"):
-        start, end = _one_window(data, polarity, path)
+        start, end = one_window(data, polarity, path)
         supply = figures.phase_current(data["time"], data["isupply"], start, end)
         stimulus = figures.phase_current(data["time"], np.abs(data["ie"]), start, end)
         lines.append(("iq_ua", (supply - stimulus) * 1e6))
@@ -224,7 +224,7 @@ def _channel(directory, args):
         # the tail collects charge still flowing after the control falls
         later = [edge for edge in starts if edge > end]
         stop = min([end + TAIL] + later)
-        charge = integral(time, _signed(data, polarity), start, stop)
+        charge = integral(time, signed(data, polarity), start, stop)
         code = args.codes[index // 2]
         lines.append(("qerr_pct", figures.charge_error_pct(charge, code, args.width_us * 1e-6)))
     return lines

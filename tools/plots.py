@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from cuastim_measure import MeasureError, figures
-from cuastim_measure.__main__ import LOADS, STABILITY_LOADS, THRESHOLD
+from cuastim_measure.__main__ import LOADS, STABILITY_LOADS, THRESHOLD, one_window, signed
 from cuastim_measure.phases import mean_over, windows
 from cuastim_measure.wrdata import read
 
@@ -91,17 +91,6 @@ def save(fig, path):
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
-
-
-def one_window(data, control, path):
-    found = windows(data["time"], data[control], THRESHOLD)
-    if len(found) != 1:
-        raise MeasureError(f"{path}: expected one {control} phase, found {len(found)}")
-    return found[0]
-
-
-def signed(data, polarity):
-    return data["ie"] if polarity == "cath" else -data["ie"]
 
 
 def channel_plot(runs, path):
