@@ -192,9 +192,112 @@ pulse is ignored. SHORT is asserted while idle and under reset.
 Electrical characteristics
 --------------------------
 
-CHARACTERISTICS_TABLE
+The figures come from one whole run of ``signoff run signoff/channel.toml``
+on the schematic netlists with estimated wire loads. None comes from an
+extracted layout or from the model. Each cell is the worst value at its
+corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, 0 C, passives high) and
+fast_hot (ff, 5.5 V, 70 C, passives low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Phase current change over load
+     - code 31, 0 to 7 kOhm, against 3.5 kOhm
+     - -2.20 to +0.67 %
+     - -1.97 to +0.52 %
+     - -2.49 to +0.73 %
+     - ±5 %
+   * - V_INT in a phase
+     - code 31, 1 kOhm
+     - 2.14 V
+     - 2.14 V
+     - 2.14 V
+     - 2.6 V max
+   * - Settling to 5 %
+     - code 31, 7 kOhm, from rest
+     - 0.87 us
+     - 0.96 us
+     - 0.80 us
+     - 10 us max
+   * - Phase mismatch
+     - code 31, 3.5 kOhm, mean ± 3 sigma, 30 samples
+     - -0.65 to +0.35 %
+     -
+     -
+     - ±1.5 %
+   * - DNL, INL
+     - codes 1 to 31, 3.5 kOhm, end-point fit
+     - 0.021, 0.14 LSB
+     - 0.018, 0.14 LSB
+     - 0.023, 0.14 LSB
+     - 0.5, 1 LSB max
+   * - Loop phase margin
+     - code 31, 0 and 7 kOhm
+     - 64.7 deg
+     - 67.6 deg
+     - 62.5 deg
+     - 50 deg min
+   * - Start-up time
+     - 5 V ramp in 10 us, V_INT to 2 % of rest
+     - 14.1 us
+     - 14.3 us
+     - 13.6 us
+     - 50 us max
+   * - Stray charge at power-up
+     - sequencer in reset, 1 kOhm
+     - 0.15 pC
+     - 0.05 pC
+     - 0.14 pC
+     - 10 pC max
+   * - Supply current, stimulus excluded
+     - code 31, 3.5 kOhm, in a phase
+     - 91.9 uA
+     - -
+     - -
+     - 250 uA max
+   * - Charge per phase
+     - codes 31 and 16, 3.5 kOhm, 50 us, sequencer in the loop
+     - -1.20 to -0.44 %
+     - -1.36 to -0.59 %
+     - -1.02 to -0.29 %
+     - ±3 % (tt), ±10 %
+
+V_INT rests at 2.1 V between pulses and reaches about 3.4 V in a phase
+into 7 kOhm. Transients of V_INT of a few hundred mV, lasting about 1 us,
+follow the phase edges (up to 0.25 V above the settled value at the anodic
+start, slow_cold), while the sink and its monitor turn on after the
+reference monitor. They cost no headroom, because the source is a current
+source, and their charge error is part of the charge-per-phase figures.
 
 Curves
 ------
 
-PLOTS
+The curves come from the same run (schematic, corners tt, slow_cold and
+fast_hot) and are made by ``python3 tools/plots.py build/signoff/channel/spec
+doc/plots``.
+
+.. image:: plots/channel.png
+
+Two sequenced pulses, code 31 and code 16, into 3.5 kOhm and 100 nF
+(channel bench).
+
+.. image:: plots/load.png
+
+Phase current and V_INT against electrode resistance at code 31 (load
+bench).
+
+.. image:: plots/loop.png
+
+Loop gain of the regulator with the dI path closed, at 0 and 7 kOhm
+(stability bench).
+
+.. image:: plots/linearity.png
+
+DNL and INL of the delivered current against code at 3.5 kOhm (linearity
+bench).

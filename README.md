@@ -52,7 +52,37 @@ drawn. `cuastim_channel` joins the five blocks with estimated wire loads.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one whole run of `signoff run signoff/channel.toml`
+on the schematic netlists, with estimated wire loads and no extracted layout
+(SIGNOFF OPEN, every failure on the pending list). Each value is the worst
+at its corner. No figure comes from the model yet, and no row is judged on an
+extracted layout yet, although the specification asks for that on
+current_error, vint_1k and settling.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| current_error | ±5 % | -2.20 % | -1.97 % | -2.49 % | load |
+| current_error_stretch | ±2 % (stretch) | -2.20 %, missed | -1.97 % | -2.49 %, missed | load |
+| vint_1k | ≤ 2.6 V | 2.14 V | 2.14 V | 2.14 V | load |
+| settling | ≤ 10 us | 0.87 us | 0.96 us | 0.80 us | settle |
+| phase_mismatch | ±1.5 %, mean ± 3 sigma of 30 samples | -0.65 % to +0.35 % | | | mismatch |
+| phase_mismatch_stretch | ±0.5 % (stretch) | -0.65 %, missed | | | mismatch |
+| dnl | ≤ 0.5 LSB | 0.021 LSB | 0.018 LSB | 0.023 LSB | linearity |
+| inl | ≤ 1 LSB | 0.14 LSB | 0.14 LSB | 0.14 LSB | linearity |
+| phase_margin | ≥ 50 deg | 64.7 deg | 67.6 deg | 62.5 deg | stability |
+| startup_time | ≤ 50 us | 14.1 us | 14.3 us | 13.6 us | startup |
+| startup_charge | ≤ 10 pC | 0.15 pC | 0.05 pC | 0.14 pC | startup |
+| supply_current | ≤ 250 uA, tt | 91.9 uA | | | supply |
+| pulse_typical | ±3 %, tt | -1.20 % | | | channel |
+| pulse | ±10 % | -1.20 % | -1.36 % | -1.02 % | channel |
+| sink_monitor_di | ≤ 0.1 uA (own row) | 0.031 uA | 0.030 uA | 0.036 uA | sinkdc |
+| model_agreement | ≤ 2 % | not built | | | |
+| sequencer_bench, sequencer_reset, flow_* | see signoff/channel.limits.toml | not built | | | |
+
+The phase margin is the lower of 0 and 7 kOhm, which is 7 kOhm at every
+corner. The planted fault (tests/faults/dI_to_tail.patch) was caught by
+current_error in the same run. The whole run took 698 s of wall time on
+8 cores.
 
 ## Use
 
