@@ -114,29 +114,38 @@ def _decode(data, time):
     return code
 
 
+def code_currents(data, polarity, path):
+    """Phase currents of codes 1 to 31 in code order, or None with no such phase."""
+    found = _windows(data, polarity, path)
+    if not found:
+        return None
+    by_code = {}
+    for start, end in found:
+        code = _decode(data, (start + end) / 2)
+        if code == 0 or code in by_code:
+            raise MeasureError(
+                f"{path}: {polarity} phase at {start:.6g} s reads code {code}, "
+                "which is zero or already seen")
+        with _about(path):
+            by_code[code] = figures.phase_current(
+                data["time"], signed(data, polarity), start, end)
+    if sorted(by_code) != list(range(1, 32)):
+        missing = sorted(set(range(1, 32)) - set(by_code))
+        raise MeasureError(f"{path}: {polarity} phases lack codes {missing}")
+    return [by_code[code] for code in range(1, 32)]
+
+
 def _linearity(directory, args):
     path = directory / "linearity.txt"
-    bits = [f"d{bit}" for bit in range(5)]
-    data = read(path, ["time", "ie", "cath", "anod"] + bits)
+    data = read(path, ["time", "ie", "cath", "anod"] + [f"d{bit}" for bit in range(5)])
     lines = []
     for polarity in ("cath", "anod"):
-        found = _windows(data, polarity, path)
-        if polarity == "anod" and not found:
+        currents = code_currents(data, polarity, path)
+        if currents is None and polarity == "anod":
             continue
-        by_code = {}
-        for start, end in found:
-            code = _decode(data, (start + end) / 2)
-            if code == 0 or code in by_code:
-                raise MeasureError(
-                    f"{path}: {polarity} phase at {start:.6g} s reads code {code}, "
-                    "which is zero or already seen")
-            with _about(path):
-                by_code[code] = figures.phase_current(
-                    data["time"], signed(data, polarity), start, end)
-        if sorted(by_code) != list(range(1, 32)):
-            missing = sorted(set(range(1, 32)) - set(by_code))
-            raise MeasureError(f"{path}: {polarity} phases lack codes {missing}")
-        dnl, inl = figures.linearity([by_code[code] for code in range(1, 32)])
+        if currents is None:
+            raise MeasureError(f"{path}: no cathodic phase")
+        dnl, inl = figures.linearity(currents)
         lines += [("dnl_lsb", dnl), ("inl_lsb", inl)]
     return lines
 

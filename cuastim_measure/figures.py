@@ -64,8 +64,8 @@ def droop(time, vint, start, span=5e-6):
     return before - float(np.min(values))
 
 
-def linearity(currents):
-    """Worst |DNL| and |INL| in LSB over codes 1 to 31, end-point fit.
+def linearity_profile(currents):
+    """DNL (codes 2 to 31) and INL (codes 1 to 31) in LSB, end-point fit.
 
     The currents are taken in the direction of the full-scale current, so a
     set of anodic (negative) currents gives the same figures as its mirror.
@@ -85,6 +85,12 @@ def linearity(currents):
     codes = np.arange(31)
     inl = (currents - (currents[0] + codes * lsb)) / lsb
     dnl = np.diff(currents) / lsb - 1
+    return dnl, inl
+
+
+def linearity(currents):
+    """Worst |DNL| and |INL| in LSB over codes 1 to 31, end-point fit."""
+    dnl, inl = linearity_profile(currents)
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
 
 

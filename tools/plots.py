@@ -15,8 +15,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from cuastim_measure import MeasureError, figures
-from cuastim_measure.__main__ import LOADS, STABILITY_LOADS, THRESHOLD, one_window, signed
-from cuastim_measure.phases import mean_over, windows
+from cuastim_measure.__main__ import (LOADS, STABILITY_LOADS, code_currents, one_window,
+                                      signed)
+from cuastim_measure.phases import mean_over
 from cuastim_measure.wrdata import read
 
 SIZE = (7, 4)
@@ -187,33 +188,6 @@ def loop_plot(runs, path):
     return corners
 
 
-def decode(data, time):
-    code = 0
-    for bit in range(5):
-        if np.interp(time, data["time"], data[f"d{bit}"]) > THRESHOLD:
-            code |= 1 << bit
-    return code
-
-
-def code_currents(data, polarity, path):
-    found = windows(data["time"], data[polarity], THRESHOLD)
-    if not found:
-        return None
-    by_code = {}
-    for start, end in found:
-        code = decode(data, (start + end) / 2)
-        if code == 0 or code in by_code:
-            raise MeasureError(
-                f"{path}: {polarity} phase at {start:.6g} s reads code {code}, "
-                "which is zero or already seen")
-        by_code[code] = figures.phase_current(
-            data["time"], signed(data, polarity), start, end, WINDOW)
-    if sorted(by_code) != list(CODES):
-        raise MeasureError(f"{path}: {polarity} phases lack codes "
-                           f"{sorted(set(CODES) - set(by_code))}")
-    return np.array([by_code[code] for code in CODES])
-
-
 def linearity_plot(runs, path):
     corners = runs.complete("linearity", ["linearity.txt"])
     if not corners:
@@ -227,11 +201,7 @@ def linearity_plot(runs, path):
             currents = code_currents(data, polarity, name)
             if currents is None:
                 continue
-            lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
-            if not lsb > 0:
-                raise MeasureError(f"{name}: {polarity} end-point LSB is not positive")
-            inl = (currents - (currents[0] + (codes - 1) * lsb)) / lsb
-            dnl = np.diff(currents) / lsb - 1
+            dnl, inl = figures.linearity_profile(currents)
             colour = runs.colours[corner]
             differential.plot(codes[1:], dnl, style, marker="o", ms=2.5, color=colour,
                               label=f"{corner} {label}")
