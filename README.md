@@ -95,7 +95,7 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` installs the Python packages that the tests use and calls
 `make check`. Its last full run, on a clean clone with an empty HOME, took
-752 s of wall time on 8 cores and ended SIGNOFF OPEN with exit 0.
+671 s of wall time on 8 cores and ended SIGNOFF OPEN with exit 0.
 
 ## Tools
 
