@@ -14,7 +14,7 @@ XMT8 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.
 XMT9 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * minimum load of 10 uA, ten DAC units. Without it only the divider discharges C_OUT,
-* and V_INT takes 50 us to come down after the supply ramp overshoots it.
+* and V_INT took 55 to 66 us to come down after the supply ramp overshot it.
 XMBL0 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMBL1 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMBL2 VINT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
