@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel rtl gmid test signoff pending check clean
+.PHONY: all channel rtl gmid layout plots test signoff pending check crossings sweep mismatch-step low-codes clean
 
 all: channel
 
@@ -15,13 +15,19 @@ build/rtl/cuastim_sequencer.vvp: rtl/cuastim_sequencer.sv tools/build_rtl.sh
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-channel: rtl
+layout:
+	$(PYTHON) tools/layout_core.py
+
+plots: layout
+	$(PYTHON) tools/plot_layout.py
+
+channel: rtl layout
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
@@ -30,5 +36,63 @@ pending:
 
 check: gmid test signoff pending
 
-clean:
-	rm -rf build
+# Records outside CI, each run logged under build/ and summarised under runs/.
+# A run that fails is recorded as it ended.
+
+JOBS ?= 8
+
+# $(call logged,COMMAND): the command and all it prints, in the target's log
+define logged
+@mkdir -p $(dir $@)
+@echo "$$ $(1)" > $@
+@$(1) >> $@ 2>&1 || true
+endef
+
+CROSSING_CORNERS := x_ss_cold x_ff_hot_low x_ss_plow_low x_ss_plow_high x_ff_phigh_low x_ff_phigh_high
+CROSSING_BENCHES := core sinkdc stability startup settle load linearity
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
+
+crossings: rtl layout
+	rm -rf build/crossings
+	$(MAKE) -j$(JOBS) $(CROSSING_LOGS)
+	$(PYTHON) tools/record_runs.py --title "Crossings" --target crossings $(CROSSING_LOGS) > runs/crossings.md
+
+build/crossings/%.core.log:
+	$(call logged,$(SIGNOFF) sim crossings/core.toml core --corner $* --out build/crossings/$*.core)
+
+build/crossings/%.log:
+	$(call logged,$(SIGNOFF) sim crossings/channel.toml $(subst .,,$(suffix $*)) --corner $(basename $*) --samples 0 --out build/crossings/$*)
+
+SWEEP_CORNERS := tt slow_cold fast_hot
+SWEEP_LOADS := 0,250,500,750,1000,1250,1500,1750,2000,2250,2500,2750,3000,3250,3500,3750,4000,4250,4500,4750,5000,5250,5500,5750,6000,6250,6500,6750,7000
+SWEEP_LOGS := $(foreach corner,$(SWEEP_CORNERS),build/sweep/$(corner).log)
+
+sweep: layout
+	rm -rf build/sweep
+	$(MAKE) $(SWEEP_LOGS)
+	$(PYTHON) tools/record_runs.py --title "Phase mismatch over load" --target sweep $(SWEEP_LOGS) > runs/mismatch_sweep.md
+
+build/sweep/%.log:
+	$(call logged,$(SIGNOFF) sim signoff/channel.toml mismatch --corner $* --at rl=$(SWEEP_LOADS) -j $(JOBS) --out build/sweep/$*)
+
+STEP_LOADS := 0,2500,7000
+STEP_LOGS := $(foreach step,20n 100n 200n 500n,build/step/$(step).log)
+
+mismatch-step: layout
+	rm -rf build/step
+	$(MAKE) $(STEP_LOGS)
+	$(PYTHON) tools/record_runs.py --title "Mismatch bench time step" --target mismatch-step $(STEP_LOGS) > runs/mismatch_step.md
+
+build/step/%.log:
+	$(call logged,$(SIGNOFF) sim signoff/channel.toml mismatch --corner tt --at rl=$(STEP_LOADS) --at tstep=$* -j $(JOBS) --out build/step/$*)
+
+LOW_CODES := 1,2,3,31
+LOW_CODE_LOGS := $(foreach corner,tt slow_cold fast_hot,build/low_codes/$(corner).log)
+
+low-codes: rtl layout
+	rm -rf build/low_codes
+	$(MAKE) $(LOW_CODE_LOGS)
+	$(PYTHON) tools/record_runs.py --title "Charge per phase at low codes" --target low-codes $(LOW_CODE_LOGS) > runs/low_codes.md
+
+build/low_codes/%.log:
+	$(call logged,$(SIGNOFF) sim crossings/channel.toml lowcode --corner $* --at code=$(LOW_CODES) --samples 0 -j $(JOBS) --out build/low_codes/$*)

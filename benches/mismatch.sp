@@ -1,8 +1,12 @@
-cuastim channel phase mismatch, full scale into 3.5 kOhm
+cuastim channel phase mismatch, full scale into rl
 .include ../spice/cuastim_core.spice
 .include ../spice/cuastim_channel.spice
 
 .param vdd=5 vdd18=1.8 rl=3500
+
+* 100 ns steps give the same figure as 20 ns (runs/mismatch_step.md)
+.param tstep=100n
+.csparam tstep={tstep}
 
 * sequencer timing
 .param tshort=5u tcode={tshort+1u} tcath={tcode+4u} wphase=50u wgap=10u
@@ -35,13 +39,14 @@ rshort short_src short 1k
 xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short cuastim_channel
 
 * electrode
-re ref mid {rl}
+* a zero resistor is clamped to 1e-12 ohm, so the shorted load is 1 mohm instead
+re ref mid {max(rl, 1m)}
 vprobe mid mid2 0
 ce mid2 ch 100n
 
 .control
 save cath anod vprobe#branch
-tran 20n 126u
+tran $&tstep 126u
 let ie = i(vprobe)
 set wr_singlescale
 set wr_vecnames

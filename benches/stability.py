@@ -172,8 +172,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     directory.mkdir(parents=True, exist_ok=True)
 
-    channel = ((ROOT / "spice/cuastim_core.spice").read_text() + "\n"
-               + (ROOT / "spice/cuastim_channel.spice").read_text())
+    channel = (ROOT / "spice/cuastim_channel.spice").read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     try:
         netlist, channel = split_feedback_gate(netlist, channel)

@@ -19,6 +19,7 @@ from .wrdata import read
 # fixed so that 1.8 V logic at 1.62 to 1.98 V is read the same
 THRESHOLD = 0.8
 FULL_SCALE = 310e-6
+SOURCE_RATIO = 10
 LOADS = (0, 1000, 2000, 3500, 5000, 7000)
 REFERENCE_LOAD = 3500
 STABILITY_LOADS = (0, 7000)
@@ -104,6 +105,19 @@ def _mismatch(directory, args):
             f"{path}: cathodic current {cath:.6g} A and anodic current {anod:.6g} A "
             "must be positive and negative")
     return [("mismatch_pct", figures.mismatch_pct(cath, anod))]
+
+
+def _core(directory, args):
+    path = directory / "core.txt"
+    data = read(path, ["time", "ie", "idac", "cath", "anod"])
+    lines = []
+    for polarity in ("cath", "anod"):
+        start, end = one_window(data, polarity, path)
+        current = figures.phase_current(data["time"], signed(data, polarity), start, end)
+        reference = figures.phase_current(data["time"], data["idac"], start, end)
+        with _about(f"{path}: {polarity}"):
+            lines.append(("ierr_pct", figures.ratio_error_pct(current, reference, SOURCE_RATIO)))
+    return lines
 
 
 def _decode(data, time):
@@ -244,6 +258,7 @@ BENCHES = {
     "load": (_load, None),
     "settle": (_settle, "settle.txt"),
     "mismatch": (_mismatch, "mismatch.txt"),
+    "core": (_core, "core.txt"),
     "linearity": (_linearity, "linearity.txt"),
     "stability": (_stability, None),
     "startup": (_startup, "startup.txt"),

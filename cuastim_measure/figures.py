@@ -16,6 +16,14 @@ def phase_current(time, current, start, end, window=40e-6):
     return mean_over(time, current, end - window, end)
 
 
+def ratio_error_pct(current, reference, ratio):
+    """Error of current against ratio times reference, in percent."""
+    if not (current > 0 and reference > 0):
+        raise MeasureError(
+            f"current {current:.6g} A and reference {reference:.6g} A must both be positive")
+    return 100.0 * (current / (ratio * reference) - 1.0)
+
+
 def current_error_pct(currents_by_load, reference_load=3500):
     """Error of each load's current against the reference load's current, in percent."""
     if reference_load not in currents_by_load:

@@ -15,6 +15,9 @@ when the source starts to lose current into a high-impedance electrode.
 Both phases share one source reference (PM2), one reference monitor (PM7),
 one sink diode and one stimulus monitor, so their ratio errors cancel
 between the phases. Only the source pair PM5 and PM9 differs between them.
+The H-bridge, its monitors and the error mirror form the drawn core
+(``cuastim_core``, doc/layout.rst), and every figure below that involves the
+core comes from its extracted netlist.
 
 Changes from the reference design
 ---------------------------------
@@ -148,6 +151,14 @@ clock, so widths are counted in 1 us steps.
 Code and the four widths are latched together when a trigger is accepted.
 A zero cathodic or anodic width refuses the pulse, and a trigger during a
 pulse is ignored. SHORT is asserted while idle and under reset.
+
+In the lead, the gap and the trail the source runs into the dummy path,
+which ends in the sink diode, so the rail's load and the sink's bias are
+already those of the phase when it starts. While SHORT is asserted, one DAC
+unit (the idle unit) keeps 1 uA in PM2, so the source gate PG rests at its
+code-1 bias. Between pulses the channel therefore draws about 11 uA from
+V_INT beyond the regulator's own bias (1 uA in PM2 and 10 uA in PM9's dummy
+path).
 
 .. list-table:: Sequencer ports
    :header-rows: 1

@@ -93,6 +93,43 @@ Phase mismatch from two regimes
    (attempt 1) made it worse. V_INT now rests at 2.1 V (R2 = 1.53 MOhm), both
    phases need the loop, and the band reads -0.65 % to +0.35 % (attempt 2).
 
+Phase mismatch where the regimes cross
+   With the row run over load and corner, the first build read -1.80 % at
+   2.75 kOhm (tt) for mean and three sigma. Between about 2 and 3 kOhm the
+   cathodic phase runs on the loop, whose current follows PM7 and the
+   stimulus monitor, while the anodic phase runs on its own source. PM7
+   against PM5 and the monitor against the sink do not cancel there. The
+   source unit was made four times larger (200/4) and the sink unit sixteen
+   times (200/8), both at an unchanged W/L, and the band reads -0.92 % at
+   worst on the schematic (attempt 3).
+
+PG and SNK too slow at low codes
+   The larger units put about 35 pF on PG and on SNK. At code 1 the DAC's
+   1 uA moved PG only from its deep-subthreshold rest to 0.75 V of V_SG by
+   the end of the four-cycle lead, and the cathodic phase lost 14 % of its
+   charge. SNK started each phase from 0 V, and V_INT rose by 0.9 V while the
+   electrode current charged it. One DAC unit now stays on while SHORT is
+   asserted, so PG rests at its code-1 bias, and the dummy path of PM5 and
+   PM9 ends in the sink, so SNK is at its operating point when a phase
+   starts. Code 1 then reads -3.6 % and -2.6 % of charge for the two phases
+   at tt, against -2.4 % and -2.1 % with the first build's units. The idle
+   unit costs 11 uA from V_INT between pulses.
+
+Zero load in the mismatch bench
+   At rl = 0 the mismatch bench read -4 to -7.5 % for every sample, with no
+   mismatch behind it. ngspice clamps a zero resistor to 1e-12 Ohm, and the
+   run did not resolve the current through it. The load is now at least
+   1 mOhm, as in the load bench, and the same seeds read within ±0.5 %.
+
+Light-load dI hidden by the diode
+   The sink-monitor bench read dI as the current of NM2 out of FB. NM1 is a
+   diode, so a stimulus monitor that pulls more than PM7 supplies reads zero
+   there, and a low loop-phase current would pass unseen. IFEED is now a
+   port of the core, and the bench holds it through an ammeter at the
+   voltage NM1 gives it, once with the DAC at full scale and once with it
+   off. The difference is the signed excess of PM7 over the monitor, and the
+   own row sink_monitor_di bounds it on both sides.
+
 Cascode gates stuck at low codes
    The cascode gates were pulled to IDAC by an NMOS alone. At low codes IDAC
    sits about 1 V below V_INT, and that NMOS, with its source far above its
@@ -100,6 +137,22 @@ Cascode gates stuck at low codes
    and the monitor error then drove V_INT to the supply. DNL read 6.8 to
    8.6 LSB and INL 6.0 to 8.9 LSB. Transmission gates now connect the gates
    to IDAC, and DNL and INL read 0.02 and 0.10 LSB at tt.
+
+Core layout
+-----------
+
+Cascode bodies
+   The floorplan first put the whole cascode row in one n-well on V_INT, but
+   the schematic ties each cascode's body to its own source, so LVS would
+   have failed on every cascode. Moving the bodies to V_INT instead would
+   raise each cascode's threshold by about 0.09 V and leave the mirrors at
+   the edge of triode. The cascode row now has an n-well for each group on
+   its own source.
+
+Extraction time
+   With licon and mcon cuts at the minimum pitch along every source, drain
+   and tap column (about 180,000 cuts) Magic's extraction took 91 s. The
+   columns now carry a cut every 1 um, and extraction takes 7 s.
 
 Sequencer and co-simulation
 ---------------------------
@@ -142,4 +195,9 @@ Recorded attempts at missed limits
    * - phase_mismatch
      - V_INT at rest 2.1 V
      - runs/attempts/phase_mismatch_2_rest_voltage.md
-     - -0.65 % to +0.35 %, met
+     - -0.65 % to +0.35 % at 3.5 kOhm, met; -1.80 % at 2.75 kOhm once the
+       row covered the band
+   * - phase_mismatch
+     - source and sink units scaled by area
+     - runs/attempts/phase_mismatch_3_unit_area.md
+     - -0.92 % at worst over the band and the corners, met

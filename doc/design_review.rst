@@ -5,8 +5,12 @@ The channel plan was reviewed before design by reviewers who had only the
 specification and the plan, and who worked concrete cases by hand. A second
 reading of the plan added two more cases (S1 and S2), and the first mismatch
 run of the built channel found a third (S3), which changed the plan's rest
-voltage. Every case below held for the plan as first written, and each is
-fixed in the design that was built. No limit was eased.
+voltage. The first build was then read again as netlists and runs (cases 9
+and 10), the revised matching plan was read by hand (cases 11 to 15), and
+the floorplan of the drawn core and the mismatch fix were read by a reviewer
+with no part in them before the core was drawn (cases L1 to L5). Every case
+held for the design or plan it was found in, and each is fixed in the design
+that was built. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +126,104 @@ fixed in the design that was built. No limit was eased.
        rest (2.14 V at tt).
      - Row phase_mismatch; runs/attempts/phase_mismatch_1_source_trim.md and
        phase_mismatch_2_rest_voltage.md
+   * - 9
+     - Full scale, 30 seeds, 2 to 3 kOhm. The cathodic phase runs on the
+       loop (PM7 and the stimulus monitor) while the anodic phase still runs
+       on its own source. Mean and three sigma read -1.73 % at 2.5 kOhm and
+       -1.80 % at 2.75 kOhm against ±1.5 %.
+     - high
+     - Source unit 200/4 (four times the area) and sink unit 200/8 (sixteen
+       times), at an unchanged W/L. The row runs at every corner and at 0,
+       2, 2.5, 2.75, 3, 3.5 and 7 kOhm.
+     - Row phase_mismatch; runs/attempts/phase_mismatch_3_unit_area.md;
+       runs/mismatch_sweep.md (250 Ohm steps, every corner, outside CI)
+   * - 10
+     - A clean machine. .ci/run did not install matplotlib, so the plot
+       tests failed on a fresh clone.
+     - high
+     - .ci/run installs every package that the project imports (pytest,
+       numpy, matplotlib, gdstk) and is proven in a fresh virtual
+       environment with an empty HOME.
+     - .ci/run on a clean clone (README)
+   * - 11
+     - fast_hot, about 3 kOhm. The matching budget left out the loop
+       phase's own loss, 0.155 V / (R1 x 31 uA), about 0.5 %, so the random
+       part had no room.
+     - high
+     - The budget splits the band's difference into a systematic part
+       (0.5 % or less) and a random part (0.9 % or less at three sigma).
+       2.75 kOhm is one of the row's loads.
+     - Row phase_mismatch at every corner and load; runs/mismatch_sweep.md
+   * - 12
+     - Any corner, code 1. Reaching the matching by PMOS area alone loads
+       PG with about 100 pF, which 1 uA cannot slew within the lead, and a
+       low gm/ID costs more headroom than slow_cold at 7 kOhm has.
+     - high
+     - NMOS area sixteen times and PMOS area four times, with PG held at its
+       code-1 bias between pulses by the DAC's idle unit (case L1).
+     - Rows dnl, inl, current_error and settling at every corner
+   * - 13
+     - A systematic monitor ratio 0.3 % high. NM1 is a diode, so dI reads
+       zero, V_INT stays at rest and sink_monitor_di passes, while the loop
+       phase runs 0.3 % low.
+     - medium
+     - IFEED is a port of the core. The sink-monitor bench holds it through
+       an ammeter and prints the signed difference of PM7 over the monitor.
+     - Own row sink_monitor_di, bounded at ±0.1 uA
+   * - 14
+     - The extracted core in every channel bench. Ten fingers a unit take
+       the channel to about 960 MOSFETs, and 630 mismatch runs at 20 ns
+       steps would not fit in CI's 30 minutes.
+     - high
+     - Every unit is drawn as one finger (155 devices in the extracted core)
+       and the mismatch bench runs at 100 ns steps, which move the figure by
+       less than 0.03 % against 20 ns.
+     - runs/mismatch_step.md; the CI wall time in the README
+   * - 15
+     - The layout fault. A broken common-centroid order moves no figure,
+       because the kit's mismatch has no position term, so it would never be
+       caught.
+     - medium
+     - The layout fault lands one PM5 unit's drain on PM9's node.
+     - Faults pm5_drain_on_pm9_lvs (LVS) and pm5_drain_on_pm9_current
+       (core_current reads +9.99 % and -9.93 %)
+   * - L1
+     - Code 1, 3.5 kOhm, tt, with the four-fold source unit. PG carries
+       about 34 pF and rests in deep subthreshold between pulses. The DAC's
+       1 uA brings V_SG only to 0.75 V by the end of the lead, so the
+       cathodic phase is 13.8 % short of charge against 0.3 % before.
+     - high
+     - One DAC unit (the idle unit) stays on while SHORT is asserted, so PM2
+       carries 1 uA between pulses. Code 1 then reads -3.6 % and -2.6 % of
+       charge for the two phases.
+     - Code 1 and 2 pulses at tt (runs/low_codes.md)
+   * - L2
+     - The cascode row drawn in one n-well on V_INT. The schematic ties each
+       cascode's body to its own source, so LVS fails on every cascode, and
+       V_INT bodies would leave the mirrors at the edge of triode.
+     - high
+     - One n-well for each cascode group, on its own source.
+     - LVS of the drawn core
+   * - L3
+     - Code 1, the sixteen-fold sink. SNK starts each phase from 0 V, so
+       24 pC must come from the electrode before the monitor conducts, and
+       V_INT rises by about 0.9 V meanwhile.
+     - medium
+     - The dummy path of PM5 and PM9 ends in the sink, so SNK is at the
+       code's bias when a phase starts. V_INT then peaks at 2.13 V at code 1.
+     - Code 1 and 2 pulses at tt (runs/low_codes.md)
+   * - L4
+     - The source array with PM2 and PM7 side by side at the centre. PM7,
+       which sets the loop phase's current, sits half a pitch off the common
+       centroid of PM5 and PM9.
+     - low
+     - PM7 at the centre of an odd row, PM2 at its end. No simulated figure
+       moves, since the kit has no gradient term.
+     - doc/layout.rst
+   * - L5
+     - The schematic lost the IFEED wire estimate before the core was drawn.
+     - low
+     - The core is drawn and every channel bench simulates its extracted
+       netlist.
+     - The layout key of cuastim_core in signoff/channel.toml
+

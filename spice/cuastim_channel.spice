@@ -1,9 +1,9 @@
 * cuastim_channel
 .subckt cuastim_channel VDDH VDD18 VSS VREF IREF CH REF VINT D0 D1 D2 D3 D4 CATH ANOD SHORT
-XDAC IREF NBIAS IDAC D0 D1 D2 D3 D4 VSS cuastim_dac
+XDAC IREF NBIAS IDAC D0 D1 D2 D3 D4 SHORT VSS cuastim_dac
 XSHIFTC CATH CATHV CATHVB VDD18 VINT VSS cuastim_level_shifter
 XSHIFTA ANOD ANODV ANODVB VDD18 VINT VSS cuastim_level_shifter
-XCORE VINT VDDH IDAC CH REF FB TAIL CATHV CATHVB ANODV ANODVB SHORT VSS cuastim_core
+XCORE VINT VDDH IDAC CH REF IFEED FB TAIL CATHV CATHVB ANODV ANODVB SHORT VSS cuastim_core
 XREG VDDH VREF NBIAS FB TAIL VINT VSS cuastim_regulator
 
 * wire load estimates between blocks

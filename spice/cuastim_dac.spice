@@ -1,5 +1,5 @@
 * cuastim_dac
-.subckt cuastim_dac IREF NBIAS IOUT D0 D1 D2 D3 D4 VSS
+.subckt cuastim_dac IREF NBIAS IOUT D0 D1 D2 D3 D4 IDLE VSS
 
 * unit 6/16 at 1 uA: gm/ID 8 and V_GS 1.01 V at tt, 96 um2 of gate.
 * L = 16 gives gds/ID of 0.0056 /V at V_DS = 1 V, against 0.013 /V at L = 4.
@@ -69,4 +69,10 @@ XM4_13 IOUT NBIAS S4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1
 XM4_14 IOUT NBIAS S4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM4_15 IOUT NBIAS S4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMS4 S4 D4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=64 L=0.5 nf=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
+
+* idle unit, on while IDLE (SHORT) is asserted. It keeps 1 uA in PM2 between
+* pulses so that PG rests at its code-1 bias, because the four-fold source units
+* put about 35 pF on PG, which the 1 uA of code 1 could not slew within the lead.
+XMI_0 IOUT NBIAS SI VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMSI SI IDLE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

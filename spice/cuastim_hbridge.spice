@@ -2,45 +2,48 @@
 .subckt cuastim_hbridge VINT VDDH IDAC CH REF IFEED CATH CATHB ANOD ANODB SHORT VSS
 
 * reference diode PM2 with its cascode, self-biased through RB
-* unit 100/2 at 31 uA: gm/ID 10, V_SG 1.18 V (tt) to 1.26 V (ss), 200 um2 of gate
-XPM2 S2 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+* unit 200/4 at 31 uA: gm/ID 10, V_SG 1.19 V (tt) to 1.27 V (ss), 800 um2 of gate.
+* four times the area of 100/2 at the same W/L, because PM7 against PM5 sets the
+* phase mismatch where one phase runs on the loop and the other on its source
+XPM2 S2 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
 XPC2 PG IDAC S2 S2 sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 * 0.3 V across RB at 31 uA sets every mirror's V_SD
 XRB PG IDAC VSS sky130_fd_pr__res_high_po W=1 L=30
 
 * reference monitor PM7, cascode to IFEED or the dummy path
-XPM7 S7 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM7 S7 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
 XPC7T IFEED G7T S7 S7 sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 XPC7D VSS G7D S7 S7 sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 
-* anodic source PM5, ten units, 2000 um2 of gate for matching
-XPM5_0 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM5_1 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM5_2 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM5_3 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM5_4 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM5_5 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM5_6 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM5_7 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM5_8 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM5_9 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-* cascodes ten units wide, same density as PC2 (gm/ID 14, L = 1 for a low V_SG)
+* anodic source PM5, ten units
+XPM5_0 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM5_1 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM5_2 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM5_3 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM5_4 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM5_5 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM5_6 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM5_7 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM5_8 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM5_9 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+* cascodes ten units wide, same density as PC2 (gm/ID 14, L = 1 for a low V_SG).
+* the dummy path ends in the sink, so SNK sits at the code's bias when a phase starts
 XPC5T CH G5T S5 S5 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
-XPC5D VSS G5D S5 S5 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
+XPC5D SNK G5D S5 S5 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
 
 * cathodic source PM9, same as PM5
-XPM9_0 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM9_1 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM9_2 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM9_3 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM9_4 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM9_5 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM9_6 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM9_7 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM9_8 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
-XPM9_9 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=100 L=2 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPM9_0 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM9_1 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM9_2 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM9_3 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM9_4 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM9_5 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM9_6 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM9_7 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM9_8 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPM9_9 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
 XPC9T REF G9T S9 S9 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
-XPC9D VSS G9D S9 S9 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
+XPC9D SNK G9D S9 S9 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
 
 * phase memory, set by the cathodic phase and cleared by SHORT, so that
 * PM9 runs in the dummy path only in the lead and PM5 only in the gap and trail
@@ -104,24 +107,25 @@ XN5DC G5DY FLAG IDAC VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=
 XP5DC G5DY FLAGB IDAC VINT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * shared sink, wide-swing cascode diode with the lower gate on the top node
-* unit 50/2 at 31 uA: gm/ID 11, V_GS 0.93 V (tt) to 0.98 V (ss)
-XNS1_0 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XNS1_1 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XNS1_2 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XNS1_3 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XNS1_4 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XNS1_5 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XNS1_6 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XNS1_7 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XNS1_8 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XNS1_9 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* unit 200/8 at 31 uA: gm/ID 11, V_GS 0.93 V (tt) to 0.98 V (ss), 1600 um2 of gate.
+* sixteen times the area of 50/2, since the monitor-to-sink ratio sets the loop phase's current
+XNS1_0 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XNS1_1 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XNS1_2 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XNS1_3 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XNS1_4 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XNS1_5 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XNS1_6 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XNS1_7 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XNS1_8 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XNS1_9 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
 XNC1 SNK VBC X1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=1 nf=10 ad=87 as=87 pd=603 ps=603
 * stimulus monitor, one unit of the sink
-XNSM XM SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XNSM XM SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
 XNCM IFEED VBC XM VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * sink cascode bias, a quarter of the DAC current so VBC tracks the code
-XPB SB PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=25 L=2 nf=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
+XPB SB PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=50 L=4 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XPCB VBC IDAC SB SB sky130_fd_pr__pfet_g5v0d10v5 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.6 ps=50.6
 * gm/ID 4.7 against the cascode's 15 puts about 0.25 V on the sink's drain
 XNB VBC VBC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

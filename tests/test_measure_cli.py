@@ -185,6 +185,43 @@ def test_mismatch_two_pulses_fail(tmp_path, capsys):
     fails(capsys, "mismatch", tmp_path, message="expected one cath phase, found 2")
 
 
+# core
+
+def write_core(path, cath, anod, idac=31e-6, columns=("ie", "idac", "cath", "anod")):
+    # each phase opens 10 us away from its final value, which the last-40-us mean must skip
+    ie = Levels().at(CATH[0], 0.5 * cath).at(CATH[0] + 10e-6, cath).at(CATH[1], 0.0)
+    ie.at(ANOD[0], 2 * anod).at(ANOD[0] + 10e-6, anod).at(ANOD[1], 0.0)
+    signals = {"ie": ie, "idac": Levels().at(5e-6, idac),
+               "cath": logic(CATH), "anod": logic(ANOD)}
+    write(path / "core.txt", 130e-6, {name: signals[name] for name in columns})
+
+
+@pytest.mark.parametrize("cath, anod", [(313.1e-6, -303.8e-6), (303.8e-6, -313.1e-6)])
+def test_core(tmp_path, capsys, cath, anod):
+    write_core(tmp_path, cath, anod)
+    code, out, err = run(capsys, "core", tmp_path)
+    assert code == 0, err
+    expected = [100 * (cath / 310e-6 - 1), 100 * (-anod / 310e-6 - 1)]
+    assert values(out, "ierr_pct") == pytest.approx(expected, abs=2e-3)
+
+
+def test_core_follows_idac(tmp_path, capsys):
+    write_core(tmp_path, 310e-6, -310e-6, idac=15.5e-6)
+    code, out, err = run(capsys, "core", tmp_path)
+    assert code == 0, err
+    assert values(out, "ierr_pct") == pytest.approx([100.0, 100.0], abs=2e-3)
+
+
+def test_core_reversed_current_fails(tmp_path, capsys):
+    write_core(tmp_path, -310e-6, 310e-6)
+    fails(capsys, "core", tmp_path, message="must both be positive")
+
+
+def test_core_missing_idac_fails(tmp_path, capsys):
+    write_core(tmp_path, 310e-6, -310e-6, columns=("ie", "cath", "anod"))
+    fails(capsys, "core", tmp_path, message="idac")
+
+
 # linearity
 
 def write_linearity(path, cath_currents, anod_currents=None, codes=None):

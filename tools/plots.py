@@ -65,12 +65,12 @@ class Runs:
         return dict(sorted(found.items(), key=lambda item: (item[0] != "tt", item[0])))
 
     def view(self):
+        # signoff names a schematic netlist CELL.schematic.spice and an extracted one CELL.spice
         views = set()
         for folder in self.folders:
             for netlist in (folder.parent / "netlists").glob("*.spice"):
                 parts = netlist.name.split(".")
-                if len(parts) == 3:
-                    views.add(parts[1])
+                views.add(parts[1] if len(parts) == 3 else "extracted")
         if not views:
             return "netlists of unknown view"
         return " and ".join(sorted(views)) + " netlists"
