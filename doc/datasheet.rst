@@ -156,9 +156,8 @@ In the lead, the gap and the trail the source runs into the dummy path,
 which ends in the sink diode, so the rail's load and the sink's bias are
 already those of the phase when it starts. While SHORT is asserted, one DAC
 unit (the idle unit) keeps 1 uA in PM2, so the source gate PG rests at its
-code-1 bias. Between pulses the channel therefore draws about 11 uA from
-V_INT beyond the regulator's own bias (1 uA in PM2 and 10 uA in PM9's dummy
-path).
+code-1 bias. This costs about 11 uA between pulses (1 uA in PM2 and 10 uA
+in PM9's dummy path).
 
 .. list-table:: Sequencer ports
    :header-rows: 1
@@ -203,11 +202,13 @@ path).
 Electrical characteristics
 --------------------------
 
-The figures come from one whole run of ``signoff run signoff/channel.toml``
-on the schematic netlists with estimated wire loads. None comes from an
-extracted layout or from the model. Each cell is the worst value at its
-corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, 0 C, passives high) and
-fast_hot (ff, 5.5 V, 70 C, passives low).
+The figures come from the whole ``signoff run`` of signoff/channel.toml and
+signoff/core.toml in the last clean-clone run of ``.ci/run``. Every bench
+simulates the drawn core's extracted netlist (Magic, capacitance only) with
+the schematic netlists of the DAC, the regulator and the level shifters,
+which keep their estimated wire loads. None comes from the model. Each cell
+is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5 V,
+0 C, passives high) and fast_hot (ff, 5.5 V, 70 C, passives low).
 
 .. list-table::
    :header-rows: 1
@@ -220,78 +221,140 @@ fast_hot (ff, 5.5 V, 70 C, passives low).
      - Limit
    * - Phase current change over load
      - code 31, 0 to 7 kOhm, against 3.5 kOhm
-     - -2.20 to +0.67 %
-     - -1.97 to +0.52 %
-     - -2.49 to +0.73 %
+     - -2.25 to +0.60 %
+     - -2.02 to +0.43 %
+     - -2.53 to +0.68 %
      - ±5 %
    * - V_INT in a phase
      - code 31, 1 kOhm
-     - 2.14 V
-     - 2.14 V
-     - 2.14 V
+     - 2.13 V
+     - 2.13 V
+     - 2.13 V
      - 2.6 V max
    * - Settling to 5 %
      - code 31, 7 kOhm, from rest
-     - 0.87 us
-     - 0.96 us
-     - 0.80 us
+     - 1.06 us
+     - 1.12 us
+     - 0.99 us
      - 10 us max
    * - Phase mismatch
-     - code 31, 3.5 kOhm, mean ± 3 sigma, 30 samples
-     - -0.65 to +0.35 %
-     -
-     -
+     - code 31, 0 to 7 kOhm (seven loads), mean ± 3 sigma, 30 samples
+     - -0.64 to +0.58 %
+     - -0.64 to +0.54 %
+     - -0.70 to +0.58 %
      - ±1.5 %
    * - DNL, INL
      - codes 1 to 31, 3.5 kOhm, end-point fit
-     - 0.021, 0.14 LSB
-     - 0.018, 0.14 LSB
+     - 0.019, 0.14 LSB
+     - 0.017, 0.13 LSB
      - 0.023, 0.14 LSB
      - 0.5, 1 LSB max
    * - Loop phase margin
      - code 31, 0 and 7 kOhm
-     - 64.7 deg
-     - 67.6 deg
-     - 62.5 deg
+     - 80.5 deg
+     - 84.3 deg
+     - 75.7 deg
      - 50 deg min
    * - Start-up time
      - 5 V ramp in 10 us, V_INT to 2 % of rest
      - 14.1 us
      - 14.3 us
-     - 13.6 us
+     - 13.8 us
      - 50 us max
    * - Stray charge at power-up
      - sequencer in reset, 1 kOhm
-     - 0.15 pC
-     - 0.05 pC
-     - 0.14 pC
+     - 0.60 pC
+     - 0.92 pC
+     - 0.17 pC
      - 10 pC max
    * - Supply current, stimulus excluded
      - code 31, 3.5 kOhm, in a phase
-     - 91.9 uA
+     - 91.8 uA
      - -
      - -
      - 250 uA max
    * - Charge per phase
      - codes 31 and 16, 3.5 kOhm, 50 us, sequencer in the loop
-     - -1.20 to -0.44 %
-     - -1.36 to -0.59 %
-     - -1.02 to -0.29 %
+     - -1.21 to -0.52 %
+     - -1.36 to -0.67 %
+     - -1.06 to -0.37 %
      - ±3 % (tt), ±10 %
+   * - Core current alone
+     - 31 uA from IDAC, V_INT held high, 3.5 kOhm
+     - CORE_TT
+     - CORE_SS
+     - CORE_FF
+     - ±3 %
+   * - Light-load monitor difference (PM7 over the stimulus monitor)
+     - code 31, 1 kOhm, V_INT at rest
+     - +0.023 uA
+     - +0.020 uA
+     - +0.030 uA
+     - ±0.1 uA (own row)
 
-V_INT rests at 2.1 V between pulses and reaches about 3.4 V in a phase
-into 7 kOhm. Transients of V_INT of a few hundred mV, lasting about 1 us,
-follow the phase edges (up to 0.25 V above the settled value at the anodic
-start, slow_cold), while the sink and its monitor turn on after the
-reference monitor. They cost no headroom, because the source is a current
-source, and their charge error is part of the charge-per-phase figures.
+The phase mismatch is worst where the cathodic phase runs on the loop and
+the anodic phase still on its own source, between about 2 and 2.5 kOhm. The
+same 30 seeds at every 250 Ohm from 0 to 7 kOhm (``make sweep``,
+runs/mismatch_sweep.md, extracted core) find no load worse than the row's
+points: -0.68 % at 2.25 kOhm (tt), -0.64 % at 2 kOhm (slow_cold) and -0.70 %
+at 2.5 kOhm (fast_hot). The kit models mismatch mostly through voff and
+nfactor, so these figures understate the mismatch of strongly inverted
+devices.
+
+Low codes and idle current
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One pulse at each code into 3.5 kOhm (``make low-codes``,
+runs/low_codes.md, extracted core) gives these charge errors per phase,
+cathodic and anodic. The low codes lose charge at the phase start, while the
+cascode gates swing and the DAC's current recharges IDAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 1
+     - -4.03, -3.05 %
+     - -4.95, -4.16 %
+     - -3.31, -2.53 %
+   * - 2
+     - -2.05, -1.58 %
+     - -2.76, -2.32 %
+     - -1.53, -1.14 %
+   * - 3
+     - -1.50, -1.17 %
+     - -1.99, -1.72 %
+     - -1.09, -0.77 %
+   * - 31
+     - -1.22, -0.95 %
+     - -1.37, -1.12 %
+     - -1.07, -0.76 %
+
+V_INT peaks at 2.13 to 2.16 V in a code-1 pulse. Between pulses the channel
+draws 33.4 uA from VDDH at tt (the same run). By design about 11 uA of it
+is the idle unit's: 1 uA in PM2 and 10 uA in PM9's dummy path.
+
+Crossings
+~~~~~~~~~
+
+The core, sinkdc, stability, startup, settle, load and linearity benches
+were run once at six crossings of the specification's ranges (``make
+crossings``, runs/crossings.md, extracted core): ss at 0 C and 4.5 V with
+nominal passives, ff at 70 C and 4.5 V, ss with passives low and ff with
+passives high, each at 4.5 and 5.5 V. Every row is met there. The worst
+current error is -2.85 % (ss, passives low), the lowest phase margin
+75.2 deg (ff, 4.5 V) and the largest stray charge 1.06 pC.
 
 Curves
 ------
 
-The curves come from the same run (schematic, corners tt, slow_cold and
-fast_hot) and are made by ``python3 tools/plots.py build/signoff/channel/spec
-doc/plots``.
+The curves come from the same clean-clone run (extracted core, corners tt,
+slow_cold and fast_hot) and are made by ``python3 tools/plots.py
+build/signoff/channel/spec doc/plots``. The layout plot is made from the
+GDS by ``make plots``.
 
 .. image:: plots/channel.png
 
@@ -312,3 +375,7 @@ Loop gain of the regulator with the dI path closed, at 0 and 7 kOhm
 
 DNL and INL of the delivered current against code at 3.5 kOhm (linearity
 bench).
+
+.. image:: plots/core_layout.png
+
+The drawn core, 203 x 678 um, turned a quarter turn (doc/layout.rst).

@@ -499,10 +499,14 @@ def build(devices):
         ys = [tracks[net] for _, tracks, _ in channels if net in tracks]
         rect(cell, MET2, x - SPINE / 2, min(ys) - 0.3, x + SPINE / 2, max(ys) + 0.3)
 
-    # every port labelled on its first track, over the spine
+    # every port labelled on its first track, over the spine. A port that no device
+    # reaches still gets its pin, on a stub below the rows, so that LVS can match it
+    for k, port in enumerate(port for port in ports if port not in spine_x):
+        x = snap(-SPINE_TO_ROWS - (len(spine_x) + k) * SPINE_PITCH)
+        rect(cell, MET3, x - TRACK_MIN / 2, -CHANNEL_END - TRACK / 2, x + TRACK_MIN / 2, -CHANNEL_END + TRACK / 2)
+        spine_x[port] = x
+        channels.append(("stub", {port: -CHANNEL_END}, []))
     for port in ports:
-        if port not in spine_x:
-            raise SystemExit(f"port {port} has no terminal in the layout")
         track_y = next(tracks[port] for _, tracks, _ in channels if port in tracks)
         x = spine_x[port]
         rect(cell, MET3_PIN, x - 0.2, track_y - TRACK / 2, x + 0.2, track_y + TRACK / 2)

@@ -26,63 +26,83 @@ kept.
             ^ FB              ^ TAIL (k dI)                                   v
             |                 |                      [ cuastim_hbridge: cascoded PMOS  ]--> CH
       [ cuastim_error_mirror ] <---- IFEED --------- [ sources x10 (PM5, PM9), PM2 and ]--> REF
-                                                     [ PM7 x1, dummy path, shared sink ]
- IREF --> [ cuastim_dac ] ---- IDAC ---------------> [ with its x1/10 monitor, steering ]
- D[4:0]        | NBIAS (OTA tail)                    [ and BALEN switches              ]
-               +--> regulator                                 ^ V_INT-level controls
+                                                     [ PM7 x1, dummy path into the     ]
+ IREF --> [ cuastim_dac ] ---- IDAC ---------------> [ shared sink with its x1/10      ]
+ D[4:0]        | NBIAS (OTA tail)                    [ monitor, steering and BALEN     ]
+ SHORT (idle)  +--> regulator                                 ^ V_INT-level controls
  CATH, ANOD --> [ cuastim_level_shifter x2 ] -----------------+
  SHORT ---------------------------------------------------------> BALEN
 
  [ cuastim_sequencer, SystemVerilog on sky130_fd_sc_hd ] drives CATH, ANOD, SHORT and D[4:0]
 ```
 
-The H-bridge and the error mirror form `cuastim_core`, the part that will be
-drawn. `cuastim_channel` joins the five blocks with estimated wire loads.
+The H-bridge and the error mirror form `cuastim_core`, the drawn part. Its
+layout is made by a gdstk script and described in doc/layout.rst. Every
+channel bench simulates the core's extracted netlist (Magic, capacitance
+only) with the schematic netlists of the other blocks, which keep their
+estimated wire loads.
 
-| Cell | File |
-|---|---|
-| cuastim_dac | spice/cuastim_dac.spice |
-| cuastim_hbridge | spice/cuastim_hbridge.spice |
-| cuastim_error_mirror | spice/cuastim_error_mirror.spice |
-| cuastim_regulator | spice/cuastim_regulator.spice |
-| cuastim_level_shifter | spice/cuastim_level_shifter.spice |
-| cuastim_core | spice/cuastim_core.spice |
-| cuastim_channel | spice/cuastim_channel.spice |
-| cuastim_sequencer | rtl/cuastim_sequencer.sv |
+| Cell | Source | Layout |
+|---|---|---|
+| cuastim_dac | spice/cuastim_dac.spice | not drawn |
+| cuastim_hbridge | spice/cuastim_hbridge.spice | in cuastim_core |
+| cuastim_error_mirror | spice/cuastim_error_mirror.spice | in cuastim_core |
+| cuastim_core | spice/cuastim_core.spice | tools/layout_core.py, 203 x 678 um |
+| cuastim_regulator | spice/cuastim_regulator.spice | not drawn |
+| cuastim_level_shifter | spice/cuastim_level_shifter.spice | not drawn |
+| cuastim_channel | spice/cuastim_channel.spice | not drawn |
+| cuastim_sequencer | rtl/cuastim_sequencer.sv | not drawn |
+
+![cuastim_core as drawn](doc/plots/core_layout.png)
 
 ## Results
 
-All figures come from one whole run of `signoff run signoff/channel.toml`
-on the schematic netlists, with estimated wire loads and no extracted layout
-(SIGNOFF OPEN, every failure on the pending list). Each value is the worst
-at its corner. No figure comes from the model yet, and no row is judged on an
-extracted layout yet, although the specification asks for that on
-current_error, vint_1k and settling.
+The figures come from the whole `signoff run` of each configuration in the
+last clean-clone run of `.ci/run` (RESULTS_RUN). Rows marked extracted core
+simulate the channel with the core's extracted netlist and the schematic
+netlists of the blocks that are not drawn. signoff prints such rows as met
+"on the schematic", because not every block is drawn. Each value is the
+worst at its corner. No figure comes from the model yet.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| current_error | ±5 % | -2.20 % | -1.97 % | -2.49 % | load |
-| current_error_stretch | ±2 % (stretch) | -2.20 %, missed | -1.97 % | -2.49 %, missed | load |
-| vint_1k | ≤ 2.6 V | 2.14 V | 2.14 V | 2.14 V | load |
-| settling | ≤ 10 us | 0.87 us | 0.96 us | 0.80 us | settle |
-| phase_mismatch | ±1.5 %, mean ± 3 sigma of 30 samples | -0.65 % to +0.35 % | | | mismatch |
-| phase_mismatch_stretch | ±0.5 % (stretch) | -0.65 %, missed | | | mismatch |
-| dnl | ≤ 0.5 LSB | 0.021 LSB | 0.018 LSB | 0.023 LSB | linearity |
-| inl | ≤ 1 LSB | 0.14 LSB | 0.14 LSB | 0.14 LSB | linearity |
-| phase_margin | ≥ 50 deg | 64.7 deg | 67.6 deg | 62.5 deg | stability |
-| startup_time | ≤ 50 us | 14.1 us | 14.3 us | 13.6 us | startup |
-| startup_charge | ≤ 10 pC | 0.15 pC | 0.05 pC | 0.14 pC | startup |
-| supply_current | ≤ 250 uA, tt | 91.9 uA | | | supply |
-| pulse_typical | ±3 %, tt | -1.20 % | | | channel |
-| pulse | ±10 % | -1.20 % | -1.36 % | -1.02 % | channel |
-| sink_monitor_di | ≤ 0.1 uA (own row) | 0.031 uA | 0.030 uA | 0.036 uA | sinkdc |
-| model_agreement | ≤ 2 % | not built | | | |
-| sequencer_bench, sequencer_reset, flow_* | see signoff/channel.limits.toml | not built | | | |
+| Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| current_error | ±5 % | -2.25 % | -2.02 % | -2.53 % | load | extracted core |
+| current_error_stretch | ±2 % (stretch) | -2.25 %, missed | -2.02 %, missed | -2.53 %, missed | load | extracted core |
+| vint_1k | ≤ 2.6 V | 2.13 V | 2.13 V | 2.13 V | load | extracted core |
+| settling | ≤ 10 us | 1.06 us | 1.12 us | 0.99 us | settle | extracted core |
+| phase_mismatch | ±1.5 %, mean ± 3 sigma of 30 samples, 0 to 7 kOhm | -0.64 % to +0.58 % | -0.64 % to +0.54 % | -0.70 % to +0.58 % | mismatch | extracted core |
+| phase_mismatch_stretch | ±0.5 % (stretch) | missed | missed | missed | mismatch | extracted core |
+| dnl | ≤ 0.5 LSB | 0.019 LSB | 0.017 LSB | 0.023 LSB | linearity | extracted core |
+| inl | ≤ 1 LSB | 0.14 LSB | 0.13 LSB | 0.14 LSB | linearity | extracted core |
+| phase_margin | ≥ 50 deg | 80.5 deg | 84.3 deg | 75.7 deg | stability | extracted core |
+| startup_time | ≤ 50 us | 14.1 us | 14.3 us | 13.8 us | startup | extracted core |
+| startup_charge | ≤ 10 pC | 0.60 pC | 0.92 pC | 0.17 pC | startup | extracted core |
+| supply_current | ≤ 250 uA, tt | 91.8 uA | | | supply | extracted core |
+| pulse_typical | ±3 %, tt | -1.21 % | | | channel | extracted core |
+| pulse | ±10 % | -1.21 % | -1.36 % | -1.06 % | channel | extracted core |
+| sink_monitor_di | ±0.1 uA (own row) | +0.023 uA | +0.020 uA | +0.030 uA | sinkdc | extracted core |
+| core_current | ±3 % (signoff/core.toml) | CORE_TT | CORE_SS | CORE_FF | core | extracted core alone |
+| model_agreement | ≤ 2 % | not built | | | | |
+| sequencer_bench, sequencer_reset, flow_* | see signoff/channel.limits.toml | not built | | | | |
 
-The phase margin is the lower of 0 and 7 kOhm, which is 7 kOhm at every
-corner. The planted fault (tests/faults/dI_to_tail.patch) was caught by
-current_error in the same run. The whole run took 698 s of wall time on
-8 cores.
+The phase mismatch row runs its 30 seeds at 0, 2, 2.5, 2.75, 3, 3.5 and
+7 kOhm at every corner (630 runs). The phase margin is the lower of 0 and
+7 kOhm. The core configuration also has zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, and an LVS match. Three planted
+faults are caught: tests/faults/dI_to_tail.patch (the error mirror's output
+on the OTA tail) by current_error, and tests/faults/pm5_drain_on_pm9.patch
+(one PM5 unit's drain on PM9's node in the layout script) by LVS and by
+core_current, which reads +9.99 % and -9.93 % with it at tt.
+
+Outside CI, make targets record longer runs under runs/, each from its own
+logs (tools/record_runs.py), failures included:
+
+| Target | Record | What it runs |
+|---|---|---|
+| `make sweep` | runs/mismatch_sweep.md | the mismatch row's 30 seeds at every 250 Ohm from 0 to 7 kOhm at each corner (2610 runs); worst -0.70 % (fast_hot, 2.5 kOhm) |
+| `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every row met |
+| `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns |
+| `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 3 to 5 % short of charge |
 
 ## Use
 
@@ -90,19 +110,22 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for ngspice's d_cosim and runs the channel bench at typical with the sequencer in the loop, printing its figures |
-| `make check` | builds the gm/ID tables, runs the tests (pytest), then `signoff run` on each configuration in signoff/, then prints the open items of signoff/pending |
+| `make` | builds the sequencer for ngspice's d_cosim and the core's layout, and runs the channel bench at typical with the sequencer in the loop, printing its figures |
+| `make check` | builds the gm/ID tables, runs the tests (pytest), builds the sequencer and the layout, then `signoff run` on each configuration in signoff/, then prints the open items of signoff/pending |
 
-`.ci/run` installs the Python packages that the tests use and calls
-`make check`. Its last full run, on a clean clone with an empty HOME, took
-671 s of wall time on 8 cores and ended SIGNOFF OPEN with exit 0.
+`.ci/run` installs the Python packages that the project imports (pytest,
+numpy, matplotlib, gdstk) and calls `make check`. Its last full run, on a
+clean clone in a fresh virtual environment with an empty HOME, took
+CI_WALL s of wall time on 8 cores and ended SIGNOFF OPEN for the channel and
+SIGNOFF PASS for the core, with exit 0.
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and the Icarus shim (ivlng),
-Icarus Verilog, Python 3 with numpy and pytest, the SKY130 PDK under
-$PDK_ROOT, and `signoff`, the sign-off command installed on the machine.
-`signoff` runs the benches at the corners of signoff/channel.limits.toml and
-holds each figure to its row. Only SIGNOFF PASS on its last line is signed
-off. SIGNOFF OPEN means that everything that failed stands in signoff/pending
+Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy, matplotlib
+and gdstk, the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off
+command installed on the machine. `signoff` runs the benches at the corners
+of the locked limits files, extracts and checks the drawn core, and holds
+each figure to its row. Only SIGNOFF PASS on its last line is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending
 with its reason.
