@@ -281,9 +281,9 @@ is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5 V,
      - ±3 % (tt), ±10 %
    * - Core current alone
      - 31 uA from IDAC, V_INT held high, 3.5 kOhm
-     - CORE_TT
-     - CORE_SS
-     - CORE_FF
+     - +0.036 %
+     - +0.013 %
+     - +0.066 %
      - ±3 %
    * - Light-load monitor difference (PM7 over the stimulus monitor)
      - code 31, 1 kOhm, V_INT at rest

@@ -154,6 +154,17 @@ Extraction time
    and tap column (about 180,000 cuts) Magic's extraction took 91 s. The
    columns now carry a cut every 1 um, and extraction takes 7 s.
 
+Schematic fault after drawing
+   Once the channel benches took the core's extracted netlist, the planted
+   error-mirror fault (tests/faults/dI_to_tail.patch) changed only the
+   schematic, the GDS was not drawn again, and current_error still passed,
+   so the fault check failed in CI. The fault now redraws the core
+   (build = "make layout"). The layout script takes its nets from the
+   schematic, so the slip is drawn as a designer would draw it, and LVS
+   still matches. The patched schematic leaves FB with no device in the
+   core, and the script had refused a port that no device reaches. Such a
+   port now gets its pin on a stub below the rows.
+
 Sequencer and co-simulation
 ---------------------------
 

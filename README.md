@@ -58,7 +58,7 @@ estimated wire loads.
 ## Results
 
 The figures come from the whole `signoff run` of each configuration in the
-last clean-clone run of `.ci/run` (RESULTS_RUN). Rows marked extracted core
+last clean-clone run of `.ci/run` (the run whose wall time is given under Use). Rows marked extracted core
 simulate the channel with the core's extracted netlist and the schematic
 netlists of the blocks that are not drawn. signoff prints such rows as met
 "on the schematic", because not every block is drawn. Each value is the
@@ -81,7 +81,7 @@ worst at its corner. No figure comes from the model yet.
 | pulse_typical | ±3 %, tt | -1.21 % | | | channel | extracted core |
 | pulse | ±10 % | -1.21 % | -1.36 % | -1.06 % | channel | extracted core |
 | sink_monitor_di | ±0.1 uA (own row) | +0.023 uA | +0.020 uA | +0.030 uA | sinkdc | extracted core |
-| core_current | ±3 % (signoff/core.toml) | CORE_TT | CORE_SS | CORE_FF | core | extracted core alone |
+| core_current | ±3 % (signoff/core.toml) | +0.036 % | +0.013 % | +0.066 % | core | extracted core alone |
 | model_agreement | ≤ 2 % | not built | | | | |
 | sequencer_bench, sequencer_reset, flow_* | see signoff/channel.limits.toml | not built | | | | |
 
@@ -116,7 +116,7 @@ Two commands do all the set-up on a fresh machine:
 `.ci/run` installs the Python packages that the project imports (pytest,
 numpy, matplotlib, gdstk) and calls `make check`. Its last full run, on a
 clean clone in a fresh virtual environment with an empty HOME, took
-CI_WALL s of wall time on 8 cores and ended SIGNOFF OPEN for the channel and
+650 s of wall time on 8 cores and ended SIGNOFF OPEN for the channel and
 SIGNOFF PASS for the core, with exit 0.
 
 ## Tools
