@@ -58,8 +58,8 @@ estimated wire loads.
 ## Results
 
 The figures come from the whole `signoff run` of each configuration in the
-last clean-clone run of `.ci/run` (the run whose wall time is given under Use). Rows marked extracted core
-simulate the channel with the core's extracted netlist and the schematic
+last clean-clone run of `.ci/run`, whose wall time is given under Use. Rows
+marked extracted core simulate the channel with the core's extracted netlist and the schematic
 netlists of the blocks that are not drawn. signoff prints such rows as met
 "on the schematic", because not every block is drawn. Each value is the
 worst at its corner. No figure comes from the model yet.
@@ -88,7 +88,7 @@ worst at its corner. No figure comes from the model yet.
 The phase mismatch row runs its 30 seeds at 0, 2, 2.5, 2.75, 3, 3.5 and
 7 kOhm at every corner (630 runs). The phase margin is the lower of 0 and
 7 kOhm. The core configuration also has zero DRC errors in the kit's
-KLayout deck and in Magic's full rules, and an LVS match. Three planted
+KLayout deck and in Magic's full rules, and an LVS match. The planted
 faults are caught: tests/faults/dI_to_tail.patch (the error mirror's output
 on the OTA tail) by current_error, and tests/faults/pm5_drain_on_pm9.patch
 (one PM5 unit's drain on PM9's node in the layout script) by LVS and by
@@ -100,7 +100,7 @@ logs (tools/record_runs.py), failures included:
 | Target | Record | What it runs |
 |---|---|---|
 | `make sweep` | runs/mismatch_sweep.md | the mismatch row's 30 seeds at every 250 Ohm from 0 to 7 kOhm at each corner (2610 runs); worst -0.70 % (fast_hot, 2.5 kOhm) |
-| `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every row met |
+| `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every binding row met |
 | `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns |
 | `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 3 to 5 % short of charge |
 
