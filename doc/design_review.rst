@@ -9,7 +9,7 @@ voltage. The first build was then read again as netlists and runs (cases 9
 and 10), the revised matching plan was read by hand (cases 11 to 15), and
 the floorplan of the drawn core and the mismatch fix were read by a reviewer
 with no part in them while the first cut of the core was being drawn (cases
-L1 to L5), and each finding was applied before the layout was checked. Every case
+L1 to L5), and each finding was applied to the design and the drawn core. Every case
 held for the design or plan it was found in, and each is fixed in the design
 that was built. No limit was eased.
 
