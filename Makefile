@@ -36,6 +36,9 @@ pending:
 
 check: gmid test signoff pending
 
+clean:
+	rm -rf build
+
 # Records outside CI, each run logged under build/ and summarised under runs/.
 # A run that fails is recorded as it ended.
 

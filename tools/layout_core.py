@@ -501,8 +501,10 @@ def build(devices):
 
     # every port labelled on its first track, over the spine. A port that no device
     # reaches still gets its pin, on a stub below the rows, so that LVS can match it
-    for k, port in enumerate(port for port in ports if port not in spine_x):
-        x = snap(-SPINE_TO_ROWS - (len(spine_x) + k) * SPINE_PITCH)
+    unreached = [port for port in ports if port not in spine_x]
+    first = len(spine_x)
+    for k, port in enumerate(unreached):
+        x = snap(-SPINE_TO_ROWS - (first + k) * SPINE_PITCH)
         rect(cell, MET3, x - TRACK_MIN / 2, -CHANNEL_END - TRACK / 2, x + TRACK_MIN / 2, -CHANNEL_END + TRACK / 2)
         spine_x[port] = x
         channels.append(("stub", {port: -CHANNEL_END}, []))
