@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel rtl gmid layout plots test signoff pending check crossings sweep mismatch-step low-codes clean
+.PHONY: all channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step low-codes clean
 
 all: channel
 
@@ -11,6 +11,12 @@ rtl: build/rtl/cuastim_sequencer.vvp
 
 build/rtl/cuastim_sequencer.vvp: rtl/cuastim_sequencer.sv tools/build_rtl.sh
 	bash tools/build_rtl.sh
+
+model: build/model/cuastim_channel.osdi
+
+build/model/cuastim_channel.osdi: model/cuastim_channel.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
@@ -27,7 +33,7 @@ channel: rtl layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:

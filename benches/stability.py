@@ -13,26 +13,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cuastim_measure.spice import run_or_exit  # noqa: E402
+
 LOADS = (0, 7000)
 
 # electrode capacitor halfway through a 25 us phase at 310 uA into 100 nF
 CAP_MIDPHASE = 310e-6 * 25e-6 / 100e-9
-
-# ngspice prints these when the operating point was not found by gmin or
-# source stepping, or when a simulation stopped
-LOG_FAILURES = (
-    "transient op",
-    "transient operating point",
-    "gmin stepping failed",
-    "source stepping failed",
-    "no convergence",
-    "timestep too small",
-    "singular matrix",
-    "fatal",
-    "error:",
-    "could not find",
-    "unknown subckt",
-)
 
 
 class SplitError(ValueError):
@@ -147,24 +135,8 @@ wrdata stability_{load}.txt lg_db lg_deg
 
 
 def simulate(directory, load, header):
-    for name in (f"op_{load}.txt", f"stability_{load}.txt"):
-        (directory / name).unlink(missing_ok=True)
-    path = directory / f"stability_{load}.sp"
-    path.write_text(deck(load, header))
-    log = directory / f"stability_{load}.log"
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=directory,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    lowered = text.lower()
-    failures = [phrase for phrase in LOG_FAILURES if phrase in lowered]
-    if result.returncode != 0 or failures:
-        sys.stderr.write(text[-3000:])
-        reason = f"exit {result.returncode}" if result.returncode else ", ".join(failures)
-        sys.exit(f"stability: ngspice at {load} ohm failed ({reason}), see {log}")
-    for name in (f"op_{load}.txt", f"stability_{load}.txt"):
-        if not (directory / name).is_file():
-            sys.exit(f"stability: ngspice at {load} ohm wrote no {name}, see {log}")
+    outputs = [f"op_{load}.txt", f"stability_{load}.txt"]
+    run_or_exit("stability", directory, f"stability_{load}", deck(load, header), outputs)
 
 
 def main():

@@ -6,54 +6,17 @@ run with a message on stderr and a non-zero exit, before anything is printed.
 """
 
 import argparse
-import contextlib
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import MeasureError, figures
-from .phases import integral, mean_over, windows
+from .phases import integral, mean_over
+from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
+                      SOURCE_RATIO, STABILITY_LOADS, TAIL, about, phase_windows,
+                      code_currents, one_window, signed)
 from .wrdata import read
-
-# fixed so that 1.8 V logic at 1.62 to 1.98 V is read the same
-THRESHOLD = 0.8
-FULL_SCALE = 310e-6
-SOURCE_RATIO = 10
-LOADS = (0, 1000, 2000, 3500, 5000, 7000)
-REFERENCE_LOAD = 3500
-STABILITY_LOADS = (0, 7000)
-TAIL = 2e-6
-OP_CURRENT_TOLERANCE = 0.05
-
-
-@contextlib.contextmanager
-def _about(path):
-    """Name the file in any error raised below."""
-    try:
-        yield
-    except MeasureError as error:
-        if str(error).startswith(str(path)):
-            raise
-        raise MeasureError(f"{path}: {error}") from error
-
-
-def _windows(data, control, path):
-    with _about(f"{path}: {control}"):
-        return windows(data["time"], data[control], THRESHOLD)
-
-
-def one_window(data, control, path):
-    found = _windows(data, control, path)
-    if len(found) != 1:
-        raise MeasureError(f"{path}: expected one {control} phase, found {len(found)}")
-    return found[0]
-
-
-def signed(data, polarity):
-    # both polarities are measured in their own direction
-    return data["ie"] if polarity == "cath" else -data["ie"]
-
 
 def _load(directory, args):
     currents = {"cath": {}, "anod": {}}
@@ -63,7 +26,7 @@ def _load(directory, args):
         data = read(path, ["time", "ie", "vint", "cath", "anod"])
         for polarity in ("cath", "anod"):
             start, end = one_window(data, polarity, path)
-            with _about(path):
+            with about(path):
                 current = figures.phase_current(
                     data["time"], signed(data, polarity), start, end)
                 if load == 1000:
@@ -115,38 +78,9 @@ def _core(directory, args):
         start, end = one_window(data, polarity, path)
         current = figures.phase_current(data["time"], signed(data, polarity), start, end)
         reference = figures.phase_current(data["time"], data["idac"], start, end)
-        with _about(f"{path}: {polarity}"):
+        with about(f"{path}: {polarity}"):
             lines.append(("ierr_pct", figures.ratio_error_pct(current, reference, SOURCE_RATIO)))
     return lines
-
-
-def _decode(data, time):
-    code = 0
-    for bit in range(5):
-        if np.interp(time, data["time"], data[f"d{bit}"]) > THRESHOLD:
-            code |= 1 << bit
-    return code
-
-
-def code_currents(data, polarity, path):
-    """Phase currents of codes 1 to 31 in code order, or None with no such phase."""
-    found = _windows(data, polarity, path)
-    if not found:
-        return None
-    by_code = {}
-    for start, end in found:
-        code = _decode(data, (start + end) / 2)
-        if code == 0 or code in by_code:
-            raise MeasureError(
-                f"{path}: {polarity} phase at {start:.6g} s reads code {code}, "
-                "which is zero or already seen")
-        with _about(path):
-            by_code[code] = figures.phase_current(
-                data["time"], signed(data, polarity), start, end)
-    if sorted(by_code) != list(range(1, 32)):
-        missing = sorted(set(range(1, 32)) - set(by_code))
-        raise MeasureError(f"{path}: {polarity} phases lack codes {missing}")
-    return [by_code[code] for code in range(1, 32)]
 
 
 def _linearity(directory, args):
@@ -230,7 +164,7 @@ def _channel(directory, args):
     phases = sorted(
         [(start, end, polarity)
          for polarity in ("cath", "anod")
-         for start, end in _windows(data, polarity, path)])
+         for start, end in phase_windows(data, polarity, path)])
     if len(phases) != 2 * len(args.codes):
         raise MeasureError(
             f"{path}: found {len(phases)} phases for {len(args.codes)} pulses")
@@ -289,7 +223,7 @@ def main(argv=None):
 
     function, single_file = BENCHES[args.bench]
     try:
-        with _about(args.directory / (single_file or "")):
+        with about(args.directory / (single_file or "")):
             lines = function(args.directory, args)
     except MeasureError as error:
         print(f"cuastim_measure {args.bench}: {error}", file=sys.stderr)

@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from cuastim_measure import MeasureError, figures
-from cuastim_measure.__main__ import (LOADS, STABILITY_LOADS, code_currents, one_window,
+from cuastim_measure.channel import (LOADS, STABILITY_LOADS, code_currents, one_window,
                                       signed)
 from cuastim_measure.phases import mean_over
 from cuastim_measure.wrdata import read

@@ -1,0 +1,384 @@
+#!/usr/bin/env python3
+"""The channel's Verilog-A model against its transistors, full scale over 0 to 7 kOhm.
+
+Every parameter comes from block simulations at the corner that signoff
+gives, run here before the model. The DAC's full-scale output, the source
+ratios and the regulator's resistors are printed too.
+"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cuastim_measure import MeasureError, model as fit  # noqa: E402
+from cuastim_measure.channel import LOADS, THRESHOLD, one_window, signed  # noqa: E402
+from cuastim_measure.figures import phase_current  # noqa: E402
+from cuastim_measure.spice import run_or_exit  # noqa: E402
+from cuastim_measure.wrdata import read  # noqa: E402
+
+OSDI = ROOT / "build/model/cuastim_channel.osdi"
+VREF = 1.2
+CODE = 31
+
+# load on V_INT while the regulator is measured: the source, PM2 and PM7 at full scale
+REGULATOR_LOAD = 31e-6 * 12
+
+# the source's V_SD in the channel at light load, and the parked voltages
+V_SD0 = 1.0
+V_IFEED = 0.8
+V_FB = 1.2
+V_TAIL = 0.5
+
+TIMING = """\
+.param tshort=5u tcode={tshort+1u} tcath={tcode+4u} wphase=50u wgap=10u
+.param tanod={tcath+wphase+wgap} tend={tanod+wphase} edge=5n
+"""
+
+STIMULUS = """\
+VDDH vddh 0 {vdd}
+VDD18 vdd18 0 {vdd18}
+VCODE code 0 pwl(0 0 {tcode} 0 {tcode+edge} {vdd18} {tend+1u} {vdd18} {tend+1u+edge} 0)
+VCATH cath 0 pwl(0 0 {tcath} 0 {tcath+edge} {vdd18} {tcath+wphase} {vdd18} {tcath+wphase+edge} 0)
+VANOD anod 0 pwl(0 0 {tanod} 0 {tanod+edge} {vdd18} {tend} {vdd18} {tend+edge} 0)
+VSHORT short 0 pwl(0 {vdd18} {tshort} {vdd18} {tshort+edge} 0 {tend+2u} 0 {tend+2u+edge} {vdd18})
+
+* electrode
+* a zero resistor is clamped to 1e-12 ohm, so the shorted load is 1 mohm instead
+RE ref mid {max(rl, 1m)}
+VPROBE mid mid2 0
+CE mid2 ch 100n
+"""
+
+
+def supplies():
+    return """\
+VDDH vddh 0 {vdd}
+VDD18 vdd18 0 {vdd18}
+IREF 0 iref 10u
+RIREF iref 0 1G
+XDAC iref nbias idac_out vdd18 vdd18 vdd18 vdd18 vdd18 0 0 cuastim_dac
+"""
+
+
+def bridge_controls(v_int, phase):
+    on, off = ("cath", "anod") if phase == "cath" else ("anod", "cath")
+    return f"""\
+VINT vint 0 {v_int:.6g}
+E{on.upper()} {on} 0 vint 0 1
+V{on.upper()}B {on}b 0 0
+V{off.upper()} {off} 0 0
+E{off.upper()}B {off}b 0 vint 0 1
+VSHORT short 0 0
+VIFEED ifeed 0 {{vifeed}}
+VFB fb 0 {V_FB}
+VTAIL tail 0 {V_TAIL}
+XCORE vint vddh idac ch ref ifeed fb tail cath cathb anod anodb short 0 cuastim_core
+"""
+
+
+def regulator_deck(header, netlist):
+    return f"""\
+regulator against dI out of FB
+.include {header}
+.include {netlist}
+{supplies()}
+VREFS vref 0 {VREF}
+VDAC idac_out 0 1
+XREG vddh vref nbias fb tail vint 0 cuastim_regulator
+ILOAD vint 0 {REGULATOR_LOAD:.6g}
+IFB fb 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc IFB 0 8u 0.05u
+wrdata regulator.txt v(vint)
+.endc
+.end
+"""
+
+
+def source_deck(header, netlist, phase, v_int):
+    target = "ref" if phase == "cath" else "ch"
+    other = "ch" if phase == "cath" else "ref"
+    return f"""\
+{phase} source against V_SD at V_INT = {v_int:.4g} V
+.include {header}
+.include {netlist}
+.param vifeed=0
+{supplies()}
+VDAC idac idac_out 0
+{bridge_controls(v_int, phase)}
+VOUT {target} 0 0
+VOTHER {other} 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc VOUT 0 {v_int:.6g} 0.02
+let v_sd = {v_int:.6g} - v({target})
+let i_source = i(vout)
+let i_dac = i(vdac)
+let i_ref = i(vifeed)
+let v_idac = v(idac)
+wrdata source_{phase}.txt v_sd i_source i_dac i_ref v_idac
+.endc
+.end
+"""
+
+
+def dac_deck(header, netlist, v_idac):
+    return f"""\
+dac output against its voltage
+.include {header}
+.include {netlist}
+{supplies()}
+VDAC idac_out 0 {v_idac:.6g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc VDAC {v_idac:.6g} {v_idac + 2:.6g} 0.1
+let i_dac = -i(vdac)
+wrdata dac.txt i_dac
+.endc
+.end
+"""
+
+
+def sink_deck(header, netlist, v_int):
+    return f"""\
+sink voltage and monitor against the stimulus current
+.include {header}
+.include {netlist}
+.param vifeed={V_IFEED}
+{supplies()}
+VDAC idac idac_out 0
+{bridge_controls(v_int, "cath")}
+VOUT ref 0 {v_int - V_SD0 - 0.5:.6g}
+ICH 0 ch 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc ICH 0 400u 5u
+let i_monitor = -i(vifeed)
+wrdata sink.txt v(ch) i_monitor
+.endc
+.end
+"""
+
+
+def balen_deck(header, netlist, v_int):
+    return f"""\
+BALEN on resistance
+.include {header}
+.include {netlist}
+{supplies()}
+VDAC idac idac_out 0
+VINT vint 0 {v_int:.6g}
+VCATH cath 0 0
+ECATHB cathb 0 vint 0 1
+VANOD anod 0 0
+EANODB anodb 0 vint 0 1
+VSHORT short 0 {{vdd18}}
+VIFEED ifeed 0 {V_IFEED}
+VFB fb 0 {V_FB}
+VTAIL tail 0 {V_TAIL}
+XCORE vint vddh idac ch ref ifeed fb tail cath cathb anod anodb short 0 cuastim_core
+VCH ch 0 0.1
+VREFN ref 0 0.1
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let r_ch = 0.1 / -i(vch)
+let r_ref = 0.1 / -i(vrefn)
+wrdata balen.txt r_ch r_ref
+.endc
+.end
+"""
+
+
+def transistor_deck(header, netlist):
+    loads = " ".join(str(load) for load in LOADS)
+    return f"""\
+channel transistors, full scale over load
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/cuastim_channel.spice
+.param rl=3500 vref=1.2
+{TIMING}
+{STIMULUS}
+VREFS vref_src 0 {VREF}
+RREF vref_src vref 1k
+IREF 0 iref 10u
+RIREF iref 0 1G
+XDUT vddh vdd18 0 vref iref ch ref vint code code code code code cath anod short cuastim_channel
+
+.control
+save vint cath anod vprobe#branch
+set wr_singlescale
+set wr_vecnames
+foreach load {loads}
+  alterparam rl = $load
+  reset
+  tran 20n 126u
+  let ie = i(vprobe)
+  set file = transistors_{{$load}}.txt
+  wrdata $file ie vint cath anod
+end
+.endc
+.end
+"""
+
+
+def model_deck(parameters):
+    loads = " ".join(str(load) for load in LOADS)
+    values = " ".join(f"{name}={value:.8g}" for name, value in parameters.items()
+                      if name != "r_balen")
+    return f"""\
+channel model, full scale over load
+.param rl=3500
+.param vdd={os.environ.get("SIGNOFF_VDD", "5")} vdd18={os.environ.get("SIGNOFF_VDD18", "1.8")}
+{TIMING}
+{STIMULUS}
+NDUT vddh vint ch ref code code code code code cath anod 0 channel
+.model channel cuastim_channel {values}
+
+* BALEN
+SBC ch 0 short 0 balen
+SBR ref 0 short 0 balen
+.model balen sw vt={{vdd18/2}} vh=0.1 ron={parameters["r_balen"]:.6g} roff=1e12
+
+.control
+pre_osdi {OSDI}
+set wr_singlescale
+set wr_vecnames
+foreach load {loads}
+  alterparam rl = $load
+  reset
+  tran 20n 126u 0 50n
+  let ie = i(vprobe)
+  set file = model_{{$load}}.txt
+  wrdata $file ie vint cath anod
+end
+.endc
+.end
+"""
+
+
+def phase_currents(path):
+    data = read(path, ["time", "ie", "vint", "cath", "anod"])
+    currents = {}
+    for polarity in ("cath", "anod"):
+        start, end = one_window(data, polarity, path)
+        currents[polarity] = phase_current(data["time"], signed(data, polarity), start, end)
+    return currents
+
+
+def extract(directory, header, netlist, vdd):
+    run = lambda name, text, outputs: run_or_exit("model", directory, name, text, outputs)
+
+    run("regulator", regulator_deck(header, netlist), ["regulator.txt"])
+    data = read(directory / "regulator.txt", ["i-sweep", "v(vint)"])
+    regulator = fit.regulator(data["i-sweep"], data["v(vint)"], VREF, vdd)
+    v_int = regulator["v_rest"]
+
+    sources = {}
+    for phase in ("cath", "anod"):
+        run(f"source_{phase}", source_deck(header, netlist, phase, v_int), [f"source_{phase}.txt"])
+        sources[phase] = read(directory / f"source_{phase}.txt",
+                              ["v_sd", "i_source", "i_dac", "i_ref", "v_idac"])
+    cathodic = sources["cath"]
+    i_dac = float(cathodic["i_dac"][0])
+    k_ref = float(cathodic["i_ref"][0]) / i_dac
+    fits = {phase: fit.source(data["v_sd"], data["i_source"], float(data["i_dac"][0]), V_SD0)
+            for phase, data in sources.items()}
+
+    run("dac", dac_deck(header, netlist, float(cathodic["v_idac"][0])), ["dac.txt"])
+    data = read(directory / "dac.txt", ["v-sweep", "i_dac"])
+    slope, intercept = fit._line(data["v-sweep"], data["i_dac"], "dac")
+    lambda_dac = slope / (intercept + slope * data["v-sweep"][0])
+
+    run("sink", sink_deck(header, netlist, v_int), ["sink.txt"])
+    data = read(directory / "sink.txt", ["i-sweep", "v(ch)", "i_monitor"])
+    monitor = data["i_monitor"] - data["i_monitor"][0]
+    sink = fit.sink(data["i-sweep"], data["v(ch)"])
+    k_mon = fit.slope_ratio(data["i-sweep"], monitor)
+
+    run("balen", balen_deck(header, netlist, v_int), ["balen.txt"])
+    data = read(directory / "balen.txt", ["r_ch", "r_ref"])
+    r_balen = 0.5 * float(data["r_ch"][0] + data["r_ref"][0])
+
+    return {
+        "i_lsb": i_dac / CODE,
+        "lambda_dac": lambda_dac,
+        "v_int0": v_int,
+        "k_cath": fits["cath"]["ratio"],
+        "k_anod": fits["anod"]["ratio"],
+        "v_sd0": V_SD0,
+        "lambda": 0.5 * (fits["cath"]["lambda"] + fits["anod"]["lambda"]),
+        "v_knee": 0.5 * (fits["cath"]["v_knee"] + fits["anod"]["v_knee"]),
+        "k_ref": k_ref,
+        "k_mon": k_mon,
+        "vref": VREF,
+        "r1": regulator["r1"],
+        "r2": regulator["r2"],
+        "v_drop": regulator["v_drop"],
+        "v_t": sink["v_t"],
+        "beta": sink["beta"],
+        "r_balen": r_balen,
+    }
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    directory.mkdir(parents=True, exist_ok=True)
+    if not OSDI.is_file():
+        sys.exit(f"model: {OSDI} is missing, run 'make model' first")
+
+    try:
+        parameters = extract(directory, header, netlist, vdd)
+    except MeasureError as error:
+        sys.exit(f"model: {error}")
+    (directory / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
+
+    outputs = [f"model_{load}.txt" for load in LOADS]
+    run_or_exit("model", directory, "model", model_deck(parameters), outputs)
+    outputs = [f"transistors_{load}.txt" for load in LOADS]
+    run_or_exit("model", directory, "transistors", transistor_deck(header, netlist), outputs)
+
+    lines = []
+    try:
+        for load in LOADS:
+            model = phase_currents(directory / f"model_{load}.txt")
+            transistors = phase_currents(directory / f"transistors_{load}.txt")
+            for polarity in ("cath", "anod"):
+                error = fit.agreement_pct(model[polarity], transistors[polarity])
+                lines.append(f"err_pct = {error:.4f}")
+                sys.stderr.write(f"{load} ohm {polarity}: model {model[polarity] * 1e6:.3f} uA, "
+                                 f"transistors {transistors[polarity] * 1e6:.3f} uA\n")
+    except MeasureError as error:
+        sys.exit(f"model: {error}")
+
+    lines += [
+        f"dac_full_scale_ua = {parameters['i_lsb'] * CODE * 1e6:.4f}",
+        f"k_cath = {parameters['k_cath']:.5f}",
+        f"k_anod = {parameters['k_anod']:.5f}",
+        f"r1_mohm = {parameters['r1'] * 1e-6:.4f}",
+        f"r2_mohm = {parameters['r2'] * 1e-6:.4f}",
+    ]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

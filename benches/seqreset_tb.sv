@@ -1,0 +1,129 @@
+`timescale 1ns/1ps
+
+module seqreset_tb;
+
+    localparam int HALF_PERIOD = 500;
+    localparam int MAX_CYCLES = 64;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'bx;
+    logic       trigger = 1'b0;
+    logic [4:0] code = 5'd21;
+    logic [7:0] width_cath = 8'd3;
+    logic [7:0] width_gap = 8'd2;
+    logic [7:0] width_anod = 8'd3;
+    logic [7:0] width_short = 8'd3;
+    logic       cath, anod, short, busy;
+    logic [4:0] dac;
+
+    int unknown = 0;
+    int failures = 0;
+    string phase = "idle";
+
+    cuastim_sequencer dut (
+        .clk, .rst_n, .trigger, .code,
+        .width_cath, .width_gap, .width_anod, .width_short,
+        .cath, .anod, .short, .dac, .busy
+    );
+
+    always #HALF_PERIOD clk = ~clk;
+
+    task automatic count_unknown();
+        logic [8:0] outputs = {cath, anod, short, dac, busy};
+        for (int i = 0; i < 9; i++)
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+                unknown++;
+    endtask
+
+    // state from the outputs, with the previous state to tell apart equal patterns
+    task automatic observe();
+        string last = phase;
+        if (!busy && short && !cath && !anod && dac == 5'd0)
+            phase = "idle";
+        else if (busy && short && !cath && !anod && dac == 5'd0)
+            phase = "shorting";
+        else if (busy && cath && !anod && !short && dac != 5'd0)
+            phase = "cathodic";
+        else if (busy && anod && !cath && !short && dac != 5'd0)
+            phase = "anodic";
+        else if (busy && !cath && !anod && !short && dac == 5'd0)
+            phase = (last == "trail") ? "dead" : (last == "idle") ? "release" : "unknown";
+        else if (busy && !cath && !anod && !short && dac != 5'd0)
+            phase = (last == "release" || last == "lead") ? "lead"
+                  : (last == "cathodic" || last == "gap") ? "gap"
+                  : (last == "anodic") ? "trail" : "unknown";
+        else
+            phase = "unknown";
+    endtask
+
+    task automatic reset_in(input string target, input logic [7:0] short_cycles);
+        bit reached = 1'b0;
+
+        @(negedge clk);
+        width_short = short_cycles;
+        trigger = (target != "idle");
+        for (int cycle = 0; cycle < MAX_CYCLES && !reached; cycle++) begin
+            @(posedge clk);
+            #1;
+            observe();
+            if (busy)
+                trigger = 1'b0;
+            reached = (phase == target);
+        end
+        if (!reached) begin
+            failures++;
+            $display("failed: state %s not reached with short width %0d", target, short_cycles);
+            return;
+        end
+
+        // asynchronous reset between the clock edges
+        #200 rst_n = 1'b0;
+        trigger = 1'b0;
+        #1 count_unknown();
+        repeat (2) begin
+            @(posedge clk);
+            #1 count_unknown();
+        end
+
+        @(negedge clk);
+        rst_n = 1'b1;
+        phase = "idle";
+        repeat (3) begin
+            @(posedge clk);
+            #1 count_unknown();
+        end
+        $display("reset in %s with short width %0d", target, short_cycles);
+    endtask
+
+    initial begin
+        // reset from power-up, before any clock edge
+        #1 rst_n = 1'b0;
+        #1 count_unknown();
+        repeat (2) begin
+            @(posedge clk);
+            #1 count_unknown();
+        end
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (3) begin
+            @(posedge clk);
+            #1 count_unknown();
+        end
+
+        reset_in("idle", 3);
+        reset_in("release", 3);
+        reset_in("lead", 3);
+        reset_in("cathodic", 3);
+        reset_in("gap", 3);
+        reset_in("anodic", 3);
+        reset_in("trail", 3);
+        reset_in("dead", 3);
+        reset_in("shorting", 3);
+        reset_in("dead", 0);
+
+        if (failures == 0)
+            $display("unknown_outputs = %0d", unknown);
+        $finish;
+    end
+
+endmodule

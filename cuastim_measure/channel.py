@@ -1,0 +1,75 @@
+"""Constants and phase helpers shared by the channel's measurements and plots."""
+
+import contextlib
+
+import numpy as np
+
+from . import MeasureError, figures
+from .phases import windows
+
+# fixed so that 1.8 V logic at 1.62 to 1.98 V is read the same
+THRESHOLD = 0.8
+FULL_SCALE = 310e-6
+SOURCE_RATIO = 10
+LOADS = (0, 1000, 2000, 3500, 5000, 7000)
+REFERENCE_LOAD = 3500
+STABILITY_LOADS = (0, 7000)
+TAIL = 2e-6
+OP_CURRENT_TOLERANCE = 0.05
+
+
+@contextlib.contextmanager
+def about(path):
+    """Name the file in any error raised below."""
+    try:
+        yield
+    except MeasureError as error:
+        if str(error).startswith(str(path)):
+            raise
+        raise MeasureError(f"{path}: {error}") from error
+
+
+def phase_windows(data, control, path):
+    with about(f"{path}: {control}"):
+        return windows(data["time"], data[control], THRESHOLD)
+
+
+def one_window(data, control, path):
+    found = phase_windows(data, control, path)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: expected one {control} phase, found {len(found)}")
+    return found[0]
+
+
+def signed(data, polarity):
+    # both polarities are measured in their own direction
+    return data["ie"] if polarity == "cath" else -data["ie"]
+
+
+def _decode(data, time):
+    code = 0
+    for bit in range(5):
+        if np.interp(time, data["time"], data[f"d{bit}"]) > THRESHOLD:
+            code |= 1 << bit
+    return code
+
+
+def code_currents(data, polarity, path):
+    """Phase currents of codes 1 to 31 in code order, or None with no such phase."""
+    found = phase_windows(data, polarity, path)
+    if not found:
+        return None
+    by_code = {}
+    for start, end in found:
+        code = _decode(data, (start + end) / 2)
+        if code == 0 or code in by_code:
+            raise MeasureError(
+                f"{path}: {polarity} phase at {start:.6g} s reads code {code}, "
+                "which is zero or already seen")
+        with about(path):
+            by_code[code] = figures.phase_current(
+                data["time"], signed(data, polarity), start, end)
+    if sorted(by_code) != list(range(1, 32)):
+        missing = sorted(set(range(1, 32)) - set(by_code))
+        raise MeasureError(f"{path}: {polarity} phases lack codes {missing}")
+    return [by_code[code] for code in range(1, 32)]

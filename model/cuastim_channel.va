@@ -1,0 +1,115 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS);
+    inout VDDH, VINT, CH, REF, VSS;
+    input D0, D1, D2, D3, D4, CATH, ANOD;
+    electrical VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS;
+
+    // logic inputs
+    parameter real vlogic = 0.9 from (0:inf);
+    parameter real vedge = 0.02 from (0:inf);
+
+    // dac, with its output conductance seen as a slope against V_INT
+    parameter real i_lsb = 1.0e-6 from (0:inf);
+    parameter real lambda_dac = 0.0;
+    parameter real v_int0 = 2.1 from (0:inf);
+
+    // sources, against the dac current and over the stack's V_SD
+    parameter real k_cath = 10.0 from (0:inf);
+    parameter real k_anod = 10.0 from (0:inf);
+    parameter real v_sd0 = 1.5 from (0:inf);
+    parameter real lambda = 0.0;
+    parameter real v_knee = 0.3 from (0:inf);
+
+    // monitors
+    parameter real k_ref = 1.0 from (0:inf);
+    parameter real k_mon = 10.0 from (0:inf);
+
+    // regulator
+    parameter real vref = 1.2 from (0:inf);
+    parameter real r1 = 1.15e6 from (0:inf);
+    parameter real r2 = 1.53e6 from (0:inf);
+    parameter real v_drop = 0.2 from [0:inf);
+    parameter real i_smooth = 1.0e-9 from (0:inf);
+    parameter real v_smooth = 0.01 from (0:inf);
+
+    // sink diode seen through its steering switch
+    parameter real v_t = 0.8;
+    parameter real beta = 0.03 from (0:inf);
+
+    parameter real gmin = 1.0e-12 from (0:inf);
+
+    real b0, b1, b2, b3, b4, cath, anod;
+    real i_dac, v_cath, v_anod, i_cath, i_anod, i_stim;
+    real d_i, v_loop, v_ceiling, v_sink;
+
+    analog function real bit;
+        input v, threshold, width;
+        real v, threshold, width;
+        bit = 0.5 * (1.0 + tanh((v - threshold) / width));
+    endfunction
+
+    // smooth max(x, 0) and min(a, b)
+    analog function real positive;
+        input x, scale;
+        real x, scale;
+        positive = 0.5 * (x + sqrt(x * x + scale * scale));
+    endfunction
+
+    analog function real smaller;
+        input a, b, scale;
+        real a, b, scale;
+        smaller = 0.5 * (a + b - sqrt((a - b) * (a - b) + scale * scale));
+    endfunction
+
+    // square-law triode edge of the cascoded source, 1 above v_knee
+    analog function real triode;
+        input v_sd, knee;
+        real v_sd, knee, x;
+        begin
+            x = v_sd / knee;
+            if (x <= 0.0)
+                triode = 0.0;
+            else if (x >= 1.0)
+                triode = 1.0;
+            else
+                triode = x * (2.0 - x);
+        end
+    endfunction
+
+    analog begin
+        b0 = bit(V(D0, VSS), vlogic, vedge);
+        b1 = bit(V(D1, VSS), vlogic, vedge);
+        b2 = bit(V(D2, VSS), vlogic, vedge);
+        b3 = bit(V(D3, VSS), vlogic, vedge);
+        b4 = bit(V(D4, VSS), vlogic, vedge);
+        cath = bit(V(CATH, VSS), vlogic, vedge);
+        anod = bit(V(ANOD, VSS), vlogic, vedge);
+
+        // dac
+        i_dac = i_lsb * (b0 + 2.0 * b1 + 4.0 * b2 + 8.0 * b3 + 16.0 * b4)
+                * (1.0 + lambda_dac * (V(VINT, VSS) - v_int0));
+
+        // sources: PM9 into REF, PM5 into CH
+        v_cath = V(VINT, REF);
+        v_anod = V(VINT, CH);
+        i_cath = cath * k_cath * i_dac * triode(v_cath, v_knee) * (1.0 + lambda * (v_cath - v_sd0));
+        i_anod = anod * k_anod * i_dac * triode(v_anod, v_knee) * (1.0 + lambda * (v_anod - v_sd0));
+        i_stim = i_cath + i_anod;
+        I(VINT, REF) <+ i_cath;
+        I(VINT, CH) <+ i_anod;
+
+        // regulator: PM7 against the stimulus monitor, out of FB
+        d_i = (cath + anod) * positive(k_ref * i_dac - i_stim / k_mon, i_smooth);
+        v_loop = vref * (1.0 + r1 / r2) + r1 * d_i;
+        v_ceiling = V(VDDH, VSS) - v_drop;
+        V(VINT, VSS) <+ smaller(v_loop, v_ceiling, v_smooth);
+
+        // shared sink, CH in the cathodic phase and REF in the anodic
+        v_sink = positive(V(CH, VSS) - v_t, v_smooth);
+        I(CH, VSS) <+ cath * 0.5 * beta * v_sink * v_sink + gmin * V(CH, VSS);
+        v_sink = positive(V(REF, VSS) - v_t, v_smooth);
+        I(REF, VSS) <+ anod * 0.5 * beta * v_sink * v_sink + gmin * V(REF, VSS);
+    end
+endmodule

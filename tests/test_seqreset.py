@@ -1,0 +1,69 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "cuastim_sequencer.sv"
+
+spec = importlib.util.spec_from_file_location("seqreset", ROOT / "benches" / "seqreset.py")
+seqreset = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(seqreset)
+
+
+def patched(directory, old, new):
+    source = RTL.read_text()
+    assert source.count(old) == 1, old
+    copy = directory / "cuastim_sequencer.sv"
+    copy.write_text(source.replace(old, new))
+    return copy
+
+
+def test_real_rtl_leaves_nothing_unknown(tmp_path):
+    output = seqreset.simulate(RTL, tmp_path)
+    assert seqreset.unknown_outputs(output) == 0
+    for state in ("idle", "release", "lead", "cathodic", "gap", "anodic",
+                  "trail", "dead", "shorting"):
+        assert f"reset in {state} with" in output
+    assert "reset in dead with short width 0" in output
+
+
+@pytest.mark.parametrize("line", ["dac   <= 5'd0;", "busy  <= 1'b0;"])
+def test_unreset_output_is_counted(tmp_path, line):
+    copy = patched(tmp_path, line, "")
+    assert seqreset.unknown_outputs(seqreset.simulate(copy, tmp_path)) > 0
+
+
+def test_synchronous_reset_is_counted(tmp_path):
+    old = ("    // outputs are decoded from the next state so that every port is a flop\n"
+           "    always_ff @(posedge clk or negedge rst_n) begin")
+    copy = patched(tmp_path, old, "    always_ff @(posedge clk) begin")
+    assert seqreset.unknown_outputs(seqreset.simulate(copy, tmp_path)) > 0
+
+
+def test_state_not_reached_fails(tmp_path):
+    copy = patched(tmp_path, "state_next = SHORTING;", "state_next = IDLE;")
+    output = seqreset.simulate(copy, tmp_path)
+    assert "failed: state shorting not reached" in output
+    with pytest.raises(seqreset.BenchError, match="shorting not reached"):
+        seqreset.unknown_outputs(output)
+
+
+def test_missing_count_fails():
+    with pytest.raises(seqreset.BenchError, match="one count line"):
+        seqreset.unknown_outputs("reset in idle with short width 3\n")
+    with pytest.raises(seqreset.BenchError, match="one count line"):
+        seqreset.unknown_outputs("unknown_outputs = 0\nunknown_outputs = 0\n")
+
+
+def test_compile_error_fails(tmp_path):
+    copy = patched(tmp_path, "endmodule", "")
+    with pytest.raises(seqreset.BenchError, match="iverilog failed"):
+        seqreset.simulate(copy, tmp_path)
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda tool: None)
+    with pytest.raises(seqreset.BenchError, match="not installed"):
+        seqreset.simulate(RTL, tmp_path)
