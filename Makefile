@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step low-codes clean
+.PHONY: all channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step low-codes train clean
 
 all: channel
 
@@ -105,3 +105,14 @@ low-codes: rtl layout
 
 build/low_codes/%.log:
 	$(call logged,$(SIGNOFF) sim crossings/channel.toml lowcode --corner $* --at code=$(LOW_CODES) --samples 0 -j $(JOBS) --out build/low_codes/$*)
+
+# 1000 pulses on the model, with its parameters and the mismatch row's worst at tt from this run
+TRAIN_PULSES := 1000
+
+train: rtl layout model
+	rm -rf build/train
+	$(SIGNOFF) sim signoff/channel.toml model --corner tt --out build/train/model
+	$(SIGNOFF) sim signoff/channel.toml mismatch --corner tt -j $(JOBS) --out build/train/mismatch
+	$(PYTHON) tools/pulse_train.py build/train/model/spec/model/tt build/train/mismatch/spec/values.csv \
+		--out build/train/run --pulses $(TRAIN_PULSES) --plot doc/plots/residual.png > build/train/record.md
+	cp build/train/record.md runs/pulse_train.md

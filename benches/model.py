@@ -15,8 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cuastim_measure import MeasureError, model as fit  # noqa: E402
-from cuastim_measure.channel import LOADS, THRESHOLD, one_window, signed  # noqa: E402
-from cuastim_measure.figures import phase_current  # noqa: E402
+from cuastim_measure.channel import LOADS, phase_currents  # noqa: E402
 from cuastim_measure.spice import run_or_exit  # noqa: E402
 from cuastim_measure.wrdata import read  # noqa: E402
 
@@ -271,15 +270,6 @@ end
 .endc
 .end
 """
-
-
-def phase_currents(path):
-    data = read(path, ["time", "ie", "vint", "cath", "anod"])
-    currents = {}
-    for polarity in ("cath", "anod"):
-        start, end = one_window(data, polarity, path)
-        currents[polarity] = phase_current(data["time"], signed(data, polarity), start, end)
-    return currents
 
 
 def extract(directory, header, netlist, vdd):

@@ -6,6 +6,7 @@ import numpy as np
 
 from . import MeasureError, figures
 from .phases import windows
+from .wrdata import read
 
 # fixed so that 1.8 V logic at 1.62 to 1.98 V is read the same
 THRESHOLD = 0.8
@@ -73,3 +74,15 @@ def code_currents(data, polarity, path):
         missing = sorted(set(range(1, 32)) - set(by_code))
         raise MeasureError(f"{path}: {polarity} phases lack codes {missing}")
     return [by_code[code] for code in range(1, 32)]
+
+
+def phase_currents(path, window=40e-6):
+    """Mean current of the one cathodic and one anodic phase in a wrdata file, each in its own direction."""
+    data = read(path, ["time", "ie", "cath", "anod"])
+    currents = {}
+    for polarity in ("cath", "anod"):
+        start, end = one_window(data, polarity, path)
+        with about(path):
+            currents[polarity] = figures.phase_current(
+                data["time"], signed(data, polarity), start, end, window)
+    return currents

@@ -31,7 +31,9 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
     parameter real r1 = 1.15e6 from (0:inf);
     parameter real r2 = 1.53e6 from (0:inf);
     parameter real v_drop = 0.2 from [0:inf);
-    parameter real i_smooth = 1.0e-9 from (0:inf);
+    parameter real t_loop = 0.5e-6 from (0:inf);
+    parameter real r_out = 1.0 from (0:inf);
+    parameter real i_smooth = 1.0e-8 from (0:inf);
     parameter real v_smooth = 0.01 from (0:inf);
 
     // sink diode seen through its steering switch
@@ -104,7 +106,9 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
         d_i = (cath + anod) * positive(k_ref * i_dac - i_stim / k_mon, i_smooth);
         v_loop = vref * (1.0 + r1 / r2) + r1 * d_i;
         v_ceiling = V(VDDH, VSS) - v_drop;
-        V(VINT, VSS) <+ smaller(v_loop, v_ceiling, v_smooth);
+        // the loop's settling as one lag, which also keeps V_INT off its own algebraic loop
+        I(VINT, VSS) <+ (V(VINT, VSS) - smaller(v_loop, v_ceiling, v_smooth)) / r_out
+                        + ddt(t_loop / r_out * V(VINT, VSS));
 
         // shared sink, CH in the cathodic phase and REF in the anodic
         v_sink = positive(V(CH, VSS) - v_t, v_smooth);

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from cuastim_measure import MeasureError, figures
 from cuastim_measure.channel import (LOADS, STABILITY_LOADS, code_currents, one_window,
-                                      signed)
+                                      phase_currents, signed)
 from cuastim_measure.phases import mean_over
 from cuastim_measure.wrdata import read
 
@@ -25,7 +25,7 @@ DPI = 80
 WINDOW = 40e-6
 CODES = range(1, 32)
 POLARITIES = {"cath": ("cathodic", "-"), "anod": ("anodic", "--")}
-BENCHES = ("channel", "load", "stability", "linearity")
+BENCHES = ("channel", "load", "stability", "linearity", "model")
 
 
 class Runs:
@@ -218,12 +218,43 @@ def linearity_plot(runs, path):
     return corners
 
 
+def model_plot(runs, path):
+    files = [f"{kind}_{load}.txt" for kind in ("model", "transistors") for load in LOADS]
+    corners = runs.complete("model", files)
+    if not corners:
+        return None
+    fig, (current, error) = figure("Verilog-A model against transistors, code 31", columns=2)
+    loads = np.array(LOADS) / 1e3
+    for corner, folder in corners.items():
+        model = [phase_currents(folder / f"model_{load}.txt") for load in LOADS]
+        transistors = [phase_currents(folder / f"transistors_{load}.txt") for load in LOADS]
+        for polarity, (label, style) in POLARITIES.items():
+            ours = np.array([entry[polarity] for entry in model])
+            theirs = np.array([entry[polarity] for entry in transistors])
+            colour = runs.colours[corner]
+            current.plot(loads, theirs * 1e6, style, marker="o", ms=3, color=colour,
+                         label=f"{corner} {label}")
+            current.plot(loads, ours * 1e6, style, marker="x", ms=4, lw=0, color=colour)
+            error.plot(loads, 100 * (ours - theirs) / theirs, style, marker="o", ms=3,
+                       color=colour)
+    current.set_ylabel("phase current (uA), o transistors, x model")
+    error.set_ylabel("model - transistors (%)")
+    for axis in (current, error):
+        axis.set_xlabel("R_E (kOhm)")
+        axis.grid(alpha=0.3)
+    current.legend(fontsize=7)
+    footnote(fig, runs, "model", corners, ", Verilog-A model with parameters from the same corner")
+    save(fig, path)
+    return corners
+
+
 # output -> (function, bench files it needs at a corner)
 PLOTS = {
     "channel.png": (channel_plot, "channel/CORNER/channel.txt and channel_drive.txt"),
     "load.png": (load_plot, "load/CORNER/load_R.txt for every R"),
     "loop.png": (loop_plot, "stability/CORNER/stability_0.txt and stability_7000.txt"),
     "linearity.png": (linearity_plot, "linearity/CORNER/linearity.txt"),
+    "model.png": (model_plot, "model/CORNER/model_R.txt and transistors_R.txt for every R"),
 }
 
 

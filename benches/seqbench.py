@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Self-checking bench of the sequencer RTL in d_cosim on Icarus, driving the channel model."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cuastim_measure import MeasureError  # noqa: E402
+from cuastim_measure.sequence import (  # noqa: E402
+    FIELDS, LEVEL, PERIOD, Settings, Stimulus, change_time, edge, end_time, phases,
+    reset_fall, reset_rise, run_checks)
+from cuastim_measure.spice import SimulationError, run, stage_sequencer  # noqa: E402
+
+OSDI = ROOT / "build/model/cuastim_channel.osdi"
+EDGE = 5e-9
+RESISTANCE = 1000
+CAPACITANCE = 100e-9
+
+# ngspice waits forever when Icarus can't open its file, and a good run takes
+# about ten seconds
+TIMEOUT_S = 300
+
+SHOWN_FAILURES = 20
+
+
+class Script:
+    """Stimulus built up cycle by cycle."""
+
+    def __init__(self, settings, reset_cycles=3):
+        self.cycle = reset_cycles + 2
+        self.stimulus = Stimulus(0, reset_cycles, [(-1, settings)])
+
+    def wait(self, cycles):
+        self.cycle += cycles
+
+    def set(self, code, cath, gap, anod, short):
+        self.stimulus.settings.append((self.cycle, Settings(code, cath, gap, anod, short)))
+        self.wait(2)
+
+    def trigger(self, high=3):
+        """Rise now, and return the cycle at which a pulse would start."""
+        self.stimulus.triggers.append((self.cycle, self.cycle + high))
+        return self.cycle + 3
+
+    def fire(self, idle=6):
+        """Trigger a pulse with the present settings and wait until it is over."""
+        start = self.trigger()
+        settings = self.stimulus.settings[-1][1]
+        self.cycle = start + sum(length for _, length in phases(settings)) + idle
+        return start
+
+    def pulse(self, code, cath, gap, anod, short):
+        self.set(code, cath, gap, anod, short)
+        return self.fire()
+
+    def reset(self, cycles=2):
+        self.stimulus.resets.append((self.cycle, self.cycle + cycles - 1))
+        self.wait(cycles + 2)
+
+    def finish(self, idle=8):
+        self.stimulus.cycles = self.cycle + idle
+        self.stimulus.validate()
+        return self.stimulus
+
+
+def stimulus():
+    script = Script(Settings(0, 0, 0, 0, 0))
+
+    # width sets, from the smallest to the largest
+    script.pulse(31, 1, 0, 1, 0)
+    script.pulse(1, 1, 1, 1, 1)
+    script.pulse(31, 2, 0, 3, 1)
+    script.pulse(16, 5, 3, 2, 4)
+    script.pulse(21, 16, 1, 16, 8)
+    script.pulse(31, 50, 10, 50, 20)
+    script.pulse(3, 128, 2, 127, 128)
+    script.pulse(10, 255, 255, 255, 255)
+
+    # a zero phase width refuses the pulse
+    for widths in ((0, 2, 5, 3), (5, 2, 0, 3), (0, 0, 0, 0)):
+        script.set(20, *widths)
+        script.trigger()
+        script.wait(12)
+
+    # triggers in the lead, cathodic, anodic and last short cycle
+    script.set(12, 20, 2, 20, 5)
+    start = script.fire(idle=0)
+    for offset, high in ((2, 3), (10, 3), (30, 3), (51, 1)):
+        script.cycle = start + offset
+        script.trigger(high)
+    script.cycle = start + 60
+
+    # a trigger that rises in the anodic phase and falls after the pulse
+    start = script.trigger()
+    script.cycle = start + 33
+    script.trigger(high=30)
+    script.cycle = start + 70
+
+    # settings changed in the lead, anodic and short phases take effect at the next trigger
+    script.set(12, 10, 3, 12, 4)
+    start = script.trigger()
+    for offset, values in ((2, (27, 2, 1, 3, 1)), (22, (5, 0, 0, 0, 0)),
+                           (33, (27, 3, 2, 2, 2))):
+        script.cycle = start + offset
+        script.set(*values)
+    script.cycle = start + 45
+    script.fire()
+
+    # reset in every phase, then in idle
+    script.set(20, 3, 2, 3, 3)
+    for offset in (0, 2, 6, 8, 11, 13, 14, 16, 30):
+        start = script.trigger()
+        script.cycle = start + offset
+        script.reset()
+        script.wait(4)
+    script.fire()
+    return script.finish()
+
+
+def pwl(points):
+    """PWL text of (time, level) steps, each with a 5 ns edge."""
+    words, level = ["0", f"{points[0][1]:g}"], points[0][1]
+    for time, new in points[1:]:
+        if new != level:
+            words += [f"{time:.9g}", f"{level:g}", f"{time + EDGE:.9g}", f"{new:g}"]
+            level = new
+    return "pwl(" + " ".join(words) + ")"
+
+
+def sources(stimulus):
+    # the clock is a PWL because ngspice stepped 25 ns past some rising edges
+    # of a PULSE clock in this deck, so Icarus saw those edges late
+    words = ["0 0"]
+    for cycle in range(stimulus.cycles + 1):
+        rise = edge(cycle)
+        fall = rise + PERIOD / 2
+        words.append(f"+ {rise:.9g} 0 {rise + EDGE:.9g} {LEVEL} "
+                     f"{fall:.9g} {LEVEL} {fall + EDGE:.9g} 0")
+    lines = ["vclk clk 0 pwl(" + "\n".join(words) + ")"]
+
+    points = [(0.0, 0.0), (reset_rise(stimulus.reset_until), LEVEL)]
+    for fall, rise in stimulus.resets:
+        points += [(reset_fall(fall), 0.0), (reset_rise(rise), LEVEL)]
+    lines.append(f"vrst rst_n 0 {pwl(points)}")
+
+    points = [(0.0, 0.0)]
+    for rise, fall in stimulus.triggers:
+        points += [(change_time(rise), LEVEL), (change_time(fall), 0.0)]
+    lines.append(f"vtrigger trigger 0 {pwl(sorted(points))}")
+
+    widths = {"code": 5, "cath": 8, "gap": 8, "anod": 8, "short": 8}
+    for field in FIELDS:
+        for bit in range(widths[field]):
+            points = [(max(change_time(cycle), 0.0),
+                       LEVEL * ((getattr(value, field) >> bit) & 1))
+                      for cycle, value in stimulus.settings]
+            node = f"c{bit}" if field == "code" else f"w{field}{bit}"
+            lines.append(f"v{node} {node} 0 {pwl(points)}")
+    return "\n".join(lines)
+
+
+def deck(stimulus):
+    pins = " ".join([f"c{bit}" for bit in range(5)]
+                    + [f"w{field}{bit}" for field in FIELDS[1:] for bit in range(8)])
+    return f"""\
+sequencer on the channel model, self-checking
+.include seqmodel.inc
+
+vdd vddh 0 5
+{sources(stimulus)}
+
+xdut clk rst_n trigger {pins}
++ vddh vint ch ref 0 cath anod short d0 d1 d2 d3 d4 busy cuastim_seq_model
+.model cuastim_seq_channel cuastim_channel
+
+* electrode
+re ref mid {RESISTANCE}
+vprobe mid mid2 0
+ce mid2 ch {CAPACITANCE:g}
+
+.control
+set num_threads=1
+pre_osdi {OSDI}
+save cath anod short d0 d1 d2 d3 d4 busy vprobe#branch v.xdut.vpin_ch#branch v.xdut.vpin_ref#branch
+tran 20n {end_time(stimulus):.9g} 0 250n
+let ie = i(vprobe)
+let ich = i(v.xdut.vpin_ch)
+let iref = i(v.xdut.vpin_ref)
+set wr_singlescale
+set wr_vecnames
+wrdata seqbench.txt cath anod short d0 d1 d2 d3 d4 busy ie ich iref
+.endc
+.end
+"""
+
+
+def simulate(directory, stimulus):
+    """Write the deck and its stimulus in directory and run it."""
+    if not OSDI.is_file():
+        raise SimulationError(f"{OSDI} is missing, run 'make model' first")
+    stage_sequencer(directory)
+    (directory / "stimulus.json").write_text(stimulus.to_json())
+    run(directory, "seqbench", deck(stimulus), ["seqbench.txt"], timeout=TIMEOUT_S)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stimulus", type=Path,
+                        help="a stimulus.json to run in place of the bench's own")
+    arguments = parser.parse_args()
+    directory = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "seqbench")).resolve()
+    directory.mkdir(parents=True, exist_ok=True)
+    try:
+        if arguments.stimulus:
+            simulate(directory, Stimulus.load(arguments.stimulus))
+        else:
+            simulate(directory, stimulus())
+        checks = run_checks(directory / "stimulus.json", directory / "seqbench.txt")
+    except (SimulationError, MeasureError) as error:
+        sys.exit(f"seqbench: {error}")
+
+    failed = [check for check in checks if not check.passed]
+    for check in failed[:SHOWN_FAILURES]:
+        sys.stderr.write(f"failed: {check.name}: {check.detail}\n")
+    if len(failed) > SHOWN_FAILURES:
+        sys.stderr.write(f"failed: {len(failed) - SHOWN_FAILURES} more\n")
+    sys.stderr.write(f"seqbench made {len(checks)} checks\n")
+    print(f"failures = {len(failed)}")
+
+
+if __name__ == "__main__":
+    main()

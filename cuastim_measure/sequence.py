@@ -1,0 +1,450 @@
+"""Sequencer pins and electrode charge against a cycle reference written from the architecture."""
+
+import dataclasses
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from .phases import integral
+from .wrdata import read
+
+PERIOD = 1e-6
+FIRST_EDGE = 0.5e-6
+LEVEL = 1.8
+THRESHOLD = 0.9
+LEAD_CYCLES = 4
+
+# a mid-cycle level between these is neither a 0 nor a 1
+LOW_MAX = 0.3
+HIGH_MIN = 1.5
+
+# electrode current per code step, 1 uA DAC LSB times the 10:1 source
+STEP = 10e-6
+
+# a tenth of one cycle's charge, so one cycle too many or too few is plain
+CHARGE_TOLERANCE = 0.1
+
+# outputs settle within a few ns of an asynchronous reset
+RESET_SETTLE = 20e-9
+RESET_CURRENT = 1e-6
+
+COLUMNS = ("time", "cath", "anod", "short", "d0", "d1", "d2", "d3", "d4", "busy",
+           "ie", "ich", "iref")
+FIELDS = ("code", "cath", "gap", "anod", "short")
+
+
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    code: int
+    cath: int
+    gap: int
+    anod: int
+    short: int
+
+    def __str__(self):
+        return f"code {self.code}, widths {self.cath}/{self.gap}/{self.anod}/{self.short}"
+
+
+@dataclasses.dataclass
+class Stimulus:
+    """Pin changes in clock cycles.
+
+    Cycle n starts at the clock's rising edge at FIRST_EDGE + n * PERIOD.
+    Settings and trigger change half a cycle in, a reset falls a quarter
+    cycle in and rises three quarters in. rst_n is low from time zero until
+    three quarters into cycle reset_until.
+    """
+
+    cycles: int
+    reset_until: int
+    settings: list
+    triggers: list = dataclasses.field(default_factory=list)
+    resets: list = dataclasses.field(default_factory=list)
+
+    def to_json(self):
+        return json.dumps({
+            "cycles": self.cycles,
+            "reset_until": self.reset_until,
+            "settings": [[cycle, *dataclasses.astuple(value)] for cycle, value in self.settings],
+            "triggers": [list(pair) for pair in self.triggers],
+            "resets": [list(pair) for pair in self.resets],
+        }, indent=1) + "\n"
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise MeasureError(f"{path}: file not found")
+        try:
+            raw = json.loads(path.read_text())
+            stimulus = cls(
+                cycles=int(raw["cycles"]),
+                reset_until=int(raw["reset_until"]),
+                settings=[(int(row[0]), Settings(*(int(value) for value in row[1:])))
+                          for row in raw["settings"]],
+                triggers=[(int(rise), int(fall)) for rise, fall in raw["triggers"]],
+                resets=[(int(fall), int(rise)) for fall, rise in raw["resets"]],
+            )
+        except (ValueError, KeyError, TypeError) as error:
+            raise MeasureError(f"{path}: not a sequencer stimulus ({error})") from None
+        stimulus.validate(path)
+        return stimulus
+
+    def validate(self, where="stimulus"):
+        if not self.settings or self.settings[0][0] != -1:
+            raise MeasureError(f"{where}: the first settings must apply from time zero (cycle -1)")
+        cycles = [cycle for cycle, _ in self.settings]
+        if cycles != sorted(set(cycles)):
+            raise MeasureError(f"{where}: settings changes are not in cycle order")
+        for _, value in self.settings:
+            if not 0 <= value.code < 32 or not all(
+                    0 <= getattr(value, name) < 256 for name in FIELDS[1:]):
+                raise MeasureError(f"{where}: settings out of range ({value})")
+        previous = -1
+        for rise, fall in self.triggers:
+            if not previous < rise < fall <= self.cycles:
+                raise MeasureError(f"{where}: trigger {rise} to {fall} overlaps another "
+                                   "or lies outside the run")
+            previous = fall
+        previous = self.reset_until
+        for fall, rise in self.resets:
+            if not previous < fall <= rise < self.cycles:
+                raise MeasureError(f"{where}: reset {fall} to {rise} overlaps another "
+                                   "or lies outside the run")
+            previous = rise
+        if self.cycles <= self.reset_until:
+            raise MeasureError(f"{where}: the run ends inside the power-on reset")
+
+
+def edge(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def change_time(cycle):
+    return edge(cycle) + PERIOD / 2
+
+
+def reset_fall(cycle):
+    return edge(cycle) + PERIOD / 4
+
+
+def reset_rise(cycle):
+    return edge(cycle) + 3 * PERIOD / 4
+
+
+def end_time(stimulus):
+    return edge(stimulus.cycles)
+
+
+# expected pins
+@dataclasses.dataclass(frozen=True)
+class Pins:
+    cath: int
+    anod: int
+    short: int
+    dac: int
+    busy: int
+
+    def __str__(self):
+        return (f"cath {self.cath} anod {self.anod} short {self.short} "
+                f"dac {self.dac} busy {self.busy}")
+
+
+IDLE = Pins(0, 0, 1, 0, 0)
+
+
+def phases(settings):
+    """(name, cycles) of one pulse in order, a zero gap still taking one cycle."""
+    return [("release", 1), ("lead", LEAD_CYCLES), ("cathodic", settings.cath),
+            ("gap", max(settings.gap, 1)), ("anodic", settings.anod), ("trail", 1),
+            ("dead", 1), ("short", settings.short)]
+
+
+def phase_pins(name, code):
+    return {
+        "release": Pins(0, 0, 0, 0, 1),
+        "lead": Pins(0, 0, 0, code, 1),
+        "cathodic": Pins(1, 0, 0, code, 1),
+        "gap": Pins(0, 0, 0, code, 1),
+        "anodic": Pins(0, 1, 0, code, 1),
+        "trail": Pins(0, 0, 0, code, 1),
+        "dead": Pins(0, 0, 0, 0, 1),
+        "short": Pins(0, 0, 1, 0, 1),
+    }[name]
+
+
+@dataclasses.dataclass
+class Pulse:
+    number: int
+    start: int
+    settings: Settings
+    spans: list = dataclasses.field(default_factory=list)
+    cut: int = None
+
+    def __post_init__(self):
+        cycle = self.start
+        for name, length in phases(self.settings):
+            self.spans.append((name, cycle, cycle + length))
+            cycle += length
+
+    @property
+    def end(self):
+        """First cycle after the pulse."""
+        return self.spans[-1][2] if self.cut is None else self.cut
+
+    def span(self, name):
+        for phase, first, stop in self.spans:
+            if phase == name:
+                return first, stop
+        raise KeyError(name)
+
+    def pins(self, cycle):
+        for name, first, stop in self.spans:
+            if first <= cycle < stop:
+                return phase_pins(name, self.settings.code)
+        return None
+
+    def __str__(self):
+        return f"pulse {self.number} at cycle {self.start} ({self.settings})"
+
+
+@dataclasses.dataclass
+class Reference:
+    pins: list
+    pulses: list
+    refused: list
+    ignored: list
+    resets: list
+
+
+def reference(stimulus):
+    """Expected pins in every cycle, from the architecture's description of the sequencer.
+
+    The trigger passes two synchronising flops and an edge detect, so a rise
+    half a cycle into cycle k starts a pulse at cycle k + 3, if the sequencer
+    is idle in the cycle before and neither phase width is zero. Code and
+    widths are the values present at that edge.
+    """
+    stimulus.validate()
+    resets = [(0, stimulus.reset_until)] + list(stimulus.resets)
+
+    def in_reset(cycle):
+        return any(fall <= cycle <= rise for fall, rise in resets)
+
+    def reset_at_edge(cycle):
+        return cycle <= stimulus.reset_until or any(fall < cycle <= rise
+                                                   for fall, rise in stimulus.resets)
+
+    def trigger_at_edge(cycle):
+        return any(rise < cycle <= fall for rise, fall in stimulus.triggers)
+
+    def settings_at_edge(cycle):
+        return [value for changed, value in stimulus.settings if changed < cycle][-1]
+
+    pins, pulses, refused, ignored = [], [], [], []
+    meta = sync = last = False
+    active = None
+    for cycle in range(stimulus.cycles):
+        if reset_at_edge(cycle):
+            meta = sync = last = False
+            active = None
+        else:
+            # an edge seen as the pulse's last cycle ends is dropped, because
+            # the sequencer was not idle in the cycle before
+            if active is not None and active.end < cycle:
+                active = None
+            settings = settings_at_edge(cycle)
+            if sync and not last:
+                if active is not None:
+                    ignored.append((cycle, active))
+                elif settings.cath == 0 or settings.anod == 0:
+                    refused.append(cycle)
+                else:
+                    active = Pulse(len(pulses) + 1, cycle, settings)
+                    pulses.append(active)
+            meta, sync, last = trigger_at_edge(cycle), meta, sync
+
+        if in_reset(cycle):
+            if active is not None and active.pins(cycle) is not None:
+                active.cut = cycle
+            active = None
+            pins.append(IDLE)
+        elif active is not None and active.pins(cycle) is not None:
+            pins.append(active.pins(cycle))
+        else:
+            pins.append(IDLE)
+    return Reference(pins, pulses, refused, ignored, resets)
+
+
+# trace
+def read_trace(path, stimulus):
+    data = read(path, COLUMNS)
+    time = data["time"]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    if time[0] > 0 or time[-1] < end_time(stimulus) * (1 - 1e-9):
+        raise MeasureError(
+            f"{path}: data cover {time[0]:.6g} s to {time[-1]:.6g} s, "
+            f"the stimulus runs to {end_time(stimulus):.6g} s")
+    return data
+
+
+def sample(data, cycle):
+    """Pins half a cycle into the cycle, None for a level that is neither 0 nor 1."""
+    at = edge(cycle) + PERIOD / 2
+    levels = {name: float(np.interp(at, data["time"], data[name]))
+              for name in ("cath", "anod", "short", "busy", "d0", "d1", "d2", "d3", "d4")}
+    if any(LOW_MAX < level < HIGH_MIN for level in levels.values()):
+        return None
+    bit = {name: int(level > THRESHOLD) for name, level in levels.items()}
+    dac = sum(bit[f"d{index}"] << index for index in range(5))
+    return Pins(bit["cath"], bit["anod"], bit["short"], dac, bit["busy"])
+
+
+@dataclasses.dataclass
+class Check:
+    name: str
+    passed: bool
+    detail: str = ""
+
+
+def _cycles_check(name, cycles, expected, observed):
+    for cycle in cycles:
+        if observed[cycle] != expected[cycle]:
+            seen = "an unclear level" if observed[cycle] is None else observed[cycle]
+            return Check(name, False, f"cycle {cycle} reads {seen}, expected {expected[cycle]}")
+    return Check(name, True)
+
+
+def phase_charges(data, pulse):
+    """Cathodic and anodic charge, each in its own direction.
+
+    The windows reach half a cycle into the quiet cycles around each phase
+    and meet in the middle of the gap, so current one cycle early or late is
+    counted too.
+    """
+    gap_first, gap_stop = pulse.span("gap")
+    middle = (edge(gap_first) + edge(gap_stop)) / 2
+    start = edge(pulse.start) + PERIOD / 2
+    stop = edge(pulse.span("dead")[0]) + PERIOD / 2
+    cathodic = integral(data["time"], data["ie"], start, middle)
+    anodic = -integral(data["time"], data["ie"], middle, stop)
+    return cathodic, anodic
+
+
+def _window(data, name, start, stop):
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    return data[name][inside]
+
+
+def check(stimulus, data):
+    """Every check of the bench, in time order within each group."""
+    expected = reference(stimulus)
+    observed = [sample(data, cycle) for cycle in range(stimulus.cycles)]
+    checks = []
+
+    # pulses phase by phase
+    changes = [cycle for cycle, _ in stimulus.settings[1:]]
+    for pulse in expected.pulses:
+        for name, first, stop in pulse.spans:
+            stop = min(stop, pulse.end)
+            if stop > first:
+                checks.append(_cycles_check(f"{pulse} {name}", range(first, stop),
+                                            expected.pins, observed))
+        if any(pulse.start <= cycle < pulse.end for cycle in changes):
+            checks.append(_cycles_check(f"{pulse} latched settings",
+                                        range(pulse.start, pulse.end), expected.pins, observed))
+
+    # idle stretches
+    taken = set()
+    for pulse in expected.pulses:
+        taken.update(range(pulse.start, pulse.end))
+    for fall, rise in expected.resets:
+        taken.update(range(fall, rise + 1))
+    stretch = []
+    for cycle in range(stimulus.cycles + 1):
+        if cycle < stimulus.cycles and cycle not in taken:
+            stretch.append(cycle)
+        elif stretch:
+            checks.append(_cycles_check(f"idle from cycle {stretch[0]} to {stretch[-1]}",
+                                        stretch, expected.pins, observed))
+            stretch = []
+
+    # triggers that start nothing
+    starts = sorted(pulse.start for pulse in expected.pulses)
+    for cycle in expected.refused:
+        stop = min([start for start in starts if start > cycle] + [cycle + 10, stimulus.cycles])
+        checks.append(_cycles_check(f"refused trigger seen at cycle {cycle}",
+                                    range(cycle, stop), expected.pins, observed))
+    for cycle, pulse in expected.ignored:
+        stop = min([start for start in starts if start > cycle]
+                   + [pulse.end + 10, stimulus.cycles])
+        checks.append(_cycles_check(f"trigger seen at cycle {cycle} during {pulse}",
+                                    range(cycle, stop), expected.pins, observed))
+
+    # charge through the electrode
+    for pulse in expected.pulses:
+        if pulse.cut is not None:
+            continue
+        tolerance = CHARGE_TOLERANCE * max(pulse.settings.code, 1) * STEP * PERIOD
+        for polarity, charge in zip(("cathodic", "anodic"), phase_charges(data, pulse)):
+            width = getattr(pulse.settings, polarity[:4])
+            target = pulse.settings.code * STEP * width * PERIOD
+            error = charge - target
+            checks.append(Check(
+                f"{pulse} {polarity} charge", abs(error) <= tolerance,
+                f"{charge * 1e12:.1f} pC against {target * 1e12:.1f} pC, "
+                f"{error / (max(pulse.settings.code, 1) * STEP * PERIOD):+.2f} cycles"))
+
+    # resets
+    for number, (fall, rise) in enumerate(expected.resets):
+        start = (0.0 if number == 0 else reset_fall(fall)) + RESET_SETTLE
+        stop = reset_rise(rise)
+        label = "power-on reset" if number == 0 else f"reset at cycle {fall}"
+        for pulse in expected.pulses:
+            if pulse.cut == fall:
+                label += f" in the {phase_name(pulse, fall)} phase of pulse {pulse.number}"
+        levels = {name: _window(data, name, start, stop)
+                  for name in ("cath", "anod", "short", "busy", "d0", "d1", "d2", "d3", "d4")}
+        if not all(len(values) for values in levels.values()):
+            checks.append(Check(f"{label} pins", False, "no samples in the reset"))
+            checks.append(Check(f"{label} current", False, "no samples in the reset"))
+            continue
+        wrong = [name for name, values in levels.items()
+                 if (values.min() < HIGH_MIN if name == "short" else values.max() > LOW_MAX)]
+        checks.append(Check(f"{label} pins", not wrong,
+                            f"{', '.join(wrong)} not at the reset level" if wrong else ""))
+        currents = {name: np.abs(_window(data, name, start, stop)).max()
+                    for name in ("ich", "iref")}
+        worst = max(currents, key=currents.get)
+        checks.append(Check(f"{label} current", currents[worst] <= RESET_CURRENT,
+                            f"model current at {worst[1:].upper()} reaches "
+                            f"{currents[worst] * 1e6:.3f} uA"))
+
+    # whole run
+    high = {name: data[name] > THRESHOLD for name in ("cath", "anod", "short")}
+    dac = np.any([data[f"d{index}"] > THRESHOLD for index in range(5)], axis=0)
+    both = high["cath"] & high["anod"]
+    checks.append(Check("cath and anod never together", not both.any(),
+                        _first_time(data, both)))
+    overlap = high["short"] & dac
+    checks.append(Check("short never with a non-zero dac", not overlap.any(),
+                        _first_time(data, overlap)))
+    return checks
+
+
+def phase_name(pulse, cycle):
+    return next(name for name, first, stop in pulse.spans if first <= cycle < stop)
+
+
+def _first_time(data, flags):
+    if not flags.any():
+        return ""
+    return f"first at {data['time'][np.flatnonzero(flags)[0]] * 1e6:.4f} us"
+
+
+def run_checks(stimulus_path, trace_path):
+    stimulus = Stimulus.load(stimulus_path)
+    return check(stimulus, read_trace(trace_path, stimulus))
