@@ -204,8 +204,22 @@ wrdata balen.txt r_ch r_ref
 """
 
 
+def load_sweep(prefix, analysis):
+    """Control lines that run the analysis at each load, each from its own operating point."""
+    return f"""\
+set wr_singlescale
+set wr_vecnames
+foreach load {" ".join(str(load) for load in LOADS)}
+  alterparam rl = $load
+  reset
+  {analysis}
+  let ie = i(vprobe)
+  set file = {prefix}_{{$load}}.txt
+  wrdata $file ie vint cath anod
+end"""
+
+
 def transistor_deck(header, netlist):
-    loads = " ".join(str(load) for load in LOADS)
     return f"""\
 channel transistors, full scale over load
 .include {header}
@@ -222,23 +236,13 @@ XDUT vddh vdd18 0 vref iref ch ref vint code code code code code cath anod short
 
 .control
 save vint cath anod vprobe#branch
-set wr_singlescale
-set wr_vecnames
-foreach load {loads}
-  alterparam rl = $load
-  reset
-  tran 20n 126u
-  let ie = i(vprobe)
-  set file = transistors_{{$load}}.txt
-  wrdata $file ie vint cath anod
-end
+{load_sweep("transistors", "tran 20n 126u")}
 .endc
 .end
 """
 
 
 def model_deck(parameters):
-    loads = " ".join(str(load) for load in LOADS)
     values = " ".join(f"{name}={value:.8g}" for name, value in parameters.items()
                       if name != "r_balen")
     return f"""\
@@ -257,16 +261,7 @@ SBR ref 0 short 0 balen
 
 .control
 pre_osdi {OSDI}
-set wr_singlescale
-set wr_vecnames
-foreach load {loads}
-  alterparam rl = $load
-  reset
-  tran 20n 126u 0 50n
-  let ie = i(vprobe)
-  set file = model_{{$load}}.txt
-  wrdata $file ie vint cath anod
-end
+{load_sweep("model", "tran 20n 126u 0 50n")}
 .endc
 .end
 """

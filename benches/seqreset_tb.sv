@@ -56,6 +56,22 @@ module seqreset_tb;
             phase = "unknown";
     endtask
 
+    // outputs counted under reset, then after release at a falling edge
+    task automatic hold_and_release();
+        #1 count_unknown();
+        repeat (2) begin
+            @(posedge clk);
+            #1 count_unknown();
+        end
+        @(negedge clk);
+        rst_n = 1'b1;
+        phase = "idle";
+        repeat (3) begin
+            @(posedge clk);
+            #1 count_unknown();
+        end
+    endtask
+
     task automatic reset_in(input string target, input logic [7:0] short_cycles);
         bit reached = 1'b0;
 
@@ -79,36 +95,14 @@ module seqreset_tb;
         // asynchronous reset between the clock edges
         #200 rst_n = 1'b0;
         trigger = 1'b0;
-        #1 count_unknown();
-        repeat (2) begin
-            @(posedge clk);
-            #1 count_unknown();
-        end
-
-        @(negedge clk);
-        rst_n = 1'b1;
-        phase = "idle";
-        repeat (3) begin
-            @(posedge clk);
-            #1 count_unknown();
-        end
+        hold_and_release();
         $display("reset in %s with short width %0d", target, short_cycles);
     endtask
 
     initial begin
         // reset from power-up, before any clock edge
         #1 rst_n = 1'b0;
-        #1 count_unknown();
-        repeat (2) begin
-            @(posedge clk);
-            #1 count_unknown();
-        end
-        @(negedge clk);
-        rst_n = 1'b1;
-        repeat (3) begin
-            @(posedge clk);
-            #1 count_unknown();
-        end
+        hold_and_release();
 
         reset_in("idle", 3);
         reset_in("release", 3);

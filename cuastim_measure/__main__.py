@@ -70,14 +70,21 @@ def _mismatch(directory, args):
     return [("mismatch_pct", figures.mismatch_pct(cath, anod))]
 
 
+def _phase_means(data, path, other):
+    """(polarity, electrode current in its own direction, mean of other) over each phase's window."""
+    means = []
+    for polarity in ("cath", "anod"):
+        start, end = one_window(data, polarity, path)
+        current = figures.phase_current(data["time"], signed(data, polarity), start, end)
+        means.append((polarity, current, figures.phase_current(data["time"], data[other], start, end)))
+    return means
+
+
 def _core(directory, args):
     path = directory / "core.txt"
     data = read(path, ["time", "ie", "idac", "cath", "anod"])
     lines = []
-    for polarity in ("cath", "anod"):
-        start, end = one_window(data, polarity, path)
-        current = figures.phase_current(data["time"], signed(data, polarity), start, end)
-        reference = figures.phase_current(data["time"], data["idac"], start, end)
+    for polarity, current, reference in _phase_means(data, path, "idac"):
         with about(f"{path}: {polarity}"):
             lines.append(("ierr_pct", figures.ratio_error_pct(current, reference, SOURCE_RATIO)))
     return lines
@@ -148,13 +155,8 @@ def _startup(directory, args):
 def _supply(directory, args):
     path = directory / "supply.txt"
     data = read(path, ["time", "isupply", "ie", "cath", "anod"])
-    lines = []
-    for polarity in ("cath", "anod"):
-        start, end = one_window(data, polarity, path)
-        supply = figures.phase_current(data["time"], data["isupply"], start, end)
-        stimulus = figures.phase_current(data["time"], np.abs(data["ie"]), start, end)
-        lines.append(("iq_ua", (supply - stimulus) * 1e6))
-    return lines
+    return [("iq_ua", (supply - abs(stimulus)) * 1e6)
+            for _, stimulus, supply in _phase_means(data, path, "isupply")]
 
 
 def _channel(directory, args):

@@ -189,6 +189,48 @@ Missing co-simulation file
    build runs before any bench, and the channel bench's figures need both
    phases of both pulses, so such a run fails in the measurement.
 
+PULSE clock sampled late
+   With a PULSE clock, ngspice stepped about 25 ns past some 18 % of the
+   rising edges in the sequencer bench, so Icarus saw those edges late and
+   the phase charges carried errors of about 0.02 cycle. The sequencer bench
+   and the pulse train drive the clock from a PWL source, whose corners are
+   breakpoints. The channel bench keeps its PULSE clock, where the same
+   effect is about 2.5 ns.
+
+Co-simulation path outside signoff
+   The first pulse-train deck included benches/sequencer.inc as it stands.
+   Only signoff replaces $ROOT in the d_cosim arguments, so Icarus was asked
+   for a file that does not exist and ngspice waited forever. Decks run by
+   the project's own scripts copy the includes into their run folder with a
+   link to the RTL image (cuastim_measure/spice.py, stage_sequencer).
+
+Hold slack of the stock flow
+   With HOLD_SLACK_MARGIN = 0.1 ns the flow ended with 0.08 ns of hold slack
+   at the fast corner, with the 5 % derate and 0.25 ns of clock uncertainty.
+   The margin is 0.25 ns, and the hold slack is 0.24 ns.
+
+Behavioural model
+-----------------
+
+Sink with a series resistance
+   The first sink fit, v_t + sqrt(2 I / beta) + R I over 5 to 100 % of
+   400 uA, gave R = -178 Ohm at tt. The sink runs at gm/ID of about 11,
+   near moderate inversion, where the square law with a series resistance
+   does not hold. The fit now leaves out R, takes the steering switch's
+   drop into the square law, and uses 100 to 400 uA, where the high loads
+   put the sink. V_INT, the only figure that the sink's voltage reaches,
+   moves by a few millivolts with it.
+
+V_INT on its own algebraic loop
+   V_INT was first a voltage set by dI, which depends on the source's V_SD
+   and so on V_INT itself, with a loop gain of several hundred at the
+   source's triode edge. The pulse train stopped with a time step too small
+   at the end of a cathodic phase. V_INT now follows its target through a
+   first-order lag of 0.5 us (t_loop) behind 1 Ohm, which turns the loop
+   into a differential equation. The transistor loop settles in about 1 us,
+   and the model bench's means over the last 40 us of each phase moved by
+   less than 0.01 %.
+
 Recorded attempts at missed limits
 ----------------------------------
 
