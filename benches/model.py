@@ -92,6 +92,7 @@ ILOAD vint 0 {REGULATOR_LOAD:.6g}
 IFB fb 0 0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc IFB 0 8u 0.05u
@@ -116,6 +117,7 @@ VOUT {target} 0 0
 VOTHER {other} 0 0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc VOUT 0 {v_int:.6g} 0.02
@@ -139,6 +141,7 @@ dac output against its voltage
 VDAC idac_out 0 {v_idac:.6g}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc VDAC {v_idac:.6g} {v_idac + 2:.6g} 0.1
@@ -162,6 +165,7 @@ VOUT ref 0 {v_int - V_SD0 - 0.5:.6g}
 ICH 0 ch 0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc ICH 0 400u 5u
@@ -193,6 +197,7 @@ VCH ch 0 0.1
 VREFN ref 0 0.1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
@@ -235,6 +240,7 @@ RIREF iref 0 1G
 XDUT vddh vdd18 0 vref iref ch ref vint code code code code code cath anod short cuastim_channel
 
 .control
+set num_threads=1
 save vint cath anod vprobe#branch
 {load_sweep("transistors", "tran 20n 126u")}
 .endc
@@ -260,6 +266,7 @@ SBR ref 0 short 0 balen
 .model balen sw vt={{vdd18/2}} vh=0.1 ron={parameters["r_balen"]:.6g} roff=1e12
 
 .control
+set num_threads=1
 pre_osdi {OSDI}
 {load_sweep("model", "tran 20n 126u 0 50n")}
 .endc

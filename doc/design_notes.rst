@@ -231,6 +231,23 @@ V_INT on its own algebraic loop
    and the model bench's means over the last 40 us of each phase moved by
    less than 0.01 %.
 
+Source onset in the DAC fault run
+   The first whole CI run with the model failed the DAC fault entry for the
+   wrong reason. With one MSB unit missing, the model deck stopped with a
+   time step too small at 5 kOhm, 2.5 ns into the cathodic phase. The
+   source's triode edge was clamped to zero at V_SD = 0 with a slope of
+   2 / v_knee just above, and the control bits switched over 20 mV of a
+   5 ns edge. V_SD is now floored smoothly (over 10 mV) and the bits switch
+   over 0.1 V. The faulted, the three corners' and 60 randomly scaled
+   parameter sets (each extracted parameter within ±20 %) then ran clean.
+
+Floating electrode in the gap
+   Four of 30 scaled parameter sets crawled at 3 ns steps once a phase
+   ended, because CH and REF then float on the electrode with only 1 pS to
+   VSS. The model now holds each pin to VSS through 1 nS, which discharges
+   100 nF with a 200 s time constant. The same runs also hung without
+   ``set num_threads=1``, which every model deck now sets itself.
+
 Recorded attempts at missed limits
 ----------------------------------
 

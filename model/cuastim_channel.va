@@ -8,7 +8,7 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
 
     // logic inputs
     parameter real vlogic = 0.9 from (0:inf);
-    parameter real vedge = 0.02 from (0:inf);
+    parameter real vedge = 0.1 from (0:inf);
 
     // dac, with its output conductance seen as a slope against V_INT
     parameter real i_lsb = 1.0e-6 from (0:inf);
@@ -40,7 +40,7 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
     parameter real v_t = 0.8;
     parameter real beta = 0.03 from (0:inf);
 
-    parameter real gmin = 1.0e-12 from (0:inf);
+    parameter real gmin = 1.0e-9 from (0:inf);
 
     real b0, b1, b2, b3, b4, cath, anod;
     real i_dac, v_cath, v_anod, i_cath, i_anod, i_stim;
@@ -65,15 +65,14 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
         smaller = 0.5 * (a + b - sqrt((a - b) * (a - b) + scale * scale));
     endfunction
 
-    // square-law triode edge of the cascoded source, 1 above v_knee
+    // square-law triode edge of the cascoded source, 1 above v_knee.
+    // V_SD is floored smoothly at zero so that the current keeps a slope there.
     analog function real triode;
-        input v_sd, knee;
-        real v_sd, knee, x;
+        input v_sd, knee, scale;
+        real v_sd, knee, scale, x;
         begin
-            x = v_sd / knee;
-            if (x <= 0.0)
-                triode = 0.0;
-            else if (x >= 1.0)
+            x = 0.5 * (v_sd + sqrt(v_sd * v_sd + scale * scale)) / knee;
+            if (x >= 1.0)
                 triode = 1.0;
             else
                 triode = x * (2.0 - x);
@@ -96,8 +95,8 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
         // sources: PM9 into REF, PM5 into CH
         v_cath = V(VINT, REF);
         v_anod = V(VINT, CH);
-        i_cath = cath * k_cath * i_dac * triode(v_cath, v_knee) * (1.0 + lambda * (v_cath - v_sd0));
-        i_anod = anod * k_anod * i_dac * triode(v_anod, v_knee) * (1.0 + lambda * (v_anod - v_sd0));
+        i_cath = cath * k_cath * i_dac * triode(v_cath, v_knee, v_smooth) * (1.0 + lambda * (v_cath - v_sd0));
+        i_anod = anod * k_anod * i_dac * triode(v_anod, v_knee, v_smooth) * (1.0 + lambda * (v_anod - v_sd0));
         i_stim = i_cath + i_anod;
         I(VINT, REF) <+ i_cath;
         I(VINT, CH) <+ i_anod;
