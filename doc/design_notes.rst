@@ -239,7 +239,17 @@ Source onset in the DAC fault run
    2 / v_knee just above, and the control bits switched over 20 mV of a
    5 ns edge. V_SD is now floored smoothly (over 10 mV) and the bits switch
    over 0.1 V. The faulted, the three corners' and 60 randomly scaled
-   parameter sets (each extracted parameter within ±20 %) then ran clean.
+   parameter sets (each extracted parameter within ±20 %) then ran clean,
+   but the next CI run stopped the same way at slow_cold (node mid, 2.8 ns
+   into the phase) under signoff's ngspice settings, which the random sets
+   had been run without. Source and sink both scale with the phase bit, so
+   while it is small the electrode nodes have almost no conductance. The
+   phase bits now reach the source and the sink through a first-order edge
+   of 20 ns (t_edge), so the turn-on spans many time steps. 600 scaled sets
+   (within ±20 % and ±40 %, at the three corners' supplies and two crossed
+   ones, with signoff's .spiceinit) and the failing case run clean. The
+   random sets alone did not show the failure with the earlier model
+   either, so they bound the risk and do not exclude it.
 
 Floating electrode in the gap
    Four of 30 scaled parameter sets crawled at 3 ns steps once a phase

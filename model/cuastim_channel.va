@@ -5,10 +5,12 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
     inout VDDH, VINT, CH, REF, VSS;
     input D0, D1, D2, D3, D4, CATH, ANOD;
     electrical VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS;
+    electrical cath_on, anod_on;
 
     // logic inputs
     parameter real vlogic = 0.9 from (0:inf);
     parameter real vedge = 0.1 from (0:inf);
+    parameter real t_edge = 20.0e-9 from (0:inf);
 
     // dac, with its output conductance seen as a slope against V_INT
     parameter real i_lsb = 1.0e-6 from (0:inf);
@@ -85,8 +87,13 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
         b2 = bit(V(D2, VSS), vlogic, vedge);
         b3 = bit(V(D3, VSS), vlogic, vedge);
         b4 = bit(V(D4, VSS), vlogic, vedge);
-        cath = bit(V(CATH, VSS), vlogic, vedge);
-        anod = bit(V(ANOD, VSS), vlogic, vedge);
+
+        // phase controls through a first-order edge, so that the source and
+        // the sink turn on together over tens of nanoseconds, not within one step
+        I(cath_on) <+ V(cath_on) - bit(V(CATH, VSS), vlogic, vedge) + ddt(t_edge * V(cath_on));
+        I(anod_on) <+ V(anod_on) - bit(V(ANOD, VSS), vlogic, vedge) + ddt(t_edge * V(anod_on));
+        cath = V(cath_on);
+        anod = V(anod_on);
 
         // dac
         i_dac = i_lsb * (b0 + 2.0 * b1 + 4.0 * b2 + 8.0 * b3 + 16.0 * b4)
