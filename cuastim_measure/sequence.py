@@ -1,4 +1,4 @@
-"""Sequencer pins and electrode charge against a cycle reference written from the architecture."""
+"""Sequencer pins and electrode charge against a cycle reference from the documented phase order."""
 
 import dataclasses
 import json
@@ -220,7 +220,7 @@ class Reference:
 
 
 def reference(stimulus):
-    """Expected pins in every cycle, from the architecture's description of the sequencer.
+    """Expected pins in every cycle, from the documented phase order and not from the RTL.
 
     The trigger passes two synchronising flops and an edge detect, so a rise
     half a cycle into cycle k starts a pulse at cycle k + 3, if the sequencer

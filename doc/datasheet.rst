@@ -206,8 +206,9 @@ The figures come from the whole ``signoff run`` of signoff/channel.toml and
 signoff/core.toml in the last clean-clone run of ``.ci/run``. Every bench
 simulates the drawn core's extracted netlist (Magic, capacitance only) with
 the schematic netlists of the DAC, the regulator and the level shifters,
-which keep their estimated wire loads. None comes from the model. Each cell
-is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5 V,
+which keep their estimated wire loads. The model rows compare the
+Verilog-A model with that transistor channel (Behavioural model, below).
+Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5 V,
 0 C, passives high) and fast_hot (ff, 5.5 V, 70 C, passives low).
 
 .. list-table::
@@ -291,6 +292,18 @@ is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5 V,
      - +0.020 uA
      - +0.030 uA
      - ±0.1 uA (own row)
+   * - DAC output at code 31
+     - DAC into the core, V_INT at rest
+     - 30.87 uA
+     - 30.78 uA
+     - 30.94 uA
+     - 30.38 to 31.62 uA (own row)
+   * - Model against transistors
+     - code 31, 0 to 7 kOhm, each phase
+     - 0.17 %
+     - 0.29 %
+     - 0.27 %
+     - 2 % max
 
 The phase mismatch is worst where the cathodic phase runs on the loop and
 the anodic phase still on its own source, between about 2 and 2.5 kOhm. The
@@ -348,6 +361,186 @@ passives high, each at 4.5 and 5.5 V. Every row is met there. The worst
 current error is -2.85 % (ss, passives low), the lowest phase margin
 75.2 deg (ff, 4.5 V) and the largest stray charge 1.06 pC.
 
+Behavioural model
+-----------------
+
+model/cuastim_channel.va is a Verilog-A model of the channel, compiled by
+OpenVAF (``make model``, build/model/cuastim_channel.osdi). It takes the
+channel's pins VDDH, VINT, CH, REF, D0 to D4, CATH, ANOD and VSS. The
+electrode and BALEN are not part of it and sit in the deck. It is a
+continuous-time model, with no cross, timer, transition, idtmod or
+absdelay. Its equations follow the blocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Equation
+   * - DAC
+     - I_DAC = i_lsb x code x (1 + lambda_dac (V_INT - v_int0))
+   * - Source (PM9 into REF, PM5 into CH)
+     - I = k x I_DAC x t(V_SD) x (1 + lambda (V_SD - v_sd0)), with
+       t = x (2 - x) for x = V_SD / v_knee below 1 and t = 1 above
+   * - Error current
+     - dI = max(0, k_ref x I_DAC - I / k_mon) during a phase, zero otherwise
+   * - Regulator
+     - V_INT = min(V_REF (1 + r1/r2) + r1 dI, VDDH - v_drop), reached
+       through a lag of t_loop
+   * - Sink, through its steering switch
+     - I = beta/2 (V - v_t)^2 on CH in the cathodic phase and on REF in
+       the anodic phase
+
+The model bench (benches/model.py) extracts every parameter at the corner
+that it runs, from block simulations of the transistor netlists that the
+channel benches use (the core extracted, the other blocks as schematics).
+Nothing is carried from one run to another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+     - tt
+     - slow_cold
+     - fast_hot
+   * - i_lsb
+     - DAC at code 31 into the core, V_INT at rest, over 31
+     - 0.9959 uA
+     - 0.9928 uA
+     - 0.9979 uA
+   * - lambda_dac
+     - DAC output against its voltage, over 2 V
+     - 0.38 %/V
+     - 0.44 %/V
+     - 0.31 %/V
+   * - v_int0
+     - regulator, no current out of FB
+     - 2.1015 V
+     - 2.1018 V
+     - 2.1021 V
+   * - k_cath, k_anod
+     - PM9 and PM5 over the DAC current at V_SD = 1 V (v_sd0)
+     - 9.9993
+     - 9.9990
+     - 9.9997
+   * - lambda
+     - source current against V_SD from 1 to 2 V
+     - 0.038 %/V
+     - 0.032 %/V
+     - 0.048 %/V
+   * - v_knee
+     - source current below 1 V, where it keeps half its value or more
+     - 0.229 V
+     - 0.214 V
+     - 0.251 V
+   * - k_ref
+     - PM7 over the DAC current
+     - 1.0003
+     - 1.0002
+     - 1.0005
+   * - k_mon
+     - sink current over the stimulus monitor's, 0 to 400 uA
+     - 10.003
+     - 10.004
+     - 10.002
+   * - r1, r2
+     - V_INT against current drawn out of FB, 0 to 1 uA
+     - 1.150, 1.531 MOhm
+     - 1.250, 1.664 MOhm
+     - 1.039, 1.382 MOhm
+   * - v_drop
+     - V_INT at the end of that sweep, 372 uA load
+     - 18.6 mV
+     - 18.8 mV
+     - 19.2 mV
+   * - v_t, beta
+     - V(CH) against current into CH, 100 to 400 uA, cathodic steering
+     - 0.720 V, 11.1 mA/V2
+     - 0.780 V, 12.5 mA/V2
+     - 0.633 V, 9.06 mA/V2
+   * - BALEN
+     - CH and REF at 0.1 V with SHORT asserted, mean of the two
+     - 413 Ohm
+     - 500 Ohm
+     - 384 Ohm
+
+t_loop (0.5 us) and the smoothing widths of the max and min functions are
+numerical and are not extracted. The transistor loop settles in about
+1 us, and the figures below are means over the last 40 us of each phase.
+
+The same bench runs the model and the transistor channel at full scale
+into 0, 1, 2, 3.5, 5 and 7 kOhm with the load bench's timing and compares
+the mean current of each phase. The model stays within 0.29 % of the
+transistors at every corner, against the 2 % of model_agreement.
+
+The model does not show what happens at the phase edges (the first
+microseconds of a phase, where low codes lose charge), the idle DAC unit,
+noise or mismatch. It is meant for system simulations of many pulses, where
+the transistor channel is too slow.
+
+Pulse train
+~~~~~~~~~~~
+
+``make train`` runs the model bench at tt, the phase_mismatch row at tt
+(30 samples at each of its seven loads), and then 1000 pulses on the model
+with the sequencer in d_cosim (tools/pulse_train.py). The pulses are code
+31 with 50 us phases, a 10 us gap and a 20 us short, triggered every
+150 us into 3.5 kOhm and 100 nF. BALEN closes after each pulse until the
+next one starts. The anodic source ratio is scaled so that one pulse of the
+model has the worst mean ± 3 sigma of the row at tt (@MISMATCH@). The
+residual electrode voltage at the end of each short
+(runs/pulse_train.md):
+
+.. list-table::
+   :header-rows: 1
+
+   * - After pulse
+     - Residual
+@TRAIN@
+
+The residual settles where the charge that BALEN removes in each short
+equals the mismatch of one pulse. It stays far below the water window of
+the usual electrode materials.
+
+Sequencer verification
+----------------------
+
+The sequencer is checked by three command benches of signoff/channel.toml,
+each run once (no analog corner bears on it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What runs
+     - Result
+   * - seqbench
+     - benches/seqbench.py: the RTL in ngspice's d_cosim on Icarus, driving
+       the model, the electrode (1 kOhm and 100 nF) and BALEN. A Python
+       reference written from the table under Operation gives the expected
+       pins of every cycle.
+     - 0 failures in 226 checks
+   * - seqreset
+     - benches/seqreset_tb.sv in Icarus: an asynchronous reset in each of
+       the nine states, and at power-up, with every output counted that is
+       x or z under reset and for three cycles after it
+     - 0 unknown outputs
+   * - flow
+     - benches/flow.py: the stock OpenROAD flow on sky130hd (flow/config.mk,
+       flow/constraint.sdc), with the slow (ss, 100 C, 1.60 V) and fast (ff,
+       -40 C, 1.95 V) Liberty, a 1 us clock with 0.25 ns uncertainty, a 5 %
+       derate and a hold margin of 0.25 ns
+     - 0 routing violations, setup slack 795.75 ns, hold slack 0.24 ns, 308 cells (3216 um2) after synthesis
+
+The sequencer bench checks the pins of each phase (order, width, code and
+busy) for width sets from 1/0/1/0 to 255/255/255/255, the separating gap
+and the dead cycle, that cath and anod are never asserted together and
+short never with a non-zero dac, that a zero cathodic or anodic width is
+refused and a trigger during a pulse is ignored, that code and widths are
+latched at the trigger, that a reset in every phase returns to short with
+no electrode current, and the charge of each phase against code x 10 uA x
+width within a tenth of one cycle's charge.
+
 Curves
 ------
 
@@ -375,6 +568,17 @@ Loop gain of the regulator with the dI path closed, at 0 and 7 kOhm
 
 DNL and INL of the delivered current against code at 3.5 kOhm (linearity
 bench).
+
+.. image:: plots/model.png
+
+Phase current of the Verilog-A model and of the transistors against
+electrode resistance at code 31, and their difference (model bench, the
+model's parameters extracted at each corner).
+
+.. image:: plots/residual.png
+
+Residual electrode voltage at the end of each short over 1000 pulses, model
+at tt (``make train``, runs/pulse_train.md).
 
 .. image:: plots/core_layout.png
 

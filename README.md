@@ -51,7 +51,8 @@ estimated wire loads.
 | cuastim_regulator | spice/cuastim_regulator.spice | not drawn |
 | cuastim_level_shifter | spice/cuastim_level_shifter.spice | not drawn |
 | cuastim_channel | spice/cuastim_channel.spice | not drawn |
-| cuastim_sequencer | rtl/cuastim_sequencer.sv | not drawn |
+| cuastim_sequencer | rtl/cuastim_sequencer.sv | placed and routed by the stock OpenROAD flow in its bench (flow/) |
+| behavioural model | model/cuastim_channel.va (Verilog-A, OpenVAF) | none |
 
 ![cuastim_core as drawn](doc/plots/core_layout.png)
 
@@ -62,7 +63,9 @@ last clean-clone run of `.ci/run`, whose wall time is given under Use. Rows
 marked extracted core simulate the channel with the core's extracted netlist and the schematic
 netlists of the blocks that are not drawn. signoff prints such rows as met
 "on the schematic", because not every block is drawn. Each value is the
-worst at its corner. No figure comes from the model yet.
+worst at its corner. The model bench extracts the Verilog-A model's
+parameters from block simulations at each corner and compares the model
+with the transistor channel. The sequencer's rows are logic and run once.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -82,8 +85,13 @@ worst at its corner. No figure comes from the model yet.
 | pulse | ±10 % | -1.21 % | -1.36 % | -1.06 % | channel | extracted core |
 | sink_monitor_di | ±0.1 uA (own row) | +0.023 uA | +0.020 uA | +0.030 uA | sinkdc | extracted core |
 | core_current | ±3 % (signoff/core.toml) | +0.036 % | +0.013 % | +0.066 % | core | extracted core alone |
-| model_agreement | ≤ 2 % | not built | | | | |
-| sequencer_bench, sequencer_reset, flow_* | see signoff/channel.limits.toml | not built | | | | |
+| model_agreement | ≤ 2 % | 0.17 % | 0.29 % | 0.27 % | model | extracted core and the model |
+| dac_full_scale | 30.38 to 31.62 uA (own row) | 30.87 uA | 30.78 uA | 30.94 uA | model | DAC schematic into the extracted core |
+| sequencer_bench | 0 failures | 0 | | | seqbench | RTL in d_cosim around the model |
+| sequencer_reset | 0 unknown outputs | 0 | | | seqreset | RTL in Icarus |
+| flow_violations | 0 | 0 | | | flow | sky130hd, stock flow |
+| flow_setup | ≥ 0 ns, slow and fast Liberty, 5 % derate | 795.75 ns | | | flow | sky130hd, stock flow |
+| flow_hold | ≥ 0 ns, slow and fast Liberty, 5 % derate | 0.24 ns | | | flow | sky130hd, stock flow |
 
 The phase mismatch row runs its 30 seeds at 0, 2, 2.5, 2.75, 3, 3.5 and
 7 kOhm at every corner (630 runs). The phase margin is the lower of 0 and
@@ -93,6 +101,11 @@ faults are caught: tests/faults/dI_to_tail.patch (the error mirror's output
 on the OTA tail) by current_error, and tests/faults/pm5_drain_on_pm9.patch
 (one PM5 unit's drain on PM9's node in the layout script) by LVS and by
 core_current, which reads +9.99 % and -9.93 % with it at tt.
+tests/faults/dac_msb_unit_missing.patch (one of the sixteen units of the
+DAC's MSB bank left out) is caught by dac_full_scale, which reads 29.89 uA (29.81 uA at slow_cold, 29.95 uA at fast_hot)
+with it at tt, and tests/faults/dead_cycle_dropped.patch (the sequencer's
+dead cycle left out, so that short rises with the last dac cycle) by
+sequencer_bench, with 43 failed checks.
 
 Outside CI, make targets record longer runs under runs/, each from its own
 logs (tools/record_runs.py), failures included:
@@ -103,6 +116,7 @@ logs (tools/record_runs.py), failures included:
 | `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every binding row met |
 | `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns |
 | `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 3 to 5 % short of charge |
+| `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch; residual @TRAIN@ after the last short (about 50 minutes) |
 
 ## Use
 
@@ -111,20 +125,21 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for ngspice's d_cosim and the core's layout, and runs the channel bench at typical with the sequencer in the loop, printing its figures |
-| `make check` | builds the gm/ID tables, runs the tests (pytest), builds the sequencer and the layout, then `signoff run` on each configuration in signoff/, then prints the open items of signoff/pending |
+| `make check` | builds the gm/ID tables, runs the tests (pytest), builds the sequencer, the model and the layout, then `signoff run` on each configuration in signoff/, then prints the open items of signoff/pending |
 
 `.ci/run` installs the Python packages that the project imports (pytest,
 numpy, matplotlib, gdstk) and calls `make check`. Its last full run, on a
 clean clone in a fresh virtual environment with an empty HOME, took
-650 s of wall time on 8 cores and ended SIGNOFF OPEN for the channel and
-SIGNOFF PASS for the core, with exit 0.
+744 s of wall time on 8 cores and ended SIGNOFF PASS for the channel and
+for the core, with exit 0. signoff/pending holds no open item.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and the Icarus shim (ivlng),
-Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy, matplotlib
-and gdstk, the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off
-command installed on the machine. `signoff` runs the benches at the corners
+The project needs ngspice 45 with XSPICE, OSDI and the Icarus shim
+(ivlng), Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, Yosys, OpenROAD
+with OpenROAD-flow-scripts under $FLOW_HOME (/opt/orfs/flow when unset),
+Python 3 with numpy, matplotlib and gdstk, the SKY130 PDK under $PDK_ROOT,
+and `signoff`, the sign-off command installed on the machine. `signoff` runs the benches at the corners
 of the locked limits files, extracts and checks the drawn core, and holds
 each figure to its row. Only SIGNOFF PASS on its last line is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending
