@@ -464,9 +464,11 @@ Nothing is carried from one run to another.
      - 500 Ohm
      - 384 Ohm
 
-t_loop (0.5 us) and the smoothing widths of the max and min functions are
-numerical and are not extracted. The transistor loop settles in about
-1 us, and the figures below are means over the last 40 us of each phase.
+The lag of V_INT (t_loop, 0.5 us), the 20 ns edge of the phase bits
+(t_edge), the 1 nS that holds CH and REF to VSS and the smoothing widths of
+the max and min functions are numerical and are not extracted. The
+transistor loop settles in about 1 us, and the figures below are means over
+the last 40 us of each phase.
 
 The same bench runs the model and the transistor channel at full scale
 into 0, 1, 2, 3.5, 5 and 7 kOhm with the load bench's timing and compares
@@ -487,20 +489,31 @@ with the sequencer in d_cosim (tools/pulse_train.py). The pulses are code
 31 with 50 us phases, a 10 us gap and a 20 us short, triggered every
 150 us into 3.5 kOhm and 100 nF. BALEN closes after each pulse until the
 next one starts. The anodic source ratio is scaled so that one pulse of the
-model has the worst mean ± 3 sigma of the row at tt (@MISMATCH@). The
-residual electrode voltage at the end of each short
-(runs/pulse_train.md):
+model has the worst mean ± 3 sigma of the row at tt (-0.638 %, from 30
+samples at each of the row's seven loads). The residual electrode voltage
+at the end of each short (runs/pulse_train.md):
 
 .. list-table::
    :header-rows: 1
 
    * - After pulse
      - Residual
-@TRAIN@
+   * - 1
+     - -0.52 mV
+   * - 10
+     - -3.69 mV
+   * - 1000 (the worst)
+     - -6.55 mV
 
-The residual settles where the charge that BALEN removes in each short
-equals the mismatch of one pulse. It stays far below the water window of
-the usual electrode materials.
+The row's figure is a mean over the last 40 us of each phase, while the
+residual follows the charge of whole phases. The first pulse leaves 56 pC,
+0.37 % of a 15.4 nC phase (the same run's log,
+build/train/run/train.txt). SHORT stays asserted for 33 us between
+pulses, and BALEN discharges the electrode through R_E and both switches
+with a time constant of 0.43 ms, so each short removes about 7 % of the
+residual. The residual settles where that equals the charge of one pulse.
+It is a model figure at tt, and it grows in proportion to the phase
+mismatch.
 
 Sequencer verification
 ----------------------

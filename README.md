@@ -116,7 +116,7 @@ logs (tools/record_runs.py), failures included:
 | `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every binding row met |
 | `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns |
 | `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 3 to 5 % short of charge |
-| `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch; residual @TRAIN@ after the last short (about 50 minutes) |
+| `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch; residual -6.55 mV after the last short (about 35 minutes) |
 
 ## Use
 
