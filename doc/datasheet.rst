@@ -135,7 +135,7 @@ clock, so widths are counted in 1 us steps.
      - code
      - 0
      - 0
-   * - break
+   * - dead cycle
      - 1
      - 0
      - 0
@@ -543,7 +543,8 @@ each run once (no analog corner bears on it).
        flow/constraint.sdc), with the slow (ss, 100 C, 1.60 V) and fast (ff,
        -40 C, 1.95 V) Liberty, a 1 us clock with 0.25 ns uncertainty, a 5 %
        derate and a hold margin of 0.25 ns
-     - 0 routing violations, setup slack 795.75 ns, hold slack 0.24 ns, 308 cells (3216 um2) after synthesis
+     - 0 routing violations, setup slack 795.75 ns, hold slack
+       0.24 ns, 308 cells (3216 um2) after synthesis
 
 The sequencer bench checks the pins of each phase (order, width, code and
 busy) for width sets from 1/0/1/0 to 255/255/255/255, the separating gap

@@ -102,10 +102,12 @@ on the OTA tail) by current_error, and tests/faults/pm5_drain_on_pm9.patch
 (one PM5 unit's drain on PM9's node in the layout script) by LVS and by
 core_current, which reads +9.99 % and -9.93 % with it at tt.
 tests/faults/dac_msb_unit_missing.patch (one of the sixteen units of the
-DAC's MSB bank left out) is caught by dac_full_scale, which reads 29.89 uA (29.81 uA at slow_cold, 29.95 uA at fast_hot)
-with it at tt, and tests/faults/dead_cycle_dropped.patch (the sequencer's
-dead cycle left out, so that short rises with the last dac cycle) by
-sequencer_bench, with 43 failed checks.
+DAC's MSB bank left out) is caught by dac_full_scale, which reads 29.89,
+29.81 and 29.95 uA with it at tt, slow_cold and fast_hot. The model still
+agrees with the transistors under it, as it should, because its parameters
+follow the blocks. tests/faults/dead_cycle_dropped.patch (the sequencer's
+dead cycle left out, so that short rises with the last dac cycle) is caught
+by sequencer_bench, with 43 failed checks.
 
 Outside CI, make targets record longer runs under runs/, each from its own
 logs (tools/record_runs.py), failures included:
@@ -116,7 +118,7 @@ logs (tools/record_runs.py), failures included:
 | `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every binding row met |
 | `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns |
 | `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 3 to 5 % short of charge |
-| `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch; residual -6.55 mV after the last short (about 35 minutes) |
+| `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch (about 35 minutes); residual -6.55 mV after the last short |
 
 ## Use
 
@@ -130,7 +132,7 @@ Two commands do all the set-up on a fresh machine:
 `.ci/run` installs the Python packages that the project imports (pytest,
 numpy, matplotlib, gdstk) and calls `make check`. Its last full run, on a
 clean clone in a fresh virtual environment with an empty HOME, took
-744 s of wall time on 8 cores and ended SIGNOFF PASS for the channel and
+775 s of wall time on 8 cores and ended SIGNOFF PASS for the channel and
 for the core, with exit 0. signoff/pending holds no open item.
 
 ## Tools
