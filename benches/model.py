@@ -53,8 +53,7 @@ CE mid2 ch 100n
 """
 
 
-def supplies():
-    return """\
+SUPPLIES = """\
 VDDH vddh 0 {vdd}
 VDD18 vdd18 0 {vdd18}
 IREF 0 iref 10u
@@ -84,7 +83,7 @@ def regulator_deck(header, netlist):
 regulator against dI out of FB
 .include {header}
 .include {netlist}
-{supplies()}
+{SUPPLIES}
 VREFS vref 0 {VREF}
 VDAC idac_out 0 1
 XREG vddh vref nbias fb tail vint 0 cuastim_regulator
@@ -110,7 +109,7 @@ def source_deck(header, netlist, phase, v_int):
 .include {header}
 .include {netlist}
 .param vifeed=0
-{supplies()}
+{SUPPLIES}
 VDAC idac idac_out 0
 {bridge_controls(v_int, phase)}
 VOUT {target} 0 0
@@ -137,7 +136,7 @@ def dac_deck(header, netlist, v_idac):
 dac output against its voltage
 .include {header}
 .include {netlist}
-{supplies()}
+{SUPPLIES}
 VDAC idac_out 0 {v_idac:.6g}
 
 .control
@@ -158,7 +157,7 @@ sink voltage and monitor against the stimulus current
 .include {header}
 .include {netlist}
 .param vifeed={V_IFEED}
-{supplies()}
+{SUPPLIES}
 VDAC idac idac_out 0
 {bridge_controls(v_int, "cath")}
 VOUT ref 0 {v_int - V_SD0 - 0.5:.6g}
@@ -181,7 +180,7 @@ def balen_deck(header, netlist, v_int):
 BALEN on resistance
 .include {header}
 .include {netlist}
-{supplies()}
+{SUPPLIES}
 VDAC idac idac_out 0
 VINT vint 0 {v_int:.6g}
 VCATH cath 0 0
@@ -230,7 +229,7 @@ channel transistors, full scale over load
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/cuastim_channel.spice
-.param rl=3500 vref=1.2
+.param rl=3500
 {TIMING}
 {STIMULUS}
 VREFS vref_src 0 {VREF}
@@ -248,22 +247,19 @@ save vint cath anod vprobe#branch
 """
 
 
-def model_deck(parameters):
-    values = " ".join(f"{name}={value:.8g}" for name, value in parameters.items()
-                      if name != "r_balen")
+def model_deck(parameters, vdd, vdd18):
     return f"""\
 channel model, full scale over load
 .param rl=3500
-.param vdd={os.environ.get("SIGNOFF_VDD", "5")} vdd18={os.environ.get("SIGNOFF_VDD18", "1.8")}
+.param vdd={vdd:.6g} vdd18={vdd18:.6g}
 {TIMING}
 {STIMULUS}
 NDUT vddh vint ch ref code code code code code cath anod 0 channel
-.model channel cuastim_channel {values}
 
 * BALEN
 SBC ch 0 short 0 balen
 SBR ref 0 short 0 balen
-.model balen sw vt={{vdd18/2}} vh=0.1 ron={parameters["r_balen"]:.6g} roff=1e12
+{fit.cards(parameters, f"{vdd18 / 2:.6g}")}
 
 .control
 set num_threads=1
@@ -295,8 +291,7 @@ def extract(directory, header, netlist, vdd):
 
     run("dac", dac_deck(header, netlist, float(cathodic["v_idac"][0])), ["dac.txt"])
     data = read(directory / "dac.txt", ["v-sweep", "i_dac"])
-    slope, intercept = fit._line(data["v-sweep"], data["i_dac"], "dac")
-    lambda_dac = slope / (intercept + slope * data["v-sweep"][0])
+    lambda_dac = fit.relative_slope(data["v-sweep"], data["i_dac"])
 
     run("sink", sink_deck(header, netlist, v_int), ["sink.txt"])
     data = read(directory / "sink.txt", ["i-sweep", "v(ch)", "i_monitor"])
@@ -334,6 +329,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd18 = float(os.environ["SIGNOFF_VDD18"])
     directory.mkdir(parents=True, exist_ok=True)
     if not OSDI.is_file():
         sys.exit(f"model: {OSDI} is missing, run 'make model' first")
@@ -345,7 +341,7 @@ def main():
     (directory / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
 
     outputs = [f"model_{load}.txt" for load in LOADS]
-    run_or_exit("model", directory, "model", model_deck(parameters), outputs)
+    run_or_exit("model", directory, "model", model_deck(parameters, vdd, vdd18), outputs)
     outputs = [f"transistors_{load}.txt" for load in LOADS]
     run_or_exit("model", directory, "transistors", transistor_deck(header, netlist), outputs)
 

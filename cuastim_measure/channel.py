@@ -76,7 +76,7 @@ def code_currents(data, polarity, path):
     return [by_code[code] for code in range(1, 32)]
 
 
-def phase_currents(path, window=40e-6):
+def phase_currents(path):
     """Mean current of the one cathodic and one anodic phase in a wrdata file, each in its own direction."""
     data = read(path, ["time", "ie", "cath", "anod"])
     currents = {}
@@ -84,5 +84,5 @@ def phase_currents(path, window=40e-6):
         start, end = one_window(data, polarity, path)
         with about(path):
             currents[polarity] = figures.phase_current(
-                data["time"], signed(data, polarity), start, end, window)
+                data["time"], signed(data, polarity), start, end)
     return currents

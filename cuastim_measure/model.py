@@ -23,6 +23,16 @@ def _line(x, y, what, min_points=3):
     return slope, intercept
 
 
+def relative_slope(x, y):
+    """Slope of y against x over y at the first x, by a straight-line fit."""
+    x, y = _arrays(x, y)
+    slope, intercept = _line(x, y, "slope")
+    start = intercept + slope * x[0]
+    if not start > 0:
+        raise MeasureError(f"slope: fitted value {start:.4g} at the first point is not positive")
+    return slope / start
+
+
 def regulator(i_fb, v_int, vref, v_supply, fit_to=1e-6):
     """R1, R2 and dropout from V_INT against the current drawn out of FB.
 
@@ -113,3 +123,11 @@ def agreement_pct(model, transistors):
         raise MeasureError(
             f"currents must be positive (model {model:.4g} A, transistors {transistors:.4g} A)")
     return 100.0 * abs(model - transistors) / transistors
+
+
+def cards(parameters, balen_threshold):
+    """.model cards of the channel model (channel) and of its BALEN switches (balen)."""
+    values = " ".join(f"{name}={value:.8g}" for name, value in parameters.items()
+                      if name != "r_balen")
+    return (f".model channel cuastim_channel {values}\n"
+            f".model balen sw vt={balen_threshold} vh=0.1 ron={parameters['r_balen']:.6g} roff=1e12")

@@ -112,3 +112,27 @@ def test_agreement_is_against_the_transistors():
 def test_agreement_of_a_reversed_current_fails():
     with pytest.raises(MeasureError, match="positive"):
         fit.agreement_pct(-300e-6, 300e-6)
+
+
+def test_relative_slope_known_answer_and_start():
+    v = np.arange(1.0, 3.01, 0.1)
+    assert fit.relative_slope(v, 31e-6 * (1 + 0.004 * (v - 1.0))) == pytest.approx(0.004, rel=1e-9)
+    assert fit.relative_slope(v, 31e-6 * (1 - 0.004 * (v - 1.0))) == pytest.approx(-0.004, rel=1e-9)
+
+
+def test_relative_slope_of_a_negative_start_fails():
+    v = np.arange(1.0, 3.01, 0.1)
+    with pytest.raises(MeasureError, match="not positive"):
+        fit.relative_slope(v, -31e-6 * np.ones_like(v))
+
+
+def test_cards_carry_every_parameter_and_balen_apart():
+    text = fit.cards({"i_lsb": 1e-6, "k_cath": 10.0, "r_balen": 413.0}, 0.81)
+    model, balen = text.splitlines()
+    assert model == ".model channel cuastim_channel i_lsb=1e-06 k_cath=10"
+    assert balen == ".model balen sw vt=0.81 vh=0.1 ron=413 roff=1e12"
+
+
+def test_cards_without_balen_resistance_fail():
+    with pytest.raises(KeyError):
+        fit.cards({"i_lsb": 1e-6}, 0.9)

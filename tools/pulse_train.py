@@ -26,6 +26,7 @@ sys.path.insert(0, str(ROOT))
 from cuastim_measure import MeasureError  # noqa: E402
 from cuastim_measure.channel import phase_currents  # noqa: E402
 from cuastim_measure.figures import mismatch_pct  # noqa: E402
+from cuastim_measure.model import cards  # noqa: E402
 from cuastim_measure.spice import SimulationError, run, stage_sequencer  # noqa: E402
 from cuastim_measure.train import residuals, summary, worst_mismatch  # noqa: E402
 from cuastim_measure.wrdata import read  # noqa: E402
@@ -57,8 +58,6 @@ def clock(end_us):
 
 
 def deck(parameters, k_anod, pulses, save_step):
-    model = dict(parameters, k_anod=k_anod)
-    values = " ".join(f"{name}={value:.8g}" for name, value in model.items() if name != "r_balen")
     sources, nodes = [], []
     for name, width in WIDTHS.items():
         names, levels = bits(name, width)
@@ -81,12 +80,11 @@ xseq clk rst_n trigger code code code code code
 + 0 cath anod short d0 d1 d2 d3 d4 busy cuastim_seq_core
 
 NDUT vddh vint ch ref d0 d1 d2 d3 d4 cath anod 0 channel
-.model channel cuastim_channel {values}
 
 * BALEN
 SBC ch 0 short 0 balen
 SBR ref 0 short 0 balen
-.model balen sw vt={VDD18 / 2} vh=0.1 ron={parameters["r_balen"]:.6g} roff=1e12
+{cards(dict(parameters, k_anod=k_anod), VDD18 / 2)}
 
 * electrode
 RE ref mid {LOAD}
