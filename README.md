@@ -132,7 +132,7 @@ Two commands do all the set-up on a fresh machine:
 `.ci/run` installs the Python packages that the project imports (pytest,
 numpy, matplotlib, gdstk) and calls `make check`. Its last full run, on a
 clean clone in a fresh virtual environment with an empty HOME, took
-775 s of wall time on 8 cores and ended SIGNOFF PASS for the channel and
+814 s of wall time on 8 cores and ended SIGNOFF PASS for the channel and
 for the core, with exit 0. signoff/pending holds no open item.
 
 ## Tools
