@@ -1,11 +1,22 @@
-PYTHON ?= python3
+# every Python step, and signoff's post commands, run in a virtual environment of pinned packages
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step low-codes train clean
+.PHONY: all venv channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step low-codes train clean
 
 all: channel
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: build/rtl/cuastim_sequencer.vvp
 
@@ -18,10 +29,10 @@ build/model/cuastim_channel.osdi: model/cuastim_channel.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-gmid:
+gmid: venv
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-layout:
+layout: venv
 	$(PYTHON) tools/layout_core.py
 
 plots: layout
@@ -30,10 +41,10 @@ plots: layout
 channel: rtl layout
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout model
+signoff: venv rtl layout model
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:

@@ -416,10 +416,11 @@ CASCODE_ROW = ([("mos", "XPC5T", 5), ("mos", "XPC5D", 5), ("gap", "S9", WELL_GAP
 SINK_ARRAY = ([("dummy", "XNS1_0")] + units("XNS1", range(5)) + [("mos", "XNSM")]
               + units("XNS1", range(5, 10)) + [("dummy", "XNS1_0")])
 
-# sink cascodes, the error mirror D NM3 NM2 NM1 NM3 D, the bias diode and RB
-MIRROR_ROW = ([("mos", "XNC1"), ("mos", "XNCM"),
-               ("dummy", "XNM1"), ("mos", "XNM3A"), ("mos", "XNM2"), ("mos", "XNM1"), ("mos", "XNM3B"),
-               ("dummy", "XNM1"), ("mos", "XNB"), ("res", "XRB")])
+# sink cascodes, the error mirror D 3 3 2 1 2 1 2 3 3 D about one centroid, the bias diode and RB
+MIRROR_ROW = ([("mos", "XNC1"), ("mos", "XNCM"), ("dummy", "XNM1A")]
+              + [("mos", name) for name in ("XNM3A", "XNM3B", "XNM2A", "XNM1A", "XNM2B", "XNM1B",
+                                            "XNM2C", "XNM3C", "XNM3D")]
+              + [("dummy", "XNM1A"), ("mos", "XNB"), ("res", "XRB")])
 
 # steering and BALEN switches, the phase memory's and drivers' NMOS, the translators' NMOS
 NMOS_LOGIC_ROW = [("mos", name) for name in (
