@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""The sequencer through the stock OpenROAD flow on sky130hd, with its route and timing figures."""
+"""The sequencer through the stock OpenROAD flow on sky130hd, with its route and timing figures.
+
+It also counts the output ports of the routed netlist that are not driven by a
+flip-flop through buffers only, since every output drives an analog switch.
+"""
 
 import os
 import shutil
@@ -14,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from cuastim_measure import MeasureError, flow  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
+TOP = "cuastim_sequencer"
 CORNERS = {"slow", "fast"}
 TIMEOUT_S = 540
 
@@ -65,9 +70,10 @@ def main():
     if code != 0:
         fail(f"the flow stopped with exit code {code}, see {log}")
 
-    design = Path("sky130hd") / "cuastim_sequencer" / "base"
+    design = Path("sky130hd") / TOP / "base"
     reports = work / "reports" / design
     logs = work / "logs" / design
+    results = work / "results" / design
     try:
         violations = flow.route_violations(
             read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.json"))
@@ -77,12 +83,19 @@ def main():
             raise MeasureError(f"the final report has no corner {', '.join(sorted(missing))}")
         setup = flow.worst_slack(final, "max")
         hold = flow.worst_slack(final, "min")
+        ports, unregistered = flow.unregistered_outputs(read(results / "6_final.v"), TOP)
     except MeasureError as error:
         fail(str(error))
+
+    for port, driver in unregistered:
+        print(f"flow: output {port} is driven by {driver}, not by a flip-flop through buffers",
+              file=sys.stderr)
+    print(f"flow: {ports} output port bits walked back in the routed netlist", file=sys.stderr)
 
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
+    print(f"unregistered_outputs = {len(unregistered)}")
 
 
 if __name__ == "__main__":

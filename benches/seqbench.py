@@ -46,6 +46,22 @@ class Script:
         self.stimulus.triggers.append((self.cycle, self.cycle + high))
         return self.cycle + 3
 
+    def ignored(self, high, code, cath, gap, anod, short):
+        """Change the settings one cycle before a trigger that rises now, in a pulse.
+
+        A sequencer that latched the settings again on this trigger would
+        show the new values in the pulse that runs.
+        """
+        self.stimulus.settings.append((self.cycle - 1, Settings(code, cath, gap, anod, short)))
+        self.trigger(high)
+
+    def held_from_power_up(self, until):
+        """Hold the trigger high from time zero, through the power-on reset, until a cycle."""
+        if self.stimulus.triggers:
+            raise ValueError("the trigger held from power-up must be the first")
+        self.stimulus.triggers.append((-1, until))
+        self.cycle = max(self.cycle, until)
+
     def fire(self, idle=6):
         """Trigger a pulse with the present settings and wait until it is over."""
         start = self.trigger()
@@ -68,7 +84,14 @@ class Script:
 
 
 def stimulus():
-    script = Script(Settings(0, 0, 0, 0, 0))
+    # settings that would run a pulse from power-up
+    script = Script(Settings(31, 5, 2, 5, 3))
+
+    # a trigger held high through power-up starts nothing; once it has been
+    # low, a trigger runs with the same settings
+    script.held_from_power_up(10)
+    script.wait(2)
+    script.fire()
 
     # width sets, from the smallest to the largest
     script.pulse(31, 1, 0, 1, 0)
@@ -86,18 +109,21 @@ def stimulus():
         script.trigger()
         script.wait(12)
 
-    # triggers in the lead, cathodic, anodic and last short cycle
+    # triggers in the lead, cathodic, anodic and last short cycle, each with
+    # code and widths changed one cycle before it
     script.set(12, 20, 2, 20, 5)
     start = script.fire(idle=0)
-    for offset, high in ((2, 3), (10, 3), (30, 3), (51, 1)):
+    for offset, high, values in ((2, 3, (25, 3, 1, 7, 2)), (10, 3, (6, 9, 4, 2, 9)),
+                                 (30, 3, (30, 2, 6, 5, 1)), (51, 1, (17, 6, 3, 4, 3))):
         script.cycle = start + offset
-        script.trigger(high)
+        script.ignored(high, *values)
     script.cycle = start + 60
 
     # a trigger that rises in the anodic phase and falls after the pulse
+    script.set(12, 20, 2, 20, 5)
     start = script.trigger()
     script.cycle = start + 33
-    script.trigger(high=30)
+    script.ignored(30, 8, 7, 5, 9, 6)
     script.cycle = start + 70
 
     # settings changed in the lead, anodic and short phases take effect at the next trigger
@@ -117,6 +143,23 @@ def stimulus():
         script.cycle = start + offset
         script.reset()
         script.wait(4)
+    script.fire()
+
+    # a trigger held high through a reset that cuts its pulse in the cathodic
+    # phase, and one that rises inside a reset in idle, start nothing until
+    # they have been low; the next trigger runs
+    script.set(9, 4, 1, 4, 2)
+    rise = script.cycle
+    start = script.trigger(high=20)
+    script.cycle = start + 6
+    script.reset()
+    script.cycle = rise + 20 + 2
+    script.fire()
+    fall = script.cycle
+    script.reset(cycles=3)
+    script.cycle = fall + 1
+    script.trigger(high=10)
+    script.cycle = fall + 11 + 2
     script.fire()
     return script.finish()
 
@@ -147,9 +190,13 @@ def sources(stimulus):
         points += [(reset_fall(fall), 0.0), (reset_rise(rise), LEVEL)]
     lines.append(f"vrst rst_n 0 {pwl(points)}")
 
-    points = [(0.0, 0.0)]
+    # a trigger from cycle -1 is high from time zero
+    held = bool(stimulus.triggers) and stimulus.triggers[0][0] < 0
+    points = [(0.0, LEVEL if held else 0.0)]
     for rise, fall in stimulus.triggers:
-        points += [(change_time(rise), LEVEL), (change_time(fall), 0.0)]
+        if rise >= 0:
+            points.append((change_time(rise), LEVEL))
+        points.append((change_time(fall), 0.0))
     lines.append(f"vtrigger trigger 0 {pwl(sorted(points))}")
 
     widths = {"code": 5, "cath": 8, "gap": 8, "anod": 8, "short": 8}

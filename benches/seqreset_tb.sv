@@ -4,10 +4,12 @@ module seqreset_tb;
 
     localparam int HALF_PERIOD = 500;
     localparam int MAX_CYCLES = 64;
+    localparam int HELD_CYCLES = 8;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
-    logic       trigger = 1'b0;
+    // held high from power-up, which must start nothing
+    logic       trigger = 1'b1;
     logic [4:0] code = 5'd21;
     logic [7:0] width_cath = 8'd3;
     logic [7:0] width_gap = 8'd2;
@@ -99,10 +101,76 @@ module seqreset_tb;
         $display("reset in %s with short width %0d", target, short_cycles);
     endtask
 
+    // after a reset with the trigger high: no pulse while it stays high, then
+    // once it has been low a rise runs a whole pulse
+    task automatic held_trigger(input string when);
+        bit started = 1'b0;
+
+        for (int cycle = 0; cycle < HELD_CYCLES; cycle++) begin
+            @(posedge clk);
+            #1 count_unknown();
+            if (busy) begin
+                failures++;
+                $display("failed: a trigger held high through %s started a pulse", when);
+                return;
+            end
+        end
+        @(negedge clk);
+        trigger = 1'b0;
+        repeat (2) @(negedge clk);
+        trigger = 1'b1;
+        for (int cycle = 0; cycle < 6 && !started; cycle++) begin
+            @(posedge clk);
+            #1 started = busy;
+        end
+        trigger = 1'b0;
+        if (!started) begin
+            failures++;
+            $display("failed: no pulse from a trigger after one held through %s", when);
+            return;
+        end
+        for (int cycle = 0; cycle < MAX_CYCLES && busy; cycle++)
+            @(posedge clk);
+        #1;
+        if (busy) begin
+            failures++;
+            $display("failed: the pulse after a trigger held through %s did not end", when);
+            return;
+        end
+        phase = "idle";
+        $display("trigger held through %s", when);
+    endtask
+
+    // reset in the cathodic phase with the trigger still high, or in idle
+    // with the trigger rising inside the reset
+    task automatic reset_held(input bit in_pulse);
+        bit reached = !in_pulse;
+
+        @(negedge clk);
+        width_short = 8'd3;
+        trigger = in_pulse;
+        for (int cycle = 0; cycle < MAX_CYCLES && !reached; cycle++) begin
+            @(posedge clk);
+            #1;
+            observe();
+            reached = (phase == "cathodic");
+        end
+        if (!reached) begin
+            failures++;
+            $display("failed: state cathodic not reached with the trigger held");
+            return;
+        end
+        #200 rst_n = 1'b0;
+        #100 trigger = 1'b1;
+        hold_and_release();
+        held_trigger(in_pulse ? "a reset in the cathodic phase" : "a reset in idle");
+    endtask
+
     initial begin
-        // reset from power-up, before any clock edge
+        // reset from power-up, before any clock edge, with the trigger high
         #1 rst_n = 1'b0;
         hold_and_release();
+        held_trigger("power-up");
 
         reset_in("idle", 3);
         reset_in("release", 3);
@@ -114,6 +182,8 @@ module seqreset_tb;
         reset_in("dead", 3);
         reset_in("shorting", 3);
         reset_in("dead", 0);
+        reset_held(1'b1);
+        reset_held(1'b0);
 
         if (failures == 0)
             $display("unknown_outputs = %0d", unknown);

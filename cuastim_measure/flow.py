@@ -120,3 +120,139 @@ def route_violations(drc_report, route_metrics):
     if counted != listed:
         raise MeasureError(f"DRC report lists {listed} violations, the metrics count {counted}")
     return listed
+
+
+# the routed netlist: is every output port a flop behind buffers only?
+
+# non-inverting one-input buffers of sky130_fd_sc_hd (function A in its Liberty),
+# among them the delay cells that the flow inserts to repair hold
+BUFFER = re.compile(r"^sky130_fd_sc_hd__(buf|bufbuf|clkbuf|clkdlybuf4s\d+|dlygate4sd\d|"
+                    r"dlymetal6s\d+s|lpflow_clkbufkapwr)_\d+$")
+# edge-triggered flip-flops (an ff group in its Liberty); latches are not
+FLOP = re.compile(r"^sky130_fd_sc_hd__s?e?df[a-z]+_\d+$")
+# every output pin of the library's cells
+OUTPUT_PINS = {"X", "Y", "Z", "Q", "Q_N", "SUM", "COUT", "COUT_N", "GCLK", "HI", "LO"}
+
+NAME = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
+NET = re.compile(rf"^({NAME})\s*(\[\s*\d+\s*\])?$")
+DECLARATION = re.compile(rf"^(input|output|inout|wire)\s+(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?"
+                         rf"({NAME}(?:\s*,\s*{NAME})*)$")
+ASSIGN = re.compile(r"^assign\s+(.+?)\s*=\s*(.+)$")
+INSTANCE = re.compile(rf"^({NAME})\s+({NAME})\s*\((.*)\)$", re.S)
+CONNECTION = re.compile(rf"^\.({NAME})\s*\(([^()]*)\)$")
+CONSTANT = re.compile(r"^\d*'[bdhoBDHO][0-9a-fA-FxzXZ_]+$")
+MODULE = re.compile(rf"\bmodule\s+({NAME})\s*\((.*?)\)\s*;(.*?)\bendmodule\b", re.S)
+
+
+def _name(text):
+    """A net as the netlist writes it, escaped or a bit of a bus, in one spelling."""
+    found = NET.match(text.strip())
+    if not found:
+        return None
+    name = found.group(1)
+    if name.startswith("\\"):
+        name = name[1:]
+    return name + ("" if found.group(2) is None else re.sub(r"\s", "", found.group(2)))
+
+
+def _statements(body):
+    body = re.sub(r"/\*.*?\*/", " ", body, flags=re.S)
+    body = re.sub(r"//[^\n]*", " ", body)
+    return [" ".join(statement.split()) for statement in body.split(";") if statement.strip()]
+
+
+def read_netlist(text, top):
+    """Output port bits and the driver of every net of module top.
+
+    Returns (outputs, drivers, inputs): drivers maps a net to (cell, instance,
+    pin, {pin: net}) for a cell output, or to ("assign", None, None, source)
+    for an assign; inputs holds the input port bits.
+    """
+    modules = {found.group(1).lstrip("\\"): found.group(3) for found in MODULE.finditer(text)}
+    if top not in modules:
+        raise MeasureError(f"the netlist has no module {top}")
+    outputs, inputs, drivers = [], set(), {}
+
+    def drive(net, driver):
+        if net in drivers or net in inputs:
+            raise MeasureError(f"net {net} has two drivers")
+        drivers[net] = driver
+
+    for statement in _statements(modules[top]):
+        declared = DECLARATION.match(statement)
+        if declared:
+            kind, high, low = declared.group(1), declared.group(2), declared.group(3)
+            for name in re.split(r"\s*,\s*", declared.group(4)):
+                name = _name(name)
+                bits = ([name] if high is None else
+                        [f"{name}[{bit}]" for bit in range(min(int(high), int(low)),
+                                                           max(int(high), int(low)) + 1)])
+                if kind == "output":
+                    outputs += bits
+                elif kind in ("input", "inout"):
+                    inputs.update(bits)
+            continue
+        assigned = ASSIGN.match(statement)
+        if assigned:
+            target = _name(assigned.group(1))
+            if target is None:
+                raise MeasureError(f"unparsed assign in the netlist: {statement[:80]}")
+            drive(target, ("assign", None, None, _name(assigned.group(2))))
+            continue
+        instance = INSTANCE.match(statement)
+        if not instance:
+            raise MeasureError(f"unparsed statement in the netlist: {statement[:80]}")
+        cell, name = instance.group(1), instance.group(2).lstrip("\\")
+        pins = {}
+        for connection in re.split(r",\s*(?=\.)", instance.group(3).strip()):
+            if not connection:
+                continue
+            found = CONNECTION.match(connection.strip())
+            if not found:
+                raise MeasureError(f"unparsed connection of {name}: {connection.strip()[:80]}")
+            pin, net = found.group(1), found.group(2).strip()
+            if net and _name(net) is None and not CONSTANT.match(net):
+                raise MeasureError(f"unparsed net on {name}.{pin}: {net[:80]}")
+            pins[pin] = _name(net) if net else None
+        for pin, net in pins.items():
+            if pin in OUTPUT_PINS and net is not None:
+                drive(net, (cell, name, pin, pins))
+    if not outputs:
+        raise MeasureError(f"module {top} has no output ports")
+    return outputs, drivers, inputs
+
+
+def unregistered_outputs(text, top):
+    """Output port bits of module top whose first driver behind buffers is not a flip-flop.
+
+    Walks back from each output port through buffer cells only. Returns
+    (number of output bits, [(port, first non-buffer driver)] for those that fail).
+    """
+    outputs, drivers, inputs = read_netlist(text, top)
+    failing = []
+    for port in outputs:
+        net, seen = port, set()
+        while True:
+            if net is None:
+                failing.append((port, "a constant or an expression"))
+                break
+            if net in seen:
+                raise MeasureError(f"output {port} is driven through a loop at {net}")
+            seen.add(net)
+            if net in inputs:
+                failing.append((port, f"input port {net}"))
+                break
+            if net not in drivers:
+                raise MeasureError(f"net {net} behind output {port} has no driver")
+            cell, instance, pin, pins = drivers[net]
+            if cell == "assign":
+                net = pins
+            elif BUFFER.match(cell) and pin == "X":
+                if "A" not in pins:
+                    raise MeasureError(f"buffer {instance} has no input A")
+                net = pins["A"]
+            else:
+                if not (FLOP.match(cell) and pin in ("Q", "Q_N")):
+                    failing.append((port, f"{cell} {instance}"))
+                break
+    return len(outputs), failing

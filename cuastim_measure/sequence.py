@@ -30,6 +30,11 @@ CHARGE_TOLERANCE = 0.1
 RESET_SETTLE = 20e-9
 RESET_CURRENT = 1e-6
 
+# an edge is placed only between samples this close, and outputs that change
+# on one clock edge may reach their levels this far apart
+EDGE_RESOLUTION = 20e-9
+EDGE_SKEW = 20e-9
+
 COLUMNS = ("time", "cath", "anod", "short", "d0", "d1", "d2", "d3", "d4", "busy",
            "ie", "ich", "iref")
 FIELDS = ("code", "cath", "gap", "anod", "short")
@@ -54,7 +59,8 @@ class Stimulus:
     Cycle n starts at the clock's rising edge at FIRST_EDGE + n * PERIOD.
     Settings and trigger change half a cycle in, a reset falls a quarter
     cycle in and rises three quarters in. rst_n is low from time zero until
-    three quarters into cycle reset_until.
+    three quarters into cycle reset_until. Settings, and the first trigger,
+    given at cycle -1 hold from time zero.
     """
 
     cycles: int
@@ -102,7 +108,7 @@ class Stimulus:
             if not 0 <= value.code < 32 or not all(
                     0 <= getattr(value, name) < 256 for name in FIELDS[1:]):
                 raise MeasureError(f"{where}: settings out of range ({value})")
-        previous = -1
+        previous = -2
         for rise, fall in self.triggers:
             if not previous < rise < fall <= self.cycles:
                 raise MeasureError(f"{where}: trigger {rise} to {fall} overlaps another "
@@ -222,10 +228,15 @@ class Reference:
 def reference(stimulus):
     """Expected pins in every cycle, from the documented phase order and not from the RTL.
 
-    The trigger passes two synchronising flops and an edge detect, so a rise
-    half a cycle into cycle k starts a pulse at cycle k + 3, if the sequencer
-    is idle in the cycle before and neither phase width is zero. Code and
-    widths are the values present at that edge.
+    The sequencer acts on the trigger as sampled two clock edges earlier (two
+    synchronising flops), and a trigger counts only once it has been seen low:
+    a start needs a high sample that follows a low one, both taken since the
+    last reset. So a rise half a cycle into cycle k starts a pulse at cycle
+    k + 3, if the trigger was sampled low at some edge since the reset and
+    before the rise, the sequencer is idle in the cycle before and neither
+    phase width is zero; a trigger held high through reset or power-up starts
+    nothing until it has been low. Code and widths are the values present at
+    the starting edge.
     """
     stimulus.validate()
     resets = [(0, stimulus.reset_until)] + list(stimulus.resets)
@@ -244,11 +255,12 @@ def reference(stimulus):
         return [value for changed, value in stimulus.settings if changed < cycle][-1]
 
     pins, pulses, refused, ignored = [], [], [], []
-    meta = sync = last = False
+    # trigger levels sampled at the clock edges since the last reset, latest last
+    seen = []
     active = None
     for cycle in range(stimulus.cycles):
         if reset_at_edge(cycle):
-            meta = sync = last = False
+            seen = []
             active = None
         else:
             # an edge seen as the pulse's last cycle ends is dropped, because
@@ -256,7 +268,9 @@ def reference(stimulus):
             if active is not None and active.end < cycle:
                 active = None
             settings = settings_at_edge(cycle)
-            if sync and not last:
+            # at this edge the sequencer sees the samples of two and three
+            # edges back; a sample from before the reset counts for nothing
+            if len(seen) >= 3 and seen[-2] and not seen[-3]:
                 if active is not None:
                     ignored.append((cycle, active))
                 elif settings.cath == 0 or settings.anod == 0:
@@ -264,7 +278,7 @@ def reference(stimulus):
                 else:
                     active = Pulse(len(pulses) + 1, cycle, settings)
                     pulses.append(active)
-            meta, sync, last = trigger_at_edge(cycle), meta, sync
+            seen.append(trigger_at_edge(cycle))
 
         if in_reset(cycle):
             if active is not None and active.pins(cycle) is not None:
@@ -432,7 +446,60 @@ def check(stimulus, data):
     overlap = high["short"] & dac
     checks.append(Check("short never with a non-zero dac", not overlap.any(),
                         _first_time(data, overlap)))
+
+    # edges: a whole cycle between the source and the balance switches, out
+    # of reset (an asynchronous reset closes the switches at once, by design)
+    level = {"dac": np.max([data[f"d{index}"] for index in range(5)], axis=0),
+             "short": data["short"]}
+    windows = [(0.0, reset_rise(stimulus.reset_until))] + [
+        (reset_fall(fall), reset_rise(rise)) for fall, rise in stimulus.resets]
+    for rising, quiet, words in (("short", "dac", "dac at zero"), ("dac", "short", "short low")):
+        checks.append(quiet_cycle_check(
+            f"{rising} rises only after a whole cycle with {words}",
+            data["time"], {rising: level[rising], quiet: level[quiet]}, windows))
     return checks
+
+
+def quiet_cycle_check(name, time, levels, windows):
+    """Each rise of one output, out of the reset windows, after a whole cycle with the other low.
+
+    levels holds the rising output, then the quiet one. The rise is the
+    crossing of THRESHOLD, and the quiet output counts as low only below
+    LOW_MAX, from its last sample above it. The rise, and a fall of the quiet
+    output less than a cycle before it, must each lie between samples at most
+    EDGE_RESOLUTION apart, or the trace can't tell a whole cycle from none.
+    """
+    (rising_name, rising), (quiet_name, quiet) = levels.items()
+    above = rising > THRESHOLD
+    wrong = []
+    for index in np.flatnonzero(~above[:-1] & above[1:]):
+        before, after = time[index], time[index + 1]
+        at = before + (after - before) * (THRESHOLD - rising[index]) / (
+            rising[index + 1] - rising[index])
+        if any(start <= at <= stop + RESET_SETTLE for start, stop in windows):
+            continue
+        if after - before > EDGE_RESOLUTION:
+            wrong.append(f"the rise at {at * 1e6:.4f} us is not resolved "
+                         f"(samples {(after - before) * 1e9:.0f} ns apart)")
+            continue
+        busy = np.flatnonzero((quiet[:index + 1] >= LOW_MAX) & (time[:index + 1] < at))
+        if not busy.size:
+            continue
+        last = busy[-1]
+        if at - time[last + 1] >= PERIOD - EDGE_SKEW:
+            continue
+        if time[last + 1] - time[last] > EDGE_RESOLUTION:
+            wrong.append(f"the fall before the rise at {at * 1e6:.4f} us is not resolved "
+                         f"(samples {(time[last + 1] - time[last]) * 1e9:.0f} ns apart)")
+            continue
+        if at - time[last] < PERIOD - EDGE_SKEW:
+            wrong.append(f"{rising_name} rises at {at * 1e6:.4f} us, "
+                         f"{(at - time[last]) * 1e9:.1f} ns after {quiet_name} was last "
+                         f"above {LOW_MAX:g} V")
+    if not wrong:
+        return Check(name, True)
+    more = f" ({len(wrong) - 1} more)" if len(wrong) > 1 else ""
+    return Check(name, False, wrong[0] + more)
 
 
 def phase_name(pulse, cycle):

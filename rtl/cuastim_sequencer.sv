@@ -39,12 +39,14 @@ module cuastim_sequencer (
     logic [4:0] code_held;
     logic [7:0] cath_held, gap_held, anod_held, short_held;
 
-    // trigger synchroniser and edge detect
+    // trigger synchroniser and edge detect; every flop resets to 1, so a
+    // trigger counts only once it has been seen low after reset, and one held
+    // high through reset or power-up starts nothing
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            trigger_meta <= 1'b0;
-            trigger_sync <= 1'b0;
-            trigger_last <= 1'b0;
+            trigger_meta <= 1'b1;
+            trigger_sync <= 1'b1;
+            trigger_last <= 1'b1;
         end else begin
             trigger_meta <= trigger;
             trigger_sync <= trigger_meta;

@@ -1,11 +1,18 @@
+import importlib.util
 from pathlib import Path
 
 import pytest
 
 from cuastim_measure import MeasureError
-from cuastim_measure.flow import corners, drc_count, metric, route_violations, worst_slack
+from cuastim_measure.flow import (corners, drc_count, metric, route_violations,
+                                  unregistered_outputs, worst_slack)
 
-FIXTURES = Path(__file__).resolve().parent / "fixtures" / "flow"
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURES = ROOT / "tests" / "fixtures" / "flow"
+# written by hand: good, gated, inverted, direct and bus[1:0]
+PORTS = (ROOT / "tests" / "cases" / "flow" / "ports.v").read_text()
+# the sequencer's routed netlist from a run of the flow bench
+FINAL = (FIXTURES / "6_final.v").read_text()
 FINISH = (FIXTURES / "6_finish.rpt").read_text()
 DRC = (FIXTURES / "5_route_drc.rpt").read_text()
 ROUTE = (FIXTURES / "5_2_route.json").read_text()
@@ -119,3 +126,93 @@ def test_missing_metric_fails():
         metric(ROUTE[:40], "detailedroute__route__drc_errors")
     with pytest.raises(MeasureError, match="no number"):
         metric('{"detailedroute__route__drc_errors": "none"}', "detailedroute__route__drc_errors")
+
+
+# output ports of the routed netlist
+
+def test_ports_walked_through_buffers():
+    ports, failing = unregistered_outputs(PORTS, "ports")
+    assert ports == 6
+    assert failing == [("gated", "sky130_fd_sc_hd__and2_1 _100_"),
+                       ("inverted", "sky130_fd_sc_hd__inv_1 _101_"),
+                       ("direct", "input port b")]
+
+
+def test_flop_behind_two_buffers_passes():
+    failing = dict(unregistered_outputs(PORTS, "ports")[1])
+    assert "good" not in failing
+    assert "bus[0]" not in failing and "bus[1]" not in failing
+
+
+def test_buffer_fed_by_a_gate_counts():
+    # good's first buffer fed from the and-gate instead of the flop
+    rewired = PORTS.replace("rebuffer1 (.A(\\state[0] ),", "rebuffer1 (.A(_000_),")
+    assert rewired != PORTS
+    failing = dict(unregistered_outputs(rewired, "ports")[1])
+    assert failing["good"] == "sky130_fd_sc_hd__and2_1 _100_"
+
+
+def test_assign_is_followed():
+    assigned = PORTS.replace(" sky130_fd_sc_hd__clkbuf_1 output1 (.A(net1),\n    .X(good));",
+                             " assign good = net1;")
+    assert assigned != PORTS
+    assert "good" not in dict(unregistered_outputs(assigned, "ports")[1])
+    constant = PORTS.replace(" sky130_fd_sc_hd__clkbuf_1 output1 (.A(net1),\n    .X(good));",
+                             " assign good = 1'b0;")
+    assert dict(unregistered_outputs(constant, "ports")[1])["good"] == "a constant or an expression"
+
+
+def test_latch_is_not_a_flop():
+    latched = PORTS.replace("sky130_fd_sc_hd__dfrtp_1 \\state[0]$_DFF_PN0_  (.D(a),\n"
+                            "    .Q(\\state[0] ),\n    .RESET_B(rst_n),\n    .CLK(clk));",
+                            "sky130_fd_sc_hd__dlxtp_1 \\state[0]$_DLATCH_  (.D(a),\n"
+                            "    .Q(\\state[0] ),\n    .GATE(clk));")
+    assert latched != PORTS
+    assert "good" in dict(unregistered_outputs(latched, "ports")[1])
+
+
+def test_routed_sequencer():
+    ports, failing = unregistered_outputs(FINAL, "cuastim_sequencer")
+    assert (ports, failing) == (9, [])
+
+
+def test_routed_sequencer_with_a_gate_on_a_port():
+    # short's output buffer fed from a gate's net instead of its flop
+    source = " sky130_fd_sc_hd__clkdlybuf4s15_1 output48 (.A(net48),"
+    assert FINAL.count(source) == 1
+    rewired = FINAL.replace(source, " sky130_fd_sc_hd__clkdlybuf4s15_1 output48 (.A(_000_),")
+    ports, failing = unregistered_outputs(rewired, "cuastim_sequencer")
+    assert ports == 9 and [port for port, _ in failing] == ["short"]
+    assert not failing[0][1].startswith(("sky130_fd_sc_hd__df", "sky130_fd_sc_hd__buf"))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "", "no module ports"),
+    (lambda text: text.replace("endmodule", ""), "no module ports"),
+    (lambda text: text.replace("module ports", "module other"), "no module ports"),
+    (lambda text: text.replace(".X(net1));", ".X(net1)"), "unparsed"),
+    (lambda text: text.replace(" (.A(net1),\n    .X(good));", " (.A(net1) .X(good));"),
+     "unparsed connection"),
+    (lambda text: text.replace(".X(net1));", ".X(net9));"), "no driver"),
+    (lambda text: text.replace(".X(_000_));", ".X(net1));"), "two drivers"),
+    (lambda text: text.replace(".X(good));", ".X(net7));"), "net good .* no driver"),
+])
+def test_garbled_netlist_fails(change, message):
+    garbled = change(PORTS)
+    assert garbled != PORTS
+    with pytest.raises(MeasureError, match=message):
+        unregistered_outputs(garbled, "ports")
+
+
+def test_netlist_without_outputs_fails():
+    with pytest.raises(MeasureError, match="no output ports"):
+        unregistered_outputs("module ports (a);\n input a;\nendmodule\n", "ports")
+
+
+def test_missing_netlist_fails_the_bench(tmp_path, capsys):
+    spec = importlib.util.spec_from_file_location("flowbench", ROOT / "benches" / "flow.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    with pytest.raises(SystemExit):
+        bench.read(tmp_path / "6_final.v")
+    assert "missing" in capsys.readouterr().err

@@ -130,7 +130,7 @@ def test_ideal_trace_is_small(trace):
 def test_known_good_trace_passes(trace):
     checks = sequence.run_checks(STIMULUS, trace)
     assert [check for check in checks if not check.passed] == []
-    assert len(checks) == 22
+    assert len(checks) == 24
 
 
 def test_phase_charge_known_answer(trace):
@@ -201,8 +201,65 @@ def test_short_overlapping_dac_is_counted(tmp_path):
         data["short"][between(data, *cycles(15, 16))] = 1.8
     found = failed(edited(tmp_path, overlap))
     assert "trail" in names(found)
-    assert found[-1].name == "short never with a non-zero dac"
-    assert "15.5" in found[-1].detail
+    assert found[-2].name == "short never with a non-zero dac"
+    assert "15.5" in found[-2].detail
+    assert found[-1].name == SHORT_RULE and "rises at 15.5" in found[-1].detail
+
+
+# the edge rules: short rises only after a whole cycle with dac at zero, and
+# dac only after a whole cycle with short low; the first pulse's dead cycle is
+# cycle 16 and its release cycle 5
+
+SHORT_RULE = "short rises only after a whole cycle with dac at zero"
+DAC_RULE = "dac rises only after a whole cycle with short low"
+
+
+def test_dead_cycle_dropped_is_counted(tmp_path):
+    def early(data):
+        data["short"][between(data, *cycles(16, 17))] = 1.8
+    found = failed(edited(tmp_path, early))
+    assert [check.name for check in found][-1] == SHORT_RULE
+    assert "dead" in names(found)
+    assert "short never with a non-zero dac" not in names(found)
+    assert "16.5" in found[-1].detail and "0.5 ns after dac" in found[-1].detail
+
+
+def test_short_late_in_the_dead_cycle_is_counted(tmp_path):
+    # the mid-cycle samples still read the dead cycle, so only the edge rule sees it
+    def late(data):
+        data["short"][between(data, edge(16) + 0.75e-6, edge(17))] = 1.8
+    found = failed(edited(tmp_path, late))
+    assert [check.name for check in found] == [SHORT_RULE]
+    assert "rises at 17.25" in found[0].detail
+
+
+def test_dac_early_in_the_release_cycle_is_counted(tmp_path):
+    def early(data):
+        inside = between(data, edge(5) + 0.75e-6, edge(6))
+        for bit in (0, 2):
+            data[f"d{bit}"][inside] = 1.8
+    found = failed(edited(tmp_path, early))
+    assert [check.name for check in found] == [DAC_RULE]
+
+
+def test_unresolved_edge_is_counted(tmp_path):
+    def sparse(data):
+        keep = ~between(data, edge(17) - 0.2e-6, edge(17) + 0.2e-6)
+        for name in data:
+            data[name] = data[name][keep]
+    found = failed(edited(tmp_path, sparse))
+    assert [check.name for check in found] == [SHORT_RULE]
+    assert "not resolved" in found[0].detail
+
+
+def test_short_at_a_reset_is_not_an_edge_fault(trace):
+    # the reset in cycle 34 closes the switches as it turns the dac off
+    stimulus = Stimulus.load(STIMULUS)
+    data = sequence.read_trace(trace, stimulus)
+    rises = data["time"][np.flatnonzero(np.diff((data["short"] > 0.9).astype(int)) > 0) + 1]
+    assert any(abs(at - reset_fall(34)) < 1e-9 for at in rises)
+    found = [check for check in sequence.check(stimulus, data) if check.name == SHORT_RULE]
+    assert found[0].passed
 
 
 def test_unclear_level_is_counted(tmp_path):
@@ -321,6 +378,42 @@ def test_reference_reset_cuts_the_pulse():
     assert expected.pulses[0].cut is None
 
 
+def test_reference_trigger_held_through_power_up():
+    # high from time zero until cycle 8, then a rise in cycle 10
+    expected = reference(stimulus([(-1, Settings(9, 3, 2, 3, 3))], [(-1, 8), (10, 12)]))
+    assert [pulse.start for pulse in expected.pulses] == [13]
+    assert set(expected.pins[:13]) == {sequence.IDLE}
+
+
+def test_reference_trigger_held_through_reset():
+    # the pulse from cycle 7 is cut by the reset in cycle 10 while the trigger
+    # stays high until cycle 20; only the rise in cycle 22 starts another
+    settings = [(-1, Settings(9, 3, 2, 3, 3))]
+    expected = reference(stimulus(settings, [(4, 20), (22, 24)], [(10, 11)]))
+    assert [(pulse.start, pulse.cut) for pulse in expected.pulses] == [(7, 10), (25, None)]
+    assert set(expected.pins[10:25]) == {sequence.IDLE}
+
+
+@pytest.mark.parametrize("rise, starts", [(11, [28]), (12, [15, 28])])
+def test_reference_trigger_rising_at_the_end_of_a_reset(rise, starts):
+    # rst_n rises three quarters into cycle 11, after a rise in cycle 11 and
+    # before one in cycle 12; the first is never seen low
+    settings = [(-1, Settings(9, 1, 0, 1, 0))]
+    expected = reference(stimulus(settings, [(rise, 20), (25, 26)], [(10, 11)]))
+    assert [pulse.start for pulse in expected.pulses] == starts
+
+
+def test_held_trigger_in_the_stimulus_file(tmp_path):
+    held = Stimulus(20, 1, [(-1, Settings(9, 1, 0, 1, 0))], [(-1, 6), (8, 9)])
+    path = tmp_path / "stimulus.json"
+    path.write_text(held.to_json())
+    loaded = Stimulus.load(path)
+    assert loaded.triggers == [(-1, 6), (8, 9)]
+    assert [pulse.start for pulse in reference(loaded).pulses] == [11]
+    with pytest.raises(MeasureError, match="overlaps"):
+        Stimulus(20, 1, held.settings, [(-2, 6)]).validate()
+
+
 # the bench's own stimulus
 
 def test_bench_stimulus_covers_its_cases():
@@ -336,7 +429,47 @@ def test_bench_stimulus_covers_its_cases():
     assert any(cycle == pulse.span("short")[1] for cycle, pulse in expected.ignored)
 
 
+def test_bench_stimulus_changes_settings_before_ignored_triggers():
+    bench = seqbench.stimulus()
+    changes = dict(bench.settings)
+    ignored = reference(bench).ignored
+    assert len(ignored) >= 4
+    for cycle, pulse in ignored:
+        # seen three cycles after it rises
+        changed = changes.get(cycle - 3 - 1)
+        assert changed is not None, f"no settings change before the trigger seen at {cycle}"
+        assert all(getattr(changed, field) != getattr(pulse.settings, field)
+                   for field in sequence.FIELDS), (cycle, changed, pulse.settings)
+
+
+def test_bench_stimulus_holds_the_trigger_through_power_up_and_resets():
+    bench = seqbench.stimulus()
+    expected = reference(bench)
+    starts = [pulse.start for pulse in expected.pulses]
+
+    # held from time zero past the power-on reset; nothing starts until the
+    # next trigger, which runs whole
+    first, fall = bench.triggers[0]
+    assert first == -1 and fall > bench.reset_until + 3
+    assert starts[0] == bench.triggers[1][0] + 3
+    assert expected.pulses[0].cut is None
+
+    # held across a reset that cuts its pulse, and risen inside one; nothing
+    # starts from the reset's end until the trigger has fallen
+    held = [(rise, fall, reset) for rise, fall in bench.triggers for reset in bench.resets
+            if rise <= reset[1] < fall]
+    cut = {pulse.cut for pulse in expected.pulses}
+    assert any(rise < reset[0] and reset[0] in cut for rise, _, reset in held)
+    assert any(reset[0] <= rise for rise, _, reset in held)
+    for rise, fall, reset in held:
+        assert not [start for start in starts if reset[1] < start <= fall + 3], (rise, fall)
+        following = next(pulse for pulse in expected.pulses if pulse.start > fall)
+        assert following.cut is None
+
+
 def test_bench_deck_settings():
     text = seqbench.deck(seqbench.stimulus())
     assert "set num_threads=1" in text
     assert "pulse(" not in text.lower()
+    # the trigger is high from time zero
+    assert "vtrigger trigger 0 pwl(0 1.8 " in text

@@ -27,6 +27,18 @@ def test_real_rtl_leaves_nothing_unknown(tmp_path):
                   "trail", "dead", "shorting"):
         assert f"reset in {state} with" in output
     assert "reset in dead with short width 0" in output
+    for case in ("power-up", "a reset in the cathodic phase", "a reset in idle"):
+        assert f"trigger held through {case}" in output
+
+
+@pytest.mark.parametrize("flop", ["trigger_meta", "trigger_sync", "trigger_last"])
+def test_held_trigger_starting_a_pulse_fails(tmp_path, flop):
+    # any synchroniser flop that resets to 0 lets a held trigger look like a rise
+    copy = patched(tmp_path, f"{flop} <= 1'b1;", f"{flop} <= 1'b0;")
+    output = seqreset.simulate(copy, tmp_path)
+    assert "failed: a trigger held high through power-up started a pulse" in output
+    with pytest.raises(seqreset.BenchError, match="held high through"):
+        seqreset.unknown_outputs(output)
 
 
 @pytest.mark.parametrize("line", ["dac   <= 5'd0;", "busy  <= 1'b0;"])
