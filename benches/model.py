@@ -2,8 +2,13 @@
 """The channel's Verilog-A model against its transistors, full scale over 0 to 7 kOhm.
 
 Every parameter comes from block simulations at the corner that signoff
-gives, run here before the model. The DAC's full-scale output, the source
-ratios and the regulator's resistors are printed too.
+gives, run here before the model. The bench prints the model's current
+error against the transistors at each load and phase (err_pct), the worst
+difference of V_INT between them (vint_err_mv), and the model's own
+full-scale current at 3.5 kOhm (full_scale_ua), which a fault in a block
+moves through the parameters. The DAC's full-scale output from its block
+simulation, the source ratios, the error mirror's gain and the regulator's
+resistors are printed too.
 """
 
 import json
@@ -15,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cuastim_measure import MeasureError, model as fit  # noqa: E402
-from cuastim_measure.channel import LOADS, phase_currents  # noqa: E402
+from cuastim_measure.channel import LOADS, REFERENCE_LOAD, phase_currents  # noqa: E402
 from cuastim_measure.spice import run_or_exit  # noqa: E402
 from cuastim_measure.wrdata import read  # noqa: E402
 
@@ -28,6 +33,10 @@ REGULATOR_LOAD = 31e-6 * 12
 
 # the source's V_SD in the channel at light load, and the parked voltages
 V_SD0 = 1.0
+# the source's edge is swept in steps fine enough for its last half percent
+V_SD_STEP = 0.002
+# dI forced into IFEED while the error mirror's gain is measured
+MIRROR_SPAN = (0.1e-6, 1e-6)
 V_IFEED = 0.8
 V_FB = 1.2
 V_TAIL = 0.5
@@ -95,7 +104,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc IFB 0 8u 0.05u
-wrdata regulator.txt v(vint)
+wrdata regulator.txt v(vint) v(fb)
 .endc
 .end
 """
@@ -119,13 +128,51 @@ VOTHER {other} 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc VOUT 0 {v_int:.6g} 0.02
+dc VOUT 0 {v_int:.6g} {V_SD_STEP}
 let v_sd = {v_int:.6g} - v({target})
 let i_source = i(vout)
 let i_dac = i(vdac)
 let i_ref = i(vifeed)
 let v_idac = v(idac)
 wrdata source_{phase}.txt v_sd i_source i_dac i_ref v_idac
+.endc
+.end
+"""
+
+
+def mirror_deck(header, netlist, v_int, v_fb):
+    """The core's error mirror: dI forced into IFEED, the current out of FB held at v_fb.
+
+    Both phases are off, so PM7 runs into its dummy path and IFEED carries
+    only the forced current.
+    """
+    low, high = MIRROR_SPAN
+    return f"""\
+error mirror, current out of FB against dI into IFEED
+.include {header}
+.include {netlist}
+{SUPPLIES}
+VDAC idac idac_out 0
+VINT vint 0 {v_int:.6g}
+VCATH cath 0 0
+ECATHB cathb 0 vint 0 1
+VANOD anod 0 0
+EANODB anodb 0 vint 0 1
+VSHORT short 0 0
+IFEED 0 ifeed 0
+VFB fb 0 {v_fb:.6g}
+VTAIL tail 0 {V_TAIL}
+XCORE vint vddh idac ch ref ifeed fb tail cath cathb anod anodb short 0 cuastim_core
+RCH ch 0 1k
+RREF ref 0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc IFEED {low:.6g} {high:.6g} {(high - low) / 18:.6g}
+let i_fb = -i(vfb)
+wrdata mirror.txt i_fb
 .endc
 .end
 """
@@ -274,9 +321,15 @@ def extract(directory, header, netlist, vdd):
     run = lambda name, text, outputs: run_or_exit("model", directory, name, text, outputs)
 
     run("regulator", regulator_deck(header, netlist), ["regulator.txt"])
-    data = read(directory / "regulator.txt", ["i-sweep", "v(vint)"])
+    data = read(directory / "regulator.txt", ["i-sweep", "v(vint)", "v(fb)"])
     regulator = fit.regulator(data["i-sweep"], data["v(vint)"], VREF, vdd)
     v_int = regulator["v_rest"]
+    # FB where the regulator holds it with no dI
+    v_fb = float(data["v(fb)"][0])
+
+    run("mirror", mirror_deck(header, netlist, v_int, v_fb), ["mirror.txt"])
+    data = read(directory / "mirror.txt", ["i-sweep", "i_fb"])
+    k_e = fit.mirror_gain(data["i-sweep"], data["i_fb"], *MIRROR_SPAN)
 
     sources = {}
     for phase in ("cath", "anod"):
@@ -312,11 +365,13 @@ def extract(directory, header, netlist, vdd):
         "v_sd0": V_SD0,
         "lambda": 0.5 * (fits["cath"]["lambda"] + fits["anod"]["lambda"]),
         "v_knee": 0.5 * (fits["cath"]["v_knee"] + fits["anod"]["v_knee"]),
+        "m_knee": 0.5 * (fits["cath"]["sharpness"] + fits["anod"]["sharpness"]),
         "k_ref": k_ref,
         "k_mon": k_mon,
         "vref": VREF,
         "r1": regulator["r1"],
         "r2": regulator["r2"],
+        "k_e": k_e,
         "v_drop": regulator["v_drop"],
         "v_t": sink["v_t"],
         "beta": sink["beta"],
@@ -346,22 +401,38 @@ def main():
     run_or_exit("model", directory, "transistors", transistor_deck(header, netlist), outputs)
 
     lines = []
+    model_currents, vint = {}, {"model": {}, "transistors": {}}
     try:
         for load in LOADS:
             model = phase_currents(directory / f"model_{load}.txt")
             transistors = phase_currents(directory / f"transistors_{load}.txt")
-            for polarity in ("cath", "anod"):
+            model_currents[load] = model
+            model_vint = fit.phase_means(directory / f"model_{load}.txt", "vint")
+            transistor_vint = fit.phase_means(directory / f"transistors_{load}.txt", "vint")
+            for polarity in fit.POLARITIES:
                 error = fit.agreement_pct(model[polarity], transistors[polarity])
                 lines.append(f"err_pct = {error:.4f}")
+                vint["model"][load, polarity] = model_vint[polarity]
+                vint["transistors"][load, polarity] = transistor_vint[polarity]
                 sys.stderr.write(f"{load} ohm {polarity}: model {model[polarity] * 1e6:.3f} uA, "
-                                 f"transistors {transistors[polarity] * 1e6:.3f} uA\n")
+                                 f"transistors {transistors[polarity] * 1e6:.3f} uA; V_INT model "
+                                 f"{model_vint[polarity]:.4f} V, transistors "
+                                 f"{transistor_vint[polarity]:.4f} V\n")
+        vint_err, (load, polarity) = fit.worst_difference(vint["model"], vint["transistors"])
+        sys.stderr.write(f"V_INT worst at {load} ohm {polarity}: {vint_err * 1e3:.1f} mV\n")
+        full_scale = fit.full_scale(model_currents, REFERENCE_LOAD)
     except MeasureError as error:
         sys.exit(f"model: {error}")
 
     lines += [
+        f"vint_err_mv = {vint_err * 1e3:.3f}",
+        f"full_scale_ua = {full_scale * 1e6:.3f}",
         f"dac_full_scale_ua = {parameters['i_lsb'] * CODE * 1e6:.4f}",
         f"k_cath = {parameters['k_cath']:.5f}",
         f"k_anod = {parameters['k_anod']:.5f}",
+        f"k_e = {parameters['k_e']:.4f}",
+        f"v_knee_mv = {parameters['v_knee'] * 1e3:.2f}",
+        f"m_knee = {parameters['m_knee']:.4f}",
         f"r1_mohm = {parameters['r1'] * 1e-6:.4f}",
         f"r2_mohm = {parameters['r2'] * 1e-6:.4f}",
     ]

@@ -2,7 +2,11 @@
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, figures
+from .channel import REFERENCE_LOAD, one_window
+from .wrdata import read
+
+POLARITIES = ("cath", "anod")
 
 
 def _arrays(*columns):
@@ -57,21 +61,31 @@ def regulator(i_fb, v_int, vref, v_supply, fit_to=1e-6):
             "v_drop": v_supply - ceiling}
 
 
-def triode(v_sd, knee):
-    """Square-law edge of the cascoded source, 1 at and above the knee."""
-    x = np.clip(np.asarray(v_sd, dtype=float) / knee, 0.0, 1.0)
-    return x * (2.0 - x)
+def triode(v_sd, knee, sharpness):
+    """Edge of the cascoded source as 1 - exp(-(V_SD / knee) ** sharpness), 0 at and below 0 V.
+
+    It approaches saturation as the cascoded source does, over a tail that
+    the square law (which reaches 1 at its knee) cannot follow.
+    """
+    x = np.clip(np.asarray(v_sd, dtype=float), 0.0, None) / knee
+    return 1.0 - np.exp(-x ** sharpness)
 
 
-def source(v_sd, current, i_dac, v_sd0, span=1.0):
-    """Ratio to the DAC current at v_sd0, its slope above, and the triode knee.
+def source(v_sd, current, i_dac, v_sd0, span=1.0, edge=(0.90, 0.995)):
+    """Ratio to the DAC current at v_sd0, its slope above, and the triode edge.
 
-    The knee is fitted where the source still gives half its current or more,
-    which is where the regulator holds it at high load.
+    The edge is fitted where the source keeps edge[0] to edge[1] of its
+    saturated current, which is where the regulator holds it once the loop
+    is active. With s that share, ln(-ln(1 - s)) = sharpness (ln V_SD - ln
+    knee), so ln V_SD is fitted against ln(-ln(1 - s)) as a straight line:
+    the error is taken in V_SD, which is what sets V_INT on the loop.
     """
     v_sd, current = _arrays(v_sd, current)
     if not i_dac > 0:
         raise MeasureError(f"source: DAC current {i_dac:.4g} A is not positive")
+    low, high = edge
+    if not 0 < low < high < 1:
+        raise MeasureError(f"source: edge range {low} to {high} is not within 0 and 1")
     saturated = (v_sd >= v_sd0) & (v_sd <= v_sd0 + span)
     slope, intercept = _line(v_sd[saturated], current[saturated], "source saturation")
     i_sat = intercept + slope * v_sd0
@@ -79,17 +93,31 @@ def source(v_sd, current, i_dac, v_sd0, span=1.0):
         raise MeasureError(f"source: current {i_sat:.4g} A at {v_sd0} V is not positive")
     slope_rel = slope / i_sat
 
-    below = v_sd < v_sd0
+    below = (v_sd > 0) & (v_sd < v_sd0)
     shape = current[below] / (i_sat * (1.0 + slope_rel * (v_sd[below] - v_sd0)))
-    upper = shape >= 0.5
-    if np.count_nonzero(upper) < 3 or np.count_nonzero(shape < 0.5) < 1:
-        raise MeasureError("source: the sweep does not cross the triode edge")
-    knees = np.arange(0.02, v_sd0, 0.001)
-    costs = [np.sum((shape[upper] - triode(v_sd[below][upper], knee)) ** 2) for knee in knees]
-    knee = float(knees[int(np.argmin(costs))])
-    if knee <= knees[0] or knee >= knees[-1]:
-        raise MeasureError(f"source: knee {knee:.3g} V is at the end of the search")
-    return {"ratio": i_sat / i_dac, "lambda": slope_rel, "v_knee": knee}
+    used = (shape >= low) & (shape <= high)
+    if np.count_nonzero(used) < 3 or np.count_nonzero(shape < low) < 1:
+        raise MeasureError(f"source: the sweep does not cross the triode edge "
+                           f"({np.count_nonzero(used)} points from {low:.1%} to {high:.1%})")
+    depth = np.log(-np.log(1.0 - shape[used]))
+    inverse, log_knee = _line(depth, np.log(v_sd[below][used]), "source edge")
+    if not inverse > 0:
+        raise MeasureError(f"source: V_SD falls as the current rises ({inverse:.4g})")
+    knee = float(np.exp(log_knee))
+    if not 0 < knee < v_sd0:
+        raise MeasureError(f"source: knee {knee:.3g} V is not between 0 and {v_sd0} V")
+    return {"ratio": i_sat / i_dac, "lambda": slope_rel, "v_knee": knee,
+            "sharpness": 1.0 / inverse}
+
+
+def mirror_gain(i_in, i_out, low=0.1e-6, high=1e-6):
+    """Gain of a current mirror, the slope of its output over its input from low to high."""
+    i_in, i_out = _arrays(i_in, i_out)
+    used = (i_in >= low) & (i_in <= high)
+    slope, _ = _line(i_in[used], i_out[used], "mirror")
+    if not slope > 0:
+        raise MeasureError(f"mirror: gain {slope:.4g} is not positive")
+    return slope
 
 
 def sink(current, voltage, floor=0.25):
@@ -123,6 +151,54 @@ def agreement_pct(model, transistors):
         raise MeasureError(
             f"currents must be positive (model {model:.4g} A, transistors {transistors:.4g} A)")
     return 100.0 * abs(model - transistors) / transistors
+
+
+def phase_means(path, column):
+    """Mean of a column over the last 40 us of the one cathodic and one anodic phase in a wrdata file."""
+    data = read(path, ["time", column, "cath", "anod"])
+    means = {}
+    for polarity in POLARITIES:
+        start, end = one_window(data, polarity, path)
+        try:
+            means[polarity] = figures.phase_current(data["time"], data[column], start, end)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from error
+    return means
+
+
+def worst_difference(model, transistors):
+    """Largest |model - transistors| over the keys of both, with its key.
+
+    model and transistors map the same keys (for example load and phase) to
+    values; a key that either lacks is an error, not a skipped point.
+    """
+    if not transistors:
+        raise MeasureError("no values to compare")
+    if set(model) != set(transistors):
+        lacking = sorted(set(model) ^ set(transistors), key=str)
+        raise MeasureError(f"model and transistors differ in their points: {lacking}")
+    differences = {key: abs(model[key] - transistors[key]) for key in transistors}
+    if not all(np.isfinite(value) for value in differences.values()):
+        raise MeasureError("NaN or infinite value in the comparison")
+    key = max(differences, key=differences.get)
+    return differences[key], key
+
+
+def full_scale(currents_by_load, load=REFERENCE_LOAD):
+    """Full-scale current at load: the mean of its cathodic and anodic phase currents.
+
+    currents_by_load maps each load to {"cath": A, "anod": A}, each phase
+    measured in its own direction.
+    """
+    if load not in currents_by_load:
+        raise MeasureError(f"no phase currents at {load} ohm")
+    currents = currents_by_load[load]
+    missing = [polarity for polarity in POLARITIES if polarity not in currents]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} current at {load} ohm")
+    if not all(currents[polarity] > 0 for polarity in POLARITIES):
+        raise MeasureError(f"phase currents at {load} ohm must be positive: {currents}")
+    return 0.5 * (currents["cath"] + currents["anod"])
 
 
 def cards(parameters, balen_threshold):

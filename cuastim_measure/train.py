@@ -6,6 +6,7 @@ import io
 import numpy as np
 
 from . import MeasureError
+from .figures import mismatch_pct
 from .phases import windows
 
 
@@ -35,6 +36,90 @@ def residuals(time, v_cap, short, threshold):
         raise MeasureError("SHORT never falls, so no pulse ran")
     ends = [start for start, _ in released[1:]] + [time[-1]]
     return np.interp(ends, time, v_cap)
+
+
+def _trimmed(time, columns, short, threshold):
+    """Time, columns and SHORT from the first sample with SHORT asserted on."""
+    time = np.asarray(time, dtype=float)
+    short = np.asarray(short, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in columns]
+    if any(column.shape != time.shape for column in columns + [short]):
+        raise MeasureError("time, SHORT and the other columns differ in shape")
+    asserted = np.flatnonzero(short > threshold)
+    if asserted.size == 0:
+        raise MeasureError("SHORT is never asserted")
+    first = asserted[0]
+    return time[first:], [column[first:] for column in columns], short[first:]
+
+
+def pulse_charges(time, charge, cath, anod, short, threshold, guard=0.5e-6):
+    """Cathodic and anodic charge of each pulse, from the running charge into the electrode.
+
+    charge is the running integral of the electrode current (positive in the
+    cathodic direction). A pulse is one release of SHORT, which must hold one
+    cathodic phase and then one anodic phase. Each phase's charge is the
+    change of the running charge from guard before its control rises to
+    guard after it falls, so that the current's edges lie inside; both ends
+    must lie in the release, where BALEN is open, and clear of the other
+    phase. Returns two arrays, each positive for a pulse in its own direction.
+    """
+    if not guard >= 0:
+        raise MeasureError(f"guard {guard} s is negative")
+    time, (charge, cath, anod), short = _trimmed(time, [charge, cath, anod], short, threshold)
+    if not np.all(np.isfinite(charge)):
+        raise MeasureError("NaN or infinite value in the running charge")
+    if not short[-1] > threshold:
+        raise MeasureError("SHORT is not asserted at the end, so the last pulse is cut off")
+    released = windows(time, 2 * threshold - short, threshold)
+    cathodic = windows(time, cath, threshold)
+    anodic = windows(time, anod, threshold)
+    if not released:
+        raise MeasureError("SHORT never falls, so no pulse ran")
+
+    at = lambda moment: float(np.interp(moment, time, charge))  # noqa: E731
+    q_cath, q_anod = [], []
+    for number, (opened, closed) in enumerate(released, start=1):
+        inside = lambda found: [(start, end) for start, end in found  # noqa: E731
+                                if start < closed and end > opened]
+        phases = inside(cathodic), inside(anodic)
+        if [len(found) for found in phases] != [1, 1]:
+            raise MeasureError(f"pulse {number}: {len(phases[0])} cathodic and "
+                               f"{len(phases[1])} anodic phases while SHORT is released, "
+                               "one of each expected")
+        (c_start, c_end), (a_start, a_end) = phases[0][0], phases[1][0]
+        if not c_end < a_start:
+            raise MeasureError(f"pulse {number}: the anodic phase does not follow the cathodic one")
+        if not (opened <= c_start - guard and c_end + guard <= a_start - guard
+                and a_end + guard <= closed):
+            raise MeasureError(f"pulse {number}: the {guard:.3g} s guard around each phase "
+                               "overlaps the other phase or the short")
+        q_cath.append(at(c_end + guard) - at(c_start - guard))
+        q_anod.append(at(a_start - guard) - at(a_end + guard))
+    return np.array(q_cath), np.array(q_anod)
+
+
+def imbalance_pct(q_cath, q_anod):
+    """Imbalance of each pulse, cathodic less anodic charge over their mean, in percent."""
+    q_cath = np.asarray(q_cath, dtype=float)
+    q_anod = np.asarray(q_anod, dtype=float)
+    if q_cath.shape != q_anod.shape or q_cath.ndim != 1 or q_cath.size == 0:
+        raise MeasureError("cathodic and anodic charges must be two lists of equal, non-zero length")
+    if not (np.all(q_cath > 0) and np.all(q_anod > 0)):
+        raise MeasureError("a phase carries no charge in its own direction")
+    return np.array([mismatch_pct(cath, anod) for cath, anod in zip(q_cath, q_anod)])
+
+
+def anodic_gain(own_pct, target_pct):
+    """Gain on the anodic phase's charge that turns an imbalance of own_pct into target_pct.
+
+    With cathodic charge c and anodic charge a, the imbalance is
+    2 (c - a) / (c + a); scaling a by g gives 2 (c - g a) / (c + g a).
+    """
+    for name, value in (("own", own_pct), ("target", target_pct)):
+        if not abs(value) < 200:
+            raise MeasureError(f"{name} imbalance {value} % is not between -200 and 200 %")
+    own, target = own_pct / 100, target_pct / 100
+    return (2 + own) / (2 - own) * (2 - target) / (2 + target)
 
 
 def summary(values):

@@ -22,7 +22,12 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
     parameter real k_anod = 10.0 from (0:inf);
     parameter real v_sd0 = 1.5 from (0:inf);
     parameter real lambda = 0.0;
-    parameter real v_knee = 0.3 from (0:inf);
+    // triode edge 1 - exp(-(V_SD / v_knee) ** m_knee), fitted where the loop holds the source
+    parameter real v_knee = 0.065 from (0:inf);
+    parameter real m_knee = 1.0 from (0:inf);
+    // gain on the anodic phase's current into the electrode, after the loop (1 in the channel;
+    // the pulse train sets a phase imbalance with it that the loop cannot see)
+    parameter real g_anod = 1.0 from (0:inf);
 
     // monitors
     parameter real k_ref = 1.0 from (0:inf);
@@ -31,6 +36,8 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
     // regulator
     parameter real vref = 1.2 from (0:inf);
     parameter real r1 = 1.15e6 from (0:inf);
+    // error mirror: current out of FB over dI into IFEED (NM2 over NM1)
+    parameter real k_e = 1.0 from (0:inf);
     parameter real r2 = 1.53e6 from (0:inf);
     parameter real v_drop = 0.2 from [0:inf);
     parameter real t_loop = 0.5e-6 from (0:inf);
@@ -67,17 +74,15 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
         smaller = 0.5 * (a + b - sqrt((a - b) * (a - b) + scale * scale));
     endfunction
 
-    // square-law triode edge of the cascoded source, 1 above v_knee.
-    // V_SD is floored smoothly at zero so that the current keeps a slope there.
+    // triode edge of the cascoded source, which nears 1 over a tail as the
+    // transistors' does. V_SD is floored smoothly at zero so that the current
+    // keeps a slope there.
     analog function real triode;
-        input v_sd, knee, scale;
-        real v_sd, knee, scale, x;
+        input v_sd, knee, sharpness, scale;
+        real v_sd, knee, sharpness, scale, x;
         begin
             x = 0.5 * (v_sd + sqrt(v_sd * v_sd + scale * scale)) / knee;
-            if (x >= 1.0)
-                triode = 1.0;
-            else
-                triode = x * (2.0 - x);
+            triode = 1.0 - exp(-pow(x, sharpness));
         end
     endfunction
 
@@ -102,15 +107,16 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
         // sources: PM9 into REF, PM5 into CH
         v_cath = V(VINT, REF);
         v_anod = V(VINT, CH);
-        i_cath = cath * k_cath * i_dac * triode(v_cath, v_knee, v_smooth) * (1.0 + lambda * (v_cath - v_sd0));
-        i_anod = anod * k_anod * i_dac * triode(v_anod, v_knee, v_smooth) * (1.0 + lambda * (v_anod - v_sd0));
+        i_cath = cath * k_cath * i_dac * triode(v_cath, v_knee, m_knee, v_smooth) * (1.0 + lambda * (v_cath - v_sd0));
+        i_anod = anod * k_anod * i_dac * triode(v_anod, v_knee, m_knee, v_smooth) * (1.0 + lambda * (v_anod - v_sd0));
         i_stim = i_cath + i_anod;
         I(VINT, REF) <+ i_cath;
-        I(VINT, CH) <+ i_anod;
+        I(VINT, CH) <+ g_anod * i_anod;
 
-        // regulator: PM7 against the stimulus monitor, out of FB
+        // regulator: PM7 against the stimulus monitor into IFEED, k_e times that out of FB.
+        // The monitor sees the source's current before g_anod.
         d_i = (cath + anod) * positive(k_ref * i_dac - i_stim / k_mon, i_smooth);
-        v_loop = vref * (1.0 + r1 / r2) + r1 * d_i;
+        v_loop = vref * (1.0 + r1 / r2) + k_e * r1 * d_i;
         v_ceiling = V(VDDH, VSS) - v_drop;
         // the loop's settling as one lag, which also keeps V_INT off its own algebraic loop
         I(VINT, VSS) <+ (V(VINT, VSS) - smaller(v_loop, v_ceiling, v_smooth)) / r_out

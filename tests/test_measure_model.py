@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from cuastim_measure import MeasureError
 from cuastim_measure import model as fit
+from cuastim_measure.channel import phase_currents
+
+PULSE = Path(__file__).parent / "cases" / "measure" / "model_pulse.txt"
 
 
 def regulator_sweep(r1=1.15e6, v_rest=2.1, ceiling=4.98):
@@ -37,27 +42,64 @@ def test_regulator_sweep_short_of_ceiling_fails():
         fit.regulator(i_fb, v_int, vref=1.2, v_supply=5.0)
 
 
-def source_sweep(i_sat=310e-6, knee=0.25, slope=1e-3):
-    v_sd = np.arange(0, 2.1, 0.02)
-    return v_sd, i_sat * fit.triode(v_sd, knee) * (1 + slope * (v_sd - 1.0))
+def source_sweep(i_sat=310e-6, knee=0.065, sharpness=0.98, slope=1e-3, step=0.002):
+    v_sd = np.arange(0, 2.1, step)
+    return v_sd, i_sat * fit.triode(v_sd, knee, sharpness) * (1 + slope * (v_sd - 1.0))
+
+
+def test_triode_shape():
+    assert fit.triode(0.0, 0.065, 1.0) == 0.0
+    assert fit.triode(-0.1, 0.065, 1.0) == 0.0
+    assert fit.triode(0.065, 0.065, 1.0) == pytest.approx(1 - np.exp(-1))
+    assert fit.triode(0.13, 0.065, 2.0) == pytest.approx(1 - np.exp(-4))
+    assert fit.triode(1.0, 0.065, 1.0) == pytest.approx(1.0, abs=1e-6)
 
 
 def test_source_known_answer():
     v_sd, current = source_sweep()
     found = fit.source(v_sd, current, 31e-6, 1.0)
-    assert found["ratio"] == pytest.approx(10.0, rel=1e-9)
-    assert found["lambda"] == pytest.approx(1e-3, rel=1e-6)
-    assert found["v_knee"] == pytest.approx(0.25, abs=0.002)
+    assert found["ratio"] == pytest.approx(10.0, rel=1e-6)
+    assert found["lambda"] == pytest.approx(1e-3, rel=1e-3)
+    assert found["v_knee"] == pytest.approx(0.065, rel=1e-3)
+    assert found["sharpness"] == pytest.approx(0.98, rel=1e-3)
 
 
 def test_source_ratio_follows_dac_current():
     v_sd, current = source_sweep()
-    assert fit.source(v_sd, current, 62e-6, 1.0)["ratio"] == pytest.approx(5.0, rel=1e-9)
+    assert fit.source(v_sd, current, 62e-6, 1.0)["ratio"] == pytest.approx(5.0, rel=1e-6)
 
 
-def test_source_knee_moves_with_the_curve():
-    v_sd, current = source_sweep(knee=0.5)
-    assert fit.source(v_sd, current, 31e-6, 1.0)["v_knee"] == pytest.approx(0.5, abs=0.002)
+def test_source_edge_moves_with_the_curve():
+    v_sd, current = source_sweep(knee=0.1, sharpness=1.5)
+    found = fit.source(v_sd, current, 31e-6, 1.0)
+    assert found["v_knee"] == pytest.approx(0.1, rel=1e-3)
+    assert found["sharpness"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_source_edge_is_fitted_from_90_to_99_5_percent_only():
+    # a curve that follows the edge (knee 65 mV, sharpness 1) only where the
+    # loop holds the source, and is far from it below 90 % and above 99.5 %
+    v_sd, current = source_sweep(sharpness=1.0, slope=0.0)
+    share = current / 310e-6
+    current = np.where(share < 0.9, 0.8 * current, current)
+    current = np.where(share > 0.995, 310e-6 * (1 - 0.002 * np.exp(-(v_sd - 0.35) / 0.05)), current)
+    current = np.where(v_sd >= 1.0, 310e-6, current)
+    found = fit.source(v_sd, current, 31e-6, 1.0)
+    assert found["v_knee"] == pytest.approx(0.065, rel=1e-3)
+    assert found["sharpness"] == pytest.approx(1.0, rel=1e-3)
+    # the half-current knee of the first model would sit elsewhere
+    assert fit.source(v_sd, current, 31e-6, 1.0, edge=(0.5, 0.995))["v_knee"] != \
+        pytest.approx(0.065, rel=0.05)
+
+
+def test_source_edge_fit_is_in_v_sd():
+    # V_SD read at 90, 95, 99 and 99.5 % lies on the fitted curve within a millivolt
+    v_sd, current = source_sweep()
+    found = fit.source(v_sd, current, 31e-6, 1.0)
+    for share in (0.9, 0.95, 0.99, 0.995):
+        expected = 0.065 * (-np.log(1 - share)) ** (1 / 0.98)
+        fitted = found["v_knee"] * (-np.log(1 - share)) ** (1 / found["sharpness"])
+        assert fitted == pytest.approx(expected, abs=1e-3)
 
 
 def test_source_without_triode_edge_fails():
@@ -66,11 +108,46 @@ def test_source_without_triode_edge_fails():
         fit.source(v_sd, np.full_like(v_sd, 310e-6), 31e-6, 1.0)
 
 
+def test_source_sweep_too_coarse_for_the_edge_fails():
+    v_sd, current = source_sweep(step=0.1)
+    with pytest.raises(MeasureError, match="triode edge"):
+        fit.source(v_sd, current, 31e-6, 1.0)
+
+
+def test_source_bad_edge_range_fails():
+    v_sd, current = source_sweep()
+    with pytest.raises(MeasureError, match="edge range"):
+        fit.source(v_sd, current, 31e-6, 1.0, edge=(0.995, 0.9))
+
+
 def test_source_nan_fails():
     v_sd, current = source_sweep()
     current[10] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         fit.source(v_sd, current, 31e-6, 1.0)
+
+
+def test_mirror_gain_known_answer():
+    i_in = np.arange(0.1e-6, 1.0e-6 + 1e-12, 0.05e-6)
+    assert fit.mirror_gain(i_in, 1.5 * i_in + 2e-9) == pytest.approx(1.5, rel=1e-9)
+    assert fit.mirror_gain(i_in, 1.0 * i_in) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_mirror_gain_only_over_its_span():
+    # outside 0.1 to 1 uA the mirror bends; the gain is read inside
+    i_in = np.arange(0, 3e-6, 0.05e-6)
+    i_out = np.where(i_in <= 1e-6 + 1e-12, 1.5 * i_in, 1.5e-6 + 0.5 * (i_in - 1e-6))
+    assert fit.mirror_gain(i_in, i_out) == pytest.approx(1.5, rel=1e-9)
+
+
+def test_mirror_gain_inverted_or_short_fails():
+    i_in = np.arange(0.1e-6, 1.0e-6 + 1e-12, 0.05e-6)
+    with pytest.raises(MeasureError, match="not positive"):
+        fit.mirror_gain(i_in, -1.5 * i_in)
+    with pytest.raises(MeasureError, match="points"):
+        fit.mirror_gain(i_in[:2], 1.5 * i_in[:2])
+    with pytest.raises(MeasureError, match="points"):
+        fit.mirror_gain(i_in * 10, 1.5 * i_in * 10)
 
 
 def test_sink_known_answer():
@@ -136,3 +213,61 @@ def test_cards_carry_every_parameter_and_balen_apart():
 def test_cards_without_balen_resistance_fail():
     with pytest.raises(KeyError):
         fit.cards({"i_lsb": 1e-6}, 0.9)
+
+
+def test_phase_means_read_vint_over_the_last_40_us():
+    # the case climbs for the first 5 us of each phase, outside the window
+    means = fit.phase_means(PULSE, "vint")
+    assert means["cath"] == pytest.approx(2.5, abs=1e-5)
+    assert means["anod"] == pytest.approx(2.3, abs=1e-5)
+
+
+def test_phase_means_of_a_missing_column_fail():
+    with pytest.raises(MeasureError, match="v_int"):
+        fit.phase_means(PULSE, "v_int")
+
+
+def test_worst_difference_known_answer():
+    model = {(0, "cath"): 2.10, (0, "anod"): 2.11, (3500, "cath"): 2.40, (3500, "anod"): 2.35}
+    transistors = {(0, "cath"): 2.11, (0, "anod"): 2.11, (3500, "cath"): 2.47, (3500, "anod"): 2.30}
+    worst, where = fit.worst_difference(model, transistors)
+    assert worst == pytest.approx(0.07)
+    assert where == (3500, "cath")
+    # the sign does not matter, the largest magnitude wins
+    worst, where = fit.worst_difference(transistors, model)
+    assert worst == pytest.approx(0.07)
+
+
+def test_worst_difference_of_unequal_points_fails():
+    with pytest.raises(MeasureError, match="differ"):
+        fit.worst_difference({(0, "cath"): 2.1}, {(0, "cath"): 2.1, (0, "anod"): 2.1})
+    with pytest.raises(MeasureError, match="no values"):
+        fit.worst_difference({}, {})
+    with pytest.raises(MeasureError, match="NaN"):
+        fit.worst_difference({(0, "cath"): np.nan}, {(0, "cath"): 2.1})
+
+
+def test_full_scale_is_the_mean_of_both_phases_at_3_5_kohm():
+    currents = {0: {"cath": 309e-6, "anod": 309e-6},
+                3500: {"cath": 307e-6, "anod": 308e-6},
+                7000: {"cath": 303e-6, "anod": 304e-6}}
+    assert fit.full_scale(currents) == pytest.approx(307.5e-6)
+    assert fit.full_scale(currents, 7000) == pytest.approx(303.5e-6)
+
+
+def test_full_scale_from_a_model_run_file():
+    assert fit.full_scale({3500: phase_currents(PULSE)}) == pytest.approx(309e-6, rel=1e-5)
+
+
+def test_full_scale_without_its_load_or_phase_fails():
+    with pytest.raises(MeasureError, match="3500"):
+        fit.full_scale({0: {"cath": 309e-6, "anod": 309e-6}})
+    with pytest.raises(MeasureError, match="anod"):
+        fit.full_scale({3500: {"cath": 309e-6}})
+    with pytest.raises(MeasureError, match="positive"):
+        fit.full_scale({3500: {"cath": 309e-6, "anod": -309e-6}})
+
+
+def test_cards_carry_the_new_parameters():
+    text = fit.cards({"k_e": 1.5076, "m_knee": 0.98, "v_knee": 0.065, "r_balen": 413.0}, 0.9)
+    assert text.splitlines()[0] == ".model channel cuastim_channel k_e=1.5076 m_knee=0.98 v_knee=0.065"

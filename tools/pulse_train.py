@@ -3,9 +3,12 @@
 
 The sequencer runs in d_cosim with its channel-bench widths, triggered once
 every period, and drives the model, the electrode and BALEN. The model takes
-its parameters from a model bench run, and its anodic source ratio is set so
-that the phase mismatch of one pulse equals the worst mean +- 3 sigma of the
-phase_mismatch row at tt.
+its parameters from a model bench run. The imbalance is applied after the
+loop, as a gain on the anodic phase's current into the electrode (g_anod),
+which the loop's monitors do not see; it is set so that one pulse carries
+the worst mean +- 3 sigma of the phase_mismatch row at tt. The record gives
+the imbalance that the train's pulses carry, measured from the cathodic and
+anodic charge of each pulse.
 """
 
 import argparse
@@ -24,11 +27,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cuastim_measure import MeasureError  # noqa: E402
-from cuastim_measure.channel import phase_currents  # noqa: E402
-from cuastim_measure.figures import mismatch_pct  # noqa: E402
 from cuastim_measure.model import cards  # noqa: E402
 from cuastim_measure.spice import SimulationError, run, stage_sequencer  # noqa: E402
-from cuastim_measure.train import residuals, summary, worst_mismatch  # noqa: E402
+from cuastim_measure.train import (anodic_gain, imbalance_pct, pulse_charges, residuals,  # noqa: E402
+                                   summary, worst_mismatch)
 from cuastim_measure.wrdata import read  # noqa: E402
 
 OSDI = ROOT / "build/model/cuastim_channel.osdi"
@@ -38,6 +40,8 @@ WIDTHS = {"wcath": 50, "wgap": 10, "wanod": 50, "wshort": 20}
 PERIOD_US = 150
 FIRST_TRIGGER_US = 5
 VDD18 = 1.8
+# each phase's charge is read from this long before its control rises to this long after it falls
+GUARD = 0.5e-6
 
 
 def bits(name, value):
@@ -57,7 +61,7 @@ def clock(end_us):
     return " ".join(points)
 
 
-def deck(parameters, k_anod, pulses, save_step):
+def deck(parameters, g_anod, pulses, save_step):
     sources, nodes = [], []
     for name, width in WIDTHS.items():
         names, levels = bits(name, width)
@@ -84,7 +88,7 @@ NDUT vddh vint ch ref d0 d1 d2 d3 d4 cath anod 0 channel
 * BALEN
 SBC ch 0 short 0 balen
 SBR ref 0 short 0 balen
-{cards(dict(parameters, k_anod=k_anod), VDD18 / 2)}
+{cards(dict(parameters, g_anod=g_anod), VDD18 / 2)}
 
 * electrode
 RE ref mid {LOAD}
@@ -96,24 +100,33 @@ pre_osdi {OSDI}
 set num_threads=1
 save v(mid2) v(ch) v(short) v(cath) v(anod) vprobe#branch
 tran {save_step}u {end_us}u 0 1u
+* the running charge into the electrode, on the simulator's own time points
+let q = integ(i(vprobe))
 linearize
 let v_cap = v(mid2) - v(ch)
 let ie = i(vprobe)
 set wr_singlescale
 set wr_vecnames
-wrdata train.txt v_cap ie short cath anod
+wrdata train.txt v_cap ie q short cath anod
 .endc
 .end
 """
 
 
-def simulate(directory, parameters, k_anod, pulses, save_step):
+def simulate(directory, parameters, g_anod, pulses, save_step):
     try:
         stage_sequencer(directory)
-        run(directory, f"train_{pulses}", deck(parameters, k_anod, pulses, save_step), ["train.txt"])
+        run(directory, f"train_{pulses}", deck(parameters, g_anod, pulses, save_step), ["train.txt"])
     except SimulationError as error:
         sys.exit(f"pulse_train: {error}")
-    return read(directory / "train.txt", ["time", "v_cap", "ie", "short", "cath", "anod"])
+    return read(directory / "train.txt", ["time", "v_cap", "ie", "q", "short", "cath", "anod"])
+
+
+def imbalances(data):
+    """Imbalance of each pulse from its charges, in percent, and the charges."""
+    q_cath, q_anod = pulse_charges(data["time"], data["q"], data["cath"], data["anod"],
+                                   data["short"], VDD18 / 2, GUARD)
+    return imbalance_pct(q_cath, q_anod), q_cath, q_anod
 
 
 def plot(values, path, title):
@@ -146,33 +159,43 @@ def main(argv=None):
     except (OSError, ValueError, MeasureError) as error:
         sys.exit(f"pulse_train: {error}")
 
-    # one pulse gives the model's own mismatch, which the anodic ratio then tops up
+    # one pulse gives the model's own imbalance, which the anodic gain then tops up. The
+    # anodic phase's larger drop on the electrode moves the loop a little, so the gain is
+    # corrected from one more pulse with it.
     args.out.mkdir(parents=True, exist_ok=True)
     single = args.out / "single"
     single.mkdir(exist_ok=True)
-    simulate(single, parameters, parameters["k_anod"], 1, 0.1)
     try:
-        currents = phase_currents(single / "train.txt")
+        own = float(imbalances(simulate(single, parameters, 1.0, 1, 0.1))[0][0])
+        g_anod = anodic_gain(own, target)
+        first = float(imbalances(simulate(single, parameters, g_anod, 1, 0.1))[0][0])
+        g_anod *= anodic_gain(first, target)
     except MeasureError as error:
         sys.exit(f"pulse_train: {error}")
-    own = mismatch_pct(currents["cath"], currents["anod"]) / 100
-    extra = target / 100 - own
-    k_anod = parameters["k_anod"] * (2 - extra) / (2 + extra)
 
-    data = simulate(args.out, parameters, k_anod, args.pulses, 0.5)
+    data = simulate(args.out, parameters, g_anod, args.pulses, 0.5)
     try:
         values = residuals(data["time"], data["v_cap"], data["short"], VDD18 / 2)
-        if values.size != args.pulses:
-            raise MeasureError(f"{values.size} pulses ran, {args.pulses} were triggered")
+        each, q_cath, q_anod = imbalances(data)
+        for name, found in (("residuals", values), ("charges", each)):
+            if found.size != args.pulses:
+                raise MeasureError(f"{found.size} pulses ran by their {name}, "
+                                   f"{args.pulses} were triggered")
         found = summary(values)
     except MeasureError as error:
         sys.exit(f"pulse_train: {error}")
+    carried = float(np.mean(each))
+    net = float(np.mean(q_cath - q_anod))
 
     (args.out / "residuals.txt").write_text("".join(f"{value:.6e}\n" for value in values))
+    (args.out / "charges.txt").write_text(
+        "pulse q_cath q_anod imbalance_pct\n"
+        + "".join(f"{number} {cath:.9e} {anod:.9e} {pct:.5f}\n" for number, (cath, anod, pct)
+                  in enumerate(zip(q_cath, q_anod, each), start=1)))
     if args.plot:
         plot(values, args.plot,
              f"Residual electrode voltage, {args.pulses} pulses, model at tt, "
-             f"mismatch {target:+.2f} %")
+             f"imbalance {carried:+.2f} % (measured)")
 
     millivolt = lambda value: f"{value * 1e3:+.3f} mV"  # noqa: E731
     print(f"""\
@@ -189,10 +212,18 @@ d_cosim) drives it with code {CODE}, cathodic and anodic widths of
 a side, from the model bench's block simulation) closes after each pulse
 until the next one starts.
 
-The phase mismatch is the worst mean +- 3 sigma of the phase_mismatch row at
-tt in the same make run ({target:+.3f} %). One pulse of the model alone gives
-{own * 100:+.3f} %, so the anodic source ratio is scaled by
-{k_anod / parameters["k_anod"]:.6f} to reach it.
+The imbalance requested is the worst mean +- 3 sigma of the phase_mismatch
+row at tt in the same make run ({target:+.3f} %). One pulse of the model
+alone carries {own:+.3f} %, so the anodic phase's current into the electrode
+is scaled by {g_anod:.6f} (g_anod), after the loop, where the loop's monitors
+cannot see it (one pulse with the first estimate of that gain carried
+{first:+.3f} %, and the gain was corrected from it).
+
+The pulses carry an imbalance of {carried:+.3f} % (cathodic less anodic
+charge over their mean, from the charge of each pulse, the mean over
+{each.size} pulses, {np.min(each):+.3f} to {np.max(each):+.3f} %), or {net * 1e12:+.1f} pC a pulse,
+against {target:+.3f} % requested. Each pulse's log is build output
+({args.out / "charges.txt"}).
 
 | Pulse | Residual |
 |---|---|
