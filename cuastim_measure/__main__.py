@@ -14,8 +14,8 @@ import numpy as np
 from . import MeasureError, figures
 from .phases import integral, mean_over
 from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
-                      SOURCE_RATIO, STABILITY_LOADS, TAIL, about, phase_windows,
-                      code_currents, one_window, signed)
+                      SOURCE_RATIO, STABILITY_LOADS, TAIL, about, decode, phase_windows,
+                      one_window, signed)
 from .wrdata import read
 
 def _load(directory, args):
@@ -90,19 +90,88 @@ def _core(directory, args):
     return lines
 
 
+# a lead-in code may read this far from the same code in its own group
+LEAD_IN_TOLERANCE_LSB = 0.05
+LINEARITY_COLUMNS = ["time", "ie", "cath", "anod"] + [f"d{bit}" for bit in range(5)]
+
+
+def linearity_file(first, last):
+    return f"linearity_{first:02d}_{last:02d}.txt"
+
+
+def _group_currents(data, polarity, path, first, last):
+    """{code: current} of one group's phases in slot order, or None with no such phase.
+
+    The slots hold the lead-in code first - 1 (for first > 1), then first to last.
+    """
+    found = phase_windows(data, polarity, path)
+    if not found:
+        return None
+    expected = ([first - 1] if first > 1 else []) + list(range(first, last + 1))
+    codes = [decode(data, (start + end) / 2) for start, end in found]
+    if codes != expected:
+        raise MeasureError(
+            f"{path}: {polarity} phases read codes {codes}, expected {expected}")
+    currents = {}
+    for code, (start, end) in zip(codes, found):
+        with about(path):
+            currents[code] = figures.phase_current(
+                data["time"], signed(data, polarity), start, end)
+    return currents
+
+
+def _lead_in_shifts(groups, joined):
+    """(group, lead-in code, its shift in LSB from the same code in its own group)."""
+    lsb = (joined[-1] - joined[0]) / 30
+    return [((first, last), first - 1, (currents[first - 1] - joined[first - 2]) / lsb)
+            for (first, last), currents in groups if first > 1]
+
+
 def _linearity(directory, args):
-    path = directory / "linearity.txt"
-    data = read(path, ["time", "ie", "cath", "anod"] + [f"d{bit}" for bit in range(5)])
-    lines = []
+    """Figures of each polarity over the joined groups; the per-code currents go to
+    linearity_codes.txt for the datasheet's plot."""
+    if not args.groups:
+        raise MeasureError("linearity needs --groups, the code groups of the bench")
+    files = [(group, directory / linearity_file(*group)) for group in args.groups]
+    data = {group: read(path, LINEARITY_COLUMNS) for group, path in files}
+    lines, table = [], {}
     for polarity in ("cath", "anod"):
-        currents = code_currents(data, polarity, path)
-        if currents is None and polarity == "anod":
+        groups = [(group, _group_currents(data[group], polarity, path, *group))
+                  for group, path in files]
+        absent = [path for (_, currents), (_, path) in zip(groups, files) if currents is None]
+        if len(absent) == len(files) and polarity == "anod":
             continue
-        if currents is None:
-            raise MeasureError(f"{path}: no cathodic phase")
-        dnl, inl = figures.linearity(currents)
+        if absent:
+            phase = "cathodic" if polarity == "cath" else "anodic"
+            raise MeasureError(f"{absent[0]}: no {phase} phase")
+        joined = figures.join_code_groups(
+            [{code: current for code, current in currents.items() if first <= code <= last}
+             for (first, last), currents in groups])
+        dnl, inl = figures.linearity(joined)
+        shifts = _lead_in_shifts(groups, joined)
+        for _, code, shift in shifts:
+            print(f"cuastim_measure linearity: {polarity} lead-in at code {code} reads "
+                  f"{shift:+.5f} LSB from the same code in its own group", file=sys.stderr)
+        for group, code, shift in shifts:
+            if not abs(shift) <= LEAD_IN_TOLERANCE_LSB:
+                raise MeasureError(
+                    f"{directory / linearity_file(*group)}: {polarity} lead-in at code {code} "
+                    f"reads {shift:+.4f} LSB from the same code in its own group, beyond "
+                    f"{LEAD_IN_TOLERANCE_LSB} LSB, so a code's current depends on its group")
         lines += [("dnl_lsb", dnl), ("inl_lsb", inl)]
+        table[polarity] = joined
+    _write_codes(directory / "linearity_codes.txt", table)
     return lines
+
+
+def _write_codes(path, table):
+    """Per-code currents in the wrdata layout: code, then each polarity in its own direction."""
+    names = ["code"] + list(table)
+    rows = [" ".join(f"{name:<17}" for name in names)]
+    for index in range(31):
+        values = [float(index + 1)] + [table[polarity][index] for polarity in table]
+        rows.append(" ".join(f"{value: .10e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
 
 
 def _stability(directory, args):
@@ -195,7 +264,7 @@ BENCHES = {
     "settle": (_settle, "settle.txt"),
     "mismatch": (_mismatch, "mismatch.txt"),
     "core": (_core, "core.txt"),
-    "linearity": (_linearity, "linearity.txt"),
+    "linearity": (_linearity, None),
     "stability": (_stability, None),
     "startup": (_startup, "startup.txt"),
     "supply": (_supply, "supply.txt"),
@@ -213,6 +282,20 @@ def _codes(text):
     return codes
 
 
+def _groups(text):
+    """Code groups 'FIRST-LAST,FIRST-LAST,...' of the linearity bench."""
+    groups = []
+    for part in text.split(","):
+        try:
+            first, last = (int(code) for code in part.split("-"))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"groups must read FIRST-LAST,...: {text}")
+        if not 1 <= first <= last <= 31:
+            raise argparse.ArgumentTypeError(f"group {part} is not within 1 to 31 in order")
+        groups.append((first, last))
+    return groups
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cuastim_measure")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -221,6 +304,9 @@ def main(argv=None):
                         help="pulse codes of the channel bench, in order")
     parser.add_argument("--width-us", type=float, default=50.0,
                         help="phase width of the channel bench")
+    parser.add_argument("--groups", type=_groups,
+                        help="code groups of the linearity bench, FIRST-LAST,..., each in "
+                             "linearity_FIRST_LAST.txt")
     args = parser.parse_args(argv)
 
     function, single_file = BENCHES[args.bench]

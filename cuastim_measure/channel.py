@@ -47,33 +47,13 @@ def signed(data, polarity):
     return data["ie"] if polarity == "cath" else -data["ie"]
 
 
-def _decode(data, time):
+def decode(data, time):
+    """The code on d0 to d4 at time."""
     code = 0
     for bit in range(5):
         if np.interp(time, data["time"], data[f"d{bit}"]) > THRESHOLD:
             code |= 1 << bit
     return code
-
-
-def code_currents(data, polarity, path):
-    """Phase currents of codes 1 to 31 in code order, or None with no such phase."""
-    found = phase_windows(data, polarity, path)
-    if not found:
-        return None
-    by_code = {}
-    for start, end in found:
-        code = _decode(data, (start + end) / 2)
-        if code == 0 or code in by_code:
-            raise MeasureError(
-                f"{path}: {polarity} phase at {start:.6g} s reads code {code}, "
-                "which is zero or already seen")
-        with about(path):
-            by_code[code] = figures.phase_current(
-                data["time"], signed(data, polarity), start, end)
-    if sorted(by_code) != list(range(1, 32)):
-        missing = sorted(set(range(1, 32)) - set(by_code))
-        raise MeasureError(f"{path}: {polarity} phases lack codes {missing}")
-    return [by_code[code] for code in range(1, 32)]
 
 
 def phase_currents(path):

@@ -102,6 +102,26 @@ def linearity(currents):
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
 
 
+def join_code_groups(groups):
+    """The currents of codes 1 to 31 in code order from groups of {code: current}.
+
+    Each code must be in exactly one group.
+    """
+    joined = {}
+    for index, group in enumerate(groups):
+        for code, current in group.items():
+            if not 1 <= code <= 31:
+                raise MeasureError(f"group {index + 1} holds code {code}, outside 1 to 31")
+            if code in joined:
+                raise MeasureError(f"code {code} is in group {joined[code][0] + 1} "
+                                   f"and in group {index + 1}")
+            joined[code] = (index, current)
+    missing = sorted(set(range(1, 32)) - set(joined))
+    if missing:
+        raise MeasureError(f"no group holds codes {missing}")
+    return [joined[code][1] for code in range(1, 32)]
+
+
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees at the first 0 dB crossing of the loop gain.
 

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from cuastim_measure.__main__ import main
+from cuastim_measure.wrdata import read
 
 ROOT = Path(__file__).resolve().parents[1]
 EDGE = 1e-9
@@ -224,24 +225,51 @@ def test_core_missing_idac_fails(tmp_path, capsys):
 
 # linearity
 
-def write_linearity(path, cath_currents, anod_currents=None, codes=None):
-    order = codes or list(np.random.default_rng(7).permutation(np.arange(1, 32)))
+GROUPS = ((1, 8), (9, 16), (17, 24), (25, 31))
+GROUPS_ARG = "1-8,9-16,17-24,25-31"
+SLOT = 111e-6
+
+
+def group_slots(first, last):
+    return ([first - 1] if first > 1 else []) + list(range(first, last + 1))
+
+
+def write_group(directory, first, last, cath_currents, anod_currents=None, slots=None,
+                lead_in=0.0, cathodic=True):
+    """A group file as the bench writes it: one 111 us slot per code, the lead-in first.
+
+    Each phase opens 10 us away from its final value, which the last-40-us mean must
+    skip; lead_in adds that many amperes to the lead-in's currents.
+    """
+    slots = group_slots(first, last) if slots is None else slots
     ie, cath, anod = Levels(), Levels(), Levels()
     bits = [Levels() for _ in range(5)]
-    time = 10e-6
-    for code in order:
+    for index, code in enumerate(slots):
+        start = index * SLOT
+        extra = lead_in if first > 1 and index == 0 else 0.0
         for bit in range(5):
             if code >> bit & 1:
-                bits[bit].pulse(time - 2e-6, time + 122e-6, 1.8)
-        ie.pulse(time, time + 50e-6, cath_currents[code - 1])
-        cath.pulse(time, time + 50e-6, 1.8)
+                bits[bit].pulse(start + 3e-6, start + 109e-6, 1.8)
+        if cathodic:
+            current = cath_currents[code - 1] + extra
+            ie.at(start + 7e-6, 0.8 * current).at(start + 17e-6, current)
+            ie.at(start + 57e-6, 0.0)
+            cath.pulse(start + 7e-6, start + 57e-6, 1.8)
         if anod_currents is not None:
-            ie.pulse(time + 60e-6, time + 110e-6, anod_currents[code - 1])
-            anod.pulse(time + 60e-6, time + 110e-6, 1.8)
-        time += 130e-6
+            current = anod_currents[code - 1] - extra
+            ie.at(start + 58e-6, 1.2 * current).at(start + 68e-6, current)
+            ie.at(start + 108e-6, 0.0)
+            anod.pulse(start + 58e-6, start + 108e-6, 1.8)
     columns = {"ie": ie, "cath": cath, "anod": anod}
     columns.update({f"d{bit}": bits[bit] for bit in range(5)})
-    write(path, time, columns, step=1e-6)
+    path = directory / f"linearity_{first:02d}_{last:02d}.txt"
+    write(path, len(slots) * SLOT + 1e-6, columns, step=1e-6)
+    return path
+
+
+def write_groups(directory, cath_currents, anod_currents=None, groups=GROUPS):
+    return [write_group(directory, first, last, cath_currents, anod_currents)
+            for first, last in groups]
 
 
 def bowed(scale):
@@ -255,35 +283,131 @@ def stepped(scale):
     return scale * currents
 
 
-def test_linearity_both_polarities(tmp_path, capsys):
-    write_linearity(tmp_path / "linearity.txt", bowed(1.0), stepped(-1.0))
-    code, out, err = run(capsys, "linearity", tmp_path)
+def test_linearity_joins_groups(tmp_path, capsys):
+    write_groups(tmp_path, bowed(1.0), stepped(-1.0))
+    code, out, err = run(capsys, "linearity", tmp_path, "--groups", GROUPS_ARG)
     assert code == 0, err
     assert figures_of(out) == [
         ("dnl_lsb", pytest.approx(0.029, abs=1e-5)), ("inl_lsb", pytest.approx(0.225, abs=1e-5)),
         ("dnl_lsb", pytest.approx(0.3, abs=1e-5)), ("inl_lsb", pytest.approx(0.3, abs=1e-5))]
+    # each lead-in is read against its code in the group before
+    for lead_in in (8, 16, 24):
+        assert f"cath lead-in at code {lead_in} reads +0.00000 LSB" in err
+        assert f"anod lead-in at code {lead_in} reads +0.00000 LSB" in err
+
+    # the joined per-code currents, each polarity in its own direction, for the plot
+    table = read(tmp_path / "linearity_codes.txt", ["code", "cath", "anod"])
+    assert table["code"] == pytest.approx(np.arange(1, 32))
+    assert table["cath"] == pytest.approx(bowed(1.0), rel=1e-5)
+    assert table["anod"] == pytest.approx(stepped(1.0), rel=1e-5)
+
+
+def test_linearity_uneven_groups(tmp_path, capsys):
+    groups = ((1, 1), (2, 20), (21, 31))
+    write_groups(tmp_path, stepped(1.0), groups=groups)
+    code, out, err = run(capsys, "linearity", tmp_path, "--groups", "1-1,2-20,21-31")
+    assert code == 0, err
+    assert figures_of(out) == [("dnl_lsb", pytest.approx(0.3, abs=1e-5)),
+                               ("inl_lsb", pytest.approx(0.3, abs=1e-5))]
+
+
+def test_linearity_one_group_as_one_run(tmp_path, capsys):
+    write_groups(tmp_path, bowed(1.0), groups=((1, 31),))
+    code, out, err = run(capsys, "linearity", tmp_path, "--groups", "1-31")
+    assert code == 0, err
+    assert values(out, "inl_lsb") == pytest.approx([0.225], abs=1e-5)
+    assert "lead-in" not in err
 
 
 def test_linearity_cathodic_only(tmp_path, capsys):
-    write_linearity(tmp_path / "linearity.txt", stepped(1.0))
-    code, out, err = run(capsys, "linearity", tmp_path)
+    write_groups(tmp_path, stepped(1.0))
+    code, out, err = run(capsys, "linearity", tmp_path, "--groups", GROUPS_ARG)
     assert code == 0, err
-    assert values(out, "dnl_lsb") == pytest.approx([0.3], abs=1e-5)
-    assert values(out, "inl_lsb") == pytest.approx([0.3], abs=1e-5)
+    assert figures_of(out) == [("dnl_lsb", pytest.approx(0.3, abs=1e-5)),
+                               ("inl_lsb", pytest.approx(0.3, abs=1e-5))]
+    assert read(tmp_path / "linearity_codes.txt", ["code", "cath"]).keys() == {"code", "cath"}
 
 
-def test_linearity_repeated_code_fails(tmp_path, capsys):
-    codes = list(range(1, 32))
-    codes[4] = 6
-    write_linearity(tmp_path / "linearity.txt", bowed(1.0), codes=codes)
-    fails(capsys, "linearity", tmp_path, message="code 6")
+def test_linearity_missing_group_fails(tmp_path, capsys):
+    paths = write_groups(tmp_path, bowed(1.0), stepped(-1.0))
+    paths[2].unlink()
+    fails(capsys, "linearity", tmp_path, "--groups", GROUPS_ARG,
+          message="linearity_17_24.txt: file not found")
+    assert not (tmp_path / "linearity_codes.txt").exists()
+
+
+def test_linearity_garbled_group_fails(tmp_path, capsys):
+    paths = write_groups(tmp_path, bowed(1.0), stepped(-1.0))
+    lines = paths[1].read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    paths[1].write_text("\n".join(lines) + "\n")
+    fails(capsys, "linearity", tmp_path, "--groups", GROUPS_ARG,
+          message="linearity_09_16.txt:301: non-numeric cell")
+
+
+def test_linearity_truncated_group_fails(tmp_path, capsys):
+    # ngspice stopped after the group's fifth slot
+    paths = write_groups(tmp_path, bowed(1.0), stepped(-1.0))
+    lines = paths[3].read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) < 5 * SLOT]
+    paths[3].write_text("\n".join(lines[:1] + kept) + "\n")
+    fails(capsys, "linearity", tmp_path, "--groups", GROUPS_ARG,
+          message="expected [24, 25, 26, 27, 28, 29, 30, 31]")
+
+
+def test_linearity_group_without_lead_in_fails(tmp_path, capsys):
+    write_groups(tmp_path, bowed(1.0), stepped(-1.0))
+    write_group(tmp_path, 9, 16, bowed(1.0), stepped(-1.0), slots=list(range(9, 17)))
+    fails(capsys, "linearity", tmp_path, "--groups", GROUPS_ARG,
+          message="linearity_09_16.txt: cath phases read codes [9, 10")
+
+
+def test_linearity_group_without_cathodic_phase_fails(tmp_path, capsys):
+    write_groups(tmp_path, bowed(1.0), stepped(-1.0))
+    write_group(tmp_path, 17, 24, bowed(1.0), stepped(-1.0), cathodic=False)
+    fails(capsys, "linearity", tmp_path, "--groups", GROUPS_ARG,
+          message="linearity_17_24.txt: no cathodic phase")
+
+
+def test_linearity_groups_must_cover_every_code(tmp_path, capsys):
+    write_groups(tmp_path, bowed(1.0))
+    fails(capsys, "linearity", tmp_path, "--groups", "1-8,9-16,17-24",
+          message="no group holds codes [25, 26, 27, 28, 29, 30, 31]")
+
+
+def test_linearity_lead_in_off_its_group_fails(tmp_path, capsys):
+    write_groups(tmp_path, bowed(1.0), stepped(-1.0))
+    # a tenth of an LSB more at code 16 when it leads group 17 to 24 in
+    write_group(tmp_path, 17, 24, bowed(1.0), stepped(-1.0), lead_in=1e-6)
+    fails(capsys, "linearity", tmp_path, "--groups", GROUPS_ARG,
+          message="linearity_17_24.txt: cath lead-in at code 16 reads +0.1000 LSB")
+
+
+def test_linearity_lead_in_within_tolerance(tmp_path, capsys):
+    write_groups(tmp_path, bowed(1.0), stepped(-1.0))
+    write_group(tmp_path, 17, 24, bowed(1.0), stepped(-1.0), lead_in=0.4e-6)
+    code, out, err = run(capsys, "linearity", tmp_path, "--groups", GROUPS_ARG)
+    assert code == 0, err
+    assert "cath lead-in at code 16 reads +0.04000 LSB" in err
 
 
 def test_linearity_missing_bit_column_fails(tmp_path, capsys):
-    write(tmp_path / "linearity.txt", 100e-6, {
+    write(tmp_path / "linearity_01_31.txt", 100e-6, {
         "ie": Levels(), "cath": logic(CATH), "anod": Levels(),
         "d0": Levels(), "d1": Levels(), "d2": Levels(), "d3": Levels()})
-    fails(capsys, "linearity", tmp_path, message="no column 'd4'")
+    fails(capsys, "linearity", tmp_path, "--groups", "1-31", message="no column 'd4'")
+
+
+def test_linearity_needs_groups(tmp_path, capsys):
+    write_groups(tmp_path, bowed(1.0))
+    fails(capsys, "linearity", tmp_path, message="needs --groups")
+
+
+@pytest.mark.parametrize("text", ["1-8,9", "0-8", "9-8", "1-8,9-32", "a-b"])
+def test_linearity_bad_groups_argument(tmp_path, capsys, text):
+    with pytest.raises(SystemExit):
+        main(["linearity", str(tmp_path), "--groups", text])
+    assert "--groups" in capsys.readouterr().err
 
 
 # stability

@@ -138,6 +138,41 @@ def test_linearity_bad_input_fails():
         figures.linearity(np.full(31, np.nan))
 
 
+def _groups(currents, bounds):
+    return [{code: currents[code - 1] for code in range(first, last + 1)}
+            for first, last in bounds]
+
+
+def test_join_code_groups_in_code_order():
+    currents = _bowed(1.0)
+    # in any order of the groups, and a group of one
+    groups = _groups(currents, [(17, 24), (1, 1), (25, 31), (2, 16)])
+    assert figures.join_code_groups(groups) == pytest.approx(currents)
+    assert figures.linearity(figures.join_code_groups(groups)) == pytest.approx(
+        figures.linearity(currents))
+
+
+def test_join_code_groups_missing_codes_fail():
+    groups = _groups(_bowed(1.0), [(1, 8), (17, 31)])
+    with pytest.raises(MeasureError, match=r"no group holds codes \[9, 10, 11, 12, 13, 14, 15, 16\]"):
+        figures.join_code_groups(groups)
+    with pytest.raises(MeasureError, match="no group holds codes"):
+        figures.join_code_groups([])
+
+
+def test_join_code_groups_code_twice_fails():
+    groups = _groups(_bowed(1.0), [(1, 9), (9, 31)])
+    with pytest.raises(MeasureError, match="code 9 is in group 1 and in group 2"):
+        figures.join_code_groups(groups)
+
+
+@pytest.mark.parametrize("code", [0, 32])
+def test_join_code_groups_code_outside_fails(code):
+    groups = _groups(_bowed(1.0), [(1, 31)]) + [{code: 1e-6}]
+    with pytest.raises(MeasureError, match=f"code {code}, outside 1 to 31"):
+        figures.join_code_groups(groups)
+
+
 # phase margin
 
 def _loop(freq, gain, poles):

@@ -60,21 +60,11 @@ def make_run(folder, corner="tt"):
               {"frequency": frequency, "lg_db": 20 * np.log10(np.abs(gain)),
                "lg_deg": np.degrees(np.angle(gain))})
 
-    # linearity
-    length = 31 * 60e-6 + 20e-6
-    time = np.arange(0, length + STEP / 2, STEP)
-    intervals = [(10e-6 + 60e-6 * index, 60e-6 + 60e-6 * index) for index in range(31)]
-    cath = phases(time, intervals)
-    bits = {f"d{bit}": np.zeros_like(time) for bit in range(5)}
-    ie = np.zeros_like(time)
-    for code, (start, end) in enumerate(intervals, start=1):
-        inside = (time > start - 2e-6) & (time < end + 2e-6)
-        for bit in range(5):
-            if code >> bit & 1:
-                bits[f"d{bit}"][inside] = LOGIC
-        ie[(time > start) & (time < end)] = code * 10e-6 * (1 + 0.01 * np.sin(code))
-    write(folder / "linearity" / corner / "linearity.txt",
-          {"time": time, "ie": ie, "cath": cath, "anod": np.zeros_like(time), **bits})
+    # linearity: the bench's joined per-code currents, each polarity in its own direction
+    codes = np.arange(1, 32)
+    currents = codes * 10e-6 * (1 + 0.01 * np.sin(codes))
+    write(folder / "linearity" / corner / "linearity_codes.txt",
+          {"code": codes.astype(float), "cath": currents, "anod": currents * 0.995})
 
 
 def plots(*args):
@@ -125,3 +115,15 @@ def test_nothing_to_plot_fails(tmp_path):
     result = plots(run, tmp_path / "plots")
     assert result.returncode != 0
     assert "skipped channel.png" in result.stdout
+
+
+def test_linearity_codes_short_fails(tmp_path):
+    run = tmp_path / "spec"
+    make_run(run)
+    path = run / "linearity" / "tt" / "linearity_codes.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    result = plots(run, tmp_path / "plots")
+    assert result.returncode != 0
+    assert "linearity_codes.txt: codes are not 1 to 31 in order" in result.stderr
+    assert "linearity.png" in result.stderr

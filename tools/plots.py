@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from cuastim_measure import MeasureError, figures
-from cuastim_measure.channel import (LOADS, STABILITY_LOADS, code_currents, one_window,
+from cuastim_measure.channel import (LOADS, STABILITY_LOADS, one_window,
                                       phase_currents, signed)
 from cuastim_measure.phases import mean_over
 from cuastim_measure.wrdata import read
@@ -189,19 +189,21 @@ def loop_plot(runs, path):
 
 
 def linearity_plot(runs, path):
-    corners = runs.complete("linearity", ["linearity.txt"])
+    corners = runs.complete("linearity", ["linearity_codes.txt"])
     if not corners:
         return None
     fig, (differential, integral) = figure("DAC linearity, end-point fit", rows=2)
     codes = np.array(CODES)
     for corner, folder in corners.items():
-        name = folder / "linearity.txt"
-        data = read(name, ["time", "ie", "cath", "anod"] + [f"d{bit}" for bit in range(5)])
+        # the bench's joined per-code currents, each polarity in its own direction
+        name = folder / "linearity_codes.txt"
+        data = read(name, ["code", "cath"])
+        if not np.array_equal(data["code"], codes):
+            raise MeasureError(f"{name}: codes are not 1 to 31 in order")
         for polarity, (label, style) in POLARITIES.items():
-            currents = code_currents(data, polarity, name)
-            if currents is None:
+            if polarity not in data:
                 continue
-            dnl, inl = figures.linearity_profile(currents)
+            dnl, inl = figures.linearity_profile(data[polarity])
             colour = runs.colours[corner]
             differential.plot(codes[1:], dnl, style, marker="o", ms=2.5, color=colour,
                               label=f"{corner} {label}")
@@ -253,7 +255,7 @@ PLOTS = {
     "channel.png": (channel_plot, "channel/CORNER/channel.txt and channel_drive.txt"),
     "load.png": (load_plot, "load/CORNER/load_R.txt for every R"),
     "loop.png": (loop_plot, "stability/CORNER/stability_0.txt and stability_7000.txt"),
-    "linearity.png": (linearity_plot, "linearity/CORNER/linearity.txt"),
+    "linearity.png": (linearity_plot, "linearity/CORNER/linearity_codes.txt"),
     "model.png": (model_plot, "model/CORNER/model_R.txt and transistors_R.txt for every R"),
 }
 
