@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step low-codes train clean
+.PHONY: all venv channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step low-codes rc train clean
 
 all: channel
 
@@ -116,6 +116,17 @@ low-codes: rtl layout
 
 build/low_codes/%.log:
 	$(call logged,$(SIGNOFF) sim crossings/channel.toml lowcode --corner $* --at code=$(LOW_CODES) --samples 0 -j $(JOBS) --out build/low_codes/$*)
+
+# the core extracted with resistance (rc/): core_current at every corner, the channel's pulse at tt
+RC_LOGS := $(foreach corner,tt slow_cold fast_hot,build/rc/core.$(corner).log) build/rc/channel.tt.log
+
+rc: rtl layout
+	rm -rf build/rc
+	$(MAKE) -j$(JOBS) $(RC_LOGS)
+	$(PYTHON) tools/record_runs.py --title "Core extracted with resistance" --target rc $(RC_LOGS) > runs/rc.md
+
+build/rc/%.log:
+	$(call logged,$(SIGNOFF) sim rc/$(basename $*).toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out build/rc/$*)
 
 # 1000 pulses on the model, with its parameters and the mismatch row's worst at tt from this run
 TRAIN_PULSES := 1000

@@ -45,12 +45,12 @@ vprobe mid mid2 0
 ce mid2 ch 100n
 
 .control
-save cath anod vprobe#branch
+save cath anod vint vprobe#branch
 tran $&tstep 126u
 let ie = i(vprobe)
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.txt ie cath anod
+wrdata mismatch.txt ie cath anod vint
 .endc
 
 .end

@@ -60,14 +60,15 @@ def _settle(directory, args):
 
 def _mismatch(directory, args):
     path = directory / "mismatch.txt"
-    data = read(path, ["time", "ie", "cath", "anod"])
-    cath = figures.phase_current(data["time"], data["ie"], *one_window(data, "cath", path))
-    anod = figures.phase_current(data["time"], data["ie"], *one_window(data, "anod", path))
+    data = read(path, ["time", "ie", "cath", "anod", "vint"])
+    windows = [one_window(data, polarity, path) for polarity in ("cath", "anod")]
+    cath, anod = (figures.phase_current(data["time"], data["ie"], *window) for window in windows)
     if not (cath > 0 and anod < 0):
         raise MeasureError(
             f"{path}: cathodic current {cath:.6g} A and anodic current {anod:.6g} A "
             "must be positive and negative")
-    return [("mismatch_pct", figures.mismatch_pct(cath, anod))]
+    return [("mismatch_pct", figures.mismatch_pct(cath, anod)),
+            ("vint_v", figures.rail_high(data["time"], data["vint"], windows))]
 
 
 def _phase_means(data, path, other):

@@ -153,6 +153,13 @@ def mismatch_pct(i_cath, i_anod):
     return 100.0 * (cath - anod) / ((cath + anod) / 2)
 
 
+def rail_high(time, vint, windows, span=40e-6):
+    """The higher of V_INT's means over the last span of each (start, end) window."""
+    if not windows:
+        raise MeasureError("no phase window for V_INT")
+    return max(phase_current(time, vint, start, end, span) for start, end in windows)
+
+
 def charge_error_pct(charge, code, width_s, lsb=10e-6):
     """Error of a phase charge against code x LSB x width, in percent."""
     nominal = code * lsb * width_s

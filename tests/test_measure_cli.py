@@ -165,23 +165,44 @@ def test_settle_open_phase_fails(tmp_path, capsys):
 def test_mismatch(tmp_path, capsys, cath, anod):
     write(tmp_path / "mismatch.txt", 130e-6, {
         "ie": Levels().pulse(*CATH, cath).pulse(*ANOD, anod),
-        "cath": logic(CATH), "anod": logic(ANOD)})
+        "cath": logic(CATH), "anod": logic(ANOD), "vint": Levels(2.1)})
     code, out, err = run(capsys, "mismatch", tmp_path)
     assert code == 0, err
     expected = 100 * (abs(cath) - abs(anod)) / 307.5e-6
     assert values(out, "mismatch_pct") == pytest.approx([expected], abs=1e-4)
 
 
+# V_INT steps up 5 us into each phase, which the last 40 us of a 50 us phase must not see
+@pytest.mark.parametrize("cath_v, anod_v", [(2.5, 2.3), (2.3, 2.5)])
+def test_mismatch_rail_is_higher_phase(tmp_path, capsys, cath_v, anod_v):
+    vint = (Levels(2.1).at(CATH[0], 3.0).at(CATH[0] + 5e-6, cath_v).at(CATH[1], 2.1)
+            .at(ANOD[0], 3.0).at(ANOD[0] + 5e-6, anod_v).at(ANOD[1], 2.1))
+    write(tmp_path / "mismatch.txt", 130e-6, {
+        "ie": Levels().pulse(*CATH, 310e-6).pulse(*ANOD, -310e-6),
+        "cath": logic(CATH), "anod": logic(ANOD), "vint": vint})
+    code, out, err = run(capsys, "mismatch", tmp_path)
+    assert code == 0, err
+    assert values(out, "vint_v") == pytest.approx([2.5], abs=1e-3)
+
+
+def test_mismatch_without_rail_fails(tmp_path, capsys):
+    write(tmp_path / "mismatch.txt", 130e-6, {
+        "ie": Levels().pulse(*CATH, 310e-6).pulse(*ANOD, -305e-6),
+        "cath": logic(CATH), "anod": logic(ANOD)})
+    fails(capsys, "mismatch", tmp_path, message="vint")
+
+
 def test_mismatch_wrong_sign_fails(tmp_path, capsys):
     write(tmp_path / "mismatch.txt", 130e-6, {
         "ie": Levels().pulse(*CATH, 310e-6).pulse(*ANOD, 305e-6),
-        "cath": logic(CATH), "anod": logic(ANOD)})
+        "cath": logic(CATH), "anod": logic(ANOD), "vint": Levels(2.1)})
     fails(capsys, "mismatch", tmp_path, message="positive and negative")
 
 
 def test_mismatch_two_pulses_fail(tmp_path, capsys):
     write(tmp_path / "mismatch.txt", 200e-6, {
-        "ie": Levels(), "cath": logic(CATH, (140e-6, 190e-6)), "anod": logic(ANOD)})
+        "ie": Levels(), "cath": logic(CATH, (140e-6, 190e-6)), "anod": logic(ANOD),
+        "vint": Levels(2.1)})
     fails(capsys, "mismatch", tmp_path, message="expected one cath phase, found 2")
 
 
@@ -452,11 +473,11 @@ def test_channel_tail_beyond_data_fails(tmp_path, capsys):
 def test_module_prints_name_value_lines(tmp_path):
     write(tmp_path / "mismatch.txt", 130e-6, {
         "ie": Levels().pulse(*CATH, 310e-6).pulse(*ANOD, -305e-6),
-        "cath": logic(CATH), "anod": logic(ANOD)})
+        "cath": logic(CATH), "anod": logic(ANOD), "vint": Levels(2.1)})
     done = subprocess.run([sys.executable, "-m", "cuastim_measure", "mismatch", str(tmp_path)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert done.stdout == "mismatch_pct = 1.62602\n"
+    assert done.stdout == "mismatch_pct = 1.62602\nvint_v = 2.1\n"
 
     (tmp_path / "mismatch.txt").unlink()
     done = subprocess.run([sys.executable, "-m", "cuastim_measure", "mismatch", str(tmp_path)],

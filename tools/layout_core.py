@@ -71,7 +71,11 @@ NWELL_GROW = 0.6       # n-well past p-diffusion and n-tap (diff/tap.17, 19: 0.3
 HVNTM_GROW = 0.185     # hvntm past n-diffusion, as in the kit's cells; 1.13 between islands (hvntm.2 0.7)
 HVI_GROW = 1.0         # hvi past everything it covers (nwell.9)
 TRACK = 0.4            # metal-3 track width (m3.1 0.3, m3.4 0.065 past via 2)
-TRACK_PITCH = 0.8      # m3.2 0.3
+TRACK_SPACE = 0.4      # m3.2 0.3, m3.3cd 0.4 beside metal 3 wider than 3 um
+TRACK_PITCH = TRACK + TRACK_SPACE
+TRACK_VIA_END = 0.065  # metal 3 past via 2 (m3.4)
+VIA_COLUMN_PITCH = 0.4  # via 2 at via2.2 0.2 apart
+VIA1_COLUMN_PITCH = 1.0  # via 1 down a contact column, off the mcons
 TRACK_END = 0.2        # track past its outermost via 2
 TRACK_MIN = 1.0        # shortest track (m3.6 area 0.24)
 CHANNEL_START = 1.2    # first track above the row's diffusion top
@@ -88,6 +92,22 @@ RES_CLEAR = 2.0        # resistor to anything else in its row (poly.9 0.48, rpm.
 
 
 assert STRIP_PITCH >= CONTACT + max(LICON_SPACE, MCON_SPACE)
+
+# current paths, by the kit's average-current figures at 90 C (sky130_fd_sc_hd technology LEF):
+# 0.29 mA a via 1, 0.48 mA a via 2, 6.8 mA a um of metal 3. Nets that carry more than 100 uA
+# between rows (the phase's 310 uA, or PM7's 124 uA through the monitor or the dummy path to
+# VSS) get 1.2 um tracks and three via 2s at every junction. The two steering switches carry
+# 310 uA through one contact column a terminal, so each of their columns gets a column of via 1s
+PHASE_NETS = {"S5", "S9", "S7", "CH", "REF", "SNK", "X1", "IFEED", "XM", "VSS"}
+PHASE_TRACK = 1.2
+PHASE_DEVICES = {"XSWC", "XSWR"}
+
+# V_INT and VSS straps under the matched arrays, each fed at its centre from the pin above it,
+# so that PM2, PM7, PM5 and PM9 share one drop profile, and so do the sink and its monitor.
+# at 6 um of metal 3 the sources' 372 uA drop about 0.05 mV from the centre to either end
+STRAP = 6.0
+STRAPS = {"source array": ("VINT", ("XPM2",)),
+          "sink array": ("VSS", ("XNSM_0", "XNSM_1", "XNSM_2", "XNSM_3"))}
 
 
 def snap(value):
@@ -208,13 +228,17 @@ def gate_contact(cell, x, y):
 
 
 class Terminal:
-    """A metal-2 riser starts at (x, y) on a via 1 and runs up to the track of net."""
+    """A metal-2 riser starts at (x, y) on a via 1 and runs up to the track of net.
 
-    def __init__(self, x, y, net):
-        self.x, self.y, self.net = snap(x), snap(y), net
+    low: where the riser starts instead, when a column of via 1s runs down from y.
+    """
+
+    def __init__(self, x, y, net, device=None, low=None):
+        self.x, self.y, self.net, self.device = snap(x), snap(y), net, device
+        self.low = snap(low) if low is not None else None
 
 
-def mos_island(cell, x0, top, width, length, diffusions, gates):
+def mos_island(cell, x0, top, width, length, diffusions, gates, device=None, via_column=False):
     """One diffusion with len(gates) fingers, top edge at top; diffusions alternate with gates.
 
     Returns the right edge and the terminals. The caller draws implants and wells.
@@ -228,12 +252,16 @@ def mos_island(cell, x0, top, width, length, diffusions, gates):
         x = x0 + SD / 2 + k * (SD + length)
         contact_strip(cell, x, bottom, top)
         via1(cell, x, top - 0.2)
-        terminals.append(Terminal(x, top - 0.2, net))
+        low = None
+        if via_column:
+            low_via = column(cell, VIA1, x, bottom + 0.3, top - 0.7, VIA1_SIZE, VIA1_COLUMN_PITCH)[0]
+            low = low_via - VIA1_END
+        terminals.append(Terminal(x, top - 0.2, net, device, low))
     for k, net in enumerate(gates):
         gx = x0 + SD + k * (SD + length)
         rect(cell, POLY, gx, bottom - POLY_END, gx + length, top + GATE_CONTACT + CONTACT / 2 + POLY_PAD)
         gate_contact(cell, gx + length / 2, top + GATE_CONTACT)
-        terminals.append(Terminal(gx + length / 2, top + GATE_CONTACT, net))
+        terminals.append(Terminal(gx + length / 2, top + GATE_CONTACT, net, device))
     return right, terminals
 
 
@@ -360,7 +388,8 @@ def draw_row(cell, row, devices, x0, top):
         height = max(width, TAP_MIN_HEIGHT)
         if tap_due:
             x = add_tap(x, max(height, previous_height)) + GAP
-        right, found = mos_island(cell, x, top, width, length, diffusions, gates)
+        right, found = mos_island(cell, x, top, width, length, diffusions, gates, device.name,
+                                  device.name in PHASE_DEVICES)
         group["diff"].append((x, top - width, right, top))
         terminals.extend(found)
         x, previous_height, tap_due = right + GAP, height, True
@@ -391,11 +420,11 @@ def units(prefix, numbers):
     return [("mos", f"{prefix}_{n}") for n in numbers]
 
 
-# source array: D 2 5 9 5 9 5 9 5 9 5 9 7 9 5 9 5 9 5 9 5 9 5 D. PM5, PM9 and PM7 share the
-# centre; PM2 only sets the gain common to both phases, so it sits at the end
-SOURCE_ARRAY = ([("dummy", "XPM2"), ("mos", "XPM2")]
+# source array: D 5 9 5 9 5 9 5 9 5 9 7 7 2 7 7 9 5 9 5 9 5 9 5 9 5 D, mirrored about PM2,
+# where the V_INT strap is fed, so that PM2, PM7, PM5 and PM9 share one centroid and one drop
+SOURCE_ARRAY = ([("dummy", "XPM2")]
                 + [unit for n in range(5) for unit in units("XPM5", [n]) + units("XPM9", [n])]
-                + [("mos", "XPM7")]
+                + units("XPM7", [0, 1]) + [("mos", "XPM2")] + units("XPM7", [2, 3])
                 + [unit for n in range(5, 10) for unit in units("XPM9", [n]) + units("XPM5", [n])]
                 + [("dummy", "XPM2")])
 
@@ -412,15 +441,18 @@ CASCODE_ROW = ([("mos", "XPC5T", 5), ("mos", "XPC5D", 5), ("gap", "S9", WELL_GAP
                 ("mos", "XPB"), ("gap", "SB", WELL_GAP),
                 ("mos", "XPCB")])
 
-# sink array: D S S S S S M S S S S S D
-SINK_ARRAY = ([("dummy", "XNS1_0")] + units("XNS1", range(5)) + [("mos", "XNSM")]
-              + units("XNS1", range(5, 10)) + [("dummy", "XNS1_0")])
+# sink array: D S S S M S S M M S S M S S S D, mirrored about the VSS strap's feed
+SINK_ARRAY = ([("dummy", "XNS1_0")] + units("XNS1", [0, 1, 2]) + units("XNSM", [0])
+              + units("XNS1", [3, 4]) + units("XNSM", [1, 2]) + units("XNS1", [5, 6])
+              + units("XNSM", [3]) + units("XNS1", [7, 8, 9]) + [("dummy", "XNS1_0")])
 
-# sink cascodes, the error mirror D 3 3 2 1 2 1 2 3 3 D about one centroid, the bias diode and RB
-MIRROR_ROW = ([("mos", "XNC1"), ("mos", "XNCM"), ("dummy", "XNM1A")]
-              + [("mos", name) for name in ("XNM3A", "XNM3B", "XNM2A", "XNM1A", "XNM2B", "XNM1B",
-                                            "XNM2C", "XNM3C", "XNM3D")]
-              + [("dummy", "XNM1A"), ("mos", "XNB"), ("res", "XRB")])
+# sink cascodes, the error mirror D 3 1 1 2 1 3 1 2 1 3 1 2 1 1 3 D about one centroid,
+# the bias diode and RB
+MIRROR_ROW = ([("mos", "XNC1"), ("mos", "XNCM"), ("dummy", "XNM1_0")]
+              + units("XNM3", [0]) + units("XNM1", [0, 1]) + units("XNM2", [0]) + units("XNM1", [2])
+              + units("XNM3", [1]) + units("XNM1", [3]) + units("XNM2", [1]) + units("XNM1", [4])
+              + units("XNM3", [2]) + units("XNM1", [5]) + units("XNM2", [2]) + units("XNM1", [6, 7])
+              + units("XNM3", [3]) + [("dummy", "XNM1_0"), ("mos", "XNB"), ("res", "XRB")])
 
 # steering and BALEN switches, the phase memory's and drivers' NMOS, the translators' NMOS
 NMOS_LOGIC_ROW = [("mos", name) for name in (
@@ -449,12 +481,28 @@ ROWS = [Row("source array", True, "VINT", SOURCE_ARRAY),
 
 # routing
 
-def channel_nets(terminals):
-    order = []
+def channel_nets(terminals, strap=None):
+    """The channel's nets in order of first use, the row's strap first."""
+    order = [strap] if strap else []
     for terminal in terminals:
         if terminal.net not in order:
             order.append(terminal.net)
     return order
+
+
+def track_width(net, strap):
+    if net == strap:
+        return STRAP
+    return PHASE_TRACK if net in PHASE_NETS else TRACK
+
+
+def via2_column(cell, x, track_y, width):
+    """Via 2s down a metal-2 line where it crosses a track of width; returns their lowest and highest y."""
+    count = max(1, int((width - 2 * TRACK_VIA_END - VIA2_SIZE) / VIA_COLUMN_PITCH + 1e-9) + 1)
+    ys = [snap(track_y + (k - (count - 1) / 2) * VIA_COLUMN_PITCH) for k in range(count)]
+    for y in ys:
+        via2(cell, x, y)
+    return ys[0], ys[-1]
 
 
 def build(devices):
@@ -463,14 +511,18 @@ def build(devices):
 
     # draw the rows from the bottom, each followed by its channel
     y = 0.0
-    channels = []  # (row name, {net: track y}, terminals)
+    channels = []  # (row name, {net: (track y, width)}, terminals)
     for row in ROWS:
         top = y + ROW_BASE + row.height(devices)
         _, terminals = draw_row(cell, row, devices, 0.0, top)
-        nets = channel_nets(terminals)
-        tracks = {net: snap(top + CHANNEL_START + k * TRACK_PITCH) for k, net in enumerate(nets)}
+        strap = STRAPS.get(row.name, (None,))[0]
+        tracks, edge = {}, top + CHANNEL_START - TRACK / 2
+        for net in channel_nets(terminals, strap):
+            width = track_width(net, strap)
+            tracks[net] = (snap(edge + width / 2), width)
+            edge += width + TRACK_SPACE
         channels.append((row.name, tracks, terminals))
-        y = top + CHANNEL_START + (len(nets) - 1) * TRACK_PITCH + CHANNEL_END
+        y = edge - TRACK_SPACE - TRACK / 2 + CHANNEL_END
 
     # spines: nets in more than one channel, and ports, at the left of the rows
     used = {}
@@ -480,39 +532,59 @@ def build(devices):
     spined = [net for net in used if used[net] > 1 or net in ports]
     spine_x = {net: snap(-SPINE_TO_ROWS - k * SPINE_PITCH) for k, net in enumerate(reversed(spined))}
 
+    spine_ends = {}
     for _, tracks, terminals in channels:
         for terminal in terminals:
-            track_y = tracks[terminal.net]
-            rect(cell, MET2, terminal.x - RISER / 2, terminal.y - VIA1_SIZE / 2 - VIA1_END,
-                 terminal.x + RISER / 2, track_y + VIA2_SIZE / 2 + VIA2_END + 0.015)
-            via2(cell, terminal.x, track_y)
-        for net, track_y in tracks.items():
+            track_y, width = tracks[terminal.net]
+            if terminal.net in PHASE_NETS:
+                _, high = via2_column(cell, terminal.x, track_y, width)
+            else:
+                via2(cell, terminal.x, track_y)
+                high = track_y
+            low = terminal.low if terminal.low is not None else terminal.y - VIA1_SIZE / 2 - VIA1_END
+            rect(cell, MET2, terminal.x - RISER / 2, low,
+                 terminal.x + RISER / 2, high + VIA2_SIZE / 2 + VIA2_END + 0.015)
+        for net, (track_y, width) in tracks.items():
             xs = [t.x for t in terminals if t.net == net]
             if net in spine_x:
                 xs.append(spine_x[net])
-                via2(cell, spine_x[net], track_y)
+                if net in PHASE_NETS:
+                    low, high = via2_column(cell, spine_x[net], track_y, width)
+                else:
+                    via2(cell, spine_x[net], track_y)
+                    low = high = track_y
+                ends = spine_ends.setdefault(net, [low, high])
+                ends[0], ends[1] = min(ends[0], low), max(ends[1], high)
             low, high = min(xs) - TRACK_END, max(xs) + TRACK_END
             if high - low < TRACK_MIN:
                 high = low + TRACK_MIN
-            rect(cell, MET3, low, track_y - TRACK / 2, high, track_y + TRACK / 2)
+            rect(cell, MET3, low, track_y - width / 2, high, track_y + width / 2)
 
     for net, x in spine_x.items():
-        ys = [tracks[net] for _, tracks, _ in channels if net in tracks]
-        rect(cell, MET2, x - SPINE / 2, min(ys) - 0.3, x + SPINE / 2, max(ys) + 0.3)
+        low, high = spine_ends[net]
+        rect(cell, MET2, x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
 
-    # every port labelled on its first track, over the spine. A port that no device
-    # reaches still gets its pin, on a stub below the rows, so that LVS can match it
-    unreached = [port for port in ports if port not in spine_x]
+    # the supplies' pins on their straps, over the centre of the matched group; every other
+    # port on its first track, over the spine. A port that no device reaches still gets its
+    # pin, on a stub below the rows, so that LVS can match it
+    pins = {}
+    for name, tracks, terminals in channels:
+        if name in STRAPS:
+            net, centre_devices = STRAPS[name]
+            xs = [t.x for t in terminals if t.device in centre_devices]
+            pins[net] = (snap(sum(xs) / len(xs)), tracks[net][0], STRAP, STRAP)
+    unreached = [port for port in ports if port not in spine_x and port not in pins]
     first = len(spine_x)
     for k, port in enumerate(unreached):
         x = snap(-SPINE_TO_ROWS - (first + k) * SPINE_PITCH)
         rect(cell, MET3, x - TRACK_MIN / 2, -CHANNEL_END - TRACK / 2, x + TRACK_MIN / 2, -CHANNEL_END + TRACK / 2)
-        spine_x[port] = x
-        channels.append(("stub", {port: -CHANNEL_END}, []))
+        pins[port] = (x, -CHANNEL_END, TRACK, TRACK)
     for port in ports:
-        track_y = next(tracks[port] for _, tracks, _ in channels if port in tracks)
-        x = spine_x[port]
-        rect(cell, MET3_PIN, x - 0.2, track_y - TRACK / 2, x + 0.2, track_y + TRACK / 2)
+        if port not in pins:
+            track_y, width = next(tracks[port] for _, tracks, _ in channels if port in tracks)
+            pins[port] = (spine_x[port], track_y, TRACK, width)
+        x, track_y, length, width = pins[port]
+        rect(cell, MET3_PIN, x - length / 2, track_y - width / 2, x + length / 2, track_y + width / 2)
         cell.add(gdstk.Label(port, (x, track_y), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
 
     # one hvi over the whole cell
