@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The sequencer through the stock OpenROAD flow on sky130hd, with its route and timing figures.
 
-It also counts the output ports of the routed netlist that are not driven by a
-flip-flop through buffers only, since every output drives an analog switch.
+Every output drives an analog switch, so the routed netlist's output ports
+that are not driven by a flip-flop through buffers only are counted too.
 """
 
 import os

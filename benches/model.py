@@ -2,13 +2,11 @@
 """The channel's Verilog-A model against its transistors, full scale over 0 to 7 kOhm.
 
 Every parameter comes from block simulations at the corner that signoff
-gives, run here before the model. The bench prints the model's current
-error against the transistors at each load and phase (err_pct), the worst
-difference of V_INT between them (vint_err_mv), and the model's own
-full-scale current at 3.5 kOhm (full_scale_ua), which a fault in a block
-moves through the parameters. The DAC's full-scale output from its block
-simulation, the source ratios, the error mirror's gain and the regulator's
-resistors are printed too.
+gives, run here before the model. The model's own full-scale current at
+3.5 kOhm is printed as well as its errors, because a fault in a block
+reaches the model only through the parameters. The DAC's full-scale output,
+the source ratios, the error mirror's gain and the regulator's resistors are
+printed too.
 """
 
 import json
@@ -141,7 +139,7 @@ wrdata source_{phase}.txt v_sd i_source i_dac i_ref v_idac
 
 
 def mirror_deck(header, netlist, v_int, v_fb):
-    """The core's error mirror: dI forced into IFEED, the current out of FB held at v_fb.
+    """Error mirror of the core, with dI forced into IFEED and FB held at v_fb.
 
     Both phases are off, so PM7 runs into its dummy path and IFEED carries
     only the forced current.

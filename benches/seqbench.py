@@ -47,11 +47,7 @@ class Script:
         return self.cycle + 3
 
     def ignored(self, high, code, cath, gap, anod, short):
-        """Change the settings one cycle before a trigger that rises now, in a pulse.
-
-        A sequencer that latched the settings again on this trigger would
-        show the new values in the pulse that runs.
-        """
+        """Rise now, inside a pulse, with every setting changed the cycle before."""
         self.stimulus.settings.append((self.cycle - 1, Settings(code, cath, gap, anod, short)))
         self.trigger(high)
 
@@ -87,8 +83,7 @@ def stimulus():
     # settings that would run a pulse from power-up
     script = Script(Settings(31, 5, 2, 5, 3))
 
-    # a trigger held high through power-up starts nothing; once it has been
-    # low, a trigger runs with the same settings
+    # trigger held high from power-up, then a normal one
     script.held_from_power_up(10)
     script.wait(2)
     script.fire()
@@ -109,8 +104,7 @@ def stimulus():
         script.trigger()
         script.wait(12)
 
-    # triggers in the lead, cathodic, anodic and last short cycle, each with
-    # code and widths changed one cycle before it
+    # triggers in the lead, cathodic, anodic and last short cycle, after new settings
     script.set(12, 20, 2, 20, 5)
     start = script.fire(idle=0)
     for offset, high, values in ((2, 3, (25, 3, 1, 7, 2)), (10, 3, (6, 9, 4, 2, 9)),
@@ -145,9 +139,7 @@ def stimulus():
         script.wait(4)
     script.fire()
 
-    # a trigger held high through a reset that cuts its pulse in the cathodic
-    # phase, and one that rises inside a reset in idle, start nothing until
-    # they have been low; the next trigger runs
+    # trigger held through a reset in the cathodic phase, one rising inside a reset
     script.set(9, 4, 1, 4, 2)
     rise = script.cycle
     start = script.trigger(high=20)

@@ -8,7 +8,7 @@ module seqreset_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
-    // held high from power-up, which must start nothing
+    // held high from power-up
     logic       trigger = 1'b1;
     logic [4:0] code = 5'd21;
     logic [7:0] width_cath = 8'd3;
@@ -101,8 +101,7 @@ module seqreset_tb;
         $display("reset in %s with short width %0d", target, short_cycles);
     endtask
 
-    // after a reset with the trigger high: no pulse while it stays high, then
-    // once it has been low a rise runs a whole pulse
+    // no pulse while the trigger stays high, then a whole one after a new rise
     task automatic held_trigger(input string when);
         bit started = 1'b0;
 

@@ -122,15 +122,14 @@ def route_violations(drc_report, route_metrics):
     return listed
 
 
-# the routed netlist: is every output port a flop behind buffers only?
+# output ports of the routed netlist
 
-# non-inverting one-input buffers of sky130_fd_sc_hd (function A in its Liberty),
-# among them the delay cells that the flow inserts to repair hold
+# non-inverting buffers and hold delay cells
 BUFFER = re.compile(r"^sky130_fd_sc_hd__(buf|bufbuf|clkbuf|clkdlybuf4s\d+|dlygate4sd\d|"
                     r"dlymetal6s\d+s|lpflow_clkbufkapwr)_\d+$")
-# edge-triggered flip-flops (an ff group in its Liberty); latches are not
+# edge-triggered flip-flops, not latches
 FLOP = re.compile(r"^sky130_fd_sc_hd__s?e?df[a-z]+_\d+$")
-# every output pin of the library's cells
+# output pins of the library
 OUTPUT_PINS = {"X", "Y", "Z", "Q", "Q_N", "SUM", "COUT", "COUT_N", "GCLK", "HI", "LO"}
 
 NAME = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
@@ -145,7 +144,7 @@ MODULE = re.compile(rf"\bmodule\s+({NAME})\s*\((.*?)\)\s*;(.*?)\bendmodule\b", r
 
 
 def _name(text):
-    """A net as the netlist writes it, escaped or a bit of a bus, in one spelling."""
+    """Net name without its escape or spaces, None for anything else."""
     found = NET.match(text.strip())
     if not found:
         return None
@@ -162,11 +161,10 @@ def _statements(body):
 
 
 def read_netlist(text, top):
-    """Output port bits and the driver of every net of module top.
+    """Output port bits, net drivers and input port bits of module top.
 
-    Returns (outputs, drivers, inputs): drivers maps a net to (cell, instance,
-    pin, {pin: net}) for a cell output, or to ("assign", None, None, source)
-    for an assign; inputs holds the input port bits.
+    A driver is (cell, instance, pin, {pin: net}) for a cell output and
+    ("assign", None, None, source) for an assign.
     """
     modules = {found.group(1).lstrip("\\"): found.group(3) for found in MODULE.finditer(text)}
     if top not in modules:
@@ -223,10 +221,9 @@ def read_netlist(text, top):
 
 
 def unregistered_outputs(text, top):
-    """Output port bits of module top whose first driver behind buffers is not a flip-flop.
+    """Output bits of module top whose first cell behind buffers is not a flip-flop.
 
-    Walks back from each output port through buffer cells only. Returns
-    (number of output bits, [(port, first non-buffer driver)] for those that fail).
+    Returns the number of output bits and a (port, driver) pair for each that fails.
     """
     outputs, drivers, inputs = read_netlist(text, top)
     failing = []

@@ -64,8 +64,7 @@ def regulator(i_fb, v_int, vref, v_supply, fit_to=1e-6):
 def triode(v_sd, knee, sharpness):
     """Edge of the cascoded source as 1 - exp(-(V_SD / knee) ** sharpness), 0 at and below 0 V.
 
-    It approaches saturation as the cascoded source does, over a tail that
-    the square law (which reaches 1 at its knee) cannot follow.
+    Unlike a square law, it nears saturation over a tail as the transistors do.
     """
     x = np.clip(np.asarray(v_sd, dtype=float), 0.0, None) / knee
     return 1.0 - np.exp(-x ** sharpness)
@@ -76,9 +75,8 @@ def source(v_sd, current, i_dac, v_sd0, span=1.0, edge=(0.90, 0.995)):
 
     The edge is fitted where the source keeps edge[0] to edge[1] of its
     saturated current, which is where the regulator holds it once the loop
-    is active. With s that share, ln(-ln(1 - s)) = sharpness (ln V_SD - ln
-    knee), so ln V_SD is fitted against ln(-ln(1 - s)) as a straight line:
-    the error is taken in V_SD, which is what sets V_INT on the loop.
+    is active. ln V_SD is fitted as a straight line in ln(-ln(1 - s)), with s
+    that share, so that the error is taken in V_SD, which sets V_INT on the loop.
     """
     v_sd, current = _arrays(v_sd, current)
     if not i_dac > 0:
@@ -154,7 +152,7 @@ def agreement_pct(model, transistors):
 
 
 def phase_means(path, column):
-    """Mean of a column over the last 40 us of the one cathodic and one anodic phase in a wrdata file."""
+    """Mean of a column of a wrdata file over the last 40 us of each phase."""
     data = read(path, ["time", column, "cath", "anod"])
     means = {}
     for polarity in POLARITIES:
@@ -167,11 +165,7 @@ def phase_means(path, column):
 
 
 def worst_difference(model, transistors):
-    """Largest |model - transistors| over the keys of both, with its key.
-
-    model and transistors map the same keys (for example load and phase) to
-    values; a key that either lacks is an error, not a skipped point.
-    """
+    """Largest |model - transistors| and its key, from two maps with the same keys."""
     if not transistors:
         raise MeasureError("no values to compare")
     if set(model) != set(transistors):
@@ -185,10 +179,9 @@ def worst_difference(model, transistors):
 
 
 def full_scale(currents_by_load, load=REFERENCE_LOAD):
-    """Full-scale current at load: the mean of its cathodic and anodic phase currents.
+    """Full-scale current at a load, the mean of its cathodic and anodic phase currents.
 
-    currents_by_load maps each load to {"cath": A, "anod": A}, each phase
-    measured in its own direction.
+    currents_by_load maps each load to {"cath": A, "anod": A}, each in its own direction.
     """
     if load not in currents_by_load:
         raise MeasureError(f"no phase currents at {load} ohm")

@@ -228,15 +228,12 @@ class Reference:
 def reference(stimulus):
     """Expected pins in every cycle, from the documented phase order and not from the RTL.
 
-    The sequencer acts on the trigger as sampled two clock edges earlier (two
-    synchronising flops), and a trigger counts only once it has been seen low:
-    a start needs a high sample that follows a low one, both taken since the
-    last reset. So a rise half a cycle into cycle k starts a pulse at cycle
-    k + 3, if the trigger was sampled low at some edge since the reset and
-    before the rise, the sequencer is idle in the cycle before and neither
-    phase width is zero; a trigger held high through reset or power-up starts
-    nothing until it has been low. Code and widths are the values present at
-    the starting edge.
+    The trigger passes two synchronising flops and an edge detect, so a rise
+    half a cycle into cycle k starts a pulse at cycle k + 3 if the sequencer
+    is idle in the cycle before and neither phase width is zero. The rise
+    counts only if the trigger has been sampled low since the last reset, and
+    a trigger held high through reset or power-up starts nothing until it has
+    been low. Code and widths are the values present at the starting edge.
     """
     stimulus.validate()
     resets = [(0, stimulus.reset_until)] + list(stimulus.resets)
@@ -255,7 +252,7 @@ def reference(stimulus):
         return [value for changed, value in stimulus.settings if changed < cycle][-1]
 
     pins, pulses, refused, ignored = [], [], [], []
-    # trigger levels sampled at the clock edges since the last reset, latest last
+    # trigger samples since the last reset
     seen = []
     active = None
     for cycle in range(stimulus.cycles):
@@ -268,8 +265,7 @@ def reference(stimulus):
             if active is not None and active.end < cycle:
                 active = None
             settings = settings_at_edge(cycle)
-            # at this edge the sequencer sees the samples of two and three
-            # edges back; a sample from before the reset counts for nothing
+            # the samples of two and three edges back
             if len(seen) >= 3 and seen[-2] and not seen[-3]:
                 if active is not None:
                     ignored.append((cycle, active))
@@ -447,8 +443,8 @@ def check(stimulus, data):
     checks.append(Check("short never with a non-zero dac", not overlap.any(),
                         _first_time(data, overlap)))
 
-    # edges: a whole cycle between the source and the balance switches, out
-    # of reset (an asynchronous reset closes the switches at once, by design)
+    # a whole cycle between dac and short edges, except at a reset, which
+    # closes the switches at once
     level = {"dac": np.max([data[f"d{index}"] for index in range(5)], axis=0),
              "short": data["short"]}
     windows = [(0.0, reset_rise(stimulus.reset_until))] + [
@@ -463,11 +459,10 @@ def check(stimulus, data):
 def quiet_cycle_check(name, time, levels, windows):
     """Each rise of one output, out of the reset windows, after a whole cycle with the other low.
 
-    levels holds the rising output, then the quiet one. The rise is the
-    crossing of THRESHOLD, and the quiet output counts as low only below
-    LOW_MAX, from its last sample above it. The rise, and a fall of the quiet
-    output less than a cycle before it, must each lie between samples at most
-    EDGE_RESOLUTION apart, or the trace can't tell a whole cycle from none.
+    levels holds the rising output, then the quiet one, which is low below
+    LOW_MAX. The rise and a fall of the quiet output less than a cycle before
+    it must each be sampled at most EDGE_RESOLUTION apart, or a whole cycle
+    cannot be told from none.
     """
     (rising_name, rising), (quiet_name, quiet) = levels.items()
     above = rising > THRESHOLD

@@ -39,7 +39,7 @@ def residuals(time, v_cap, short, threshold):
 
 
 def _trimmed(time, columns, short, threshold):
-    """Time, columns and SHORT from the first sample with SHORT asserted on."""
+    """Time, columns and SHORT from the first sample with SHORT asserted."""
     time = np.asarray(time, dtype=float)
     short = np.asarray(short, dtype=float)
     columns = [np.asarray(column, dtype=float) for column in columns]
@@ -55,13 +55,12 @@ def _trimmed(time, columns, short, threshold):
 def pulse_charges(time, charge, cath, anod, short, threshold, guard=0.5e-6):
     """Cathodic and anodic charge of each pulse, from the running charge into the electrode.
 
-    charge is the running integral of the electrode current (positive in the
-    cathodic direction). A pulse is one release of SHORT, which must hold one
-    cathodic phase and then one anodic phase. Each phase's charge is the
-    change of the running charge from guard before its control rises to
-    guard after it falls, so that the current's edges lie inside; both ends
-    must lie in the release, where BALEN is open, and clear of the other
-    phase. Returns two arrays, each positive for a pulse in its own direction.
+    charge is the running integral of the electrode current, positive in the
+    cathodic direction. A pulse is one release of SHORT with one cathodic and
+    then one anodic phase. Each phase is read from guard before its control
+    rises to guard after it falls, so that the current's edges lie inside.
+    Both ends must lie in the release, where BALEN is open, and clear of the
+    other phase. Each charge is positive in its own direction.
     """
     if not guard >= 0:
         raise MeasureError(f"guard {guard} s is negative")
@@ -86,15 +85,15 @@ def pulse_charges(time, charge, cath, anod, short, threshold, guard=0.5e-6):
             raise MeasureError(f"pulse {number}: {len(phases[0])} cathodic and "
                                f"{len(phases[1])} anodic phases while SHORT is released, "
                                "one of each expected")
-        (c_start, c_end), (a_start, a_end) = phases[0][0], phases[1][0]
-        if not c_end < a_start:
+        (cath_start, cath_end), (anod_start, anod_end) = phases[0][0], phases[1][0]
+        if not cath_end < anod_start:
             raise MeasureError(f"pulse {number}: the anodic phase does not follow the cathodic one")
-        if not (opened <= c_start - guard and c_end + guard <= a_start - guard
-                and a_end + guard <= closed):
+        if not (opened <= cath_start - guard and cath_end + guard <= anod_start - guard
+                and anod_end + guard <= closed):
             raise MeasureError(f"pulse {number}: the {guard:.3g} s guard around each phase "
                                "overlaps the other phase or the short")
-        q_cath.append(at(c_end + guard) - at(c_start - guard))
-        q_anod.append(at(a_start - guard) - at(a_end + guard))
+        q_cath.append(at(cath_end + guard) - at(cath_start - guard))
+        q_anod.append(at(anod_start - guard) - at(anod_end + guard))
     return np.array(q_cath), np.array(q_anod)
 
 

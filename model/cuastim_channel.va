@@ -25,8 +25,8 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
     // triode edge 1 - exp(-(V_SD / v_knee) ** m_knee), fitted where the loop holds the source
     parameter real v_knee = 0.065 from (0:inf);
     parameter real m_knee = 1.0 from (0:inf);
-    // gain on the anodic phase's current into the electrode, after the loop (1 in the channel;
-    // the pulse train sets a phase imbalance with it that the loop cannot see)
+    // anodic current gain after the loop, 1 in the channel
+    // the pulse train sets its phase imbalance here, where the monitors cannot see it
     parameter real g_anod = 1.0 from (0:inf);
 
     // monitors
@@ -74,9 +74,8 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
         smaller = 0.5 * (a + b - sqrt((a - b) * (a - b) + scale * scale));
     endfunction
 
-    // triode edge of the cascoded source, which nears 1 over a tail as the
-    // transistors' does. V_SD is floored smoothly at zero so that the current
-    // keeps a slope there.
+    // triode edge of the cascoded source
+    // V_SD is floored smoothly at zero so that the current keeps a slope there.
     analog function real triode;
         input v_sd, knee, sharpness, scale;
         real v_sd, knee, sharpness, scale, x;
@@ -113,8 +112,8 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
         I(VINT, REF) <+ i_cath;
         I(VINT, CH) <+ g_anod * i_anod;
 
-        // regulator: PM7 against the stimulus monitor into IFEED, k_e times that out of FB.
-        // The monitor sees the source's current before g_anod.
+        // regulator: PM7 against the stimulus monitor into IFEED, k_e times that out of FB
+        // the monitor sees the source's current before g_anod
         d_i = (cath + anod) * positive(k_ref * i_dac - i_stim / k_mon, i_smooth);
         v_loop = vref * (1.0 + r1 / r2) + k_e * r1 * d_i;
         v_ceiling = V(VDDH, VSS) - v_drop;

@@ -39,9 +39,9 @@ module cuastim_sequencer (
     logic [4:0] code_held;
     logic [7:0] cath_held, gap_held, anod_held, short_held;
 
-    // trigger synchroniser and edge detect; every flop resets to 1, so a
-    // trigger counts only once it has been seen low after reset, and one held
-    // high through reset or power-up starts nothing
+    // trigger synchroniser and edge detect
+    // every flop resets to 1 so that a trigger held high through reset or
+    // power-up starts nothing until it has been low
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             trigger_meta <= 1'b1;

@@ -9,7 +9,7 @@ from cuastim_measure.flow import (corners, drc_count, metric, route_violations,
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures" / "flow"
-# written by hand: good, gated, inverted, direct and bus[1:0]
+# good, gated, inverted, direct and bus[1:0]
 PORTS = (ROOT / "tests" / "cases" / "flow" / "ports.v").read_text()
 # the sequencer's routed netlist from a run of the flow bench
 FINAL = (FIXTURES / "6_final.v").read_text()

@@ -87,7 +87,7 @@ def test_source_edge_is_fitted_from_90_to_99_5_percent_only():
     found = fit.source(v_sd, current, 31e-6, 1.0)
     assert found["v_knee"] == pytest.approx(0.065, rel=1e-3)
     assert found["sharpness"] == pytest.approx(1.0, rel=1e-3)
-    # the half-current knee of the first model would sit elsewhere
+    # a knee fitted from half the current would sit elsewhere
     assert fit.source(v_sd, current, 31e-6, 1.0, edge=(0.5, 0.995))["v_knee"] != \
         pytest.approx(0.065, rel=0.05)
 
@@ -134,7 +134,7 @@ def test_mirror_gain_known_answer():
 
 
 def test_mirror_gain_only_over_its_span():
-    # outside 0.1 to 1 uA the mirror bends; the gain is read inside
+    # the mirror bends outside 0.1 to 1 uA
     i_in = np.arange(0, 3e-6, 0.05e-6)
     i_out = np.where(i_in <= 1e-6 + 1e-12, 1.5 * i_in, 1.5e-6 + 0.5 * (i_in - 1e-6))
     assert fit.mirror_gain(i_in, i_out) == pytest.approx(1.5, rel=1e-9)

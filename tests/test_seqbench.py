@@ -206,9 +206,7 @@ def test_short_overlapping_dac_is_counted(tmp_path):
     assert found[-1].name == SHORT_RULE and "rises at 15.5" in found[-1].detail
 
 
-# the edge rules: short rises only after a whole cycle with dac at zero, and
-# dac only after a whole cycle with short low; the first pulse's dead cycle is
-# cycle 16 and its release cycle 5
+# edge rules, with the first pulse's release in cycle 5 and dead cycle in 16
 
 SHORT_RULE = "short rises only after a whole cycle with dac at zero"
 DAC_RULE = "dac rises only after a whole cycle with short low"
@@ -386,8 +384,8 @@ def test_reference_trigger_held_through_power_up():
 
 
 def test_reference_trigger_held_through_reset():
-    # the pulse from cycle 7 is cut by the reset in cycle 10 while the trigger
-    # stays high until cycle 20; only the rise in cycle 22 starts another
+    # the reset in cycle 10 cuts the pulse from cycle 7 with the trigger high
+    # until cycle 20, so only the rise in cycle 22 starts another
     settings = [(-1, Settings(9, 3, 2, 3, 3))]
     expected = reference(stimulus(settings, [(4, 20), (22, 24)], [(10, 11)]))
     assert [(pulse.start, pulse.cut) for pulse in expected.pulses] == [(7, 10), (25, None)]
@@ -397,7 +395,7 @@ def test_reference_trigger_held_through_reset():
 @pytest.mark.parametrize("rise, starts", [(11, [28]), (12, [15, 28])])
 def test_reference_trigger_rising_at_the_end_of_a_reset(rise, starts):
     # rst_n rises three quarters into cycle 11, after a rise in cycle 11 and
-    # before one in cycle 12; the first is never seen low
+    # before one in cycle 12, so the first is never seen low
     settings = [(-1, Settings(9, 1, 0, 1, 0))]
     expected = reference(stimulus(settings, [(rise, 20), (25, 26)], [(10, 11)]))
     assert [pulse.start for pulse in expected.pulses] == starts
@@ -447,15 +445,13 @@ def test_bench_stimulus_holds_the_trigger_through_power_up_and_resets():
     expected = reference(bench)
     starts = [pulse.start for pulse in expected.pulses]
 
-    # held from time zero past the power-on reset; nothing starts until the
-    # next trigger, which runs whole
+    # held through the power-on reset, then a whole pulse from the next trigger
     first, fall = bench.triggers[0]
     assert first == -1 and fall > bench.reset_until + 3
     assert starts[0] == bench.triggers[1][0] + 3
     assert expected.pulses[0].cut is None
 
-    # held across a reset that cuts its pulse, and risen inside one; nothing
-    # starts from the reset's end until the trigger has fallen
+    # held across a reset that cuts its pulse, and risen inside one
     held = [(rise, fall, reset) for rise, fall in bench.triggers for reset in bench.resets
             if rise <= reset[1] < fall]
     cut = {pulse.cut for pulse in expected.pulses}

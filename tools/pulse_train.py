@@ -3,12 +3,10 @@
 
 The sequencer runs in d_cosim with its channel-bench widths, triggered once
 every period, and drives the model, the electrode and BALEN. The model takes
-its parameters from a model bench run. The imbalance is applied after the
-loop, as a gain on the anodic phase's current into the electrode (g_anod),
-which the loop's monitors do not see; it is set so that one pulse carries
-the worst mean +- 3 sigma of the phase_mismatch row at tt. The record gives
-the imbalance that the train's pulses carry, measured from the cathodic and
-anodic charge of each pulse.
+its parameters from a model bench run. The imbalance is set as a gain on the
+anodic current into the electrode (g_anod) so that one pulse carries the worst
+mean +- 3 sigma of the phase_mismatch row at tt. The gain is applied after the
+loop, where its monitors do not see it.
 """
 
 import argparse
@@ -40,7 +38,7 @@ WIDTHS = {"wcath": 50, "wgap": 10, "wanod": 50, "wshort": 20}
 PERIOD_US = 150
 FIRST_TRIGGER_US = 5
 VDD18 = 1.8
-# each phase's charge is read from this long before its control rises to this long after it falls
+# margin of each phase's charge window around its control
 GUARD = 0.5e-6
 
 
@@ -159,9 +157,8 @@ def main(argv=None):
     except (OSError, ValueError, MeasureError) as error:
         sys.exit(f"pulse_train: {error}")
 
-    # one pulse gives the model's own imbalance, which the anodic gain then tops up. The
-    # anodic phase's larger drop on the electrode moves the loop a little, so the gain is
-    # corrected from one more pulse with it.
+    # anodic gain from one pulse of the model alone, corrected from a second pulse
+    # because the anodic phase's larger drop on the electrode moves the loop a little
     args.out.mkdir(parents=True, exist_ok=True)
     single = args.out / "single"
     single.mkdir(exist_ok=True)

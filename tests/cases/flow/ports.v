@@ -1,5 +1,4 @@
-// Written by hand in the form of the flow's routed netlist (6_final.v), to test
-// the walk from each output port back through buffers to its first other cell.
+// output ports in the form of the routed netlist (6_final.v)
 module ports (clk,
     rst_n,
     a,
