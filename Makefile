@@ -117,8 +117,11 @@ low-codes: rtl layout
 build/low_codes/%.log:
 	$(call logged,$(SIGNOFF) sim crossings/channel.toml lowcode --corner $* --at code=$(LOW_CODES) --samples 0 -j $(JOBS) --out build/low_codes/$*)
 
-# the core extracted with resistance (rc/): core_current at every corner, the channel's pulse at tt
-RC_LOGS := $(foreach corner,tt slow_cold fast_hot,build/rc/core.$(corner).log) build/rc/channel.tt.log
+# the core extracted with resistance (rc/): core_current at every corner, the channel's pulse at
+# tt, and the load bench at slow_cold, where the sink has the least headroom at 7 kOhm.
+# Each log is build/rc/CONFIG.BENCH.CORNER.log
+RC_LOGS := $(foreach corner,tt slow_cold fast_hot,build/rc/core.core.$(corner).log) \
+	build/rc/channel.channel.tt.log build/rc/channel.load.slow_cold.log
 
 rc: rtl layout
 	rm -rf build/rc
@@ -126,7 +129,8 @@ rc: rtl layout
 	$(PYTHON) tools/record_runs.py --title "Core extracted with resistance" --target rc $(RC_LOGS) > runs/rc.md
 
 build/rc/%.log:
-	$(call logged,$(SIGNOFF) sim rc/$(basename $*).toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out build/rc/$*)
+	$(call logged,$(SIGNOFF) sim rc/$(word 1,$(subst ., ,$*)).toml $(word 2,$(subst ., ,$*)) \
+		--corner $(word 3,$(subst ., ,$*)) --samples 0 --out build/rc/$*)
 
 # 1000 pulses on the model, with its parameters and the mismatch row's worst at tt from this run
 TRAIN_PULSES := 1000

@@ -165,6 +165,26 @@ Schematic fault after drawing
    core, and the script had refused a port that no device reaches. Such a
    port now gets its pin on a stub below the rows.
 
+Supply drop hidden by the extraction
+   The first drawing fed the 24-unit source array through one 0.4 um
+   metal-3 track with its pin at the far end, beside PM2. signoff extracts
+   capacitance only, so every row passed. With resistance extracted, 372 uA
+   dropped 1.9 mV at PM2 and 3.9 to 4.0 mV at PM5 and PM9, so the sources
+   ran 2 % below ten times PM2: core_current read -1.94 and -1.81 % and the
+   channel's pulse -3.57 % at code 31 (tt), outside pulse_typical. V_INT and
+   VSS now arrive on 6 um straps with their pins at the centre of the source
+   and sink arrays, PM2 sits at the source array's centre with PM7 around
+   it, and the monitor units at the sink's. ``make rc`` records the core with
+   resistance (runs/rc.md).
+
+Single vias on the phase current
+   Every diffusion column reached metal 2 through one via 1, so each
+   steering switch carried 310 uA through one via 1 a terminal, 107 % of the
+   kit's 0.29 mA, and the single via 2s where the phase current joins a
+   spine ran at 65 to 71 % of 0.48 mA. Every net above 100 uA now has
+   1.2 um tracks with three via 2s at each junction, and each switch column
+   a column of 30 via 1s (doc/layout.rst, Current paths).
+
 Sequencer and co-simulation
 ---------------------------
 
@@ -208,6 +228,61 @@ Hold slack of the stock flow
    With HOLD_SLACK_MARGIN = 0.1 ns the flow ended with 0.08 ns of hold slack
    at the fast corner, with the 5 % derate and 0.25 ns of clock uncertainty.
    The margin is 0.25 ns, and the hold slack is 0.24 ns.
+
+Trigger held through reset
+   The trigger synchroniser reset to 0, so a trigger held high through
+   reset or power-up looked like a rising edge, and a full pulse at the
+   held code ran after release; a reset meant to abort a pulse restarted
+   it. seqbench's reference copied the same reset values and expected the
+   pulse. The synchroniser's flops now reset to 1, so a trigger counts only
+   once it has been seen low, and seqbench checks the held trigger against
+   a reference that keeps only the trigger samples since the last reset.
+
+Dead cycle unseen by the rule it guards
+   With the dead cycle left out (tests/faults/dead_cycle_dropped.patch),
+   seqbench failed on its pin table while its check that short is never
+   asserted with a non-zero dac passed, because dac falls and short rises
+   on one edge and the model has no turn-off delay. seqbench now checks at
+   the edge level that short rises only after a whole cycle with dac at
+   zero, and the fault fails that check on each of its 20 short rises.
+
+Benches and set-up
+------------------
+
+Linearity run as the long pole
+   The linearity bench was one ngspice run of all 31 codes, 4.5 to 5 minutes
+   a corner here and about 10 on a loaded machine, the longest job of CI.
+   It now runs four groups of codes side by side, each from rest with a
+   lead-in slot at the code before its first, and joins them. The per-code
+   currents agree with the single run within 0.002 LSB.
+
+Python packages on a fresh machine
+   On a clean clone whose Python had none of the project's packages,
+   ``make`` stopped in the layout script (no module gdstk), because only
+   .ci/run installed the packages. The Makefile now makes a virtual
+   environment under build/ from requirements.txt, with pinned versions,
+   puts it first on PATH for every Python step and for signoff's post
+   commands, and .ci/run calls the README's test command.
+
+Margin
+------
+
+V_INT spread at 1 kOhm against the mirror gain
+   The error mirror at 3:2 (k_e = 1.5) met the current-error stretch row
+   (-1.62 % worst, fast_hot), but V_INT at 1 kOhm read 2.95 V at mean plus
+   three sigma of 30 seeds (tt, extracted core, vint_1k_spread), with a mean
+   of 2.28 V and a sigma of 0.22 V. The light-load dI is the random error of
+   one PM7 unit against PM9 and one monitor unit against the sink, about
+   0.15 to 0.19 uA in sigma, two to three times what the plan had assumed,
+   and the mirror multiplies it. Even at k_e = 1 the row read 2.65 V at
+   slow_cold on the schematic (2.58 V at tt, 2.51 V at fast_hot). Four-unit
+   monitors met every row but run the monitors at 4/10, and series-parallel
+   units at 1/10 carry a systematic error of up to 1.4 % (runs/attempts,
+   stretch_1 to stretch_3). The mirror is now 3:4 (k_e = 0.75, four units of
+   1/4 against three), which holds the row with margin at every corner, at
+   the cost of current error (-3.4 % at fast_hot against -2.5 % at k_e = 1),
+   and both stretch rows stay missed. At k_e = 0.8 the row read 2.594 V at
+   slow_cold, too close to 2.6 V to keep.
 
 Behavioural model
 -----------------
@@ -258,6 +333,25 @@ Floating electrode in the gap
    100 nF with a 200 s time constant. The same runs also hung without
    ``set num_threads=1``, which every model deck now sets itself.
 
+Triode edge fitted at half current
+   The source's square-law edge was fitted where the source keeps half its
+   current, but the loop holds the source at 97 to 99.5 %, where the
+   model's V_SD was 0.19 to 0.21 V against 0.23 to 0.37 V, so V_INT read
+   92 to 135 mV low at 2.5 to 3.5 kOhm (tt). The square law cannot follow
+   that tail: from 90 to 99.5 % of the saturated current the transistors'
+   V_SD grows 2.25 times (0.164 to 0.368 V at tt), the square law's 1.36
+   times. The edge is now 1 - exp(-(V_SD / v_knee)^m_knee), fitted over 90
+   to 99.5 %, and the model bench holds the V_INT difference to 50 mV by
+   the row model_vint.
+
+Pulse-train imbalance on the loop
+   The train scaled the anodic source ratio to apply the mismatch row's
+   worst, -0.638 %, but the anodic phase runs on the loop at 3.5 kOhm, which
+   cancelled most of it: the pulses carried -0.36 %. The model now has a
+   gain on the anodic current into the electrode after the loop (g_anod),
+   the train sets it from one pulse and corrects it once from a second, and
+   the record gives the imbalance measured from each pulse's charge.
+
 Recorded attempts at missed limits
 ----------------------------------
 
@@ -281,3 +375,15 @@ Recorded attempts at missed limits
      - source and sink units scaled by area
      - runs/attempts/phase_mismatch_3_unit_area.md
      - -0.92 % at worst over the band and the corners, met
+   * - current_error_stretch, phase_mismatch_stretch
+     - error mirror at 3:2
+     - runs/attempts/stretch_1_mirror_gain.md
+     - -1.62 % met, -0.63 % missed; vint_1k_spread 2.95 V, not kept
+   * - current_error_stretch, phase_mismatch_stretch
+     - four-unit monitors, mirror 3:8
+     - runs/attempts/stretch_2_four_unit_monitors.md
+     - -1.62 % and -0.31 %, both met; monitors at 4/10, not kept
+   * - current_error_stretch, phase_mismatch_stretch
+     - series-parallel monitors at 1/10
+     - runs/attempts/stretch_3_series_monitors.md
+     - -0.52 % missed; systematic dI up to 0.42 uA, not kept

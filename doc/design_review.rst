@@ -228,3 +228,131 @@ that was built. No limit was eased.
        netlist.
      - The layout key of cuastim_core in signoff/channel.toml
 
+
+Reading of the signed-off build
+-------------------------------
+
+The signed-off build was read again as netlists, layout and runs, with the
+core extracted with resistance outside CI (cases 16 to 28). The plan for
+margin beyond the specification was then reviewed by hand (case 29), and a
+clean clone was set up as a new user would (case 34). Each case held for
+the build it was found in and is fixed in this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - tt, full scale, core extracted with resistance. V_INT reaches the
+       source array on one 0.4 um metal-3 track fed beside PM2, so PM5 and
+       PM9 run 2 % below ten times PM2. core_current reads -1.94 and
+       -1.81 %, the channel's pulse -3.57 % at code 31 (pulse_typical
+       missed).
+     - high
+     - 6 um V_INT and VSS straps with their pins at the centre of the
+       arrays, PM2 at the source array's centre.
+     - ``make rc`` (runs/rc.md): core_current_rc and pulse_typical with
+       resistance
+   * - 17
+     - Any phase. Each steering switch carries 310 uA through one via 1 a
+       terminal, 107 % of the kit's 0.29 mA. Single via 2s at spine
+       junctions run at 65 to 71 % of 0.48 mA.
+     - high
+     - A column of 30 via 1s down each switch column, and 1.2 um tracks
+       with three via 2s at every junction on nets above 100 uA.
+     - doc/layout.rst, Current paths
+   * - 18
+     - ``make train``, tt. The record claims -0.638 % of imbalance, but the
+       anodic ratio it scaled runs on the loop at 3.5 kOhm, and the pulses
+       carry -0.36 %.
+     - high
+     - A gain on the anodic current after the loop, and the record prints
+       the imbalance measured from the pulses' charge.
+     - runs/pulse_train.md
+   * - 19
+     - Model against transistors, tt. The triode edge is fitted at half
+       current, where the loop never holds the source, so the model's V_INT
+       reads up to 135 mV low at 3 kOhm.
+     - medium
+     - Edge fitted over 90 to 99.5 % of the saturated current; V_INT
+       compared with the transistors.
+     - model_vint (own row, 50 mV)
+   * - 20
+     - The DAC fault is caught by the block simulation that feeds the model,
+       not by anything the model computes.
+     - medium
+     - A row on the model's own full-scale current at 3.5 kOhm, named by
+       the fault.
+     - model_full_scale under dac_msb_unit_missing
+   * - 21
+     - Trigger held high through reset or power-up. The synchroniser resets
+       to 0, so a full pulse runs after release.
+     - high
+     - The synchroniser resets to 1.
+     - seqbench's held-trigger cases; seqreset
+   * - 22
+     - A sequencer that re-latches code and widths on an ignored trigger
+       passes seqbench, whose mid-pulse triggers keep the settings.
+     - medium
+     - Code and widths change one cycle before each mid-pulse trigger.
+     - seqbench (27 of 272 checks fail on a re-latching copy of the RTL)
+   * - 23
+     - dead_cycle_dropped is caught by the pin table while the rule it
+       breaks passes, because dac falls and short rises on one edge.
+     - medium
+     - An edge-level rule: short rises only after a whole cycle with dac at
+       zero.
+     - seqbench under the fault (53 failures, every short rise among them)
+   * - 24
+     - Outputs decoded by gates from the state pass every sequencer bench.
+     - low
+     - The flow bench counts output ports not driven by a flop through
+       buffers only.
+     - flow_unregistered_outputs (own row, 0)
+   * - 25
+     - The settings are sampled unsynchronised at the synchronised trigger
+       edge, and no window is stated.
+     - low
+     - The window is stated in the datasheet's pin table.
+     - doc/datasheet.rst, Pins
+   * - 26
+     - IR profiles of the one-end feeds: PM7 0.28 % below PM5, the monitor
+       0.24 % low against the sink.
+     - medium
+     - Case 16's straps, PM7 and the monitor units at their arrays' centres.
+     - phase_mismatch; runs/rc.md
+   * - 27
+     - slow_cold, 7 kOhm. The VSS port sits on the cascode row's track, so
+       the sink's current crosses about 207 um of 0.5 um metal-2 spine,
+       about 18 mV out of 0.37 V of headroom.
+     - medium
+     - The VSS pin on the sink array's own strap.
+     - The load bench at slow_cold with resistance (runs/rc.md)
+   * - 28
+     - CI. The linearity bench is one ngspice run of about 10 minutes a
+       corner on a loaded machine, the longest single job.
+     - medium
+     - Four code groups run side by side.
+     - The clean-clone wall time in the README
+   * - 29
+     - slow_cold, full scale, 1 kOhm. With k_e = 3 an unlucky part's
+       light-load dI lifts V_INT to about 2.96 V, over 2.6 V.
+     - high
+     - The row was added first. It read 2.95 V at k_e = 1.5 (tt) and 2.65 V
+       even at k_e = 1 (slow_cold), because the random light-load dI is two
+       to three times the plan's estimate, so k_e is 0.75 and both stretch
+       rows stay missed after three recorded attempts.
+     - vint_1k_spread (own row, 30 seeds, every corner);
+       runs/attempts/stretch_1 to stretch_3
+   * - 34
+     - A clean clone whose Python has none of the project's packages.
+       ``make`` stops in the layout script (no module gdstk).
+     - medium
+     - The Makefile builds a virtual environment from requirements.txt with
+       pinned versions, and runs every Python step in it.
+     - ``make``, then ``make check``, on a clean clone with a bare Python

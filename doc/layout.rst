@@ -14,10 +14,9 @@ Matched devices
 Both phases share PM2, PM7, the sink and its monitor, so the phase
 difference rests on three random terms: PM7 against PM5 (or PM9) while one
 phase runs on the loop and the other on its source, and the stimulus monitor
-against the sink. The first build used a PMOS unit of 100/2 and an NMOS unit
-of 50/2 and read -1.80 % for mean and three sigma at 2.75 kOhm (tt, 30
-seeds). The units were scaled by area at an unchanged W/L, so gm/ID, V_SG
-and V_GS stay where the headroom budget put them.
+against the sink. Every matched device is built from one unit of its type.
+The source and sink units were scaled by area at an unchanged W/L, so gm/ID,
+V_SG and V_GS stay where the headroom budget put them.
 
 .. list-table::
    :header-rows: 1
@@ -26,20 +25,23 @@ and V_GS stay where the headroom budget put them.
      - Devices
      - W/L (um)
      - Gate area
-     - Change
    * - PMOS source unit
      - PM2, PM7, ten of PM5, ten of PM9, dummies
      - 200/4
      - 800 um2
-     - four times
    * - NMOS sink unit
      - ten of the sink diode, the stimulus monitor, dummies
      - 200/8
      - 1600 um2
-     - sixteen times
+   * - NMOS error-mirror unit
+     - NM1 (four), NM2 (three), NM3 (eight), dummies
+     - 1/4
+     - 4 um2
 
-A trial on the schematic at tt, 2.75 kOhm, gave -1.19 % with the NMOS at
-four times, -1.02 % at sixteen times, and -0.46 % with both changes.
+The first build used a PMOS unit of 100/2 and an NMOS unit of 50/2 and read
+-1.80 % for mean and three sigma at 2.75 kOhm (tt, 30 seeds). A trial on the
+schematic at tt, 2.75 kOhm, gave -1.19 % with the NMOS at four times, -1.02 %
+at sixteen times, and -0.46 % with both changes.
 
 The larger units put about 35 pF on PG and about 35 pF on SNK. Two changes
 keep both nodes biased between phases, so that the low codes start on time:
@@ -59,12 +61,12 @@ through PM9's dummy path).
 Floorplan
 ---------
 
-The cell is 203 x 678 um. It is built in six rows, each with its diffusion
+The cell is 203 x 700 um. It is built in six rows, each with its diffusion
 tops at one height, a contacted tap before, between and after the islands,
 and a channel of metal-3 tracks above it, one track a net. Every source,
 drain, gate and tap rises on metal 2 to its net's track. Nets used in more
-than one channel, and every port, also run on a metal-2 spine at the left
-edge of the rows.
+than one channel, and every port other than VINT and VSS, also run on a
+metal-2 spine at the left edge of the rows.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +76,7 @@ edge of the rows.
      - Contents, left to right
    * - source array
      - n-well on VINT
-     - D 2 5 9 5 9 5 9 5 9 5 9 7 9 5 9 5 9 5 9 5 9 5 D, one finger of
+     - D 5 9 5 9 5 9 5 9 5 9 2 7 9 5 9 5 9 5 9 5 9 5 D, one finger of
        200/4 each (D dummy, 2 PM2, 7 PM7, 5 and 9 units of PM5 and PM9)
    * - cascode row
      - nine n-wells: one under each group of cascodes on its own source
@@ -89,7 +91,8 @@ edge of the rows.
        stimulus monitor)
    * - sink cascodes and error mirror
      - substrate, VSS
-     - NC1 (ten fingers), NCM, the error mirror D NM3A NM2 NM1 NM3B D, the
+     - NC1 (ten fingers), NCM, the error mirror
+       D 3 1 3 2 3 1 3 2 3 1 3 2 3 1 3 D (units of NM3, NM1 and NM2), the
        bias diode NB and RB
    * - switches and logic, NMOS
      - substrate, VSS
@@ -100,45 +103,123 @@ edge of the rows.
      - the PMOS of the phase memory and the cascode gate drivers, then the
        four translator PMOS on VDDH
 
-PM7 sits at the centre of the source array and each half holds five units
-of PM5 and five of PM9, mirrored, so PM5, PM9 and PM7 share one centroid.
-That is the group that sets the phase difference, since one phase can run
-on PM7 (through the loop) while the other runs on its own source. PM2 is
-common to both phases and sets only their common gain, so it sits at the end
-of the row beside a dummy. The monitor sits at the centre of the sink array.
-The centroid order only matters against gradients, which the kit's mismatch
-model does not contain, so the simulated figures do not depend on it.
+Each array is mirrored about its centre, so PM2, PM7, PM5 and PM9 share one
+centroid (the midpoint between PM2 and PM7), as do the sink and its monitor
+and the three groups of the error mirror. The centroid order only matters against gradients, which the kit's
+mismatch model does not contain, so the simulated figures do not depend on
+it. Its second purpose is the supply drop described below.
 
 The cascodes keep their bodies on their own sources, as in the schematic, so
 the cascode row has nine n-wells, 4 um apart. Each dummy has its gate,
 source and drain on its row's supply. Each unit has one finger, and the
-cascodes and NC1 have the schematic's ten fingers, so the extracted netlist
-has 155 devices (148 MOS fingers, six dummies and RB). Source, drain and
-tap columns carry a licon and mcon every 1 um. At the minimum pitch Magic's
-extraction took 91 s, against 7 s now, and the added resistance is under an
-ohm a finger.
+cascodes and the sink cascodes have the schematic's fingers, so the
+extracted netlist has EXTRACTED_DEVICES devices (MOS_FINGERS MOS fingers, six dummies and RB).
+Source, drain and tap columns carry a licon and mcon every 1 um. At the
+minimum pitch Magic's extraction took 91 s, against 7 s at 1 um.
 
-Every port is labelled on metal 3 over its spine in the top cell: VINT,
-VDDH, IDAC, CH, REF, IFEED, FB, TAIL, CATH, CATHB, ANOD, ANODB, SHORT and
-VSS. IFEED is a port so that the sink-monitor bench can hold it through an
-ammeter. VSS is the only net that taps the substrate. One hvi layer covers
-the whole cell, and hvntm covers every NMOS diffusion.
+Supply straps
+-------------
+
+V_INT reaches the source array on a metal-3 strap 6 um wide, the first
+track above the array, and VSS reaches the sink array on a strap of the
+same width. Each strap has its port's pin at the centre of its array,
+between PM2 and PM7 for V_INT and over the monitor for VSS, where the
+supply is brought down from the level above. Current then spreads outwards
+to both halves, so every matched group sees one drop profile that is
+symmetric about its centroid. Metal 3 is 47 mOhm/sq (Magic's sky130A
+technology file), so the strap is 7.8 mOhm/um. With 372 uA into the source
+array at full scale (310 uA of source, 31 uA each of PM2 and PM7) and
+about 85 um from the centre to either end, the drop from PM2 to the
+outermost source unit is about 0.05 mV by hand, within the 0.2 mV budget
+(0.2 % at gm/ID 10). The sink strap carries 341 uA over about 70 um.
+
+Every unit rises to its strap through its own riser and via 2, which are
+the same for every unit, so their drops are matched and do not move a
+ratio. The first drawing fed the source array through one 0.4 um track from
+its left end, beside PM2. With resistance extracted, PM5 and PM9 ran 2 %
+below ten times PM2.
+
+Current paths
+-------------
+
+Every path that carries more than 100 uA was sized by the kit's average
+current figures at 90 C, from the sky130_fd_sc_hd technology LEF: 0.36 mA a
+mcon, 0.29 mA a via 1, 0.48 mA a via 2, 2.8 mA per um of metal 1 or 2 and
+6.8 mA per um of metal 3. Back-to-back pulses are allowed, so the phase
+current is taken as the average current. Such nets get metal-3 tracks
+1.2 um wide with three via 2s at every riser and spine junction, and the two
+steering switches, which carry the phase current through one contact column
+a terminal, get a column of via 1s down each column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current
+     - Conductor and its rating
+     - Vias and their rating
+   * - V_INT strap, pin to either half of the source array
+     - 372 uA in, under 190 uA each half
+     - metal 3, 6 um: 40.8 mA
+     - pin on the strap; each unit one via 1 and one via 2 at 31 uA
+       (11 % and 6 %)
+   * - VSS strap, pin to either half of the sink array
+     - 341 uA in, under 175 uA each half
+     - metal 3, 6 um: 40.8 mA
+     - pin on the strap; each unit one via 1 and one via 2 at 31 uA
+   * - S5 and S9, source drains to their cascodes
+     - 310 uA
+     - metal-3 tracks 1.2 um: 8.2 mA; metal-2 spine 0.5 um: 1.4 mA
+     - three via 2s at each junction: 1.44 mA (22 %)
+   * - CH and REF, cascode drains to the steering switches and the pins
+     - 310 uA
+     - as S5; metal 1 0.4 um down each switch column: 1.12 mA
+     - three via 2s at each junction; 30 via 1s down each switch column:
+       8.7 mA (4 %)
+   * - SNK, steering switches and dummy path to the sink cascode
+     - 310 uA
+     - as CH
+     - as CH
+   * - X1, sink drains to the sink cascode's sources
+     - 310 uA
+     - as S5
+     - three via 2s at each junction; each finger one via 1 at 62 uA or less
+       (21 %)
+
+Every other column, riser and via carries 62 uA or less (one finger's
+current from each side of a shared column), under a quarter of a via 1's
+rating. signoff does not check electromigration, so this table is the check.
+
+Ports
+-----
+
+Every port is labelled on metal 3 in the top cell: VINT and VSS on their
+straps, and VDDH, IDAC, CH, REF, IFEED, FB, TAIL, CATH, CATHB, ANOD, ANODB
+and SHORT over their spines. IFEED is a port so that the sink-monitor bench
+can hold it through an ammeter. VSS is the only net that taps the
+substrate. One hvi layer covers the whole cell, and hvntm covers every NMOS
+diffusion.
 
 Verification
 ------------
 
 ``signoff run signoff/core.toml`` runs the kit's KLayout deck and Magic's
 full rules, LVS by Magic's extraction and netgen, and the core bench on the
-extracted netlist at every corner. The core bench sinks 31 uA from IDAC,
-holds V_INT 0.5 V under the supply through 10 Ohm, and drives the phases at
-the V_INT level with 5 ns edges into 3.5 kOhm and 100 nF.
+extracted netlist at every corner, with capacitance only. The core bench
+sinks 31 uA from IDAC, holds V_INT 0.5 V under the supply through 10 Ohm,
+and drives the phases at the V_INT level with 5 ns edges into 3.5 kOhm and
+100 nF.
+
+Capacitance alone cannot see the straps, so ``make rc`` extracts the core
+with resistance through the configurations in rc/ (``parasitics = "rc"``)
+and records core_current at the three corners and the channel bench's
+pulses at tt in runs/rc.md. rc/core.toml holds core_current to ±0.5 % with
+resistance, by a row of its own. RC_FIGURES
 
 The layout fault (tests/faults/pm5_drain_on_pm9.patch) lands the drain of
 one PM5 unit on PM9's track. LVS then finds nine units on S5 and eleven on
-S9, and core_current reads +9.99 % and -9.93 % at tt
-(``signoff sim signoff/core.toml core --corner tt`` on a patched copy,
-extracted layout).
+S9, and core_current reads from -9.95 to +10.01 % over the three corners
+(the fault check of ``signoff run signoff/core.toml``, extracted core).
 
 Not checked: antenna and density rules, which signoff does not run on this
-cell, and electromigration on the single 0.4 um metal-3 tracks of VINT and
-VSS (310 uA at most).
+cell, and electromigration, which only the table above covers.

@@ -10,16 +10,10 @@ XPC2 PG IDAC S2 S2 sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 nf=1 ad=29 as=29 pd=20
 * 0.3 V across RB at 31 uA sets every mirror's V_SD
 XRB PG IDAC VSS sky130_fd_pr__res_high_po W=1 L=30
 
-* reference monitor PM7, four units, cascode to IFEED or the dummy path.
-* dI at light load is the random error of PM7 and the stimulus monitor, each
-* against its ten-unit partner; with one unit each it lifted V_INT at 1 kOhm to
-* 2.95 V at mean plus three sigma (k_e = 1.5, tt). Four units halve it for 93 uA more
-XPM7_0 S7 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
-XPM7_1 S7 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
-XPM7_2 S7 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
-XPM7_3 S7 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
-XPC7T IFEED G7T S7 S7 sky130_fd_pr__pfet_g5v0d10v5 W=400 L=1 nf=4 ad=69.6 as=69.6 pd=481.2 ps=481.2
-XPC7D VSS G7D S7 S7 sky130_fd_pr__pfet_g5v0d10v5 W=400 L=1 nf=4 ad=69.6 as=69.6 pd=481.2 ps=481.2
+* reference monitor PM7, cascode to IFEED or the dummy path
+XPM7 S7 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XPC7T IFEED G7T S7 S7 sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6
+XPC7D VSS G7D S7 S7 sky130_fd_pr__pfet_g5v0d10v5 W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6
 
 * anodic source PM5, ten units
 XPM5_0 S5 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 pd=400.6 ps=400.6
@@ -126,15 +120,9 @@ XNS1_7 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd
 XNS1_8 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
 XNS1_9 X1 SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
 XNC1 SNK VBC X1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=500 L=1 nf=10 ad=87 as=87 pd=603 ps=603
-* stimulus monitor, four units of the sink against PM7's four
-XNSM_0 XM SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
-XNSM_1 XM SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
-XNSM_2 XM SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
-XNSM_3 XM SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
-* monitor cascode 1.5 % wider than four of the sink cascode's fingers, because its drain (IFEED)
-* sits 0.25 V below the sink cascode's (SNK) at light load: the monitor's V_DS then matches the
-* sink's within 0.3 mV instead of 0.9 mV, which had put 0.03 uA of systematic dI on IFEED
-XNCM IFEED VBC XM VSS sky130_fd_pr__nfet_g5v0d10v5 W=203 L=1 nf=4 ad=35.3 as=35.3 pd=244.2 ps=244.2
+* stimulus monitor, one unit of the sink
+XNSM XM SNK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=200 L=8 nf=1 ad=58 as=58 pd=400.6 ps=400.6
+XNCM IFEED VBC XM VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * sink cascode bias, a quarter of the DAC current so VBC tracks the code
 XPB SB PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=50 L=4 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6

@@ -43,11 +43,10 @@ XMPP VINT OUT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=200 L=1 nf=4 ad=43.5 as=5
 XR1 VINT FB VSS sky130_fd_pr__res_high_po W=0.35 L=1155
 XR2 FB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=1540
 
-* output and Miller capacitors, 50 pF puts the output pole (3.3 mS of pass gm) near 10 MHz.
-* 14.5 pF holds 72 degrees at 7 kOhm, slow_cold, with the four-unit monitors' poles in the
-* dI path (9.8 pF gave 53), and slews at 0.7 V/us on the 10 uA tail before the boost
+* output and Miller capacitors, 50 pF puts the output pole (3.3 mS of pass gm) near 10 MHz
+* and 9.8 pF slews at 1 V/us on the 10 uA tail before the boost
 XCOUT VINT VSS sky130_fd_pr__cap_mim_m3_1 W=158 L=158
-XCC OUT CZ sky130_fd_pr__cap_mim_m3_1 W=85 L=85
+XCC OUT CZ sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 * zero resistor, about 10 kOhm against 300 ohm of 1/gm in the pass device, so the zero is in the left half plane
 XRZ CZ VINT VSS sky130_fd_pr__res_high_po W=1 L=30
 .ends

@@ -94,11 +94,10 @@ RES_CLEAR = 2.0        # resistor to anything else in its row (poly.9 0.48, rpm.
 assert STRIP_PITCH >= CONTACT + max(LICON_SPACE, MCON_SPACE)
 
 # current paths, by the kit's average-current figures at 90 C (sky130_fd_sc_hd technology LEF):
-# 0.29 mA a via 1, 0.48 mA a via 2, 6.8 mA a um of metal 3. Nets that carry more than 100 uA
-# between rows (the phase's 310 uA, or PM7's 124 uA through the monitor or the dummy path to
-# VSS) get 1.2 um tracks and three via 2s at every junction. The two steering switches carry
-# 310 uA through one contact column a terminal, so each of their columns gets a column of via 1s
-PHASE_NETS = {"S5", "S9", "S7", "CH", "REF", "SNK", "X1", "IFEED", "XM", "VSS"}
+# 0.29 mA a via 1, 0.48 mA a via 2, 6.8 mA a um of metal 3. Nets that carry the phase's 310 uA
+# between rows get 1.2 um tracks and three via 2s at every junction. The two steering switches
+# carry it through one contact column a terminal, so each of their columns gets a column of via 1s
+PHASE_NETS = {"S5", "S9", "CH", "REF", "SNK", "X1"}
 PHASE_TRACK = 1.2
 PHASE_DEVICES = {"XSWC", "XSWR"}
 
@@ -106,8 +105,8 @@ PHASE_DEVICES = {"XSWC", "XSWR"}
 # so that PM2, PM7, PM5 and PM9 share one drop profile, and so do the sink and its monitor.
 # at 6 um of metal 3 the sources' 372 uA drop about 0.05 mV from the centre to either end
 STRAP = 6.0
-STRAPS = {"source array": ("VINT", ("XPM2",)),
-          "sink array": ("VSS", ("XNSM_0", "XNSM_1", "XNSM_2", "XNSM_3"))}
+STRAPS = {"source array": ("VINT", ("XPM2", "XPM7")),
+          "sink array": ("VSS", ("XNSM",))}
 
 
 def snap(value):
@@ -420,11 +419,11 @@ def units(prefix, numbers):
     return [("mos", f"{prefix}_{n}") for n in numbers]
 
 
-# source array: D 5 9 5 9 5 9 5 9 5 9 7 7 2 7 7 9 5 9 5 9 5 9 5 9 5 D, mirrored about PM2,
+# source array: D 5 9 5 9 5 9 5 9 5 9 2 7 9 5 9 5 9 5 9 5 9 5 D, mirrored about the centre,
 # where the V_INT strap is fed, so that PM2, PM7, PM5 and PM9 share one centroid and one drop
 SOURCE_ARRAY = ([("dummy", "XPM2")]
                 + [unit for n in range(5) for unit in units("XPM5", [n]) + units("XPM9", [n])]
-                + units("XPM7", [0, 1]) + [("mos", "XPM2")] + units("XPM7", [2, 3])
+                + [("mos", "XPM2"), ("mos", "XPM7")]
                 + [unit for n in range(5, 10) for unit in units("XPM9", [n]) + units("XPM5", [n])]
                 + [("dummy", "XPM2")])
 
@@ -441,18 +440,17 @@ CASCODE_ROW = ([("mos", "XPC5T", 5), ("mos", "XPC5D", 5), ("gap", "S9", WELL_GAP
                 ("mos", "XPB"), ("gap", "SB", WELL_GAP),
                 ("mos", "XPCB")])
 
-# sink array: D S S S M S S M M S S M S S S D, mirrored about the VSS strap's feed
-SINK_ARRAY = ([("dummy", "XNS1_0")] + units("XNS1", [0, 1, 2]) + units("XNSM", [0])
-              + units("XNS1", [3, 4]) + units("XNSM", [1, 2]) + units("XNS1", [5, 6])
-              + units("XNSM", [3]) + units("XNS1", [7, 8, 9]) + [("dummy", "XNS1_0")])
+# sink array: D S S S S S M S S S S S D, the monitor over the VSS strap's feed
+SINK_ARRAY = ([("dummy", "XNS1_0")] + units("XNS1", range(5)) + [("mos", "XNSM")]
+              + units("XNS1", range(5, 10)) + [("dummy", "XNS1_0")])
 
-# sink cascodes, the error mirror D 3 1 1 2 1 3 1 2 1 3 1 2 1 1 3 D about one centroid,
+# sink cascodes, the error mirror D 3 1 3 2 3 1 3 2 3 1 3 2 3 1 3 D about one centroid,
 # the bias diode and RB
+MIRROR_PATTERN = [3, 1, 3, 2, 3, 1, 3, 2, 3, 1, 3, 2, 3, 1, 3]
 MIRROR_ROW = ([("mos", "XNC1"), ("mos", "XNCM"), ("dummy", "XNM1_0")]
-              + units("XNM3", [0]) + units("XNM1", [0, 1]) + units("XNM2", [0]) + units("XNM1", [2])
-              + units("XNM3", [1]) + units("XNM1", [3]) + units("XNM2", [1]) + units("XNM1", [4])
-              + units("XNM3", [2]) + units("XNM1", [5]) + units("XNM2", [2]) + units("XNM1", [6, 7])
-              + units("XNM3", [3]) + [("dummy", "XNM1_0"), ("mos", "XNB"), ("res", "XRB")])
+              + [("mos", f"XNM{group}_{MIRROR_PATTERN[:k].count(group)}")
+                 for k, group in enumerate(MIRROR_PATTERN)]
+              + [("dummy", "XNM1_0"), ("mos", "XNB"), ("res", "XRB")])
 
 # steering and BALEN switches, the phase memory's and drivers' NMOS, the translators' NMOS
 NMOS_LOGIC_ROW = [("mos", name) for name in (
