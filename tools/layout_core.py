@@ -82,7 +82,8 @@ CHANNEL_START = 1.2    # first track above the row's diffusion top
 CHANNEL_END = 2.0      # last track to the base of the next row
 ROW_BASE = 1.0         # base of a row to its tallest diffusion's bottom (poly, implant, n-well)
 SPINE = 0.5            # metal-2 spine width
-SPINE_PITCH = 0.8      # m2.2 0.14 between 0.5 um spines
+SPINE_SPACE = 0.3      # m2.2 0.14, m2.3ab 0.28 beside metal 2 wider than 3 um
+SPINE_PITCH = SPINE + SPINE_SPACE
 SPINE_TO_ROWS = 3.0    # last spine to the rows' left edge
 RES_HEAD = 2.08        # poly resistor head past POLYRES (the kit's res_high_po)
 RES_SLOT = (0.19, 2.0)  # licon slot in a resistor head (licon.1c)
@@ -99,6 +100,12 @@ assert STRIP_PITCH >= CONTACT + max(LICON_SPACE, MCON_SPACE)
 # carry it through one contact column a terminal, so each of their columns gets a column of via 1s
 PHASE_NETS = {"S5", "S9", "CH", "REF", "SNK", "X1"}
 PHASE_TRACK = 1.2
+
+# the sink's drains (X1) sit 0.23 V above VSS, near the sink's knee, so every millivolt dropped
+# between them and the sink cascode moves the sink against its monitor by about 0.08 %.
+# With a 0.5 um spine the phase current dropped about 5 mV there and the pulse at 3.5 kOhm lost
+# 0.57 % with resistance extracted, so X1 runs on a wide track and spine
+WIDE = {"X1": (2.4, 2.9)}  # net: (track, spine) widths
 PHASE_DEVICES = {"XSWC", "XSWR"}
 
 # V_INT and VSS straps under the matched arrays, each fed at its centre from the pin above it,
@@ -491,7 +498,13 @@ def channel_nets(terminals, strap=None):
 def track_width(net, strap):
     if net == strap:
         return STRAP
+    if net in WIDE:
+        return WIDE[net][0]
     return PHASE_TRACK if net in PHASE_NETS else TRACK
+
+
+def spine_width(net):
+    return WIDE[net][1] if net in WIDE else SPINE
 
 
 def via2_column(cell, x, track_y, width):
@@ -501,6 +514,14 @@ def via2_column(cell, x, track_y, width):
     for y in ys:
         via2(cell, x, y)
     return ys[0], ys[-1]
+
+
+def via2_grid(cell, x, spine, track_y, width):
+    """Columns of via 2s across a spine of width spine where it crosses a track; their lowest and highest y."""
+    count = max(1, int((spine - 2 * VIA2_END - VIA2_SIZE) / VIA_COLUMN_PITCH + 1e-9) + 1)
+    for k in range(count):
+        low, high = via2_column(cell, snap(x + (k - (count - 1) / 2) * VIA_COLUMN_PITCH), track_y, width)
+    return low, high
 
 
 def build(devices):
@@ -528,7 +549,10 @@ def build(devices):
         for net in tracks:
             used[net] = used.get(net, 0) + 1
     spined = [net for net in used if used[net] > 1 or net in ports]
-    spine_x = {net: snap(-SPINE_TO_ROWS - k * SPINE_PITCH) for k, net in enumerate(reversed(spined))}
+    spine_x, edge = {}, -SPINE_TO_ROWS + SPINE_SPACE
+    for net in reversed(spined):
+        spine_x[net] = snap(edge - SPINE_SPACE - spine_width(net) / 2)
+        edge = spine_x[net] - spine_width(net) / 2
 
     spine_ends = {}
     for _, tracks, terminals in channels:
@@ -545,9 +569,9 @@ def build(devices):
         for net, (track_y, width) in tracks.items():
             xs = [t.x for t in terminals if t.net == net]
             if net in spine_x:
-                xs.append(spine_x[net])
+                xs += [spine_x[net] + side * (spine_width(net) / 2 - TRACK_END) for side in (-1, 1)]
                 if net in PHASE_NETS:
-                    low, high = via2_column(cell, spine_x[net], track_y, width)
+                    low, high = via2_grid(cell, spine_x[net], spine_width(net), track_y, width)
                 else:
                     via2(cell, spine_x[net], track_y)
                     low = high = track_y
@@ -560,7 +584,7 @@ def build(devices):
 
     for net, x in spine_x.items():
         low, high = spine_ends[net]
-        rect(cell, MET2, x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
+        rect(cell, MET2, x - spine_width(net) / 2, low - 0.3, x + spine_width(net) / 2, high + 0.3)
 
     # the supplies' pins on their straps, over the centre of the matched group; every other
     # port on its first track, over the spine. A port that no device reaches still gets its
@@ -572,9 +596,8 @@ def build(devices):
             xs = [t.x for t in terminals if t.device in centre_devices]
             pins[net] = (snap(sum(xs) / len(xs)), tracks[net][0], STRAP, STRAP)
     unreached = [port for port in ports if port not in spine_x and port not in pins]
-    first = len(spine_x)
     for k, port in enumerate(unreached):
-        x = snap(-SPINE_TO_ROWS - (first + k) * SPINE_PITCH)
+        x = snap(edge - SPINE_SPACE - SPINE / 2 - k * SPINE_PITCH)
         rect(cell, MET3, x - TRACK_MIN / 2, -CHANNEL_END - TRACK / 2, x + TRACK_MIN / 2, -CHANNEL_END + TRACK / 2)
         pins[port] = (x, -CHANNEL_END, TRACK, TRACK)
     for port in ports:
