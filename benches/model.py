@@ -138,6 +138,18 @@ wrdata source_{phase}.txt v_sd i_source i_dac i_ref v_idac
 """
 
 
+def phases_off(v_int):
+    """The bridge with both phases off, V_INT held and IDAC into the DAC."""
+    return f"""\
+VDAC idac idac_out 0
+VINT vint 0 {v_int:.6g}
+VCATH cath 0 0
+ECATHB cathb 0 vint 0 1
+VANOD anod 0 0
+EANODB anodb 0 vint 0 1
+"""
+
+
 def mirror_deck(header, netlist, v_int, v_fb):
     """Error mirror of the core, with dI forced into IFEED and FB held at v_fb.
 
@@ -150,13 +162,7 @@ error mirror, current out of FB against dI into IFEED
 .include {header}
 .include {netlist}
 {SUPPLIES}
-VDAC idac idac_out 0
-VINT vint 0 {v_int:.6g}
-VCATH cath 0 0
-ECATHB cathb 0 vint 0 1
-VANOD anod 0 0
-EANODB anodb 0 vint 0 1
-VSHORT short 0 0
+{phases_off(v_int)}VSHORT short 0 0
 IFEED 0 ifeed 0
 VFB fb 0 {v_fb:.6g}
 VTAIL tail 0 {V_TAIL}
@@ -226,13 +232,7 @@ BALEN on resistance
 .include {header}
 .include {netlist}
 {SUPPLIES}
-VDAC idac idac_out 0
-VINT vint 0 {v_int:.6g}
-VCATH cath 0 0
-ECATHB cathb 0 vint 0 1
-VANOD anod 0 0
-EANODB anodb 0 vint 0 1
-VSHORT short 0 {{vdd18}}
+{phases_off(v_int)}VSHORT short 0 {{vdd18}}
 VIFEED ifeed 0 {V_IFEED}
 VFB fb 0 {V_FB}
 VTAIL tail 0 {V_TAIL}
