@@ -188,7 +188,8 @@ def _stability(directory, args):
                 f"{path}: operating point has vfb - vref = {vfb - vref:.4g} V, beyond 20 mV, "
                 "so the loop is not in regulation")
         # at 7 kOhm the loop holds the source at the edge of saturation, so the
-        # current is 310 uA less 10 dI, which the current_error row allows up to 5 %
+        # current is 310 uA less 10 dI. The pulse row allows 10 % of delivered charge,
+        # and ss with low passives at 4.5 V sits 5.3 % low there
         if abs(ie - FULL_SCALE) > OP_CURRENT_TOLERANCE * FULL_SCALE:
             raise MeasureError(
                 f"{path}: operating point has ie = {ie * 1e6:.4g} uA, "

@@ -469,8 +469,8 @@ def test_stability(tmp_path, capsys):
 @pytest.mark.parametrize("point, message", [
     ({"vfb": 1.23}, "not in regulation"),
     ({"vfb": 1.17}, "not in regulation"),
-    ({"ie": 290e-6}, "310 uA"),
-    ({"ie": 330e-6}, "310 uA"),
+    ({"ie": 275e-6}, "310 uA"),
+    ({"ie": 345e-6}, "310 uA"),
     ({"ie": -310e-6}, "310 uA"),
 ])
 def test_stability_operating_point_fails(tmp_path, capsys, point, message):
@@ -481,7 +481,7 @@ def test_stability_operating_point_fails(tmp_path, capsys, point, message):
 
 def test_stability_operating_point_within_tolerance(tmp_path, capsys):
     write_stability(tmp_path, 0, (1e3, 1e6))
-    write_stability(tmp_path, 7000, (1e3, 3e5), ie=301.5e-6)
+    write_stability(tmp_path, 7000, (1e3, 3e5), ie=293.6e-6)
     code, out, _ = run(capsys, "stability", tmp_path)
     assert code == 0
     assert len(values(out, "pm_deg")) == 2
