@@ -5,12 +5,23 @@ Cuastim is one biphasic current-stimulator channel on the SKY130 5 V devices.
 A 5-bit DAC sets a reference current of code x 1 uA. A cascoded PMOS mirror
 multiplies it by ten into the electrode, so the stimulus is code x 10 uA, up
 to 310 uA. The driver rail V_INT is set by a regulator with two feedback
-paths into one node, the divider and the monitor error dI, so that
+paths into one node, the divider and the monitor error dI, which the error
+mirror draws out of the feedback node with a gain k_e, so that
 
-    V_INT = V_REF (1 + R1/R2) + R1 dI
+    V_INT = V_REF (1 + R1/R2) + k_e R1 dI
 
-with R1 = 1.15 MOhm and R2 = 1.53 MOhm. V_INT rests at 2.1 V and rises only
-when the source starts to lose current into a high-impedance electrode.
+with R1 = 1.15 MOhm and R2 = 1.53 MOhm at tt and k_e = 0.75 (NM2 of three
+units against NM1 of four). V_INT rests at 2.1 V and rises only when the
+source starts to lose current into a high-impedance electrode.
+
+The gain is held below one because at light load dI is mostly the random
+error of one PM7 unit against PM9 and of one monitor unit against the
+sink, and the mirror turns it into V_INT. At k_e = 0.75, V_INT into 1 kOhm
+stays under 2.6 V at mean plus three sigma at every corner
+(vint_1k_spread). A gain of 1 or more would hold the current more tightly
+over load but fails that row, and at 0.75 both stretch rows of the
+specification are missed (Electrical characteristics). The trade is set
+out in doc/design_notes.rst, section Margin.
 
 Both phases share one source reference (PM2), one reference monitor (PM7),
 one sink diode and one stimulus monitor, so their ratio errors cancel
@@ -30,7 +41,8 @@ is 0 to 7 kOhm in place of 0 to 20 kOhm, and the step is 10 uA in place of
 mirror and the 1/10 monitor mirrors are kept. The design adds cascodes on
 every mirror, a sink and monitor shared by both phases, a dummy path that
 keeps the rail's load constant around the phases, and a native OTA input
-pair with a tail boost of k dI for slew.
+pair whose tail is boosted by twice dI for slew. The error current reaches
+the feedback node through a mirror of gain 0.75 (k_e).
 
 Pins
 ----
@@ -148,9 +160,8 @@ clock, so widths are counted in 1 us steps.
      - 0
      - 0
 
-Code and the four widths are latched together when a trigger is accepted.
-A zero cathodic or anodic width refuses the pulse, and a trigger during a
-pulse is ignored. SHORT is asserted while idle and under reset.
+A zero cathodic or anodic width refuses the pulse. SHORT is asserted while
+idle and under reset.
 
 In the lead, the gap and the trail the source runs into the dummy path,
 which ends in the sink diode, so the rail's load and the sink's bias are
@@ -177,15 +188,15 @@ in PM9's dummy path).
    * - trigger
      - in
      - 1
-     - starts one pulse on a rising edge, synchronised inside
+     - starts one pulse on a rising edge, through a two-flop synchroniser
    * - code
      - in
      - 5
-     - amplitude
+     - amplitude, sampled when busy rises
    * - width_cath, width_gap, width_anod, width_short
      - in
      - 8 each
-     - step widths in clock cycles
+     - step widths in clock cycles, sampled when busy rises
    * - cath, anod, short
      - out
      - 1 each
@@ -199,11 +210,22 @@ in PM9's dummy path).
      - 1
      - a pulse is in progress
 
+Code and the four widths pass through no synchroniser. They are sampled
+together at the third rising clock edge after the trigger rises, the edge
+at which busy rises, or at the fourth if the rise falls within the setup or
+hold window of the first synchronising flop. They must therefore be stable
+from the rise of the trigger until busy rises, at most 4 clock cycles
+(4 us at 1 MHz). A trigger during a pulse is ignored and does not sample
+them again. The synchroniser resets to 1, so a trigger that is held high
+through reset or power-up starts nothing, and the next pulse needs a new
+rising edge.
+
 Electrical characteristics
 --------------------------
 
 The figures come from the whole ``signoff run`` of signoff/channel.toml and
-signoff/core.toml in the last clean-clone run of ``.ci/run``. Every bench
+signoff/core.toml in the last clean-clone run of ``.ci/run``, on commit
+eb73568 (1232 s), in which both configurations sign off. Every bench
 simulates the drawn core's extracted netlist (Magic, capacitance only) with
 the schematic netlists of the DAC, the regulator and the level shifters,
 which keep their estimated wire loads. The model rows compare the
@@ -222,39 +244,57 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - Limit
    * - Phase current change over load
      - code 31, 0 to 7 kOhm, against 3.5 kOhm
-     - -2.25 to +0.60 %
-     - -2.02 to +0.43 %
-     - -2.53 to +0.68 %
+     - -3.05 to +0.84 %
+     - -2.77 to +0.68 %
+     - -3.40 to +0.91 %
      - ±5 %
+   * - Phase current change over load, stretch goal
+     - as above
+     - -3.05 %, missed
+     - -2.77 %, missed
+     - -3.40 %, missed
+     - ±2 % (stretch)
    * - V_INT in a phase
      - code 31, 1 kOhm
-     - 2.13 V
-     - 2.13 V
+     - 2.12 V
+     - 2.12 V
      - 2.13 V
      - 2.6 V max
+   * - V_INT in a phase, spread
+     - code 31, 1 kOhm, higher phase, mean + 3 sigma, 30 samples
+     - 2.38 V
+     - 2.41 V
+     - 2.34 V
+     - 2.6 V max (own row)
    * - Settling to 5 %
      - code 31, 7 kOhm, from rest
-     - 1.06 us
-     - 1.12 us
-     - 0.99 us
+     - 1.04 us
+     - 1.10 us
+     - 0.98 us
      - 10 us max
    * - Phase mismatch
      - code 31, 0 to 7 kOhm (seven loads), mean ± 3 sigma, 30 samples
-     - -0.64 to +0.58 %
-     - -0.64 to +0.54 %
-     - -0.70 to +0.58 %
+     - -0.85 to +0.59 %
+     - -0.71 to +0.58 %
+     - -0.83 to +0.57 %
      - ±1.5 %
+   * - Phase mismatch, stretch goal
+     - as above
+     - -0.85 %, missed
+     - -0.71 %, missed
+     - -0.83 %, missed
+     - ±0.5 % (stretch)
    * - DNL, INL
      - codes 1 to 31, 3.5 kOhm, end-point fit
-     - 0.019, 0.14 LSB
-     - 0.017, 0.13 LSB
-     - 0.023, 0.14 LSB
+     - 0.026, 0.19 LSB
+     - 0.023, 0.18 LSB
+     - 0.031, 0.19 LSB
      - 0.5, 1 LSB max
    * - Loop phase margin
      - code 31, 0 and 7 kOhm
-     - 80.5 deg
-     - 84.3 deg
-     - 75.7 deg
+     - 72.2 deg
+     - 75.0 deg
+     - 69.0 deg
      - 50 deg min
    * - Start-up time
      - 5 V ramp in 10 us, V_INT to 2 % of rest
@@ -264,26 +304,26 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - 50 us max
    * - Stray charge at power-up
      - sequencer in reset, 1 kOhm
-     - 0.60 pC
-     - 0.92 pC
+     - 0.59 pC
+     - 0.98 pC
      - 0.17 pC
      - 10 pC max
    * - Supply current, stimulus excluded
      - code 31, 3.5 kOhm, in a phase
-     - 91.8 uA
+     - 91.9 uA
      - -
      - -
      - 250 uA max
    * - Charge per phase
      - codes 31 and 16, 3.5 kOhm, 50 us, sequencer in the loop
-     - -1.21 to -0.52 %
-     - -1.36 to -0.67 %
-     - -1.06 to -0.37 %
+     - -1.45 to -0.52 %
+     - -1.61 to -0.69 %
+     - -1.31 to -0.37 %
      - ±3 % (tt), ±10 %
    * - Core current alone
      - 31 uA from IDAC, V_INT held high, 3.5 kOhm
-     - +0.036 %
-     - +0.013 %
+     - +0.034 %
+     - +0.016 %
      - +0.066 %
      - ±3 %
    * - Light-load monitor difference (PM7 over the stimulus monitor)
@@ -300,19 +340,49 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - 30.38 to 31.62 uA (own row)
    * - Model against transistors
      - code 31, 0 to 7 kOhm, each phase
+     - 0.25 %
+     - 0.42 %
      - 0.17 %
-     - 0.29 %
-     - 0.27 %
      - 2 % max
+   * - Model V_INT against transistors
+     - code 31, 0 to 7 kOhm, each phase
+     - 4.4 mV
+     - 8.1 mV
+     - 6.1 mV
+     - 50 mV max (own row)
+   * - Model full-scale current
+     - code 31, 3.5 kOhm, mean of the two phases
+     - 306.2 uA
+     - 305.2 uA
+     - 307.0 uA
+     - 303.8 to 316.2 uA (own row)
+
+Two rows are missed at every corner, and both are stretch goals of the
+specification, the phase current change over load within ±2 % and the
+phase mismatch within ±0.5 %. A stretch row gates nothing, so both
+configurations sign off with them missed. Three recorded attempts at them
+(runs/attempts, stretch_1_mirror_gain.md, stretch_2_four_unit_monitors.md
+and stretch_3_series_monitors.md) either failed the V_INT spread row or
+gave up the 1/10 monitor mirrors that the specification keeps.
 
 The phase mismatch is worst where the cathodic phase runs on the loop and
-the anodic phase still on its own source, between about 2 and 2.5 kOhm. The
-same 30 seeds at every 250 Ohm from 0 to 7 kOhm (``make sweep``,
-runs/mismatch_sweep.md, extracted core) find no load worse than the row's
-points: -0.68 % at 2.25 kOhm (tt), -0.64 % at 2 kOhm (slow_cold) and -0.70 %
-at 2.5 kOhm (fast_hot). The kit models mismatch mostly through voff and
-nfactor, so these figures understate the mismatch of strongly inverted
-devices.
+the anodic phase still on its own source, between about 2 and 2.75 kOhm
+(2.5 kOhm at tt, 2 kOhm at slow_cold and 2.75 kOhm at fast_hot).
+
+The same 30 seeds at every 250 Ohm from 0 to 7 kOhm (``make sweep``,
+runs/mismatch_sweep.md, extracted core) give -0.85 % at 2.5 kOhm (tt),
+-0.81 % at 2.25 kOhm (slow_cold) and -0.83 % at 2.75 kOhm (fast_hot). Only
+at slow_cold is a point between the row's loads worse than the row's own
+-0.71 %, and it is still inside ±1.5 %. The kit models
+mismatch mostly through voff and nfactor, so these figures understate the
+mismatch of strongly inverted devices.
+
+With resistance extracted as well (``make rc``, runs/rc.md, outside CI,
+extracted core with the other blocks as schematics), core_current reads
+-0.026, -0.043 and +0.002 % at tt, slow_cold and fast_hot. At tt the
+channel bench's pulses are -1.82 % at worst (charge per phase, ±3 %), and
+at slow_cold the load bench's phase current changes by -2.86 % at worst
+over load (±5 %).
 
 Low codes and idle current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -330,25 +400,26 @@ cascode gates swing and the DAC's current recharges IDAC.
      - slow_cold
      - fast_hot
    * - 1
-     - -4.03, -3.05 %
-     - -4.95, -4.16 %
-     - -3.31, -2.53 %
+     - -4.09, -3.09 %
+     - -5.00, -4.16 %
+     - -3.27, -2.56 %
    * - 2
-     - -2.05, -1.58 %
-     - -2.76, -2.32 %
-     - -1.53, -1.14 %
+     - -2.12, -1.58 %
+     - -2.85, -2.33 %
+     - -1.65, -1.16 %
    * - 3
      - -1.50, -1.17 %
-     - -1.99, -1.72 %
-     - -1.09, -0.77 %
+     - -2.03, -1.74 %
+     - -1.10, -0.78 %
    * - 31
-     - -1.22, -0.95 %
-     - -1.37, -1.12 %
-     - -1.07, -0.76 %
+     - -1.47, -1.10 %
+     - -1.63, -1.30 %
+     - -1.30, -0.89 %
 
-V_INT peaks at 2.13 to 2.16 V in a code-1 pulse. Between pulses the channel
-draws 33.4 uA from VDDH at tt (the same run). By design about 11 uA of it
-is the idle unit's: 1 uA in PM2 and 10 uA in PM9's dummy path.
+The peak of V_INT in a code-1 pulse and the current that the channel draws
+from VDDH between pulses at tt (the same run) are 2.13 V and 33.4 uA. By design
+about 11 uA of the idle current is the idle unit's, 1 uA in PM2 and 10 uA
+in PM9's dummy path.
 
 Crossings
 ~~~~~~~~~
@@ -357,9 +428,14 @@ The core, sinkdc, stability, startup, settle, load and linearity benches
 were run once at six crossings of the specification's ranges (``make
 crossings``, runs/crossings.md, extracted core): ss at 0 C and 4.5 V with
 nominal passives, ff at 70 C and 4.5 V, ss with passives low and ff with
-passives high, each at 4.5 and 5.5 V. Every row is met there. The worst
-current error is -2.85 % (ss, passives low), the lowest phase margin
-75.2 deg (ff, 4.5 V) and the largest stray charge 1.06 pC.
+passives high, each at 4.5 and 5.5 V. Every binding row is met there, and
+the current-error stretch row is missed at each of them. The worst current
+error is -3.82 % (ss, passives low, 4.5 V), the lowest phase margin
+68.7 deg (ff, 4.5 V) and the largest stray charge 0.90 pC. At ss with
+passives low and 4.5 V the source holds 293.6 uA at 7 kOhm, and the
+stability bench first refused that operating point, because it checked the
+current against 5 % of full scale. It now allows the pulse row's 10 %, and
+that crossing's stability run was made again with the wider check.
 
 Behavioural model
 -----------------
@@ -380,11 +456,13 @@ absdelay. Its equations follow the blocks:
      - I_DAC = i_lsb x code x (1 + lambda_dac (V_INT - v_int0))
    * - Source (PM9 into REF, PM5 into CH)
      - I = k x I_DAC x t(V_SD) x (1 + lambda (V_SD - v_sd0)), with
-       t = x (2 - x) for x = V_SD / v_knee below 1 and t = 1 above
+       t = 1 - exp(-(V_SD / v_knee)^m_knee), and g_anod x I into CH in the
+       anodic phase
    * - Error current
-     - dI = max(0, k_ref x I_DAC - I / k_mon) during a phase, zero otherwise
+     - dI = max(0, k_ref x I_DAC - I / k_mon) during a phase, zero
+       otherwise, with I taken before g_anod
    * - Regulator
-     - V_INT = min(V_REF (1 + r1/r2) + r1 dI, VDDH - v_drop), reached
+     - V_INT = min(V_REF (1 + r1/r2) + k_e r1 dI, VDDH - v_drop), reached
        through a lag of t_loop
    * - Sink, through its steering switch
      - I = beta/2 (V - v_t)^2 on CH in the cathodic phase and on REF in
@@ -393,7 +471,8 @@ absdelay. Its equations follow the blocks:
 The model bench (benches/model.py) extracts every parameter at the corner
 that it runs, from block simulations of the transistor netlists that the
 channel benches use (the core extracted, the other blocks as schematics).
-Nothing is carried from one run to another.
+Nothing is carried from one run to another. The values below are those of
+the model bench in the clean-clone run on commit eb73568.
 
 .. list-table::
    :header-rows: 1
@@ -421,18 +500,24 @@ Nothing is carried from one run to another.
    * - k_cath, k_anod
      - PM9 and PM5 over the DAC current at V_SD = 1 V (v_sd0)
      - 9.9993
-     - 9.9990
+     - 9.9991
      - 9.9997
    * - lambda
      - source current against V_SD from 1 to 2 V
-     - 0.038 %/V
+     - 0.037 %/V
      - 0.032 %/V
      - 0.048 %/V
    * - v_knee
-     - source current below 1 V, where it keeps half its value or more
-     - 0.229 V
-     - 0.214 V
-     - 0.251 V
+     - source current below 1 V, fitted as t(V_SD) where it keeps 90 to
+       99.5 % of its saturated current, mean of PM9 and PM5
+     - 65.1 mV
+     - 55.2 mV
+     - 78.6 mV
+   * - m_knee
+     - exponent of the same fit
+     - 0.983
+     - 0.894
+     - 1.086
    * - k_ref
      - PM7 over the DAC current
      - 1.0003
@@ -448,6 +533,12 @@ Nothing is carried from one run to another.
      - 1.150, 1.531 MOhm
      - 1.250, 1.664 MOhm
      - 1.039, 1.382 MOhm
+   * - k_e
+     - error mirror of the core, current out of FB against 0.1 to 1 uA
+       forced into IFEED, both phases off
+     - 0.754
+     - 0.753
+     - 0.755
    * - v_drop
      - V_INT at the end of that sweep, 372 uA load
      - 18.6 mV
@@ -466,14 +557,21 @@ Nothing is carried from one run to another.
 
 The lag of V_INT (t_loop, 0.5 us), the 20 ns edge of the phase bits
 (t_edge), the 1 nS that holds CH and REF to VSS and the smoothing widths of
-the max and min functions are numerical and are not extracted. The
-transistor loop settles in about 1 us, and the figures below are means over
-the last 40 us of each phase.
+the max and min functions are numerical and are not extracted. g_anod is 1
+in the channel and is set only by the pulse train (below). The transistor
+loop settles in about 1 us, and the figures below are means over the last
+40 us of each phase.
 
 The same bench runs the model and the transistor channel at full scale
 into 0, 1, 2, 3.5, 5 and 7 kOhm with the load bench's timing and compares
-the mean current of each phase. The model stays within 0.29 % of the
-transistors at every corner, against the 2 % of model_agreement.
+the mean current and the mean V_INT of each phase (the model rows under
+Electrical characteristics). The triode edge is fitted where the loop holds
+the source, so V_INT follows the transistors once the loop is active. The
+model's own full-scale current at 3.5 kOhm is computed by the model from
+the extracted parameters. A block fault reaches the model only through
+those parameters, so model_full_scale is the row that catches a DAC with a
+missing MSB unit. In the fault run of the same clean-clone run it read
+295.85 to 297.49 uA over the corners.
 
 The model does not show what happens at the phase edges (the first
 microseconds of a phase, where low codes lose charge), the idle DAC unit,
@@ -488,10 +586,11 @@ Pulse train
 with the sequencer in d_cosim (tools/pulse_train.py). The pulses are code
 31 with 50 us phases, a 10 us gap and a 20 us short, triggered every
 150 us into 3.5 kOhm and 100 nF. BALEN closes after each pulse until the
-next one starts. The anodic source ratio is scaled so that one pulse of the
-model has the worst mean ± 3 sigma of the row at tt (-0.638 %, from 30
-samples at each of the row's seven loads). The residual electrode voltage
-at the end of each short (runs/pulse_train.md):
+next one starts. The anodic current into the electrode is scaled after
+the loop (g_anod), where the monitors cannot see it, so that one pulse of
+the model carries the worst mean ± 3 sigma of the row at tt in the same
+make run (TRAIN_FIGURES). The residual electrode voltage at the end of each
+short (runs/pulse_train.md, model at tt):
 
 .. list-table::
    :header-rows: 1
@@ -499,18 +598,20 @@ at the end of each short (runs/pulse_train.md):
    * - After pulse
      - Residual
    * - 1
-     - -0.52 mV
+     - TRAIN_FIGURES
    * - 10
-     - -3.69 mV
-   * - 1000 (the worst)
-     - -6.55 mV
+     - TRAIN_FIGURES
+   * - 1000
+     - TRAIN_FIGURES
+   * - the worst
+     - TRAIN_FIGURES
 
 The row's figure is a mean over the last 40 us of each phase, while the
-residual follows the charge of whole phases. The first pulse leaves 56 pC,
-0.37 % of a 15.4 nC phase (the same run's log,
-build/train/run/train.txt). SHORT stays asserted for 33 us between
-pulses, and BALEN discharges the electrode through R_E and both switches
-with a time constant of 0.43 ms, so each short removes about 7 % of the
+residual follows the charge of whole phases. Over the train the pulses
+carry TRAIN_FIGURES (runs/pulse_train.md, from the charge of each pulse).
+SHORT stays asserted for 33 us between pulses, and BALEN discharges the
+electrode through R_E and both switches with a time constant of 0.43 ms
+(BALEN of 413 Ohm a side at tt), so each short removes about 7 % of the
 residual. The residual settles where that equals the charge of one pulse.
 It is a model figure at tt, and it grows in proportion to the phase
 mismatch.
@@ -519,7 +620,8 @@ Sequencer verification
 ----------------------
 
 The sequencer is checked by three command benches of signoff/channel.toml,
-each run once (no analog corner bears on it).
+each run once (no analog corner bears on it). The results are those of the
+clean-clone run on commit eb73568.
 
 .. list-table::
    :header-rows: 1
@@ -532,34 +634,50 @@ each run once (no analog corner bears on it).
        the model, the electrode (1 kOhm and 100 nF) and BALEN. A Python
        reference written from the table under Operation gives the expected
        pins of every cycle.
-     - 0 failures in 226 checks
+     - 0 failures in 272 checks
    * - seqreset
      - benches/seqreset_tb.sv in Icarus: an asynchronous reset in each of
        the nine states, and at power-up, with every output counted that is
-       x or z under reset and for three cycles after it
+       x or z under reset and for three cycles after it. A trigger held
+       high through a reset, in idle and in the cathodic phase, and through
+       power-up must start no pulse, and the next rise must start a whole
+       one, or the bench fails.
      - 0 unknown outputs
    * - flow
      - benches/flow.py: the stock OpenROAD flow on sky130hd (flow/config.mk,
        flow/constraint.sdc), with the slow (ss, 100 C, 1.60 V) and fast (ff,
        -40 C, 1.95 V) Liberty, a 1 us clock with 0.25 ns uncertainty, a 5 %
-       derate and a hold margin of 0.25 ns
-     - 0 routing violations, setup slack 795.75 ns, hold slack
-       0.24 ns, 308 cells (3216 um2) after synthesis
+       derate and a hold margin of 0.25 ns. Every output port bit of the
+       routed netlist (nine) is walked back through buffer and delay cells
+       to its first driver, which must be a flip-flop, because every output
+       drives an analog switch.
+     - 0 routing violations, setup slack 795.47 ns, hold slack
+       0.26 ns, 0 unregistered outputs (flow_unregistered_outputs),
+       308 cells (3219 um2) after synthesis
 
 The sequencer bench checks the pins of each phase (order, width, code and
 busy) for width sets from 1/0/1/0 to 255/255/255/255, the separating gap
 and the dead cycle, that cath and anod are never asserted together and
 short never with a non-zero dac, that a zero cathodic or anodic width is
-refused and a trigger during a pulse is ignored, that code and widths are
-latched at the trigger, that a reset in every phase returns to short with
-no electrode current, and the charge of each phase against code x 10 uA x
-width within a tenth of one cycle's charge.
+refused, that a reset in every phase returns to short with no electrode
+current, and the charge of each phase against code x 10 uA x width within
+a tenth of one cycle's charge. Triggers are placed in the lead, the
+cathodic and anodic phases and the last short cycle, one of them held until
+after the pulse, each with code and every width changed one cycle before
+it. They must be ignored, and the pulse must keep the settings sampled when
+busy rose. Settings changed during a pulse take effect only at the next
+trigger. A trigger held high from power-up, and one held through a reset
+in the cathodic phase, must start nothing until they fall and rise again.
+At the level of the edges, short must rise only after a whole cycle with
+dac at zero, and dac only after a whole cycle with short low. With the dead
+cycle dropped (tests/faults/dead_cycle_dropped.patch), 53 checks fail in
+the fault run of the same clean-clone run.
 
 Curves
 ------
 
-The curves come from the same clean-clone run (extracted core, corners tt,
-slow_cold and fast_hot) and are made by ``python3 tools/plots.py
+The curves come from the same clean-clone run on commit eb73568 (extracted
+core, corners tt, slow_cold and fast_hot) and are made by ``python3 tools/plots.py
 build/signoff/channel/spec doc/plots``. The layout plot is made from the
 GDS by ``make plots``.
 
@@ -581,7 +699,7 @@ Loop gain of the regulator with the dI path closed, at 0 and 7 kOhm
 .. image:: plots/linearity.png
 
 DNL and INL of the delivered current against code at 3.5 kOhm (linearity
-bench).
+bench, codes 1 to 31 run in four groups side by side and joined).
 
 .. image:: plots/model.png
 
@@ -591,9 +709,9 @@ model's parameters extracted at each corner).
 
 .. image:: plots/residual.png
 
-Residual electrode voltage at the end of each short over 1000 pulses, model
-at tt (``make train``, runs/pulse_train.md).
+Residual electrode voltage at the end of each short over TRAIN_FIGURES
+pulses, model at tt (``make train``, runs/pulse_train.md).
 
 .. image:: plots/core_layout.png
 
-The drawn core, 203 x 678 um, turned a quarter turn (doc/layout.rst).
+The drawn core, 206 x 703 um, turned a quarter turn (doc/layout.rst).

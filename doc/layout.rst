@@ -61,7 +61,7 @@ through PM9's dummy path).
 Floorplan
 ---------
 
-The cell is 203 x 700 um. It is built in six rows, each with its diffusion
+The cell is 206 x 703 um. It is built in six rows, each with its diffusion
 tops at one height, a contacted tap before, between and after the islands,
 and a channel of metal-3 tracks above it, one track a net. Every source,
 drain, gate and tap rises on metal 2 to its net's track. Nets used in more
@@ -105,15 +105,15 @@ metal-2 spine at the left edge of the rows.
 
 Each array is mirrored about its centre, so PM2, PM7, PM5 and PM9 share one
 centroid (the midpoint between PM2 and PM7), as do the sink and its monitor
-and the three groups of the error mirror. The centroid order only matters against gradients, which the kit's
-mismatch model does not contain, so the simulated figures do not depend on
-it. Its second purpose is the supply drop described below.
+and the three groups of the error mirror. Against gradients the order only
+matters in silicon, because the kit's mismatch model has no position term.
+With resistance extracted it matters through the supply drop described below.
 
 The cascodes keep their bodies on their own sources, as in the schematic, so
 the cascode row has nine n-wells, 4 um apart. Each dummy has its gate,
 source and drain on its row's supply. Each unit has one finger, and the
 cascodes and the sink cascodes have the schematic's fingers, so the
-extracted netlist has EXTRACTED_DEVICES devices (MOS_FINGERS MOS fingers, six dummies and RB).
+extracted netlist has 166 devices (159 MOS fingers, six dummies and RB).
 Source, drain and tap columns carry a licon and mcon every 1 um. At the
 minimum pitch Magic's extraction took 91 s, against 7 s at 1 um.
 
@@ -182,9 +182,15 @@ a terminal, get a column of via 1s down each column.
      - as CH
    * - X1, sink drains to the sink cascode's sources
      - 310 uA
-     - as S5
-     - three via 2s at each junction; each finger one via 1 at 62 uA or less
-       (21 %)
+     - metal-3 tracks 2.4 um: 16 mA; metal-2 spine 2.9 um: 8.1 mA
+     - six via 2s at each riser, a grid of six by six at each spine
+       junction; each finger one via 1 at 62 uA or less (21 %)
+
+X1 is wider than its current needs. The sink's drains sit 0.23 V above VSS,
+near the sink's knee, so a drop between them and the sink cascode moves the
+sink against its monitor by about 0.08 % a millivolt. On a 0.5 um spine the
+phase current dropped about 5 mV there, and with resistance extracted the
+pulse at 3.5 kOhm lost 0.57 % more than with capacitance only.
 
 Every other column, riser and via carries 62 uA or less (one finger's
 current from each side of a shared column), under a quarter of a via 1's
@@ -214,7 +220,13 @@ Capacitance alone cannot see the straps, so ``make rc`` extracts the core
 with resistance through the configurations in rc/ (``parasitics = "rc"``)
 and records core_current at the three corners and the channel bench's
 pulses at tt in runs/rc.md. rc/core.toml holds core_current to ±0.5 % with
-resistance, by a row of its own. RC_FIGURES
+resistance, by a row of its own. In the last ``make rc`` core_current read
+-0.026, -0.043 and +0.002 % at tt, slow_cold and fast_hot, the channel
+bench's pulses -1.82 % at worst at tt (pulse_typical, ±3 %) against
+C_ONLY_PULSE with capacitance only, and the load bench at slow_cold -2.86 %
+at worst over load (current_error, ±5 %) against -2.77 % with capacitance
+only. With resistance extracted, the first drawing read -1.94 % for
+core_current and -3.57 % for the pulse at tt.
 
 The layout fault (tests/faults/pm5_drain_on_pm9.patch) lands the drain of
 one PM5 unit on PM9's track. LVS then finds nine units on S5 and eleven on

@@ -5,11 +5,11 @@ implant SoC, built on the SKY130 5 V devices (g5v0d10v5). It drives 10 to
 310 uA in 10 uA steps into an electrode of 0 to 7 kOhm in series with 100 nF,
 with 50 us phases. A regulator raises the driver rail V_INT only as far as
 the electrode needs: the current lost by the source at high load is mirrored
-out of the regulator's feedback node, so
+out of the regulator's feedback node through the error mirror's gain k_e, so
 
-    V_INT = V_REF (1 + R1/R2) + R1 dI
+    V_INT = V_REF (1 + R1/R2) + k_e R1 dI
 
-and V_INT rests at 2.1 V between pulses. The technique follows "Current
+with k_e = 0.75, and V_INT rests at 2.1 V between pulses. The technique follows "Current
 Stimulator with Adaptive Supply Regulator for Artificial Retina Prosthesis"
 (section 2.2), carried from a 0.35 um BCD process at up to 15 V onto a 5 V
 rail. The rail is 5 V, the step is 10 uA instead of 20 uA, and the load
@@ -47,7 +47,7 @@ estimated wire loads.
 | cuastim_dac | spice/cuastim_dac.spice | not drawn |
 | cuastim_hbridge | spice/cuastim_hbridge.spice | in cuastim_core |
 | cuastim_error_mirror | spice/cuastim_error_mirror.spice | in cuastim_core |
-| cuastim_core | spice/cuastim_core.spice | tools/layout_core.py, 203 x 678 um |
+| cuastim_core | spice/cuastim_core.spice | tools/layout_core.py, 206 x 703 um |
 | cuastim_regulator | spice/cuastim_regulator.spice | not drawn |
 | cuastim_level_shifter | spice/cuastim_level_shifter.spice | not drawn |
 | cuastim_channel | spice/cuastim_channel.spice | not drawn |
@@ -69,55 +69,70 @@ with the transistor channel. The sequencer's rows are logic and run once.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| current_error | ±5 % | -2.25 % | -2.02 % | -2.53 % | load | extracted core |
-| current_error_stretch | ±2 % (stretch) | -2.25 %, missed | -2.02 %, missed | -2.53 %, missed | load | extracted core |
-| vint_1k | ≤ 2.6 V | 2.13 V | 2.13 V | 2.13 V | load | extracted core |
-| settling | ≤ 10 us | 1.06 us | 1.12 us | 0.99 us | settle | extracted core |
-| phase_mismatch | ±1.5 %, mean ± 3 sigma of 30 samples, 0 to 7 kOhm | -0.64 % to +0.58 % | -0.64 % to +0.54 % | -0.70 % to +0.58 % | mismatch | extracted core |
+| current_error | ±5 % | -3.05 % | -2.77 % | -3.40 % | load | extracted core |
+| current_error_stretch | ±2 % (stretch) | -3.05 %, missed | -2.77 %, missed | -3.40 %, missed | load | extracted core |
+| vint_1k | ≤ 2.6 V | 2.12 V | 2.12 V | 2.13 V | load | extracted core |
+| vint_1k_spread | ≤ 2.6 V at mean + 3 sigma of 30 samples, 1 kOhm (own row) | 2.38 V | 2.41 V | 2.34 V | mismatch | extracted core |
+| settling | ≤ 10 us | 1.04 us | 1.10 us | 0.98 us | settle | extracted core |
+| phase_mismatch | ±1.5 %, mean ± 3 sigma of 30 samples, 0 to 7 kOhm | -0.85 % to +0.59 % | -0.71 % to +0.58 % | -0.83 % to +0.57 % | mismatch | extracted core |
 | phase_mismatch_stretch | ±0.5 % (stretch) | missed | missed | missed | mismatch | extracted core |
-| dnl | ≤ 0.5 LSB | 0.019 LSB | 0.017 LSB | 0.023 LSB | linearity | extracted core |
-| inl | ≤ 1 LSB | 0.14 LSB | 0.13 LSB | 0.14 LSB | linearity | extracted core |
-| phase_margin | ≥ 50 deg | 80.5 deg | 84.3 deg | 75.7 deg | stability | extracted core |
+| dnl | ≤ 0.5 LSB | 0.026 LSB | 0.023 LSB | 0.031 LSB | linearity | extracted core |
+| inl | ≤ 1 LSB | 0.19 LSB | 0.18 LSB | 0.19 LSB | linearity | extracted core |
+| phase_margin | ≥ 50 deg | 72.2 deg | 75.0 deg | 69.0 deg | stability | extracted core |
 | startup_time | ≤ 50 us | 14.1 us | 14.3 us | 13.8 us | startup | extracted core |
-| startup_charge | ≤ 10 pC | 0.60 pC | 0.92 pC | 0.17 pC | startup | extracted core |
-| supply_current | ≤ 250 uA, tt | 91.8 uA | | | supply | extracted core |
-| pulse_typical | ±3 %, tt | -1.21 % | | | channel | extracted core |
-| pulse | ±10 % | -1.21 % | -1.36 % | -1.06 % | channel | extracted core |
+| startup_charge | ≤ 10 pC | 0.59 pC | 0.98 pC | 0.17 pC | startup | extracted core |
+| supply_current | ≤ 250 uA, tt | 91.9 uA | | | supply | extracted core |
+| pulse_typical | ±3 %, tt | -1.45 % | | | channel | extracted core |
+| pulse | ±10 % | -1.45 % | -1.61 % | -1.31 % | channel | extracted core |
 | sink_monitor_di | ±0.1 uA (own row) | +0.023 uA | +0.020 uA | +0.030 uA | sinkdc | extracted core |
-| core_current | ±3 % (signoff/core.toml) | +0.036 % | +0.013 % | +0.066 % | core | extracted core alone |
-| model_agreement | ≤ 2 % | 0.17 % | 0.29 % | 0.27 % | model | extracted core and the model |
+| core_current | ±3 % (signoff/core.toml) | +0.034 % | +0.016 % | +0.066 % | core | extracted core alone |
+| model_agreement | ≤ 2 % | 0.25 % | 0.42 % | 0.17 % | model | extracted core and the model |
+| model_vint | ≤ 50 mV (own row) | 4.4 mV | 8.1 mV | 6.1 mV | model | extracted core and the model |
+| model_full_scale | 303.8 to 316.2 uA (own row) | 306.2 uA | 305.2 uA | 307.0 uA | model | the model |
 | dac_full_scale | 30.38 to 31.62 uA (own row) | 30.87 uA | 30.78 uA | 30.94 uA | model | DAC schematic into the extracted core |
-| sequencer_bench | 0 failures | 0 | | | seqbench | RTL in d_cosim around the model |
+| sequencer_bench | 0 failures | 0 of 272 | | | seqbench | RTL in d_cosim around the model |
 | sequencer_reset | 0 unknown outputs | 0 | | | seqreset | RTL in Icarus |
 | flow_violations | 0 | 0 | | | flow | sky130hd, stock flow |
-| flow_setup | ≥ 0 ns, slow and fast Liberty, 5 % derate | 795.75 ns | | | flow | sky130hd, stock flow |
-| flow_hold | ≥ 0 ns, slow and fast Liberty, 5 % derate | 0.24 ns | | | flow | sky130hd, stock flow |
+| flow_setup | ≥ 0 ns, slow and fast Liberty, 5 % derate | 795.47 ns | | | flow | sky130hd, stock flow |
+| flow_hold | ≥ 0 ns, slow and fast Liberty, 5 % derate | 0.26 ns | | | flow | sky130hd, stock flow |
+| flow_unregistered_outputs | 0 (own row) | 0 | | | flow | routed netlist |
 
 The phase mismatch row runs its 30 seeds at 0, 2, 2.5, 2.75, 3, 3.5 and
-7 kOhm at every corner (630 runs). The phase margin is the lower of 0 and
-7 kOhm. The core configuration also has zero DRC errors in the kit's
-KLayout deck and in Magic's full rules, and an LVS match. The planted
-faults are caught: tests/faults/dI_to_tail.patch (the error mirror's output
-on the OTA tail) by current_error, and tests/faults/pm5_drain_on_pm9.patch
-(one PM5 unit's drain on PM9's node in the layout script) by LVS and by
-core_current, which reads +9.99 % and -9.93 % with it at tt.
-tests/faults/dac_msb_unit_missing.patch (one of the sixteen units of the
-DAC's MSB bank left out) is caught by dac_full_scale, which reads 29.89,
-29.81 and 29.95 uA with it at tt, slow_cold and fast_hot. The model still
-agrees with the transistors under it, as it should, because its parameters
-follow the blocks. tests/faults/dead_cycle_dropped.patch (the sequencer's
-dead cycle left out, so that short rises with the last dac cycle) is caught
-by sequencer_bench, with 43 failed checks.
+7 kOhm at every corner (630 runs), and vint_1k_spread the same seeds at
+1 kOhm. The phase margin is the lower of 0 and 7 kOhm. The error mirror's
+gain is k_e = 0.75 because vint_1k_spread bounds it: at light load dI is
+mostly the random error of one PM7 unit and one monitor unit, and the row
+read 2.95 V at k_e = 1.5 and 2.65 V at k_e = 1 (slow_cold). Both stretch
+rows stay missed, after three recorded attempts (runs/attempts/stretch_1 to
+stretch_3, doc/design_notes.rst). The core configuration also has zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, and an LVS
+match. The planted faults are caught: tests/faults/dI_to_tail.patch (the
+error mirror's output on the OTA tail) by current_error, at -42.5 %;
+tests/faults/pm5_drain_on_pm9.patch (one PM5 unit's drain on PM9's node in
+the layout script) by LVS and by core_current, which reads -9.95 % to
++10.01 % with it; tests/faults/dac_msb_unit_missing.patch (one of the
+sixteen units of the DAC's MSB bank left out) by model_full_scale, the
+model's own full-scale current, which reads 295.8 to 297.5 uA with it over
+the three corners; and tests/faults/dead_cycle_dropped.patch (the
+sequencer's dead cycle left out, so that short rises with the last dac
+cycle) by sequencer_bench, with 53 failed checks, among them the rule that
+short rises only after a whole cycle with dac at zero.
+
+The core extracted with resistance, outside CI (`make rc`, runs/rc.md):
+core_current reads -0.026, -0.043 and +0.002 % (rc/core.toml holds it to
+±0.5 %), the channel's pulses -1.82 % at worst at tt, and the load bench
+-2.86 % at worst at slow_cold.
 
 Outside CI, make targets record longer runs under runs/, each from its own
 logs (tools/record_runs.py), failures included:
 
 | Target | Record | What it runs |
 |---|---|---|
-| `make sweep` | runs/mismatch_sweep.md | the mismatch row's 30 seeds at every 250 Ohm from 0 to 7 kOhm at each corner (2610 runs); worst -0.70 % (fast_hot, 2.5 kOhm) |
-| `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every binding row met |
-| `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns |
-| `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 3 to 5 % short of charge |
+| `make sweep` | runs/mismatch_sweep.md | the mismatch row's 30 seeds at every 250 Ohm from 0 to 7 kOhm at each corner (2610 runs); worst -0.85 % (tt, 2.5 kOhm), and -0.81 % at 2.25 kOhm at slow_cold, between the row's loads |
+| `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every binding row met, current error -3.82 % at worst (ss, passives low), phase margin 68.7 deg at least |
+| `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns (recorded on the core before its straps and the present error mirror, not run again) |
+| `make rc` | runs/rc.md | the core extracted with resistance (rc/): the core bench at each corner, the channel bench at tt and the load bench at slow_cold |
+| `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 2.6 to 5.0 % short of charge |
 | `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch (about 35 minutes); residual -6.55 mV after the last short |
 
 ## Use
@@ -129,18 +144,25 @@ Two commands do all the set-up on a fresh machine:
 | `make` | builds the sequencer for ngspice's d_cosim and the core's layout, and runs the channel bench at typical with the sequencer in the loop, printing its figures |
 | `make check` | builds the gm/ID tables, runs the tests (pytest), builds the sequencer, the model and the layout, then `signoff run` on each configuration in signoff/, then prints the open items of signoff/pending |
 
-`.ci/run` installs the Python packages that the project imports (pytest,
-numpy, matplotlib, gdstk) and calls `make check`. Its last full run, on a
-clean clone in a fresh virtual environment with an empty HOME, took
-814 s of wall time on 8 cores and ended SIGNOFF PASS for the channel and
-for the core, with exit 0. signoff/pending holds no open item.
+The Makefile makes a virtual environment under build/venv from
+requirements.txt (pytest, numpy, matplotlib and gdstk, with every version
+pinned) and runs every Python step in it, signoff's post commands included.
+`.ci/run` checks that the tools are there and calls `make check`. Its last full run, on a
+clean clone (commit eb73568) in a fresh virtual environment holding no
+packages, with an empty HOME, took 1232 s of wall time on 8 cores, with a
+1000-pulse train and a resistance extraction running beside it for part of
+the time, and ended SIGNOFF PASS for the channel and for the core, with
+exit 0. On the same clone `make`, run first, built its virtual environment
+and ended the channel bench with exit 0 in 62 s. signoff/pending holds no
+open item.
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE, OSDI and the Icarus shim
 (ivlng), Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, Yosys, OpenROAD
 with OpenROAD-flow-scripts under $FLOW_HOME (/opt/orfs/flow when unset),
-Python 3 with numpy, matplotlib and gdstk, the SKY130 PDK under $PDK_ROOT,
+Python 3.11 with its venv module (the Python packages come from PyPI through
+requirements.txt), the SKY130 PDK under $PDK_ROOT,
 and `signoff`, the sign-off command installed on the machine. `signoff` runs the benches at the corners
 of the locked limits files, extracts and checks the drawn core, and holds
 each figure to its row. Only SIGNOFF PASS on its last line is signed off.
