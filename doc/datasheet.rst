@@ -225,7 +225,7 @@ Electrical characteristics
 
 The figures come from the whole ``signoff run`` of signoff/channel.toml and
 signoff/core.toml in the last clean-clone run of ``.ci/run``, on commit
-eb73568 (1232 s), in which both configurations sign off. Every bench
+2075ff2 (1107 s), in which both configurations sign off. Every bench
 simulates the drawn core's extracted netlist (Magic, capacitance only) with
 the schematic netlists of the DAC, the regulator and the level shifters,
 which keep their estimated wire loads. The model rows compare the
@@ -472,7 +472,7 @@ The model bench (benches/model.py) extracts every parameter at the corner
 that it runs, from block simulations of the transistor netlists that the
 channel benches use (the core extracted, the other blocks as schematics).
 Nothing is carried from one run to another. The values below are those of
-the model bench in the clean-clone run on commit eb73568.
+the model bench in the clean-clone run on commit 2075ff2.
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +589,8 @@ with the sequencer in d_cosim (tools/pulse_train.py). The pulses are code
 next one starts. The anodic current into the electrode is scaled after
 the loop (g_anod), where the monitors cannot see it, so that one pulse of
 the model carries the worst mean ± 3 sigma of the row at tt in the same
-make run (TRAIN_FIGURES). The residual electrode voltage at the end of each
+make run (-0.851 %). The model alone carries -0.383 % a pulse, so g_anod
+is 1.0048. The residual electrode voltage at the end of each
 short (runs/pulse_train.md, model at tt):
 
 .. list-table::
@@ -598,17 +599,21 @@ short (runs/pulse_train.md, model at tt):
    * - After pulse
      - Residual
    * - 1
-     - TRAIN_FIGURES
+     - -1.21 mV
    * - 10
-     - TRAIN_FIGURES
+     - -8.53 mV
    * - 1000
-     - TRAIN_FIGURES
-   * - the worst
-     - TRAIN_FIGURES
+     - -15.10 mV
+   * - the worst (pulse 1000)
+     - -15.10 mV
 
 The row's figure is a mean over the last 40 us of each phase, while the
 residual follows the charge of whole phases. Over the train the pulses
-carry TRAIN_FIGURES (runs/pulse_train.md, from the charge of each pulse).
+carry -0.776 % in the mean, -119.1 pC a pulse (runs/pulse_train.md, from the
+charge of each pulse). The first pulse carries -0.850 %, the requested
+figure, and the imbalance shrinks to -0.775 % as the residual builds up,
+because the anodic phase runs on the loop and the residual moves its
+operating point.
 SHORT stays asserted for 33 us between pulses, and BALEN discharges the
 electrode through R_E and both switches with a time constant of 0.43 ms
 (BALEN of 413 Ohm a side at tt), so each short removes about 7 % of the
@@ -621,7 +626,7 @@ Sequencer verification
 
 The sequencer is checked by three command benches of signoff/channel.toml,
 each run once (no analog corner bears on it). The results are those of the
-clean-clone run on commit eb73568.
+clean-clone run on commit 2075ff2.
 
 .. list-table::
    :header-rows: 1
@@ -676,7 +681,7 @@ the fault run of the same clean-clone run.
 Curves
 ------
 
-The curves come from the same clean-clone run on commit eb73568 (extracted
+The curves come from the same clean-clone run on commit 2075ff2 (extracted
 core, corners tt, slow_cold and fast_hot) and are made by ``python3 tools/plots.py
 build/signoff/channel/spec doc/plots``. The layout plot is made from the
 GDS by ``make plots``.
@@ -709,8 +714,9 @@ model's parameters extracted at each corner).
 
 .. image:: plots/residual.png
 
-Residual electrode voltage at the end of each short over TRAIN_FIGURES
-pulses, model at tt (``make train``, runs/pulse_train.md).
+Residual electrode voltage at the end of each short over 1000 pulses
+carrying -0.776 % of imbalance, model at tt (``make train``,
+runs/pulse_train.md).
 
 .. image:: plots/core_layout.png
 

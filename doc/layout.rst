@@ -223,7 +223,7 @@ pulses at tt in runs/rc.md. rc/core.toml holds core_current to ±0.5 % with
 resistance, by a row of its own. In the last ``make rc`` core_current read
 -0.026, -0.043 and +0.002 % at tt, slow_cold and fast_hot, the channel
 bench's pulses -1.82 % at worst at tt (pulse_typical, ±3 %) against
-C_ONLY_PULSE with capacitance only, and the load bench at slow_cold -2.86 %
+-1.45 % with capacitance only, and the load bench at slow_cold -2.86 %
 at worst over load (current_error, ±5 %) against -2.77 % with capacitance
 only. With resistance extracted, the first drawing read -1.94 % for
 core_current and -3.57 % for the pulse at tt.

@@ -133,7 +133,7 @@ logs (tools/record_runs.py), failures included:
 | `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns (recorded on the core before its straps and the present error mirror, not run again) |
 | `make rc` | runs/rc.md | the core extracted with resistance (rc/): the core bench at each corner, the channel bench at tt and the load bench at slow_cold |
 | `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 2.6 to 5.0 % short of charge |
-| `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch (about 35 minutes); residual -6.55 mV after the last short |
+| `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch (-0.851 %) applied after the loop (about 35 to 45 minutes); the pulses carry -0.776 % measured from their charge, and the residual is -15.10 mV after the last short |
 
 ## Use
 
@@ -148,13 +148,13 @@ The Makefile makes a virtual environment under build/venv from
 requirements.txt (pytest, numpy, matplotlib and gdstk, with every version
 pinned) and runs every Python step in it, signoff's post commands included.
 `.ci/run` checks that the tools are there and calls `make check`. Its last full run, on a
-clean clone (commit eb73568) in a fresh virtual environment holding no
-packages, with an empty HOME, took 1232 s of wall time on 8 cores, with a
-1000-pulse train and a resistance extraction running beside it for part of
-the time, and ended SIGNOFF PASS for the channel and for the core, with
-exit 0. On the same clone `make`, run first, built its virtual environment
-and ended the channel bench with exit 0 in 62 s. signoff/pending holds no
-open item.
+clean clone (commit 2075ff2) in a fresh virtual environment holding no
+packages, with an empty HOME, took 1107 s of wall time on 8 cores (a
+1000-pulse train ran beside it on one core), and ended SIGNOFF PASS for the
+channel and for the core, with exit 0. On the same clone `make`, run first,
+built its virtual environment and ended the channel bench with exit 0 in
+47 s. The run before it, on commit eb73568, gave the same figures in
+1232 s. signoff/pending holds no open item.
 
 ## Tools
 

@@ -11,15 +11,23 @@ d_cosim) drives it with code 31, cathodic and anodic widths of
 a side, from the model bench's block simulation) closes after each pulse
 until the next one starts.
 
-The phase mismatch is the worst mean +- 3 sigma of the phase_mismatch row at
-tt in the same make run (-0.638 %). One pulse of the model alone gives
--0.346 %, so the anodic source ratio is scaled by
-1.002928 to reach it.
+The imbalance requested is the worst mean +- 3 sigma of the phase_mismatch
+row at tt in the same make run (-0.851 %). One pulse of the model
+alone carries -0.383 %, so the anodic phase's current into the electrode
+is scaled by 1.004824 (g_anod), after the loop, where the loop's monitors
+cannot see it (one pulse with the first estimate of that gain carried
+-0.837 %, and the gain was corrected from it).
+
+The pulses carry an imbalance of -0.776 % (cathodic less anodic
+charge over their mean, from the charge of each pulse, the mean over
+1000 pulses, -0.850 to -0.775 %), or -119.1 pC a pulse,
+against -0.851 % requested. Each pulse's log is build output
+(build/train/run/charges.txt).
 
 | Pulse | Residual |
 |---|---|
-| 1 | -0.522 mV |
-| 10 | -3.687 mV |
-| 1000 | -6.551 mV |
-| worst (1000) | -6.551 mV |
+| 1 | -1.209 mV |
+| 10 | -8.530 mV |
+| 1000 | -15.097 mV |
+| worst (1000) | -15.097 mV |
 
