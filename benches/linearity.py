@@ -26,6 +26,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from cuastim_measure.channel import linearity_group, slot_codes  # noqa: E402
 from cuastim_measure.spice import SimulationError, run  # noqa: E402
 
 # (first code, last code) of each group, in code order; about equal run times
@@ -35,16 +36,6 @@ JOBS = 4
 RL = 3500
 PERIOD = 111  # us, one code's slot
 TAIL = 1  # us after the last slot, as in the one long run
-
-
-def group_name(first, last):
-    return f"linearity_{first:02d}_{last:02d}"
-
-
-def slot_codes(first, last):
-    """Codes of the group's slots in order, the lead-in first."""
-    lead_in = [first - 1] if first > 1 else []
-    return lead_in + list(range(first, last + 1))
 
 
 def _bit_source(bit, codes):
@@ -108,7 +99,7 @@ tran 20n {stop}u
 let ie = i(vprobe)
 set wr_singlescale
 set wr_vecnames
-wrdata {group_name(first, last)}.txt ie cath anod d0 d1 d2 d3 d4
+wrdata {linearity_group(first, last)}.txt ie cath anod d0 d1 d2 d3 d4
 rusage trantime tranpoints traniter
 .endc
 .end
@@ -117,7 +108,7 @@ rusage trantime tranpoints traniter
 
 def simulate(directory, first, last, header, netlist):
     """Run one group; return (its name, seconds, error message or None)."""
-    name = group_name(first, last)
+    name = linearity_group(first, last)
     start = time.monotonic()
     try:
         run(directory, name, deck(first, last, header, netlist), [f"{name}.txt"])

@@ -14,8 +14,8 @@ import numpy as np
 from . import MeasureError, figures
 from .phases import integral, mean_over
 from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
-                      SOURCE_RATIO, STABILITY_LOADS, TAIL, about, decode, phase_windows,
-                      one_window, signed)
+                      SOURCE_RATIO, STABILITY_LOADS, TAIL, about, decode, linearity_group,
+                      one_window, phase_windows, signed, slot_codes)
 from .wrdata import read
 
 def _load(directory, args):
@@ -97,7 +97,7 @@ LINEARITY_COLUMNS = ["time", "ie", "cath", "anod"] + [f"d{bit}" for bit in range
 
 
 def linearity_file(first, last):
-    return f"linearity_{first:02d}_{last:02d}.txt"
+    return f"{linearity_group(first, last)}.txt"
 
 
 def _group_currents(data, polarity, path, first, last):
@@ -108,7 +108,7 @@ def _group_currents(data, polarity, path, first, last):
     found = phase_windows(data, polarity, path)
     if not found:
         return None
-    expected = ([first - 1] if first > 1 else []) + list(range(first, last + 1))
+    expected = slot_codes(first, last)
     codes = [decode(data, (start + end) / 2) for start, end in found]
     if codes != expected:
         raise MeasureError(

@@ -56,6 +56,17 @@ def decode(data, time):
     return code
 
 
+def linearity_group(first, last):
+    """Name of a linearity code group's run and of its wrdata file (with .txt)."""
+    return f"linearity_{first:02d}_{last:02d}"
+
+
+def slot_codes(first, last):
+    """Codes of a linearity group's slots in order, the lead-in code first - 1 first."""
+    lead_in = [first - 1] if first > 1 else []
+    return lead_in + list(range(first, last + 1))
+
+
 def phase_currents(path):
     """Mean current of the one cathodic and one anodic phase in a wrdata file, each in its own direction."""
     data = read(path, ["time", "ie", "cath", "anod"])

@@ -72,7 +72,6 @@ HVNTM_GROW = 0.185     # hvntm past n-diffusion, as in the kit's cells; 1.13 bet
 HVI_GROW = 1.0         # hvi past everything it covers (nwell.9)
 TRACK = 0.4            # metal-3 track width (m3.1 0.3, m3.4 0.065 past via 2)
 TRACK_SPACE = 0.4      # m3.2 0.3, m3.3cd 0.4 beside metal 3 wider than 3 um
-TRACK_PITCH = TRACK + TRACK_SPACE
 TRACK_VIA_END = 0.065  # metal 3 past via 2 (m3.4)
 VIA_COLUMN_PITCH = 0.4  # via 2 at via2.2 0.2 apart
 VIA1_COLUMN_PITCH = 1.0  # via 1 down a contact column, off the mcons
