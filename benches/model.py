@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cuastim_measure import MeasureError, model as fit  # noqa: E402
-from cuastim_measure.channel import LOADS, REFERENCE_LOAD, phase_currents  # noqa: E402
+from cuastim_measure.channel import LOADS, REFERENCE_LOAD, phase_currents, phase_means  # noqa: E402
 from cuastim_measure.spice import run_or_exit  # noqa: E402
 from cuastim_measure.wrdata import read  # noqa: E402
 
@@ -405,8 +405,8 @@ def main():
             model = phase_currents(directory / f"model_{load}.txt")
             transistors = phase_currents(directory / f"transistors_{load}.txt")
             model_currents[load] = model
-            model_vint = fit.phase_means(directory / f"model_{load}.txt", "vint")
-            transistor_vint = fit.phase_means(directory / f"transistors_{load}.txt", "vint")
+            model_vint = phase_means(directory / f"model_{load}.txt", "vint")
+            transistor_vint = phase_means(directory / f"transistors_{load}.txt", "vint")
             for polarity in fit.POLARITIES:
                 error = fit.agreement_pct(model[polarity], transistors[polarity])
                 lines.append(f"err_pct = {error:.4f}")

@@ -67,13 +67,18 @@ def slot_codes(first, last):
     return lead_in + list(range(first, last + 1))
 
 
-def phase_currents(path):
-    """Mean current of the one cathodic and one anodic phase in a wrdata file, each in its own direction."""
-    data = read(path, ["time", "ie", "cath", "anod"])
-    currents = {}
+def phase_means(path, column):
+    """Mean of a column of a wrdata file over the last 40 us of its one cathodic and one anodic phase."""
+    data = read(path, ["time", column, "cath", "anod"])
+    means = {}
     for polarity in ("cath", "anod"):
         start, end = one_window(data, polarity, path)
         with about(path):
-            currents[polarity] = figures.phase_current(
-                data["time"], signed(data, polarity), start, end)
-    return currents
+            means[polarity] = figures.phase_current(data["time"], data[column], start, end)
+    return means
+
+
+def phase_currents(path):
+    """Mean current of the one cathodic and one anodic phase in a wrdata file, each in its own direction."""
+    means = phase_means(path, "ie")
+    return {"cath": means["cath"], "anod": -means["anod"]}

@@ -2,9 +2,8 @@
 
 import numpy as np
 
-from . import MeasureError, figures
-from .channel import REFERENCE_LOAD, one_window
-from .wrdata import read
+from . import MeasureError
+from .channel import REFERENCE_LOAD
 
 POLARITIES = ("cath", "anod")
 
@@ -149,19 +148,6 @@ def agreement_pct(model, transistors):
         raise MeasureError(
             f"currents must be positive (model {model:.4g} A, transistors {transistors:.4g} A)")
     return 100.0 * abs(model - transistors) / transistors
-
-
-def phase_means(path, column):
-    """Mean of a column of a wrdata file over the last 40 us of each phase."""
-    data = read(path, ["time", column, "cath", "anod"])
-    means = {}
-    for polarity in POLARITIES:
-        start, end = one_window(data, polarity, path)
-        try:
-            means[polarity] = figures.phase_current(data["time"], data[column], start, end)
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from error
-    return means
 
 
 def worst_difference(model, transistors):

@@ -5,7 +5,7 @@ import pytest
 
 from cuastim_measure import MeasureError
 from cuastim_measure import model as fit
-from cuastim_measure.channel import phase_currents
+from cuastim_measure.channel import phase_currents, phase_means
 
 PULSE = Path(__file__).parent / "cases" / "measure" / "model_pulse.txt"
 
@@ -217,14 +217,14 @@ def test_cards_without_balen_resistance_fail():
 
 def test_phase_means_read_vint_over_the_last_40_us():
     # the case climbs for the first 5 us of each phase, outside the window
-    means = fit.phase_means(PULSE, "vint")
+    means = phase_means(PULSE, "vint")
     assert means["cath"] == pytest.approx(2.5, abs=1e-5)
     assert means["anod"] == pytest.approx(2.3, abs=1e-5)
 
 
 def test_phase_means_of_a_missing_column_fail():
     with pytest.raises(MeasureError, match="v_int"):
-        fit.phase_means(PULSE, "v_int")
+        phase_means(PULSE, "v_int")
 
 
 def test_worst_difference_known_answer():
