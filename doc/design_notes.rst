@@ -199,6 +199,13 @@ Sink drain drop
    resistance (runs/rc.md). The remaining 0.4 % against capacitance only
    was not traced further.
 
+Via 2s off their track at the wide spine
+   The first drawing of the wide X1 spine failed DRC in both decks (36
+   m3.4_a and 10 met3.4 errors): the grid of via 2s spans the spine's width,
+   but each track still ended 0.2 um past the spine's centre, so the outer
+   columns stood outside metal 3. Each track now runs to both edges of its
+   spine.
+
 Sequencer and co-simulation
 ---------------------------
 
