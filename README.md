@@ -148,13 +148,14 @@ The Makefile makes a virtual environment under build/venv from
 requirements.txt (pytest, numpy, matplotlib and gdstk, with every version
 pinned) and runs every Python step in it, signoff's post commands included.
 `.ci/run` checks that the tools are there and calls `make check`. Its last full run, on a
-clean clone (commit 2075ff2) in a fresh virtual environment holding no
-packages, with an empty HOME, took 1107 s of wall time on 8 cores (a
-1000-pulse train ran beside it on one core), and ended SIGNOFF PASS for the
-channel and for the core, with exit 0. On the same clone `make`, run first,
-built its virtual environment and ended the channel bench with exit 0 in
-47 s. The run before it, on commit eb73568, gave the same figures in
-1232 s. signoff/pending holds no open item.
+clean clone (commit b0b0e7b) in a fresh virtual environment holding no
+packages, with an empty HOME, took 1025 s of wall time on 8 cores and ended
+SIGNOFF PASS for the channel and for the core, with exit 0. On the same
+clone `make`, run first, built its virtual environment and ended the
+channel bench with exit 0 in 49 s. The runs before it, on commits 2075ff2
+(1107 s, with a 1000-pulse train beside it, the source of the datasheet's
+figures and plots) and eb73568 (1232 s), gave the same figures.
+signoff/pending holds no open item.
 
 ## Tools
 
