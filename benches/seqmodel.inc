@@ -10,7 +10,7 @@
 + WGAP0 WGAP1 WGAP2 WGAP3 WGAP4 WGAP5 WGAP6 WGAP7
 + WANOD0 WANOD1 WANOD2 WANOD3 WANOD4 WANOD5 WANOD6 WANOD7
 + WSHORT0 WSHORT1 WSHORT2 WSHORT3 WSHORT4 WSHORT5 WSHORT6 WSHORT7
-+ VDDH VINT CH REF VSS CATH ANOD SHORT D0 D1 D2 D3 D4 BUSY
++ STANDBY_EN VDDH VINT CH REF VSS CATH ANOD SHORT D0 D1 D2 D3 D4 BUSY SLEEP
 + ron=400
 
 xseq CLK RST_N TRIGGER C0 C1 C2 C3 C4
@@ -18,12 +18,12 @@ xseq CLK RST_N TRIGGER C0 C1 C2 C3 C4
 + WGAP0 WGAP1 WGAP2 WGAP3 WGAP4 WGAP5 WGAP6 WGAP7
 + WANOD0 WANOD1 WANOD2 WANOD3 WANOD4 WANOD5 WANOD6 WANOD7
 + WSHORT0 WSHORT1 WSHORT2 WSHORT3 WSHORT4 WSHORT5 WSHORT6 WSHORT7
-+ VSS CATH ANOD SHORT D0 D1 D2 D3 D4 BUSY cuastim_seq_core
++ STANDBY_EN VSS CATH ANOD SHORT D0 D1 D2 D3 D4 BUSY SLEEP cuastim_seq_core
 
 * the model's own current at CH and REF, apart from BALEN's
 vpin_ch ch_pin CH 0
 vpin_ref ref_pin REF 0
-ndut VDDH VINT ch_pin ref_pin D0 D1 D2 D3 D4 CATH ANOD VSS cuastim_seq_channel
+ndut VDDH VINT ch_pin ref_pin D0 D1 D2 D3 D4 CATH ANOD SLEEP VSS cuastim_seq_channel
 
 * BALEN
 sbc CH VSS SHORT VSS seq_balen

@@ -6,7 +6,7 @@
 + WGAP0 WGAP1 WGAP2 WGAP3 WGAP4 WGAP5 WGAP6 WGAP7
 + WANOD0 WANOD1 WANOD2 WANOD3 WANOD4 WANOD5 WANOD6 WANOD7
 + WSHORT0 WSHORT1 WSHORT2 WSHORT3 WSHORT4 WSHORT5 WSHORT6 WSHORT7
-+ VSS CATH ANOD SHORT D0 D1 D2 D3 D4 BUSY
++ STANDBY_EN VSS CATH ANOD SHORT D0 D1 D2 D3 D4 BUSY SLEEP
 
 * spice names ignore case, so no internal node may reuse a port name
 
@@ -16,12 +16,14 @@ ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(TRIGGER VSS)
 + %vd(WGAP7 VSS) %vd(WGAP6 VSS) %vd(WGAP5 VSS) %vd(WGAP4 VSS) %vd(WGAP3 VSS) %vd(WGAP2 VSS) %vd(WGAP1 VSS) %vd(WGAP0 VSS)
 + %vd(WANOD7 VSS) %vd(WANOD6 VSS) %vd(WANOD5 VSS) %vd(WANOD4 VSS) %vd(WANOD3 VSS) %vd(WANOD2 VSS) %vd(WANOD1 VSS) %vd(WANOD0 VSS)
 + %vd(WSHORT7 VSS) %vd(WSHORT6 VSS) %vd(WSHORT5 VSS) %vd(WSHORT4 VSS) %vd(WSHORT3 VSS) %vd(WSHORT2 VSS) %vd(WSHORT1 VSS) %vd(WSHORT0 VSS)
++ %vd(STANDBY_EN VSS)
 + ]
 + [clk_in rst_n_in trigger_in code4_in code3_in code2_in code1_in code0_in
 + width_cath7 width_cath6 width_cath5 width_cath4 width_cath3 width_cath2 width_cath1 width_cath0
 + width_gap7 width_gap6 width_gap5 width_gap4 width_gap3 width_gap2 width_gap1 width_gap0
 + width_anod7 width_anod6 width_anod5 width_anod4 width_anod3 width_anod2 width_anod1 width_anod0
 + width_short7 width_short6 width_short5 width_short4 width_short3 width_short2 width_short1 width_short0
++ standby_en_in
 + ] seq_pin
 .model seq_pin adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
 
@@ -39,8 +41,9 @@ aseq [clk_in rst_n_rtl trigger_in code4_in code3_in code2_in code1_in code0_in
 + width_gap7 width_gap6 width_gap5 width_gap4 width_gap3 width_gap2 width_gap1 width_gap0
 + width_anod7 width_anod6 width_anod5 width_anod4 width_anod3 width_anod2 width_anod1 width_anod0
 + width_short7 width_short6 width_short5 width_short4 width_short3 width_short2 width_short1 width_short0
++ standby_en_in
 + ]
-+ [cath_out anod_out short_out dac4_out dac3_out dac2_out dac1_out dac0_out busy_out]
++ [cath_out anod_out short_out dac4_out dac3_out dac2_out dac1_out dac0_out busy_out sleep_out]
 + seq_rtl
 * ngspice lowercases this path, and a missing file is only a warning that
 * leaves every output low, so the root must be lowercase and benches should
@@ -48,15 +51,15 @@ aseq [clk_in rst_n_rtl trigger_in code4_in code3_in code2_in code1_in code0_in
 .model seq_rtl d_cosim simulation="ivlng" delay=300p
 + sim_args=["$ROOT/build/rtl/cuastim_sequencer.vvp"]
 
-aout [cath_out anod_out short_out dac4_out dac3_out dac2_out dac1_out dac0_out busy_out]
+aout [cath_out anod_out short_out dac4_out dac3_out dac2_out dac1_out dac0_out busy_out sleep_out]
 + [%vd(CATH VSS) %vd(ANOD VSS) %vd(SHORT VSS) %vd(D4 VSS) %vd(D3 VSS)
-+ %vd(D2 VSS) %vd(D1 VSS) %vd(D0 VSS) %vd(BUSY VSS)] seq_out
++ %vd(D2 VSS) %vd(D1 VSS) %vd(D0 VSS) %vd(BUSY VSS) %vd(SLEEP VSS)] seq_out
 .model seq_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n
 
 .ends cuastim_seq_core
 
 
-.subckt cuastim_seq_drive CLK RST_N TRIGGER C0 C1 C2 C3 C4 VDD18 VSS CATH ANOD SHORT D0 D1 D2 D3 D4 BUSY
+.subckt cuastim_seq_drive CLK RST_N TRIGGER C0 C1 C2 C3 C4 STANDBY_EN VDD18 VSS CATH ANOD SHORT D0 D1 D2 D3 D4 BUSY SLEEP
 + wcath=50 wgap=10 wanod=50 wshort=20
 
 * widths as constant bits
@@ -98,8 +101,8 @@ xcore CLK RST_N TRIGGER C0 C1 C2 C3 C4
 + width_gap0 width_gap1 width_gap2 width_gap3 width_gap4 width_gap5 width_gap6 width_gap7
 + width_anod0 width_anod1 width_anod2 width_anod3 width_anod4 width_anod5 width_anod6 width_anod7
 + width_short0 width_short1 width_short2 width_short3 width_short4 width_short5 width_short6 width_short7
-+ VSS cath_drive anod_drive short_drive dac0_drive dac1_drive dac2_drive dac3_drive dac4_drive busy_drive
-+ cuastim_seq_core
++ STANDBY_EN VSS cath_drive anod_drive short_drive dac0_drive dac1_drive dac2_drive dac3_drive dac4_drive busy_drive
++ sleep_drive cuastim_seq_core
 
 * output buffers
 xbuf_cath cath_drive VSS VSS VDD18 VDD18 CATH sky130_fd_sc_hd__buf_2
@@ -111,5 +114,6 @@ xbuf_dac2 dac2_drive VSS VSS VDD18 VDD18 D2 sky130_fd_sc_hd__buf_2
 xbuf_dac3 dac3_drive VSS VSS VDD18 VDD18 D3 sky130_fd_sc_hd__buf_2
 xbuf_dac4 dac4_drive VSS VSS VDD18 VDD18 D4 sky130_fd_sc_hd__buf_2
 xbuf_busy busy_drive VSS VSS VDD18 VDD18 BUSY sky130_fd_sc_hd__buf_2
+xbuf_sleep sleep_drive VSS VSS VDD18 VDD18 SLEEP sky130_fd_sc_hd__buf_2
 
 .ends cuastim_seq_drive

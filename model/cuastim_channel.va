@@ -1,10 +1,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS);
+module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, SLEEP, VSS);
     inout VDDH, VINT, CH, REF, VSS;
-    input D0, D1, D2, D3, D4, CATH, ANOD;
-    electrical VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS;
+    input D0, D1, D2, D3, D4, CATH, ANOD, SLEEP;
+    electrical VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, SLEEP, VSS;
     electrical cath_on, anod_on;
 
     // logic inputs
@@ -51,7 +51,7 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
 
     parameter real gmin = 1.0e-9 from (0:inf);
 
-    real b0, b1, b2, b3, b4, cath, anod;
+    real b0, b1, b2, b3, b4, cath, anod, awake;
     real i_dac, v_cath, v_anod, i_cath, i_anod, i_stim;
     real d_i, v_loop, v_ceiling, v_sink;
 
@@ -91,6 +91,7 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
         b2 = bit(V(D2, VSS), vlogic, vedge);
         b3 = bit(V(D3, VSS), vlogic, vedge);
         b4 = bit(V(D4, VSS), vlogic, vedge);
+        awake = 1.0 - bit(V(SLEEP, VSS), vlogic, vedge);
 
         // phase controls through a first-order edge, so that the source and
         // the sink turn on together over tens of nanoseconds, not within one step
@@ -99,8 +100,8 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
         cath = V(cath_on);
         anod = V(anod_on);
 
-        // dac
-        i_dac = i_lsb * (b0 + 2.0 * b1 + 4.0 * b2 + 8.0 * b3 + 16.0 * b4)
+        // dac, off with its bias in standby
+        i_dac = awake * i_lsb * (b0 + 2.0 * b1 + 4.0 * b2 + 8.0 * b3 + 16.0 * b4)
                 * (1.0 + lambda_dac * (V(VINT, VSS) - v_int0));
 
         // sources: PM9 into REF, PM5 into CH
@@ -117,8 +118,9 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, VSS)
         d_i = (cath + anod) * positive(k_ref * i_dac - i_stim / k_mon, i_smooth);
         v_loop = vref * (1.0 + r1 / r2) + k_e * r1 * d_i;
         v_ceiling = V(VDDH, VSS) - v_drop;
-        // the loop's settling as one lag, which also keeps V_INT off its own algebraic loop
-        I(VINT, VSS) <+ (V(VINT, VSS) - smaller(v_loop, v_ceiling, v_smooth)) / r_out
+        // the loop's settling as one lag, which also keeps V_INT off its own algebraic loop.
+        // standby discharges V_INT to VSS through the same lag
+        I(VINT, VSS) <+ (V(VINT, VSS) - awake * smaller(v_loop, v_ceiling, v_smooth)) / r_out
                         + ddt(t_loop / r_out * V(VINT, VSS));
 
         // shared sink, CH in the cathodic phase and REF in the anodic

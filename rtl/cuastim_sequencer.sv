@@ -9,15 +9,20 @@ module cuastim_sequencer (
     input  logic [7:0] width_gap,
     input  logic [7:0] width_anod,
     input  logic [7:0] width_short,
+    input  logic       standby_en,
     output logic       cath,
     output logic       anod,
     output logic       short,
     output logic [4:0] dac,
-    output logic       busy
+    output logic       busy,
+    output logic       sleep
 );
 
     typedef enum logic [3:0] {
         IDLE,
+        WAKE,
+        WAKE_RELEASE,
+        FILL,
         RELEASE,
         LEAD,
         CATHODIC,
@@ -29,6 +34,12 @@ module cuastim_sequencer (
     } state_t;
 
     localparam logic [7:0] LEAD_CYCLES = 8'd4;
+
+    // wake from standby: the regulator restarts from V_INT at 0 with short held,
+    // then full scale into the dummy path fills PG, VBC and SNK before the lead
+    localparam logic [7:0] WAKE_CYCLES = 8'd16;
+    localparam logic [7:0] FILL_CYCLES = 8'd2;
+    localparam logic [4:0] FILL_CODE = 5'd31;
 
     state_t     state, state_next;
     logic [7:0] count, count_next;
@@ -82,8 +93,24 @@ module cuastim_sequencer (
 
         case (state)
             IDLE:
-                if (start)
+                if (start && sleep) begin
+                    state_next = WAKE;
+                    count_next = WAKE_CYCLES - 8'd1;
+                end else if (start) begin
                     state_next = RELEASE;
+                end
+            WAKE:
+                if (count == 8'd0)
+                    state_next = WAKE_RELEASE;
+            WAKE_RELEASE: begin
+                state_next = FILL;
+                count_next = FILL_CYCLES - 8'd1;
+            end
+            FILL:
+                if (count == 8'd0) begin
+                    state_next = LEAD;
+                    count_next = LEAD_CYCLES - 8'd1;
+                end
             RELEASE: begin
                 state_next = LEAD;
                 count_next = LEAD_CYCLES - 8'd1;
@@ -135,16 +162,22 @@ module cuastim_sequencer (
             short <= 1'b1;
             dac   <= 5'd0;
             busy  <= 1'b0;
+            sleep <= 1'b0;
         end else begin
             state <= state_next;
             count <= count_next;
             cath  <= (state_next == CATHODIC);
             anod  <= (state_next == ANODIC);
-            short <= (state_next == IDLE) || (state_next == SHORTING);
-            dac   <= (state_next == LEAD || state_next == CATHODIC
-                      || state_next == GAP || state_next == ANODIC
-                      || state_next == TRAIL) ? code_held : 5'd0;
+            short <= (state_next == IDLE) || (state_next == WAKE)
+                     || (state_next == SHORTING);
+            dac   <= (state_next == FILL) ? FILL_CODE
+                     : (state_next == LEAD || state_next == CATHODIC
+                        || state_next == GAP || state_next == ANODIC
+                        || state_next == TRAIL) ? code_held : 5'd0;
             busy  <= (state_next != IDLE);
+            // standby_en is read on the way into idle; once asleep the channel
+            // stays asleep until the next trigger wakes it
+            sleep <= (state_next == IDLE) && (standby_en || sleep);
         end
     end
 
