@@ -31,6 +31,9 @@ TRIGGER_US = 80
 ASLEEP_STOP_US = TRIGGER_US + 250
 AWAKE_STOP_US = TRIGGER_US + 150
 JOBS = 4
+# the sequencer's output buffers, from the kit's cell library
+KIT_CELL = "sky130_fd_sc_hd__buf_2"
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COLUMNS = ["time", "isupply", "ie", "vint", "cath", "anod", "sleep"]
 
 
@@ -41,6 +44,7 @@ channel standby cycle, code {code}, standby_en {standby_en}
 .include {header}
 .include {netlist}
 .include sequencer.inc
+.include kit_cells.spice
 .include {ROOT}/benches/reference.inc
 .include {ROOT}/spice/cuastim_channel.spice
 
@@ -93,6 +97,25 @@ rusage trantime
 """
 
 
+def kit_cell(name=KIT_CELL):
+    """Text of one subcircuit of the kit's cell library."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root) / KIT_LIBRARY
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(f".subckt {name} "):
+            inside = True
+        if inside:
+            lines.append(line)
+            if line.lower().startswith(".ends"):
+                return "\n".join(lines) + "\n"
+    raise SimulationError(f"{path} holds no complete subcircuit {name}")
+
+
 def runs():
     """(name, code, standby_en, stop) of every run."""
     return [(f"{'asleep' if standby_en else 'awake'}_{code}", code, standby_en,
@@ -107,6 +130,7 @@ def simulate(directory, name, code, standby_en, stop_us, header, netlist):
     start = time.monotonic()
     try:
         stage_sequencer(folder)
+        (folder / "kit_cells.spice").write_text(kit_cell())
         run(folder, name, deck(code, standby_en, stop_us, header, netlist), ["standby.txt"])
     except SimulationError as error:
         return name, time.monotonic() - start, str(error)

@@ -23,6 +23,8 @@ module cuastim_sequencer (
         WAKE,
         WAKE_RELEASE,
         FILL,
+        FILL_DEAD,
+        SETTLE,
         RELEASE,
         LEAD,
         CATHODIC,
@@ -36,10 +38,14 @@ module cuastim_sequencer (
     localparam logic [7:0] LEAD_CYCLES = 8'd4;
 
     // wake from standby: the regulator restarts from V_INT at 0 with short held,
-    // then full scale into the dummy path fills PG, VBC and SNK before the lead
+    // then full scale into the dummy path fills PG, VBC and SNK. The fill leaves
+    // PG at the full-scale bias, so short and the idle unit are held again until
+    // PG has come back to the bias an awake channel rests at, and only then does
+    // the pulse start with its usual release and lead.
     localparam logic [7:0] WAKE_CYCLES = 8'd16;
     localparam logic [7:0] FILL_CYCLES = 8'd2;
     localparam logic [4:0] FILL_CODE = 5'd31;
+    localparam logic [7:0] SETTLE_CYCLES = 8'd8;
 
     state_t     state, state_next;
     logic [7:0] count, count_next;
@@ -107,10 +113,15 @@ module cuastim_sequencer (
                 count_next = FILL_CYCLES - 8'd1;
             end
             FILL:
-                if (count == 8'd0) begin
-                    state_next = LEAD;
-                    count_next = LEAD_CYCLES - 8'd1;
-                end
+                if (count == 8'd0)
+                    state_next = FILL_DEAD;
+            FILL_DEAD: begin
+                state_next = SETTLE;
+                count_next = SETTLE_CYCLES - 8'd1;
+            end
+            SETTLE:
+                if (count == 8'd0)
+                    state_next = RELEASE;
             RELEASE: begin
                 state_next = LEAD;
                 count_next = LEAD_CYCLES - 8'd1;
@@ -169,7 +180,7 @@ module cuastim_sequencer (
             cath  <= (state_next == CATHODIC);
             anod  <= (state_next == ANODIC);
             short <= (state_next == IDLE) || (state_next == WAKE)
-                     || (state_next == SHORTING);
+                     || (state_next == SETTLE) || (state_next == SHORTING);
             dac   <= (state_next == FILL) ? FILL_CODE
                      : (state_next == LEAD || state_next == CATHODIC
                         || state_next == GAP || state_next == ANODIC
