@@ -77,10 +77,13 @@ xseq clk rst_n trigger c0 c1 c2 c3 c4 standby_en vdd18 0 cath anod short d0 d1 d
 + cuastim_seq_drive wcath=50 wgap=10 wanod=50 wshort=20
 xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short sleep cuastim_channel
 
-* electrode
+* electrode, discharged at the start as after a long short. Without this the
+* operating point, taken before the sequencer asserts short, leaves a few mV
+* on it at fast_hot that then flows out through BALEN over every window
 re ref mid {{rl}}
 vprobe mid mid2 0
 ce mid2 ch 100n
+.ic v(ch)=0 v(ref)=0 v(mid)=0 v(mid2)=0
 
 .control
 set num_threads=1

@@ -42,7 +42,7 @@ module cuastim_sequencer (
     // PG at the full-scale bias, so short and the idle unit are held again until
     // PG has come back to the bias an awake channel rests at, and only then does
     // the pulse start with its usual release and lead.
-    localparam logic [7:0] WAKE_CYCLES = 8'd16;
+    localparam logic [7:0] WAKE_CYCLES = 8'd10;
     localparam logic [7:0] FILL_CYCLES = 8'd2;
     localparam logic [4:0] FILL_CODE = 5'd31;
     localparam logic [7:0] SETTLE_CYCLES = 8'd8;

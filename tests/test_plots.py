@@ -66,6 +66,12 @@ def make_run(folder, corner="tt"):
     write(folder / "linearity" / corner / "linearity_codes.txt",
           {"code": codes.astype(float), "cath": currents, "anod": currents * 0.995})
 
+    # standby: asleep, awake for a pulse, asleep again
+    sleep = LOGIC - phases(time, [(20e-6, 100e-6)])
+    supply = np.where(sleep > 0, 1e-10, 40e-6) + 310e-6 * (cath + anod) / LOGIC
+    write(folder / "standby" / corner / "asleep_31" / "standby.txt",
+          {"time": time, "isupply": supply, "vint": 2.1 * (1 - sleep / LOGIC), "sleep": sleep})
+
 
 def plots(*args):
     return subprocess.run([sys.executable, str(SCRIPT)] + [str(arg) for arg in args],
@@ -78,7 +84,7 @@ def test_every_plot_is_made(tmp_path):
     out = tmp_path / "plots"
     result = plots(run, out)
     assert result.returncode == 0, result.stderr
-    for name in ("channel.png", "load.png", "loop.png", "linearity.png"):
+    for name in ("channel.png", "load.png", "loop.png", "linearity.png", "standby.png"):
         image = out / name
         assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert image.stat().st_size < 100_000
@@ -127,3 +133,4 @@ def test_linearity_codes_short_fails(tmp_path):
     assert result.returncode != 0
     assert "linearity_codes.txt: codes are not 1 to 31 in order" in result.stderr
     assert "linearity.png" in result.stderr
+

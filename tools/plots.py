@@ -25,7 +25,8 @@ DPI = 80
 WINDOW = 40e-6
 CODES = range(1, 32)
 POLARITIES = {"cath": ("cathodic", "-"), "anod": ("anodic", "--")}
-BENCHES = ("channel", "load", "stability", "linearity", "model")
+BENCHES = ("channel", "load", "stability", "linearity", "model", "standby")
+STANDBY_RUN = "asleep_31/standby.txt"
 
 
 class Runs:
@@ -250,6 +251,32 @@ def model_plot(runs, path):
     return corners
 
 
+def standby_plot(runs, path):
+    corners = runs.complete("standby", [STANDBY_RUN])
+    if not corners:
+        return None
+    fig, (supply, rail) = figure("Supply current over one cycle with standby, code 31, 3.5 kOhm",
+                                 rows=2)
+    for corner, folder in corners.items():
+        data = read(folder / STANDBY_RUN, ["time", "isupply", "vint", "sleep"])
+        colour = runs.colours[corner]
+        # the floor keeps the log axis readable where the current is a few pA, and
+        # hides the brief return of charge into VDDH at the wake edge
+        supply.semilogy(data["time"] * 1e6, np.maximum(data["isupply"], 1e-11) * 1e6,
+                        color=colour, lw=0.8, label=corner)
+        rail.plot(data["time"] * 1e6, data["vint"], color=colour, lw=0.8)
+        rail.plot(data["time"] * 1e6, data["sleep"], color=colour, lw=0.6, ls=":")
+    supply.set_ylabel("current from VDDH (uA)")
+    rail.set_ylabel("V_INT, sleep (dotted) (V)")
+    rail.set_xlabel("time (us)")
+    supply.legend(fontsize=7, loc="upper right")
+    for axis in (supply, rail):
+        axis.grid(alpha=0.3)
+    footnote(fig, runs, "standby", corners, ", asleep from reset, one wake and pulse")
+    save(fig, path)
+    return corners
+
+
 # output -> (function, bench files it needs at a corner)
 PLOTS = {
     "channel.png": (channel_plot, "channel/CORNER/channel.txt and channel_drive.txt"),
@@ -257,6 +284,7 @@ PLOTS = {
     "loop.png": (loop_plot, "stability/CORNER/stability_0.txt and stability_7000.txt"),
     "linearity.png": (linearity_plot, "linearity/CORNER/linearity_codes.txt"),
     "model.png": (model_plot, "model/CORNER/model_R.txt and transistors_R.txt for every R"),
+    "standby.png": (standby_plot, f"standby/CORNER/{STANDBY_RUN}"),
 }
 
 
