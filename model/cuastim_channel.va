@@ -118,8 +118,8 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, SLEE
         d_i = (cath + anod) * positive(k_ref * i_dac - i_stim / k_mon, i_smooth);
         v_loop = vref * (1.0 + r1 / r2) + k_e * r1 * d_i;
         v_ceiling = V(VDDH, VSS) - v_drop;
-        // the loop's settling as one lag, which also keeps V_INT off its own algebraic loop.
-        // standby discharges V_INT to VSS through the same lag
+        // the loop's settling as one lag, which also keeps V_INT off its own algebraic loop
+        // asleep, V_INT falls to VSS through the same lag
         I(VINT, VSS) <+ (V(VINT, VSS) - awake * smaller(v_loop, v_ceiling, v_smooth)) / r_out
                         + ddt(t_loop / r_out * V(VINT, VSS));
 
