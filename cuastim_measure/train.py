@@ -97,6 +97,32 @@ def pulse_charges(time, charge, cath, anod, short, threshold, guard=0.5e-6):
     return np.array(q_cath), np.array(q_anod)
 
 
+def slept(time, sleep, short, threshold):
+    """Whether SLEEP rose after each pulse, one value a pulse.
+
+    A pulse is one release of SHORT, and its sleep is any rise of SLEEP
+    between the end of that release and the next one (or the end of the
+    data). SLEEP may be high only while SHORT is asserted.
+    """
+    time, (sleep,), short = _trimmed(time, [sleep], short, threshold)
+    if not np.all(np.isfinite(sleep)):
+        raise MeasureError("NaN or infinite value in SLEEP")
+    asleep = sleep > threshold
+    if np.any(asleep & (short < threshold)):
+        raise MeasureError("SLEEP is high while SHORT is released")
+    if not short[-1] > threshold:
+        raise MeasureError("SHORT is not asserted at the end, so the last pulse is cut off")
+    released = windows(time, 2 * threshold - short, threshold)
+    if not released:
+        raise MeasureError("SHORT never falls, so no pulse ran")
+
+    rises = time[1:][asleep[1:] & ~asleep[:-1]]
+    ends = [closed for _, closed in released]
+    starts = [opened for opened, _ in released[1:]] + [np.inf]
+    return np.array([bool(np.any((rises > end) & (rises < start)))
+                     for end, start in zip(ends, starts)])
+
+
 def imbalance_pct(q_cath, q_anod):
     """Imbalance of each pulse, cathodic less anodic charge over their mean, in percent."""
     q_cath = np.asarray(q_cath, dtype=float)

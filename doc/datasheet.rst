@@ -442,7 +442,7 @@ Behavioural model
 
 model/cuastim_channel.va is a Verilog-A model of the channel, compiled by
 OpenVAF (``make model``, build/model/cuastim_channel.osdi). It takes the
-channel's pins VDDH, VINT, CH, REF, D0 to D4, CATH, ANOD and VSS. The
+channel's pins VDDH, VINT, CH, REF, D0 to D4, CATH, ANOD, SLEEP and VSS. The
 electrode and BALEN are not part of it and sit in the deck. It is a
 continuous-time model, with no cross, timer, transition, idtmod or
 absdelay. Its equations follow the blocks:
@@ -453,7 +453,8 @@ absdelay. Its equations follow the blocks:
    * - Block
      - Equation
    * - DAC
-     - I_DAC = i_lsb x code x (1 + lambda_dac (V_INT - v_int0))
+     - I_DAC = i_lsb x code x (1 + lambda_dac (V_INT - v_int0)), and zero
+       while SLEEP is high
    * - Source (PM9 into REF, PM5 into CH)
      - I = k x I_DAC x t(V_SD) x (1 + lambda (V_SD - v_sd0)), with
        t = 1 - exp(-(V_SD / v_knee)^m_knee), and g_anod x I into CH in the
@@ -463,7 +464,8 @@ absdelay. Its equations follow the blocks:
        otherwise, with I taken before g_anod
    * - Regulator
      - V_INT = min(V_REF (1 + r1/r2) + k_e r1 dI, VDDH - v_drop), reached
-       through a lag of t_loop
+       through a lag of t_loop, and zero, through the same lag, while SLEEP
+       is high
    * - Sink, through its steering switch
      - I = beta/2 (V - v_t)^2 on CH in the cathodic phase and on REF in
        the anodic phase
@@ -562,8 +564,8 @@ in the channel and is set only by the pulse train (below). The transistor
 loop settles in about 1 us, and the figures below are means over the last
 40 us of each phase.
 
-The same bench runs the model and the transistor channel at full scale
-into 0, 1, 2, 3.5, 5 and 7 kOhm with the load bench's timing and compares
+The same bench runs the model (SLEEP low) and the transistor channel at full
+scale into 0, 1, 2, 3.5, 5 and 7 kOhm with the load bench's timing and compares
 the mean current and the mean V_INT of each phase (the model rows under
 Electrical characteristics). The triode edge is fitted where the loop holds
 the source, so V_INT follows the transistors once the loop is active. The
@@ -620,6 +622,14 @@ electrode through R_E and both switches with a time constant of 0.43 ms
 residual. The residual settles where that equals the charge of one pulse.
 It is a model figure at tt, and it grows in proportion to the phase
 mismatch.
+
+``tools/pulse_train.py --standby`` runs the same train with the sequencer's
+standby_en high, so the model's SLEEP rises after every short and each
+trigger wakes it before the lead. The wake adds 18 cycles to every pulse,
+which then no longer fits in 150 us, so such a train is given a longer
+period (``--period 200``, for example). A trigger that comes while the
+sequencer is busy starts nothing, and the tool stops when fewer pulses ran
+than were triggered.
 
 Sequencer verification
 ----------------------

@@ -215,3 +215,46 @@ def test_anodic_gain_out_of_range_fails():
     from cuastim_measure.train import anodic_gain
     with pytest.raises(MeasureError, match="between"):
         anodic_gain(0.0, 250.0)
+
+
+def sleep_trace(asleep_after):
+    """SHORT as in train(), and SLEEP from 10 us into each short to 2 us before the next release."""
+    time, _, short = train([0.0] * len(asleep_after))
+    sleep = np.zeros_like(time)
+    for number, asleep in enumerate(asleep_after):
+        start = number * PERIOD + END + 10e-6
+        sleep[asleep & (time > start) & (time < start + PERIOD - END + RELEASE - 12e-6)] = 1.8
+    return time, sleep, short
+
+
+def test_slept_known_answer_in_either_order():
+    from cuastim_measure.train import slept
+    pattern = [True, False, True, True, False, False, True, False, False, False, True, True]
+    assert list(slept(*sleep_trace(pattern), 0.9)) == pattern
+    assert list(slept(*sleep_trace(pattern[::-1]), 0.9)) == pattern[::-1]
+    assert list(slept(*sleep_trace([False] * 12), 0.9)) == [False] * 12
+
+
+def test_slept_counts_the_sleep_after_reset_for_no_pulse():
+    from cuastim_measure.train import slept
+    time, sleep, short = sleep_trace([True] * 3)
+    sleep[(time > 1e-6) & (time < 3e-6)] = 1.8
+    assert list(slept(time, sleep, short, 0.9)) == [True] * 3
+
+
+def test_sleep_while_short_is_released_fails():
+    from cuastim_measure.train import slept
+    time, sleep, short = sleep_trace([True] * 3)
+    sleep[(time > PERIOD + 60e-6) & (time < PERIOD + 61e-6)] = 1.8
+    with pytest.raises(MeasureError, match="released"):
+        slept(time, sleep, short, 0.9)
+
+
+def test_slept_of_a_garbled_trace_fails():
+    from cuastim_measure.train import slept
+    time, sleep, short = sleep_trace([True] * 3)
+    with pytest.raises(MeasureError, match="shape"):
+        slept(time, sleep[:-1], short, 0.9)
+    sleep[40] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        slept(time, sleep, short, 0.9)

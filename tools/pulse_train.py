@@ -7,6 +7,10 @@ its parameters from a model bench run. The imbalance is set as a gain on the
 anodic current into the electrode (g_anod) so that one pulse carries the worst
 mean +- 3 sigma of the phase_mismatch row at tt. The gain is applied after the
 loop, where its monitors do not see it.
+
+With --standby the sequencer's standby_en is high, so the model sleeps after
+every short and the next trigger wakes it. The wake makes the sequence about
+20 cycles longer, so it needs a longer period than the default.
 """
 
 import argparse
@@ -28,7 +32,7 @@ from cuastim_measure import MeasureError  # noqa: E402
 from cuastim_measure.model import cards  # noqa: E402
 from cuastim_measure.spice import SimulationError, run, stage_sequencer  # noqa: E402
 from cuastim_measure.train import (anodic_gain, imbalance_pct, pulse_charges, residuals,  # noqa: E402
-                                   summary, worst_mismatch)
+                                   slept, summary, worst_mismatch)
 from cuastim_measure.wrdata import read  # noqa: E402
 
 OSDI = ROOT / "build/model/cuastim_channel.osdi"
@@ -59,13 +63,13 @@ def clock(end_us):
     return " ".join(points)
 
 
-def deck(parameters, g_anod, pulses, save_step):
+def deck(parameters, g_anod, pulses, save_step, standby=False, period_us=PERIOD_US):
     sources, nodes = [], []
     for name, width in WIDTHS.items():
         names, levels = bits(name, width)
         nodes += names
         sources += [f"V{node} {node} 0 {level * VDD18}" for node, level in zip(names, levels)]
-    end_us = FIRST_TRIGGER_US + pulses * PERIOD_US
+    end_us = FIRST_TRIGGER_US + pulses * period_us
     return f"""\
 pulse train on the channel model
 .include sequencer.inc
@@ -73,15 +77,16 @@ pulse train on the channel model
 VDDH vddh 0 5
 VCLK clk 0 pwl({clock(end_us)})
 VRST rst_n 0 pwl(0 0 3u 0 3.005u {VDD18})
-VTRIG trigger 0 pulse(0 {VDD18} {FIRST_TRIGGER_US}u 5n 5n 5u {PERIOD_US}u)
+VTRIG trigger 0 pulse(0 {VDD18} {FIRST_TRIGGER_US}u 5n 5n 5u {period_us}u)
 VCODE code 0 {VDD18 if CODE else 0}
+VSTANDBY standby_en 0 {VDD18 if standby else 0}
 {chr(10).join(sources)}
 
 xseq clk rst_n trigger code code code code code
 + {" ".join(nodes)}
-+ 0 cath anod short d0 d1 d2 d3 d4 busy cuastim_seq_core
++ standby_en 0 cath anod short d0 d1 d2 d3 d4 busy sleep cuastim_seq_core
 
-NDUT vddh vint ch ref d0 d1 d2 d3 d4 cath anod 0 channel
+NDUT vddh vint ch ref d0 d1 d2 d3 d4 cath anod sleep 0 channel
 
 * BALEN
 SBC ch 0 short 0 balen
@@ -96,7 +101,7 @@ CE mid2 ch 100n
 .control
 pre_osdi {OSDI}
 set num_threads=1
-save v(mid2) v(ch) v(short) v(cath) v(anod) vprobe#branch
+save v(mid2) v(ch) v(short) v(cath) v(anod) v(sleep) vprobe#branch
 tran {save_step}u {end_us}u 0 1u
 * the running charge into the electrode, on the simulator's own time points
 let q = integ(i(vprobe))
@@ -105,19 +110,21 @@ let v_cap = v(mid2) - v(ch)
 let ie = i(vprobe)
 set wr_singlescale
 set wr_vecnames
-wrdata train.txt v_cap ie q short cath anod
+wrdata train.txt v_cap ie q short cath anod sleep
 .endc
 .end
 """
 
 
-def simulate(directory, parameters, g_anod, pulses, save_step):
+def simulate(directory, parameters, g_anod, pulses, save_step, standby, period_us):
+    text = deck(parameters, g_anod, pulses, save_step, standby, period_us)
     try:
         stage_sequencer(directory)
-        run(directory, f"train_{pulses}", deck(parameters, g_anod, pulses, save_step), ["train.txt"])
+        run(directory, f"train_{pulses}", text, ["train.txt"])
     except SimulationError as error:
         sys.exit(f"pulse_train: {error}")
-    return read(directory / "train.txt", ["time", "v_cap", "ie", "q", "short", "cath", "anod"])
+    return read(directory / "train.txt",
+                ["time", "v_cap", "ie", "q", "short", "cath", "anod", "sleep"])
 
 
 def imbalances(data):
@@ -146,8 +153,13 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build/train/run")
     parser.add_argument("--pulses", type=int, default=1000)
     parser.add_argument("--plot", type=Path)
+    parser.add_argument("--standby", action="store_true",
+                        help="run with standby_en high, so that the model sleeps between pulses")
+    parser.add_argument("--period", type=int, default=PERIOD_US, help="trigger period in us")
     parser.add_argument("--command", default="make train")
     args = parser.parse_args(argv)
+    if not args.period > 0:
+        parser.error(f"period {args.period} us is not positive")
     if not OSDI.is_file():
         sys.exit(f"pulse_train: {OSDI} is missing, run 'make model' first")
 
@@ -162,22 +174,28 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     single = args.out / "single"
     single.mkdir(exist_ok=True)
+    mode = args.standby, args.period
     try:
-        own = float(imbalances(simulate(single, parameters, 1.0, 1, 0.1))[0][0])
+        own = float(imbalances(simulate(single, parameters, 1.0, 1, 0.1, *mode))[0][0])
         g_anod = anodic_gain(own, target)
-        first = float(imbalances(simulate(single, parameters, g_anod, 1, 0.1))[0][0])
+        first = float(imbalances(simulate(single, parameters, g_anod, 1, 0.1, *mode))[0][0])
         g_anod *= anodic_gain(first, target)
     except MeasureError as error:
         sys.exit(f"pulse_train: {error}")
 
-    data = simulate(args.out, parameters, g_anod, args.pulses, 0.5)
+    data = simulate(args.out, parameters, g_anod, args.pulses, 0.5, *mode)
     try:
         values = residuals(data["time"], data["v_cap"], data["short"], VDD18 / 2)
         each, q_cath, q_anod = imbalances(data)
-        for name, found in (("residuals", values), ("charges", each)):
+        asleep = slept(data["time"], data["sleep"], data["short"], VDD18 / 2)
+        for name, found in (("residuals", values), ("charges", each), ("sleeps", asleep)):
             if found.size != args.pulses:
                 raise MeasureError(f"{found.size} pulses ran by their {name}, "
-                                   f"{args.pulses} were triggered")
+                                   f"{args.pulses} were triggered every {args.period} us")
+        sleeps = int(np.count_nonzero(asleep))
+        if sleeps != (args.pulses if args.standby else 0):
+            raise MeasureError(f"the model slept after {sleeps} of {args.pulses} pulses "
+                               f"with standby_en {'high' if args.standby else 'low'}")
         found = summary(values)
     except MeasureError as error:
         sys.exit(f"pulse_train: {error}")
@@ -195,6 +213,10 @@ def main(argv=None):
              f"imbalance {carried:+.2f} % (measured)")
 
     millivolt = lambda value: f"{value * 1e3:+.3f} mV"  # noqa: E731
+    standby_note = "" if not args.standby else f"""
+
+standby_en is high, so the model's SLEEP rose after the short of each of the
+{sleeps} pulses, and each trigger woke it before the lead."""
     print(f"""\
 # Residual electrode voltage over {args.pulses} pulses
 
@@ -205,9 +227,9 @@ The Verilog-A model runs at tt with the parameters that the model bench
 extracted in the same make run. The sequencer (rtl/cuastim_sequencer.sv in
 d_cosim) drives it with code {CODE}, cathodic and anodic widths of
 {WIDTHS["wcath"]} us, a {WIDTHS["wgap"]} us gap and a {WIDTHS["wshort"]} us short, triggered every
-{PERIOD_US} us, into {LOAD / 1e3:g} kOhm in series with 100 nF. BALEN ({parameters["r_balen"]:.0f} Ohm
+{args.period} us, into {LOAD / 1e3:g} kOhm in series with 100 nF. BALEN ({parameters["r_balen"]:.0f} Ohm
 a side, from the model bench's block simulation) closes after each pulse
-until the next one starts.
+until the next one starts.{standby_note}
 
 The imbalance requested is the worst mean +- 3 sigma of the phase_mismatch
 row at tt in the same make run ({target:+.3f} %). One pulse of the model
