@@ -2,6 +2,7 @@
 """Self-checking bench of the sequencer RTL in d_cosim on Icarus, driving the channel model."""
 
 import argparse
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from cuastim_measure import MeasureError  # noqa: E402
 from cuastim_measure.sequence import (  # noqa: E402
-    FIELDS, LEVEL, PERIOD, Settings, Stimulus, change_time, edge, end_time, phases,
+    FIELDS, LEVEL, PERIOD, Settings, Stimulus, change_time, edge, end_time, reference,
     reset_fall, reset_rise, run_checks)
 from cuastim_measure.spice import SimulationError, run, stage_sequencer  # noqa: E402
 
@@ -41,6 +42,10 @@ class Script:
         self.stimulus.settings.append((self.cycle, Settings(code, cath, gap, anod, short)))
         self.wait(2)
 
+    def standby(self, level):
+        self.stimulus.standby.append((self.cycle, level))
+        self.wait(2)
+
     def trigger(self, high=3):
         """Rise now, and return the cycle at which a pulse would start."""
         self.stimulus.triggers.append((self.cycle, self.cycle + high))
@@ -61,9 +66,16 @@ class Script:
     def fire(self, idle=6):
         """Trigger a pulse with the present settings and wait until it is over."""
         start = self.trigger()
-        settings = self.stimulus.settings[-1][1]
-        self.cycle = start + sum(length for _, length in phases(settings)) + idle
+        self.cycle = self.started(start).spans[-1][2] + idle
         return start
+
+    def started(self, start):
+        """The pulse that the stimulus so far starts at a cycle, awake or from standby."""
+        so_far = dataclasses.replace(self.stimulus, cycles=start + 1)
+        for pulse in reference(so_far).pulses:
+            if pulse.start == start:
+                return pulse
+        raise ValueError(f"no pulse starts at cycle {start}")
 
     def pulse(self, code, cath, gap, anod, short):
         self.set(code, cath, gap, anod, short)
@@ -153,6 +165,71 @@ def stimulus():
     script.trigger(high=10)
     script.cycle = fall + 11 + 2
     script.fire()
+
+    # standby_en raised while idle and awake, then pulses from standby at several codes
+    # and widths, with a zero short width among them
+    script.standby(1)
+    script.wait(10)
+    for values in ((31, 1, 0, 1, 0), (1, 1, 1, 1, 1), (0, 2, 1, 2, 1), (16, 5, 3, 2, 4),
+                   (7, 30, 0, 30, 0), (31, 50, 10, 50, 20)):
+        script.pulse(*values)
+
+    # a trigger seen on the first edge asleep wakes the channel at once
+    script.set(9, 3, 1, 3, 2)
+    script.fire(idle=0)
+    script.cycle -= 2
+    script.fire()
+
+    # triggers in the wake, its release and the fill, after new settings
+    script.set(12, 6, 2, 6, 3)
+    start = script.fire(idle=0)
+    end = script.cycle
+    for offset, high, values in ((2, 3, (25, 3, 1, 7, 2)), (9, 3, (6, 9, 4, 2, 9)),
+                                 (13, 1, (30, 2, 6, 5, 1)), (15, 2, (17, 7, 3, 4, 5))):
+        script.cycle = start + offset
+        script.ignored(high, *values)
+    script.cycle = end + 6
+
+    # reset in each wake state and in the lead after the fill, then asleep in idle
+    script.set(20, 3, 2, 3, 3)
+    for offset in (0, 7, 15, 16, 17, 18, 19):
+        start = script.trigger()
+        script.cycle = start + offset
+        script.reset()
+        script.wait(4)
+    script.reset()
+    script.wait(4)
+    script.fire()
+
+    # a refused trigger leaves the channel asleep
+    script.set(20, 0, 2, 5, 3)
+    script.trigger()
+    script.wait(12)
+
+    # standby_en lowered while asleep: asleep until a trigger, awake after its pulse
+    script.standby(0)
+    script.wait(6)
+    script.pulse(14, 4, 2, 4, 2)
+    script.fire()
+
+    # standby_en raised in an awake pulse, then lowered in a pulse from standby
+    start = script.fire(idle=0)
+    end = script.cycle
+    script.cycle = start + 6
+    script.standby(1)
+    script.cycle = end + 6
+    start = script.fire(idle=0)
+    end = script.cycle
+    script.cycle = start + 10
+    script.standby(0)
+    script.cycle = end + 6
+    script.fire()
+
+    # standby_en high for two cycles while idle
+    script.standby(1)
+    script.standby(0)
+    script.wait(10)
+    script.fire()
     return script.finish()
 
 
@@ -199,6 +276,12 @@ def sources(stimulus):
                       for cycle, value in stimulus.settings]
             node = f"c{bit}" if field == "code" else f"w{field}{bit}"
             lines.append(f"v{node} {node} 0 {pwl(points)}")
+
+    changes = stimulus.standby
+    if not changes or changes[0][0] >= 0:
+        changes = [(-1, 0)] + changes
+    points = [(max(change_time(cycle), 0.0), LEVEL * level) for cycle, level in changes]
+    lines.append(f"vstandby_en standby_en 0 {pwl(points)}")
     return "\n".join(lines)
 
 
@@ -213,7 +296,7 @@ vdd vddh 0 5
 {sources(stimulus)}
 
 xdut clk rst_n trigger {pins}
-+ vddh vint ch ref 0 cath anod short d0 d1 d2 d3 d4 busy cuastim_seq_model
++ standby_en vddh vint ch ref 0 cath anod short d0 d1 d2 d3 d4 busy sleep cuastim_seq_model
 .model cuastim_seq_channel cuastim_channel
 
 * electrode
@@ -224,14 +307,15 @@ ce mid2 ch {CAPACITANCE:g}
 .control
 set num_threads=1
 pre_osdi {OSDI}
-save cath anod short d0 d1 d2 d3 d4 busy vprobe#branch v.xdut.vpin_ch#branch v.xdut.vpin_ref#branch
+save cath anod short d0 d1 d2 d3 d4 busy sleep vint vprobe#branch v.xdut.vpin_ch#branch
++ v.xdut.vpin_ref#branch
 tran 20n {end_time(stimulus):.9g} 0 250n
 let ie = i(vprobe)
 let ich = i(v.xdut.vpin_ch)
 let iref = i(v.xdut.vpin_ref)
 set wr_singlescale
 set wr_vecnames
-wrdata seqbench.txt cath anod short d0 d1 d2 d3 d4 busy ie ich iref
+wrdata seqbench.txt cath anod short d0 d1 d2 d3 d4 busy sleep ie ich iref vint
 .endc
 .end
 """

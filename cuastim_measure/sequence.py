@@ -16,6 +16,11 @@ LEVEL = 1.8
 THRESHOLD = 0.9
 LEAD_CYCLES = 4
 
+# wake from standby, equal to the RTL's localparams (tests/test_seqbench.py compares them)
+WAKE_CYCLES = 16
+FILL_CYCLES = 2
+FILL_CODE = 31
+
 # a mid-cycle level between these is neither a 0 nor a 1
 LOW_MAX = 0.3
 HIGH_MIN = 1.5
@@ -35,8 +40,13 @@ RESET_CURRENT = 1e-6
 EDGE_RESOLUTION = 20e-9
 EDGE_SKEW = 20e-9
 
-COLUMNS = ("time", "cath", "anod", "short", "d0", "d1", "d2", "d3", "d4", "busy",
-           "ie", "ich", "iref")
+# V_INT falls this low within SLEEP_SETTLE_CYCLES of sleep
+SLEEP_VINT = 0.1
+SLEEP_SETTLE_CYCLES = 8
+
+COLUMNS = ("time", "cath", "anod", "short", "d0", "d1", "d2", "d3", "d4", "busy", "sleep",
+           "ie", "ich", "iref", "vint")
+OUTPUTS = ("cath", "anod", "short", "busy", "sleep", "d0", "d1", "d2", "d3", "d4")
 FIELDS = ("code", "cath", "gap", "anod", "short")
 
 
@@ -57,10 +67,11 @@ class Stimulus:
     """Pin changes in clock cycles.
 
     Cycle n starts at the clock's rising edge at FIRST_EDGE + n * PERIOD.
-    Settings and trigger change half a cycle in, a reset falls a quarter
-    cycle in and rises three quarters in. rst_n is low from time zero until
-    three quarters into cycle reset_until. Settings, and the first trigger,
-    given at cycle -1 hold from time zero.
+    Settings, trigger and standby_en change half a cycle in, a reset falls a
+    quarter cycle in and rises three quarters in. rst_n is low from time zero
+    until three quarters into cycle reset_until. Settings, the first trigger
+    and a standby_en level given at cycle -1 hold from time zero, and
+    standby_en is low until its first change.
     """
 
     cycles: int
@@ -68,6 +79,7 @@ class Stimulus:
     settings: list
     triggers: list = dataclasses.field(default_factory=list)
     resets: list = dataclasses.field(default_factory=list)
+    standby: list = dataclasses.field(default_factory=list)
 
     def to_json(self):
         return json.dumps({
@@ -76,6 +88,7 @@ class Stimulus:
             "settings": [[cycle, *dataclasses.astuple(value)] for cycle, value in self.settings],
             "triggers": [list(pair) for pair in self.triggers],
             "resets": [list(pair) for pair in self.resets],
+            "standby": [list(pair) for pair in self.standby],
         }, indent=1) + "\n"
 
     @classmethod
@@ -92,6 +105,7 @@ class Stimulus:
                           for row in raw["settings"]],
                 triggers=[(int(rise), int(fall)) for rise, fall in raw["triggers"]],
                 resets=[(int(fall), int(rise)) for fall, rise in raw["resets"]],
+                standby=[(int(cycle), int(level)) for cycle, level in raw["standby"]],
             )
         except (ValueError, KeyError, TypeError) as error:
             raise MeasureError(f"{path}: not a sequencer stimulus ({error})") from None
@@ -120,6 +134,12 @@ class Stimulus:
                 raise MeasureError(f"{where}: reset {fall} to {rise} overlaps another "
                                    "or lies outside the run")
             previous = rise
+        previous = -2
+        for cycle, level in self.standby:
+            if not previous < cycle < self.cycles or level not in (0, 1):
+                raise MeasureError(f"{where}: standby_en change to {level} at cycle {cycle} "
+                                   "is out of order, outside the run or not a 0 or 1")
+            previous = cycle
         if self.cycles <= self.reset_until:
             raise MeasureError(f"{where}: the run ends inside the power-on reset")
 
@@ -152,32 +172,45 @@ class Pins:
     short: int
     dac: int
     busy: int
+    sleep: int
 
     def __str__(self):
         return (f"cath {self.cath} anod {self.anod} short {self.short} "
-                f"dac {self.dac} busy {self.busy}")
+                f"dac {self.dac} busy {self.busy} sleep {self.sleep}")
 
 
-IDLE = Pins(0, 0, 1, 0, 0)
+IDLE = Pins(0, 0, 1, 0, 0, 0)
+ASLEEP = Pins(0, 0, 1, 0, 0, 1)
 
 
-def phases(settings):
-    """(name, cycles) of one pulse in order, a zero gap still taking one cycle."""
-    return [("release", 1), ("lead", LEAD_CYCLES), ("cathodic", settings.cath),
-            ("gap", max(settings.gap, 1)), ("anodic", settings.anod), ("trail", 1),
-            ("dead", 1), ("short", settings.short)]
+def phases(settings, wake=False):
+    """(name, cycles) of one pulse in order, a zero gap still taking one cycle.
+
+    A pulse started from standby runs the wake, its release and the fill in
+    place of the release.
+    """
+    if wake:
+        first = [("wake", WAKE_CYCLES), ("wake release", 1), ("fill", FILL_CYCLES)]
+    else:
+        first = [("release", 1)]
+    return first + [("lead", LEAD_CYCLES), ("cathodic", settings.cath),
+                    ("gap", max(settings.gap, 1)), ("anodic", settings.anod), ("trail", 1),
+                    ("dead", 1), ("short", settings.short)]
 
 
 def phase_pins(name, code):
     return {
-        "release": Pins(0, 0, 0, 0, 1),
-        "lead": Pins(0, 0, 0, code, 1),
-        "cathodic": Pins(1, 0, 0, code, 1),
-        "gap": Pins(0, 0, 0, code, 1),
-        "anodic": Pins(0, 1, 0, code, 1),
-        "trail": Pins(0, 0, 0, code, 1),
-        "dead": Pins(0, 0, 0, 0, 1),
-        "short": Pins(0, 0, 1, 0, 1),
+        "wake": Pins(0, 0, 1, 0, 1, 0),
+        "wake release": Pins(0, 0, 0, 0, 1, 0),
+        "fill": Pins(0, 0, 0, FILL_CODE, 1, 0),
+        "release": Pins(0, 0, 0, 0, 1, 0),
+        "lead": Pins(0, 0, 0, code, 1, 0),
+        "cathodic": Pins(1, 0, 0, code, 1, 0),
+        "gap": Pins(0, 0, 0, code, 1, 0),
+        "anodic": Pins(0, 1, 0, code, 1, 0),
+        "trail": Pins(0, 0, 0, code, 1, 0),
+        "dead": Pins(0, 0, 0, 0, 1, 0),
+        "short": Pins(0, 0, 1, 0, 1, 0),
     }[name]
 
 
@@ -186,12 +219,13 @@ class Pulse:
     number: int
     start: int
     settings: Settings
+    wake: bool = False
     spans: list = dataclasses.field(default_factory=list)
     cut: int = None
 
     def __post_init__(self):
         cycle = self.start
-        for name, length in phases(self.settings):
+        for name, length in phases(self.settings, self.wake):
             self.spans.append((name, cycle, cycle + length))
             cycle += length
 
@@ -199,6 +233,11 @@ class Pulse:
     def end(self):
         """First cycle after the pulse."""
         return self.spans[-1][2] if self.cut is None else self.cut
+
+    @property
+    def released(self):
+        """First cycle with short low."""
+        return self.span("wake release" if self.wake else "release")[0]
 
     def span(self, name):
         for phase, first, stop in self.spans:
@@ -213,7 +252,8 @@ class Pulse:
         return None
 
     def __str__(self):
-        return f"pulse {self.number} at cycle {self.start} ({self.settings})"
+        woken = " from standby" if self.wake else ""
+        return f"pulse {self.number} at cycle {self.start}{woken} ({self.settings})"
 
 
 @dataclasses.dataclass
@@ -225,6 +265,16 @@ class Reference:
     resets: list
 
 
+def _at_edges(changes, initial, cycles):
+    """The value at each clock edge of a list of (cycle, value) changes made half a cycle in."""
+    values, value, pending = [], initial, list(changes)
+    for cycle in range(cycles):
+        while pending and pending[0][0] < cycle:
+            value = pending.pop(0)[1]
+        values.append(value)
+    return values
+
+
 def reference(stimulus):
     """Expected pins in every cycle, from the documented phase order and not from the RTL.
 
@@ -234,29 +284,35 @@ def reference(stimulus):
     counts only if the trigger has been sampled low since the last reset, and
     a trigger held high through reset or power-up starts nothing until it has
     been low. Code and widths are the values present at the starting edge.
+
+    sleep is low under reset. On every edge that leaves the sequencer idle
+    (the first after a reset, the one that ends a pulse, and each one after)
+    sleep is set if standby_en is high and held if it was already set, so
+    only a pulse clears it. A pulse that starts while sleep is set runs the
+    wake sequence first.
     """
     stimulus.validate()
     resets = [(0, stimulus.reset_until)] + list(stimulus.resets)
-
-    def in_reset(cycle):
-        return any(fall <= cycle <= rise for fall, rise in resets)
-
-    def reset_at_edge(cycle):
-        return cycle <= stimulus.reset_until or any(fall < cycle <= rise
-                                                   for fall, rise in stimulus.resets)
-
-    def trigger_at_edge(cycle):
-        return any(rise < cycle <= fall for rise, fall in stimulus.triggers)
-
-    def settings_at_edge(cycle):
-        return [value for changed, value in stimulus.settings if changed < cycle][-1]
+    in_reset = [False] * stimulus.cycles
+    reset_at_edge = [cycle <= stimulus.reset_until for cycle in range(stimulus.cycles)]
+    for fall, rise in resets:
+        for cycle in range(fall, rise + 1):
+            in_reset[cycle] = True
+            reset_at_edge[cycle] = reset_at_edge[cycle] or cycle > fall
+    trigger_at_edge = [False] * stimulus.cycles
+    for rise, fall in stimulus.triggers:
+        for cycle in range(rise + 1, min(fall + 1, stimulus.cycles)):
+            trigger_at_edge[cycle] = True
+    settings_at_edge = _at_edges(stimulus.settings, None, stimulus.cycles)
+    standby_at_edge = _at_edges(stimulus.standby, 0, stimulus.cycles)
 
     pins, pulses, refused, ignored = [], [], [], []
     # trigger samples since the last reset
     seen = []
     active = None
+    asleep = False
     for cycle in range(stimulus.cycles):
-        if reset_at_edge(cycle):
+        if reset_at_edge[cycle]:
             seen = []
             active = None
         else:
@@ -264,7 +320,7 @@ def reference(stimulus):
             # the sequencer was not idle in the cycle before
             if active is not None and active.end < cycle:
                 active = None
-            settings = settings_at_edge(cycle)
+            settings = settings_at_edge[cycle]
             # the samples of two and three edges back
             if len(seen) >= 3 and seen[-2] and not seen[-3]:
                 if active is not None:
@@ -272,19 +328,22 @@ def reference(stimulus):
                 elif settings.cath == 0 or settings.anod == 0:
                     refused.append(cycle)
                 else:
-                    active = Pulse(len(pulses) + 1, cycle, settings)
+                    active = Pulse(len(pulses) + 1, cycle, settings, wake=asleep)
                     pulses.append(active)
-            seen.append(trigger_at_edge(cycle))
+            seen.append(trigger_at_edge[cycle])
 
-        if in_reset(cycle):
+        if in_reset[cycle]:
             if active is not None and active.pins(cycle) is not None:
                 active.cut = cycle
             active = None
+            asleep = False
             pins.append(IDLE)
         elif active is not None and active.pins(cycle) is not None:
+            asleep = False
             pins.append(active.pins(cycle))
         else:
-            pins.append(IDLE)
+            asleep = asleep or bool(standby_at_edge[cycle])
+            pins.append(ASLEEP if asleep else IDLE)
     return Reference(pins, pulses, refused, ignored, resets)
 
 
@@ -301,16 +360,17 @@ def read_trace(path, stimulus):
     return data
 
 
-def sample(data, cycle):
-    """Pins half a cycle into the cycle, None for a level that is neither 0 nor 1."""
-    at = edge(cycle) + PERIOD / 2
-    levels = {name: float(np.interp(at, data["time"], data[name]))
-              for name in ("cath", "anod", "short", "busy", "d0", "d1", "d2", "d3", "d4")}
-    if any(LOW_MAX < level < HIGH_MIN for level in levels.values()):
-        return None
-    bit = {name: int(level > THRESHOLD) for name, level in levels.items()}
+def sample(data, cycles):
+    """Pins half a cycle into each cycle, None for a level that is neither 0 nor 1."""
+    at = edge(np.arange(cycles)) + PERIOD / 2
+    levels = {name: np.interp(at, data["time"], data[name]) for name in OUTPUTS}
+    unclear = np.any([(LOW_MAX < level) & (level < HIGH_MIN) for level in levels.values()], axis=0)
+    bit = {name: (level > THRESHOLD).astype(int) for name, level in levels.items()}
     dac = sum(bit[f"d{index}"] << index for index in range(5))
-    return Pins(bit["cath"], bit["anod"], bit["short"], dac, bit["busy"])
+    return [None if unclear[cycle] else
+            Pins(*(int(bit[name][cycle]) for name in ("cath", "anod", "short")),
+                 int(dac[cycle]), int(bit["busy"][cycle]), int(bit["sleep"][cycle]))
+            for cycle in range(cycles)]
 
 
 @dataclasses.dataclass
@@ -337,7 +397,7 @@ def phase_charges(data, pulse):
     """
     gap_first, gap_stop = pulse.span("gap")
     middle = (edge(gap_first) + edge(gap_stop)) / 2
-    start = edge(pulse.start) + PERIOD / 2
+    start = edge(pulse.released) + PERIOD / 2
     stop = edge(pulse.span("dead")[0]) + PERIOD / 2
     cathodic = integral(data["time"], data["ie"], start, middle)
     anodic = -integral(data["time"], data["ie"], middle, stop)
@@ -352,7 +412,10 @@ def _window(data, name, start, stop):
 def check(stimulus, data):
     """Every check of the bench, in time order within each group."""
     expected = reference(stimulus)
-    observed = [sample(data, cycle) for cycle in range(stimulus.cycles)]
+    for pulse in expected.pulses:
+        if pulse.end > stimulus.cycles:
+            raise MeasureError(f"the run ends inside {pulse}")
+    observed = sample(data, stimulus.cycles)
     checks = []
 
     # pulses phase by phase
@@ -416,8 +479,7 @@ def check(stimulus, data):
         for pulse in expected.pulses:
             if pulse.cut == fall:
                 label += f" in the {phase_name(pulse, fall)} phase of pulse {pulse.number}"
-        levels = {name: _window(data, name, start, stop)
-                  for name in ("cath", "anod", "short", "busy", "d0", "d1", "d2", "d3", "d4")}
+        levels = {name: _window(data, name, start, stop) for name in OUTPUTS}
         if not all(len(values) for values in levels.values()):
             checks.append(Check(f"{label} pins", False, "no samples in the reset"))
             checks.append(Check(f"{label} current", False, "no samples in the reset"))
@@ -442,6 +504,12 @@ def check(stimulus, data):
     overlap = high["short"] & dac
     checks.append(Check("short never with a non-zero dac", not overlap.any(),
                         _first_time(data, overlap)))
+    asleep = data["sleep"] > THRESHOLD
+    for flags, words in ((asleep & dac, "a non-zero dac"), (asleep & ~high["short"], "short low")):
+        checks.append(Check(f"sleep never with {words}", not flags.any(),
+                            _first_time(data, flags)))
+    if ASLEEP in expected.pins:
+        checks.append(sleep_vint_check(data, expected.pins))
 
     # a whole cycle between dac and short edges, except at a reset, which
     # closes the switches at once
@@ -454,6 +522,27 @@ def check(stimulus, data):
             f"{rising} rises only after a whole cycle with {words}",
             data["time"], {rising: level[rising], quiet: level[quiet]}, windows))
     return checks
+
+
+def sleep_vint_check(data, pins):
+    """V_INT below SLEEP_VINT half a cycle before the end of every sleep long enough to settle."""
+    name = f"V_INT below {SLEEP_VINT:g} V after {SLEEP_SETTLE_CYCLES} cycles asleep"
+    stretches, first = [], None
+    for cycle, expected in enumerate(pins + [None]):
+        if expected == ASLEEP and first is None:
+            first = cycle
+        elif expected != ASLEEP and first is not None:
+            if cycle - first > SLEEP_SETTLE_CYCLES:
+                stretches.append((first, cycle - 1))
+            first = None
+    if not stretches:
+        return Check(name, False, "no sleep long enough in the run")
+    for first, last in stretches:
+        level = float(np.interp(edge(last) + PERIOD / 2, data["time"], data["vint"]))
+        if level > SLEEP_VINT:
+            return Check(name, False, f"V_INT reads {level:.3f} V in cycle {last}, "
+                                      f"asleep from cycle {first}")
+    return Check(name, True)
 
 
 def quiet_cycle_check(name, time, levels, windows):
