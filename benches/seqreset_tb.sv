@@ -15,7 +15,8 @@ module seqreset_tb;
     logic [7:0] width_gap = 8'd2;
     logic [7:0] width_anod = 8'd3;
     logic [7:0] width_short = 8'd3;
-    logic       cath, anod, short, busy;
+    logic       standby_en = 1'b0;
+    logic       cath, anod, short, busy, sleep;
     logic [4:0] dac;
 
     int unknown = 0;
@@ -24,15 +25,15 @@ module seqreset_tb;
 
     cuastim_sequencer dut (
         .clk, .rst_n, .trigger, .code,
-        .width_cath, .width_gap, .width_anod, .width_short,
-        .cath, .anod, .short, .dac, .busy
+        .width_cath, .width_gap, .width_anod, .width_short, .standby_en,
+        .cath, .anod, .short, .dac, .busy, .sleep
     );
 
     always #HALF_PERIOD clk = ~clk;
 
     task automatic count_unknown();
-        logic [8:0] outputs = {cath, anod, short, dac, busy};
-        for (int i = 0; i < 9; i++)
+        logic [9:0] outputs = {cath, anod, short, dac, busy, sleep};
+        for (int i = 0; i < 10; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown++;
     endtask
@@ -40,18 +41,23 @@ module seqreset_tb;
     // state from the outputs, with the previous state to tell apart equal patterns
     task automatic observe();
         string last = phase;
-        if (!busy && short && !cath && !anod && dac == 5'd0)
-            phase = "idle";
+        if (sleep && (busy || !short || cath || anod || dac != 5'd0))
+            phase = "unknown";
+        else if (!busy && short && !cath && !anod && dac == 5'd0)
+            phase = sleep ? "asleep" : "idle";
         else if (busy && short && !cath && !anod && dac == 5'd0)
-            phase = "shorting";
+            phase = (last == "asleep" || last == "wake") ? "wake" : "shorting";
         else if (busy && cath && !anod && !short && dac != 5'd0)
             phase = "cathodic";
         else if (busy && anod && !cath && !short && dac != 5'd0)
             phase = "anodic";
         else if (busy && !cath && !anod && !short && dac == 5'd0)
-            phase = (last == "trail") ? "dead" : (last == "idle") ? "release" : "unknown";
+            phase = (last == "trail") ? "dead" : (last == "idle") ? "release"
+                  : (last == "wake") ? "wake_release" : "unknown";
+        // the fill runs at full scale, which the bench's code is not
         else if (busy && !cath && !anod && !short && dac != 5'd0)
-            phase = (last == "release" || last == "lead") ? "lead"
+            phase = (dac == 5'd31 && (last == "wake_release" || last == "fill")) ? "fill"
+                  : (last == "release" || last == "lead" || last == "fill") ? "lead"
                   : (last == "cathodic" || last == "gap") ? "gap"
                   : (last == "anodic") ? "trail" : "unknown";
         else
@@ -79,7 +85,7 @@ module seqreset_tb;
 
         @(negedge clk);
         width_short = short_cycles;
-        trigger = (target != "idle");
+        trigger = (target != "idle" && target != "asleep");
         for (int cycle = 0; cycle < MAX_CYCLES && !reached; cycle++) begin
             @(posedge clk);
             #1;
@@ -183,6 +189,16 @@ module seqreset_tb;
         reset_in("dead", 0);
         reset_held(1'b1);
         reset_held(1'b0);
+
+        // standby from here on, so that every reset leaves the channel asleep
+        // and the next trigger runs the wake
+        @(negedge clk);
+        standby_en = 1'b1;
+        reset_in("asleep", 3);
+        reset_in("wake", 3);
+        reset_in("wake_release", 3);
+        reset_in("fill", 3);
+        reset_in("lead", 3);
 
         if (failures == 0)
             $display("unknown_outputs = %0d", unknown);

@@ -27,6 +27,11 @@ def test_real_rtl_leaves_nothing_unknown(tmp_path):
                   "trail", "dead", "shorting"):
         assert f"reset in {state} with" in output
     assert "reset in dead with short width 0" in output
+    # with standby_en high, the lead after the fill
+    for state in ("asleep", "wake", "wake_release", "fill"):
+        assert f"reset in {state} with" in output
+    assert output.count("reset in lead with") == 2
+    assert output.index("reset in fill with") < output.rindex("reset in lead with")
     for case in ("power-up", "a reset in the cathodic phase", "a reset in idle"):
         assert f"trigger held through {case}" in output
 
@@ -41,7 +46,7 @@ def test_held_trigger_starting_a_pulse_fails(tmp_path, flop):
         seqreset.unknown_outputs(output)
 
 
-@pytest.mark.parametrize("line", ["dac   <= 5'd0;", "busy  <= 1'b0;"])
+@pytest.mark.parametrize("line", ["dac   <= 5'd0;", "busy  <= 1'b0;", "sleep <= 1'b0;"])
 def test_unreset_output_is_counted(tmp_path, line):
     copy = patched(tmp_path, line, "")
     assert seqreset.unknown_outputs(seqreset.simulate(copy, tmp_path)) > 0
@@ -54,11 +59,16 @@ def test_synchronous_reset_is_counted(tmp_path):
     assert seqreset.unknown_outputs(seqreset.simulate(copy, tmp_path)) > 0
 
 
-def test_state_not_reached_fails(tmp_path):
-    copy = patched(tmp_path, "state_next = SHORTING;", "state_next = IDLE;")
+@pytest.mark.parametrize("old, new, state", [
+    ("state_next = SHORTING;", "state_next = IDLE;", "shorting"),
+    ("state_next = FILL;", "state_next = LEAD;", "fill"),
+    ("if (start && sleep) begin", "if (1'b0) begin", "wake"),
+])
+def test_state_not_reached_fails(tmp_path, old, new, state):
+    copy = patched(tmp_path, old, new)
     output = seqreset.simulate(copy, tmp_path)
-    assert "failed: state shorting not reached" in output
-    with pytest.raises(seqreset.BenchError, match="shorting not reached"):
+    assert f"failed: state {state} not reached" in output
+    with pytest.raises(seqreset.BenchError, match=f"{state} not reached"):
         seqreset.unknown_outputs(output)
 
 
