@@ -173,16 +173,18 @@ def test_latch_is_not_a_flop():
 
 def test_routed_sequencer():
     ports, failing = unregistered_outputs(FINAL, "cuastim_sequencer")
-    assert (ports, failing) == (9, [])
+    assert (ports, failing) == (10, [])
 
 
-def test_routed_sequencer_with_a_gate_on_a_port():
-    # short's output buffer fed from a gate's net instead of its flop
-    source = " sky130_fd_sc_hd__clkdlybuf4s15_1 output48 (.A(net48),"
+@pytest.mark.parametrize("port, buffer", [("short", "output49"), ("sleep", "output50")])
+def test_routed_sequencer_with_a_gate_on_a_port(port, buffer):
+    # the port's output buffer fed from a gate's net instead of its flop
+    net = buffer.replace("output", "net")
+    source = f" sky130_fd_sc_hd__clkdlybuf4s15_1 {buffer} (.A({net}),\n    .X({port}));"
     assert FINAL.count(source) == 1
-    rewired = FINAL.replace(source, " sky130_fd_sc_hd__clkdlybuf4s15_1 output48 (.A(_000_),")
+    rewired = FINAL.replace(source, source.replace(f"(.A({net})", "(.A(_000_)"))
     ports, failing = unregistered_outputs(rewired, "cuastim_sequencer")
-    assert ports == 9 and [port for port, _ in failing] == ["short"]
+    assert ports == 10 and [name for name, _ in failing] == [port]
     assert not failing[0][1].startswith(("sky130_fd_sc_hd__df", "sky130_fd_sc_hd__buf"))
 
 
