@@ -36,7 +36,7 @@ rc3 code_low_source c3 1k
 rc4 code_high_source c4 1k
 
 * sequencer and channel
-xseq clk rst_n trigger c0 c1 c2 c3 c4 vdd18 0 cath anod short d0 d1 d2 d3 d4 busy
+xseq clk rst_n trigger c0 c1 c2 c3 c4 0 vdd18 0 cath anod short d0 d1 d2 d3 d4 busy sleep
 + cuastim_seq_drive wcath=50 wgap=10 wanod=50 wshort=20
 x1 vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short cuastim_channel
 

@@ -299,7 +299,7 @@ channel model, full scale over load
 .param vdd={vdd:.6g} vdd18={vdd18:.6g}
 {TIMING}
 {STIMULUS}
-NDUT vddh vint ch ref code code code code code cath anod 0 channel
+NDUT vddh vint ch ref code code code code code cath anod 0 0 channel
 
 * BALEN
 SBC ch 0 short 0 balen

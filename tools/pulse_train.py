@@ -79,9 +79,9 @@ VCODE code 0 {VDD18 if CODE else 0}
 
 xseq clk rst_n trigger code code code code code
 + {" ".join(nodes)}
-+ 0 cath anod short d0 d1 d2 d3 d4 busy cuastim_seq_core
++ 0 0 cath anod short d0 d1 d2 d3 d4 busy sleep cuastim_seq_core
 
-NDUT vddh vint ch ref d0 d1 d2 d3 d4 cath anod 0 channel
+NDUT vddh vint ch ref d0 d1 d2 d3 d4 cath anod sleep 0 channel
 
 * BALEN
 SBC ch 0 short 0 balen

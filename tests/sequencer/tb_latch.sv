@@ -23,8 +23,8 @@ module tb_latch;
 
     cuastim_sequencer dut (
         .clk, .rst_n, .trigger, .code,
-        .width_cath, .width_gap, .width_anod, .width_short,
-        .cath, .anod, .short, .dac, .busy
+        .width_cath, .width_gap, .width_anod, .width_short, .standby_en(1'b0),
+        .cath, .anod, .short, .dac, .busy, .sleep()
     );
 
     always #HALF_PERIOD clk = ~clk;
