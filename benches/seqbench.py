@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from cuastim_measure import MeasureError  # noqa: E402
 from cuastim_measure.sequence import (  # noqa: E402
-    FIELDS, LEVEL, PERIOD, Settings, Stimulus, change_time, edge, end_time, reference,
-    reset_fall, reset_rise, run_checks)
+    FIELDS, FILL_CYCLES, LEVEL, PERIOD, SETTLE_CYCLES, WAKE_CYCLES, Settings, Stimulus,
+    change_time, edge, end_time, reference, reset_fall, reset_rise, run_checks)
 from cuastim_measure.spice import SimulationError, run, stage_sequencer  # noqa: E402
 
 OSDI = ROOT / "build/model/cuastim_channel.osdi"
@@ -180,19 +180,26 @@ def stimulus():
     script.cycle -= 2
     script.fire()
 
-    # triggers in the wake, its release and the fill, after new settings
-    script.set(12, 6, 2, 6, 3)
-    start = script.fire(idle=0)
-    end = script.cycle
-    for offset, high, values in ((2, 3, (25, 3, 1, 7, 2)), (9, 3, (6, 9, 4, 2, 9)),
-                                 (13, 1, (30, 2, 6, 5, 1)), (15, 2, (17, 7, 3, 4, 5))):
-        script.cycle = start + offset
-        script.ignored(high, *values)
-    script.cycle = end + 6
+    # triggers seen in the wake, its release, the fill, its dead cycle and the
+    # settling short, after new settings, over two pulses because a trigger must
+    # be seen low between two rises; each is seen three cycles after it rises
+    wake, fill, settle = WAKE_CYCLES, WAKE_CYCLES + 1, WAKE_CYCLES + 1 + FILL_CYCLES + 1
+    for offsets in (((2, 3), (wake - 3, 1), (settle - 4, 1), (settle - 1, 2)),
+                    ((fill - 3, 2), (settle + SETTLE_CYCLES - 3, 1))):
+        script.set(12, 6, 2, 6, 3)
+        start = script.fire(idle=0)
+        end = script.cycle
+        for (offset, high), values in zip(offsets, ((25, 3, 1, 7, 2), (6, 9, 4, 2, 9),
+                                                    (30, 2, 6, 5, 1), (3, 4, 5, 4, 1))):
+            script.cycle = start + offset
+            script.ignored(high, *values)
+        script.cycle = end + 6
 
-    # reset in each wake state and in the lead after the fill, then asleep in idle
+    # reset in each wake state and in the lead after the settling short, then asleep in idle
     script.set(20, 3, 2, 3, 3)
-    for offset in (0, 7, 15, 16, 17, 18, 19):
+    for offset in (0, wake // 2, wake - 1, wake, fill, fill + 1, fill + FILL_CYCLES,
+                   settle, settle + SETTLE_CYCLES - 1, settle + SETTLE_CYCLES,
+                   settle + SETTLE_CYCLES + 1):
         start = script.trigger()
         script.cycle = start + offset
         script.reset()

@@ -46,18 +46,21 @@ module seqreset_tb;
         else if (!busy && short && !cath && !anod && dac == 5'd0)
             phase = sleep ? "asleep" : "idle";
         else if (busy && short && !cath && !anod && dac == 5'd0)
-            phase = (last == "asleep" || last == "wake") ? "wake" : "shorting";
+            phase = (last == "asleep" || last == "wake") ? "wake"
+                  : (last == "fill_dead" || last == "settle") ? "settle" : "shorting";
         else if (busy && cath && !anod && !short && dac != 5'd0)
             phase = "cathodic";
         else if (busy && anod && !cath && !short && dac != 5'd0)
             phase = "anodic";
         else if (busy && !cath && !anod && !short && dac == 5'd0)
-            phase = (last == "trail") ? "dead" : (last == "idle") ? "release"
-                  : (last == "wake") ? "wake_release" : "unknown";
+            phase = (last == "trail") ? "dead"
+                  : (last == "idle" || last == "settle") ? "release"
+                  : (last == "wake") ? "wake_release"
+                  : (last == "fill") ? "fill_dead" : "unknown";
         // the fill runs at full scale, which the bench's code is not
         else if (busy && !cath && !anod && !short && dac != 5'd0)
             phase = (dac == 5'd31 && (last == "wake_release" || last == "fill")) ? "fill"
-                  : (last == "release" || last == "lead" || last == "fill") ? "lead"
+                  : (last == "release" || last == "lead") ? "lead"
                   : (last == "cathodic" || last == "gap") ? "gap"
                   : (last == "anodic") ? "trail" : "unknown";
         else
@@ -198,6 +201,9 @@ module seqreset_tb;
         reset_in("wake", 3);
         reset_in("wake_release", 3);
         reset_in("fill", 3);
+        reset_in("fill_dead", 3);
+        reset_in("settle", 3);
+        reset_in("release", 3);
         reset_in("lead", 3);
 
         if (failures == 0)

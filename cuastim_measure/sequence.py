@@ -17,9 +17,10 @@ THRESHOLD = 0.9
 LEAD_CYCLES = 4
 
 # wake from standby, equal to the RTL's localparams (tests/test_seqbench.py compares them)
-WAKE_CYCLES = 16
+WAKE_CYCLES = 10
 FILL_CYCLES = 2
 FILL_CODE = 31
+SETTLE_CYCLES = 8
 
 # a mid-cycle level between these is neither a 0 nor a 1
 LOW_MAX = 0.3
@@ -186,13 +187,13 @@ ASLEEP = Pins(0, 0, 1, 0, 0, 1)
 def phases(settings, wake=False):
     """(name, cycles) of one pulse in order, a zero gap still taking one cycle.
 
-    A pulse started from standby runs the wake, its release and the fill in
-    place of the release.
+    A pulse started from standby runs the wake, its release, the fill, a dead
+    cycle and the settling short before the release.
     """
+    first = [("release", 1)]
     if wake:
-        first = [("wake", WAKE_CYCLES), ("wake release", 1), ("fill", FILL_CYCLES)]
-    else:
-        first = [("release", 1)]
+        first = [("wake", WAKE_CYCLES), ("wake release", 1), ("fill", FILL_CYCLES),
+                 ("fill dead", 1), ("settle", SETTLE_CYCLES)] + first
     return first + [("lead", LEAD_CYCLES), ("cathodic", settings.cath),
                     ("gap", max(settings.gap, 1)), ("anodic", settings.anod), ("trail", 1),
                     ("dead", 1), ("short", settings.short)]
@@ -203,6 +204,8 @@ def phase_pins(name, code):
         "wake": Pins(0, 0, 1, 0, 1, 0),
         "wake release": Pins(0, 0, 0, 0, 1, 0),
         "fill": Pins(0, 0, 0, FILL_CODE, 1, 0),
+        "fill dead": Pins(0, 0, 0, 0, 1, 0),
+        "settle": Pins(0, 0, 1, 0, 1, 0),
         "release": Pins(0, 0, 0, 0, 1, 0),
         "lead": Pins(0, 0, 0, code, 1, 0),
         "cathodic": Pins(1, 0, 0, code, 1, 0),
@@ -236,8 +239,8 @@ class Pulse:
 
     @property
     def released(self):
-        """First cycle with short low."""
-        return self.span("wake release" if self.wake else "release")[0]
+        """First cycle of the release before the lead, from which short stays low until the short."""
+        return self.span("release")[0]
 
     def span(self, name):
         for phase, first, stop in self.spans:

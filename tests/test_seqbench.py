@@ -35,7 +35,10 @@ def pulse_levels(start, code, cath, gap, anod, short, wake=False, after=IDLE):
     if wake:
         order = [(sequence.WAKE_CYCLES, (0, 0, 1, 0, 1, 0)),
                  (1, (0, 0, 0, 0, 1, 0)),
-                 (2, (0, 0, 0, 31, 1, 0))]
+                 (2, (0, 0, 0, 31, 1, 0)),
+                 (1, (0, 0, 0, 0, 1, 0)),
+                 (sequence.SETTLE_CYCLES, (0, 0, 1, 0, 1, 0)),
+                 (1, (0, 0, 0, 0, 1, 0))]
     else:
         order = [(1, (0, 0, 0, 0, 1, 0))]
     order += [(4, (0, 0, 0, code, 1, 0)),
@@ -72,21 +75,21 @@ def standby_levels():
     levels = [(0.0, IDLE), (edge(4), ASLEEP)]
     levels += pulse_levels(9, 5, 2, 0, 2, 1, wake=True, after=ASLEEP)
 
-    # standby_en falls in cycle 42 with the channel asleep, the trigger in
-    # cycle 47 wakes it, and the reset in cycle 54 cuts the wake
-    cut = reset_fall(54)
-    levels += [level for level in pulse_levels(50, 5, 2, 0, 2, 1, wake=True) if level[0] < cut]
+    # standby_en falls in cycle 46 with the channel asleep, the trigger in
+    # cycle 51 wakes it, and the reset in cycle 58 cuts the wake
+    cut = reset_fall(58)
+    levels += [level for level in pulse_levels(54, 5, 2, 0, 2, 1, wake=True) if level[0] < cut]
     levels.append((cut, IDLE))
 
-    # standby_en rises again in cycle 57, the trigger in cycle 60 wakes the channel
-    levels.append((edge(58), ASLEEP))
-    levels += pulse_levels(63, 5, 2, 0, 2, 1, wake=True, after=ASLEEP)
+    # standby_en rises again in cycle 61, the trigger in cycle 64 wakes the channel
+    levels.append((edge(62), ASLEEP))
+    levels += pulse_levels(67, 5, 2, 0, 2, 1, wake=True, after=ASLEEP)
 
     # a reset while asleep, asleep again on the first edge after it
-    return levels + [(reset_fall(97), IDLE), (edge(98), ASLEEP)]
+    return levels + [(reset_fall(105), IDLE), (edge(106), ASLEEP)]
 
 
-CASES = {STIMULUS: (short_levels, 38), STANDBY: (standby_levels, 101)}
+CASES = {STIMULUS: (short_levels, 38), STANDBY: (standby_levels, 109)}
 
 
 def ideal_trace(case=STIMULUS):
@@ -454,7 +457,7 @@ def standby_trace(tmp_path_factory):
     return write(tmp_path_factory.mktemp("seqbench") / "standby.txt", ideal_trace(STANDBY))
 
 
-# the trigger seen in the first wake is checked until the next pulse, in cycle 50
+# the trigger seen in the first wake is checked until the next pulse, in cycle 54
 IN_WAKE = "trigger seen at cycle 15 during pulse 1 at cycle 9 from standby (code 5, widths 2/0/2/1)"
 
 
@@ -465,7 +468,7 @@ def standby_failed(tmp_path, change):
 def test_standby_case_passes(standby_trace):
     checks = sequence.run_checks(STANDBY, standby_trace)
     assert [check for check in checks if not check.passed] == []
-    assert len(checks) == 44
+    assert len(checks) == 50
     assert checks[-3].name == "V_INT below 0.1 V after 8 cycles asleep"
 
 
@@ -481,34 +484,34 @@ def test_standby_charge_known_answer(standby_trace):
 
 
 def test_sleep_in_the_short_phase_is_counted(tmp_path):
-    # sleep as soon as the first pulse's short begins, in cycle 39
+    # sleep as soon as the first pulse's short begins, in cycle 43
     def early(data):
-        data["sleep"][between(data, *cycles(39, 40))] = HIGH
+        data["sleep"][between(data, *cycles(43, 44))] = HIGH
     found = standby_failed(tmp_path, early)
     assert [check.name for check in found] == [
         "pulse 1 at cycle 9 from standby (code 5, widths 2/0/2/1) short", IN_WAKE]
-    assert "cycle 39 reads" in found[0].detail and "sleep 1" in found[0].detail
+    assert "cycle 43 reads" in found[0].detail and "sleep 1" in found[0].detail
 
 
 def test_sleep_with_short_low_is_counted(tmp_path):
     def release(data):
-        data["sleep"][between(data, *cycles(25, 26))] = HIGH
+        data["sleep"][between(data, *cycles(19, 20))] = HIGH
     found = standby_failed(tmp_path, release)
     assert [check.name for check in found] == [
         "pulse 1 at cycle 9 from standby (code 5, widths 2/0/2/1) wake release", IN_WAKE,
         "sleep never with short low"]
-    assert "25.5" in found[-1].detail
+    assert "19.5" in found[-1].detail
 
 
 def test_sleep_with_the_fill_is_counted(tmp_path):
     def fill(data):
-        data["sleep"][between(data, *cycles(26, 28))] = HIGH
+        data["sleep"][between(data, *cycles(20, 22))] = HIGH
     found = standby_failed(tmp_path, fill)
     assert [check.name for check in found][-2:] == ["sleep never with a non-zero dac",
                                                      "sleep never with short low"]
 
 
-@pytest.mark.parametrize("first, stop, phase", [(24, 25, "wake"), (25, 26, "wake release")])
+@pytest.mark.parametrize("first, stop, phase", [(18, 19, "wake"), (19, 20, "wake release")])
 def test_short_wake_is_counted(tmp_path, first, stop, phase):
     # the wake one cycle short, so the release, or the fill, comes a cycle early
     def early(data):
@@ -523,39 +526,39 @@ def test_short_wake_is_counted(tmp_path, first, stop, phase):
 
 def test_fill_at_the_code_is_counted(tmp_path):
     def code(data):
-        inside = between(data, *cycles(26, 28))
+        inside = between(data, *cycles(20, 22))
         for bit in (1, 3, 4):
             data[f"d{bit}"][inside] = 0.0
     found = standby_failed(tmp_path, code)
     assert [check.name for check in found] == [
         "pulse 1 at cycle 9 from standby (code 5, widths 2/0/2/1) fill", IN_WAKE]
-    assert found[0].detail == ("cycle 26 reads cath 0 anod 0 short 0 dac 5 busy 1 sleep 0, "
+    assert found[0].detail == ("cycle 20 reads cath 0 anod 0 short 0 dac 5 busy 1 sleep 0, "
                                "expected cath 0 anod 0 short 0 dac 31 busy 1 sleep 0")
 
 
 def test_sleep_dropped_with_standby_en_is_counted(tmp_path):
-    # standby_en falls in cycle 42, and sleep must hold until the trigger
+    # standby_en falls in cycle 46, and sleep must hold until the trigger
     def dropped(data):
-        data["sleep"][between(data, *cycles(43, 50))] = 0.0
-        data["vint"][between(data, *cycles(43, 50))] = VINT
+        data["sleep"][between(data, *cycles(47, 54))] = 0.0
+        data["vint"][between(data, *cycles(47, 54))] = VINT
     found = standby_failed(tmp_path, dropped)
-    assert [check.name for check in found] == ["idle from cycle 40 to 49", IN_WAKE,
+    assert [check.name for check in found] == ["idle from cycle 44 to 53", IN_WAKE,
                                                 "V_INT below 0.1 V after 8 cycles asleep"]
-    assert "cycle 43 reads" in found[0].detail
+    assert "cycle 47 reads" in found[0].detail
 
 
 def test_no_sleep_after_reset_is_counted(tmp_path):
     def awake(data):
-        data["sleep"][data["time"] > reset_rise(97)] = 0.0
+        data["sleep"][data["time"] > reset_rise(105)] = 0.0
     found = standby_failed(tmp_path, awake)
-    assert [check.name for check in found] == ["idle from cycle 98 to 100"]
+    assert [check.name for check in found] == ["idle from cycle 106 to 108"]
 
 
 def test_sleep_under_reset_is_counted(tmp_path):
     def held(data):
-        data["sleep"][between(data, edge(97), reset_rise(97))] = HIGH
+        data["sleep"][between(data, edge(105), reset_rise(105))] = HIGH
     found = standby_failed(tmp_path, held)
-    assert [check.name for check in found] == ["reset at cycle 97 pins"]
+    assert [check.name for check in found] == ["reset at cycle 105 pins"]
     assert found[0].detail == "sleep not at the reset level"
 
 
@@ -564,15 +567,15 @@ def test_vint_left_up_in_sleep_is_counted(tmp_path):
         data["vint"][:] = VINT
     found = standby_failed(tmp_path, up)
     assert [check.name for check in found] == ["V_INT below 0.1 V after 8 cycles asleep"]
-    assert "2.100 V in cycle 49, asleep from cycle 40" in found[0].detail
+    assert "2.100 V in cycle 53, asleep from cycle 44" in found[0].detail
 
 
 @pytest.mark.parametrize("old, new, message", [
     ('"standby": [\n  [3, 1],', '"standby": [\n  [3, 2],', "not a 0 or 1"),
-    ('[42, 0],', '[2, 0],', "out of order"),
-    ('[57, 1]', '[101, 1]', "outside the run"),
-    ('[57, 1]', '[57]', "not a sequencer stimulus"),
-    (',\n "standby": [\n  [3, 1],\n  [42, 0],\n  [57, 1]\n ]', "", "not a sequencer stimulus"),
+    ('[46, 0],', '[2, 0],', "out of order"),
+    ('[61, 1]', '[109, 1]', "outside the run"),
+    ('[61, 1]', '[61]', "not a sequencer stimulus"),
+    (',\n "standby": [\n  [3, 1],\n  [46, 0],\n  [61, 1]\n ]', "", "not a sequencer stimulus"),
 ])
 def test_garbled_standby_fails(tmp_path, standby_trace, old, new, message):
     text = STANDBY.read_text()
@@ -595,9 +598,9 @@ def test_missing_sleep_column_fails(tmp_path, standby_trace):
 
 
 def test_pulse_past_the_run_fails(tmp_path, standby_trace):
-    # a trigger rising in cycle 93 starts a pulse that the run does not hold
-    text = STANDBY.read_text().replace("[60, 62]", "[60, 62],\n  [93, 94]")
-    text = text.replace('"resets": [\n  [54, 54],\n  [97, 97]', '"resets": [\n  [54, 54]')
+    # a trigger rising in cycle 103 starts a pulse that the run does not hold
+    text = STANDBY.read_text().replace("[64, 66]", "[64, 66],\n  [103, 104]")
+    text = text.replace('"resets": [\n  [58, 58],\n  [105, 105]', '"resets": [\n  [58, 58]')
     path = tmp_path / "stimulus.json"
     path.write_text(text)
     with pytest.raises(MeasureError, match="ends inside pulse 4"):
@@ -607,7 +610,7 @@ def test_pulse_past_the_run_fails(tmp_path, standby_trace):
 def test_wake_constants_match_the_rtl():
     rtl = (ROOT / "rtl" / "cuastim_sequencer.sv").read_text()
     found = dict(re.findall(r"localparam logic \[\d+:0\] (\w+) = \d+'d(\d+);", rtl))
-    for name in ("LEAD_CYCLES", "WAKE_CYCLES", "FILL_CYCLES", "FILL_CODE"):
+    for name in ("LEAD_CYCLES", "WAKE_CYCLES", "FILL_CYCLES", "FILL_CODE", "SETTLE_CYCLES"):
         assert int(found[name]) == getattr(sequence, name), name
 
 
@@ -618,11 +621,12 @@ def test_reference_wake_pulse():
     pins = [(pins.cath, pins.anod, pins.short, pins.dac, pins.busy, pins.sleep)
             for pins in expected.pins]
     assert pins[:7] == [IDLE, IDLE] + [ASLEEP] * 5
-    wake = sequence.WAKE_CYCLES
+    wake, settle = sequence.WAKE_CYCLES, sequence.SETTLE_CYCLES
     pulse, = expected.pulses
-    assert pulse.wake and pulse.start == 7 and pulse.end == 7 + wake + 12
-    assert pins[7:7 + wake + 13] == [(0, 0, 1, 0, 1, 0)] * wake + [
-        (0, 0, 0, 0, 1, 0), (0, 0, 0, 31, 1, 0), (0, 0, 0, 31, 1, 0)] + [
+    assert pulse.wake and pulse.start == 7 and pulse.end == 7 + wake + settle + 14
+    assert pins[7:7 + wake + settle + 15] == [(0, 0, 1, 0, 1, 0)] * wake + [
+        (0, 0, 0, 0, 1, 0), (0, 0, 0, 31, 1, 0), (0, 0, 0, 31, 1, 0), (0, 0, 0, 0, 1, 0)] + [
+        (0, 0, 1, 0, 1, 0)] * settle + [(0, 0, 0, 0, 1, 0)] + [
         (0, 0, 0, 9, 1, 0)] * 4 + [
         (1, 0, 0, 9, 1, 0), (0, 0, 0, 9, 1, 0), (0, 1, 0, 9, 1, 0), (0, 0, 0, 9, 1, 0),
         (0, 0, 0, 0, 1, 0), ASLEEP]
@@ -658,15 +662,16 @@ def test_reference_standby_en_rules():
 
 def test_reference_trigger_in_the_wake_is_ignored():
     settings = [(-1, Settings(9, 1, 0, 1, 0)), (10, Settings(3, 2, 2, 2, 2))]
-    expected = reference(stimulus(settings, [(4, 6), (11, 12), (22, 23)], cycles=60,
-                                  standby=[(-1, 1)]))
+    expected = reference(stimulus(settings, [(4, 6), (11, 12), (15, 16), (17, 18), (19, 20)],
+                                  cycles=60, standby=[(-1, 1)]))
     pulse, = expected.pulses
     assert [(cycle, sequence.phase_name(pulse, cycle)) for cycle, _ in expected.ignored] == [
-        (14, "wake"), (25, "fill")]
+        (14, "wake"), (18, "fill"), (20, "fill dead"), (22, "settle")]
     assert pulse.settings == Settings(9, 1, 0, 1, 0)
 
 
-@pytest.mark.parametrize("offset, phase", [(0, "wake"), (16, "wake release"), (18, "fill")])
+@pytest.mark.parametrize("offset, phase", [(0, "wake"), (10, "wake release"), (12, "fill"),
+                                           (13, "fill dead"), (14, "settle"), (22, "release")])
 def test_reference_reset_in_the_wake(offset, phase):
     cut = 7 + offset
     expected = reference(stimulus([(-1, Settings(9, 1, 0, 1, 0))], [(4, 6)], [(cut, cut + 1)],
@@ -721,10 +726,10 @@ def test_bench_stimulus_covers_standby(bench):
 
     # a trigger seen in each wake state, and a reset in each
     seen = {sequence.phase_name(pulse, cycle) for cycle, pulse in expected.ignored if pulse.wake}
-    assert {"wake", "wake release", "fill"} <= seen
+    assert {"wake", "wake release", "fill", "fill dead", "settle"} <= seen
     cut = {sequence.phase_name(pulse, pulse.cut) for pulse in expected.pulses
            if pulse.cut and pulse.wake}
-    assert {"wake", "wake release", "fill", "lead"} <= cut
+    assert {"wake", "wake release", "fill", "fill dead", "settle", "release", "lead"} <= cut
 
     # a pulse that starts on the first edge asleep
     assert any(pins[pulse.start - 1] == sequence.ASLEEP and pins[pulse.start - 2].busy
@@ -759,7 +764,7 @@ def test_bench_stimulus_moves_standby_en_idle_asleep_and_in_pulses(bench):
     # reset with standby_en high, asleep on the first edge after it
     assert any(pins[rise + 1] == sequence.ASLEEP for _, rise in bench.resets)
     # sleep long enough to check V_INT, and not much longer, to keep the run short
-    assert bench.cycles < 3600
+    assert bench.cycles < 3800
 
 
 def test_bench_stimulus_changes_settings_before_ignored_triggers(bench):
