@@ -2,6 +2,7 @@ cuastim channel with its sequencer, two biphasic pulses at 3.5 kOhm
 .include sequencer.inc
 .include ../spice/cuastim_core.spice
 .include ../spice/cuastim_channel.spice
+.include reference.inc
 
 .param vdd=5 vdd18=1.8 rl=3500
 
@@ -10,8 +11,8 @@ vdd vddh 0 {vdd}
 v18 vdd18 0 {vdd18}
 vref vref_source 0 1.2
 rref vref_source vref 1k
-iref 0 iref 10u
-rpar iref 0 1G
+vbench vbench 0 {vdd}
+xreference vddh vbench iref 0 cuastim_bench_reference
 
 * clock rises at 0.5 us and every 1 us after
 vclk clk_source 0 pulse(0 {vdd18} 0.5u 5n 5n 495n 1u)
@@ -35,10 +36,14 @@ rc2 code_low_source c2 1k
 rc3 code_low_source c3 1k
 rc4 code_high_source c4 1k
 
+* standby off, so the channel stays awake between pulses
+vstandby standby_source 0 0
+rstandby standby_source standby_en 1k
+
 * sequencer and channel
-xseq clk rst_n trigger c0 c1 c2 c3 c4 vdd18 0 cath anod short d0 d1 d2 d3 d4 busy
+xseq clk rst_n trigger c0 c1 c2 c3 c4 standby_en vdd18 0 cath anod short d0 d1 d2 d3 d4 busy sleep
 + cuastim_seq_drive wcath=50 wgap=10 wanod=50 wshort=20
-x1 vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short cuastim_channel
+x1 vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short sleep cuastim_channel
 
 * electrode
 re ref mid {rl}

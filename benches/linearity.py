@@ -62,6 +62,7 @@ linearity codes {first} to {last} into {RL} ohm, {lead_in}code after code in {PE
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/cuastim_channel.spice
+.include {ROOT}/benches/reference.inc
 
 .param rl={RL}
 .param period={PERIOD}u wphase=50u edge=5n
@@ -71,8 +72,8 @@ vdd vddh 0 {{vdd}}
 v18 vdd18 0 {{vdd18}}
 vref vref_src 0 1.2
 rref vref_src vref 1k
-iref 0 iref 10u
-rpar iref 0 1G
+vbench vbench 0 {{vdd}}
+xreference vddh vbench iref 0 cuastim_bench_reference
 
 * phases, repeating every slot
 vshort short_src 0 pulse({{vdd18}} 0 2u {{edge}} {{edge}} {{108u-edge}} {{period}})
@@ -85,7 +86,7 @@ ranod anod_src anod 1k
 * code bits, slot by slot: {" ".join(str(code) for code in codes)}
 {bits}
 
-xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short cuastim_channel
+xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short 0 cuastim_channel
 
 * electrode
 re ref mid {{rl}}

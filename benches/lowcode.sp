@@ -1,6 +1,7 @@
 cuastim channel, one biphasic pulse at any code into 3.5 kOhm
 .include ../spice/cuastim_core.spice
 .include ../spice/cuastim_channel.spice
+.include reference.inc
 
 .param vdd=5 vdd18=1.8 rl=3500 code=1
 
@@ -13,8 +14,8 @@ vdd vddh 0 {vdd}
 v18 vdd18 0 {vdd18}
 vref vref_src 0 1.2
 rref vref_src vref 1k
-iref 0 iref 10u
-rpar iref 0 1G
+vbench vbench 0 {vdd}
+xreference vddh vbench iref 0 cuastim_bench_reference
 
 * code bits, from the lead to one cycle after the anodic phase
 .param bit0={floor(code/1) - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)}
@@ -39,7 +40,7 @@ ranod anod_src anod 1k
 vshort short_src 0 pwl(0 {vdd18} {tshort} {vdd18} {tshort+edge} 0 {tend+2u} 0 {tend+2u+edge} {vdd18})
 rshort short_src short 1k
 
-xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short cuastim_channel
+xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short 0 cuastim_channel
 
 * electrode
 re ref mid {rl}

@@ -60,13 +60,18 @@ CE mid2 ch 100n
 """
 
 
+REFERENCE = f"""\
+.include {ROOT}/benches/reference.inc
+VBENCH vbench 0 {{vdd}}
+XREFERENCE vddh vbench iref 0 cuastim_bench_reference
+"""
+
+# the DAC's V_INT port on VDDH, which keeps its parking switch off
 SUPPLIES = """\
 VDDH vddh 0 {vdd}
 VDD18 vdd18 0 {vdd18}
-IREF 0 iref 10u
-RIREF iref 0 1G
-XDAC iref nbias idac_out vdd18 vdd18 vdd18 vdd18 vdd18 0 0 cuastim_dac
-"""
+XDAC iref nbias idac_out vdd18 vdd18 vdd18 vdd18 vdd18 0 0 vddh vddh 0 cuastim_dac
+""" + REFERENCE
 
 
 def bridge_controls(v_int, phase):
@@ -93,7 +98,7 @@ regulator against dI out of FB
 {SUPPLIES}
 VREFS vref 0 {VREF}
 VDAC idac_out 0 1
-XREG vddh vref nbias fb tail vint 0 cuastim_regulator
+XREG vddh vref nbias fb tail vint 0 vddh 0 cuastim_regulator
 ILOAD vint 0 {REGULATOR_LOAD:.6g}
 IFB fb 0 0
 
@@ -279,9 +284,7 @@ channel transistors, full scale over load
 {STIMULUS}
 VREFS vref_src 0 {VREF}
 RREF vref_src vref 1k
-IREF 0 iref 10u
-RIREF iref 0 1G
-XDUT vddh vdd18 0 vref iref ch ref vint code code code code code cath anod short cuastim_channel
+{REFERENCE}XDUT vddh vdd18 0 vref iref ch ref vint code code code code code cath anod short 0 cuastim_channel
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 cuastim channel settling from rest, full scale into 7 kOhm
 .include ../spice/cuastim_core.spice
 .include ../spice/cuastim_channel.spice
+.include reference.inc
 
 .param vdd=5 vdd18=1.8 rl=7000
 
@@ -13,8 +14,8 @@ vdd vddh 0 {vdd}
 v18 vdd18 0 {vdd18}
 vref vref_src 0 1.2
 rref vref_src vref 1k
-iref 0 iref 10u
-rpar iref 0 1G
+vbench vbench 0 {vdd}
+xreference vddh vbench iref 0 cuastim_bench_reference
 
 * code 31
 vcode code_src 0 pwl(0 0 {tcode} 0 {tcode+edge} {vdd18} {tend+1u} {vdd18} {tend+1u+edge} 0)
@@ -32,7 +33,7 @@ ranod anod_src anod 1k
 vshort short_src 0 pwl(0 {vdd18} {tshort} {vdd18} {tshort+edge} 0 {tend+2u} 0 {tend+2u+edge} {vdd18})
 rshort short_src short 1k
 
-xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short cuastim_channel
+xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short 0 cuastim_channel
 
 * electrode
 re ref mid {rl}

@@ -1,12 +1,13 @@
 sink and monitor at light load, full scale into 1 kOhm with V_INT at rest
 .include ../spice/cuastim_core.spice
+.include reference.inc
 .param vdd=5 vdd18=1.8
 
 vdd vddh 0 {vdd}
 v18 vdd18 0 {vdd18}
-iref 0 iref 10u
-rpar iref 0 1G
-xdac iref nbias idac d0 d1 d2 d3 d4 0 0 cuastim_dac
+vbench vbench 0 {vdd}
+xreference vddh vbench iref 0 cuastim_bench_reference
+xdac iref nbias idac d0 d1 d2 d3 d4 0 0 vddh vint 0 cuastim_dac
 vcode code 0 {vdd18}
 rd0 code d0 1k
 rd1 code d1 1k

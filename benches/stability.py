@@ -57,7 +57,7 @@ def split_feedback_gate(netlist, channel):
     start, end = _subckt_span(netlist, "cuastim_regulator")
     body = netlist[start:end]
     body = _replace_once(
-        body, r"^([ \t]*\.subckt[ \t]+cuastim_regulator(?:[ \t]+[^\s=]+){7})[ \t]*$",
+        body, r"^([ \t]*\.subckt[ \t]+cuastim_regulator(?:[ \t]+[^\s=]+){9})[ \t]*$",
         r"\1 FBG", "regulator port list")
     body = _replace_once(
         body, r"^[ \t]*XMN1[ \t]+(\S+)[ \t]+FB[ \t]+(\S+)[ \t]+(\S+)[ \t]+(.*)$",
@@ -70,7 +70,7 @@ def split_feedback_gate(netlist, channel):
         body, r"^([ \t]*\.subckt[ \t]+cuastim_channel(?:[ \t]+[^\s=]+)+?)[ \t]*$",
         r"\1 FB FBG", "channel port list")
     body = _replace_once(
-        body, r"^([ \t]*XREG(?:[ \t]+\S+){7})([ \t]+cuastim_regulator)[ \t]*$",
+        body, r"^([ \t]*XREG(?:[ \t]+\S+){9})([ \t]+cuastim_regulator)[ \t]*$",
         r"\1 FBG\2", "channel XREG instance")
     channel = channel[:start] + body + channel[end:]
     return netlist, channel
@@ -84,14 +84,15 @@ stability at {load} ohm
 .include {header}
 .include netlist.spice
 .include channel.spice
+.include {ROOT}/benches/reference.inc
 
 * supplies and references
 VDDH vddh 0 {{vdd}}
 VDD18 vdd18 0 {{vdd18}}
 VREFS vref_src 0 1.2
 RREF vref_src vref_in 1k
-IREF 0 iref 10u
-RIREF iref 0 1G
+VBENCH vbench 0 {{vdd}}
+XREFERENCE vddh vbench iref 0 cuastim_bench_reference
 
 * code 31, cathodic phase
 RD0 vdd18 d0 1k
@@ -103,7 +104,7 @@ RCATH vdd18 cath 1k
 RANOD anod 0 1k
 RSHORT short 0 1k
 
-XCH vddh vdd18 0 vref_in iref ch ref vint d0 d1 d2 d3 d4 cath anod short fb fbg cuastim_channel
+XCH vddh vdd18 0 vref_in iref ch ref vint d0 d1 d2 d3 d4 cath anod short 0 fb fbg cuastim_channel
 
 * electrode, its capacitor held at the mid-phase voltage
 {electrode}

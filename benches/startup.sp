@@ -1,6 +1,7 @@
 cuastim channel power-up with the sequencer in reset, 1 kOhm
 .include ../spice/cuastim_core.spice
 .include ../spice/cuastim_channel.spice
+.include reference.inc
 
 .param vdd=5 vdd18=1.8 rl=1000
 
@@ -14,8 +15,8 @@ vdd vddh 0 pwl(0 0 {tramp} 0 {tramp+wramp} {vdd})
 v18 vdd18 0 pwl(0 0 {tramp} 0 {tramp+wramp} {vdd18})
 vref vref_src 0 1.2
 rref vref_src vref 1k
-iref 0 iref 10u
-rpar iref 0 1G
+vbench vbench 0 pwl(0 0 {tramp} 0 {tramp+wramp} {vdd})
+xreference vddh vbench iref 0 cuastim_bench_reference
 
 * sequencer in reset, short follows the 1.8 V supply
 vshort short_src 0 pwl(0 0 {tramp} 0 {tramp+wramp} {vdd18})
@@ -29,7 +30,7 @@ rd2 low_src d2 1k
 rd3 low_src d3 1k
 rd4 low_src d4 1k
 
-xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short cuastim_channel
+xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short 0 cuastim_channel
 
 * electrode
 re ref mid {rl}

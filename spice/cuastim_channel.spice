@@ -1,10 +1,11 @@
 * cuastim_channel
-.subckt cuastim_channel VDDH VDD18 VSS VREF IREF CH REF VINT D0 D1 D2 D3 D4 CATH ANOD SHORT
-XDAC IREF NBIAS IDAC D0 D1 D2 D3 D4 SHORT VSS cuastim_dac
+.subckt cuastim_channel VDDH VDD18 VSS VREF IREF CH REF VINT D0 D1 D2 D3 D4 CATH ANOD SHORT SLEEP
+XDAC IREF NBIAS IDAC D0 D1 D2 D3 D4 SHORT SLEEP SLEEPHB VINT VSS cuastim_dac
 XSHIFTC CATH CATHV CATHVB VDD18 VINT VSS cuastim_level_shifter
 XSHIFTA ANOD ANODV ANODVB VDD18 VINT VSS cuastim_level_shifter
+XSHIFTS SLEEP SLEEPH SLEEPHB VDD18 VDDH VSS cuastim_level_shifter
 XCORE VINT VDDH IDAC CH REF IFEED FB TAIL CATHV CATHVB ANODV ANODVB SHORT VSS cuastim_core
-XREG VDDH VREF NBIAS FB TAIL VINT VSS cuastim_regulator
+XREG VDDH VREF NBIAS FB TAIL VINT SLEEP SLEEPHB VSS cuastim_regulator
 
 * wire load estimates between blocks
 CWIDAC IDAC VSS 100f
@@ -16,4 +17,6 @@ CWCATHV CATHV VSS 30f
 CWCATHVB CATHVB VSS 30f
 CWANODV ANODV VSS 30f
 CWANODVB ANODVB VSS 30f
+CWSLEEPH SLEEPH VSS 30f
+CWSLEEPHB SLEEPHB VSS 50f
 .ends

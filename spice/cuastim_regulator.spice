@@ -1,5 +1,5 @@
 * cuastim_regulator
-.subckt cuastim_regulator VDDH VREF NBIAS FB TAIL VINT VSS
+.subckt cuastim_regulator VDDH VREF NBIAS FB TAIL VINT SLEEP SLEEPHB VSS
 
 * tail, ten DAC units for 10 uA
 XMT0 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -49,4 +49,12 @@ XCOUT VINT VSS sky130_fd_pr__cap_mim_m3_1 W=158 L=158
 XCC OUT CZ sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 * zero resistor, about 10 kOhm against 300 ohm of 1/gm in the pass device, so the zero is in the left half plane
 XRZ CZ VINT VSS sky130_fd_pr__res_high_po W=1 L=30
+
+* sleep, pass device off. 2/0.5 holds OUT at VDDH against nothing but leakage, since the tail is off
+XMPOFF OUT SLEEPHB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sleep, V_INT discharged so that no V_INT-level gate floats at a half level. 1/4 is weak
+* on purpose, so that V_INT has fallen by less than 10 % when the DAC has parked PG at it
+* (1 us) and takes 18 to 36 us to reach 10 mV
+XMDIS VINT SLEEP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

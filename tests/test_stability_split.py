@@ -12,7 +12,7 @@ NETLIST = """\
 .subckt cuastim_level_shifter IN OUT OUTB VDD18 VHI VSS
 XMN1 LATCH IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5
 .ends cuastim_level_shifter
-.subckt cuastim_regulator VDDH VREF NBIAS FB TAIL VINT VSS
+.subckt cuastim_regulator VDDH VREF NBIAS FB TAIL VINT SLEEP SLEEPHB VSS
 XMN1 OD FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=4 nf=1
 XMN2 OUT VREF TAIL VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=4 nf=1
 XR1 VINT FB VSS sky130_fd_pr__res_high_po w=1 l=3538
@@ -20,8 +20,8 @@ XR1 VINT FB VSS sky130_fd_pr__res_high_po w=1 l=3538
 """
 
 CHANNEL = """\
-.subckt cuastim_channel VDDH VSS VREF VINT
-XREG VDDH VREF NBIAS FB TAIL VINT VSS cuastim_regulator
+.subckt cuastim_channel VDDH VSS VREF VINT SLEEP
+XREG VDDH VREF NBIAS FB TAIL VINT SLEEP SLEEPHB VSS cuastim_regulator
 CWFB FB VSS 20f
 .ends
 """
@@ -30,15 +30,15 @@ CWFB FB VSS 20f
 def test_split_moves_gate_to_new_port():
     netlist, channel = stability.split_feedback_gate(NETLIST, CHANNEL)
     lines = netlist.splitlines()
-    assert ".subckt cuastim_regulator VDDH VREF NBIAS FB TAIL VINT VSS FBG" in lines
+    assert ".subckt cuastim_regulator VDDH VREF NBIAS FB TAIL VINT SLEEP SLEEPHB VSS FBG" in lines
     assert "XMN1 OD FBG TAIL VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=4 nf=1" in lines
     assert "XMN1LOAD TAIL FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=4 nf=1" in lines
     assert "XMN1 LATCH IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5" in lines
     assert "XMN2 OUT VREF TAIL VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=4 nf=1" in lines
 
     lines = channel.splitlines()
-    assert ".subckt cuastim_channel VDDH VSS VREF VINT FB FBG" in lines
-    assert "XREG VDDH VREF NBIAS FB TAIL VINT VSS FBG cuastim_regulator" in lines
+    assert ".subckt cuastim_channel VDDH VSS VREF VINT SLEEP FB FBG" in lines
+    assert "XREG VDDH VREF NBIAS FB TAIL VINT SLEEP SLEEPHB VSS FBG cuastim_regulator" in lines
 
 
 @pytest.mark.parametrize("netlist, channel", [
@@ -46,7 +46,9 @@ def test_split_moves_gate_to_new_port():
     (NETLIST.replace("XMN2 OUT VREF", "XMN1 OD FB TAIL VSS m\nXMN2 OUT VREF"), CHANNEL),
     (NETLIST + NETLIST, CHANNEL),
     (NETLIST, CHANNEL.replace("XREG", "XOTHER")),
-    (NETLIST, CHANNEL.replace("XREG", "XREG VDDH VREF NBIAS FB TAIL VINT VSS cuastim_regulator\nXREG")),
+    (NETLIST.replace("VINT SLEEP SLEEPHB VSS", "VINT VSS"), CHANNEL),
+    (NETLIST, CHANNEL.replace("VINT SLEEP SLEEPHB VSS", "VINT VSS")),
+    (NETLIST, CHANNEL.replace("XREG", "XREG VDDH VREF NBIAS FB TAIL VINT SLEEP SLEEPHB VSS cuastim_regulator\nXREG")),
 ])
 def test_split_refuses_missing_or_doubled_pattern(netlist, channel):
     with pytest.raises(stability.SplitError):
