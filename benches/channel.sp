@@ -2,16 +2,22 @@ cuastim channel with its sequencer, two biphasic pulses at 3.5 kOhm
 .include sequencer.inc
 .include ../spice/cuastim_core.spice
 .include ../spice/cuastim_channel.spice
+.include reference.inc
 
-.param vdd=5 vdd18=1.8 rl=3500
+.param vdd=5 vdd18=1.8 rl=3500 standby=0
+
+* with standby the wake lengthens each pulse by 23 cycles, and the second
+* trigger waits another 40 us so that V_INT has fallen before it
+.param later={standby * 63u}
+.csparam stop={264u + standby * 88u}
 
 * supplies and references
 vdd vddh 0 {vdd}
 v18 vdd18 0 {vdd18}
 vref vref_source 0 1.2
 rref vref_source vref 1k
-iref 0 iref 10u
-rpar iref 0 1G
+vbench vbench 0 {vdd}
+xreference vddh vbench iref 0 cuastim_bench_reference
 
 * clock rises at 0.5 us and every 1 us after
 vclk clk_source 0 pulse(0 {vdd18} 0.5u 5n 5n 495n 1u)
@@ -23,7 +29,7 @@ rrst rst_source rst_n 1k
 * the second trigger lands half a cycle after the sequencer returns to idle,
 * because an edge seen during the short phase is dropped
 vtrig trig_source 0 pwl(0 0 5u 0 5.005u {vdd18} 10u {vdd18} 10.005u 0
-+ 144u 0 144.005u {vdd18} 149u {vdd18} 149.005u 0)
++ {144u + later} 0 {144.005u + later} {vdd18} {149u + later} {vdd18} {149.005u + later} 0)
 rtrig trig_source trigger 1k
 
 * code 31, then 16 from 40 us while the first pulse runs
@@ -35,10 +41,14 @@ rc2 code_low_source c2 1k
 rc3 code_low_source c3 1k
 rc4 code_high_source c4 1k
 
+* standby_en, low unless the bench is run with standby=1
+vstandby standby_source 0 {standby * vdd18}
+rstandby standby_source standby_en 1k
+
 * sequencer and channel
-xseq clk rst_n trigger c0 c1 c2 c3 c4 0 vdd18 0 cath anod short d0 d1 d2 d3 d4 busy sleep
+xseq clk rst_n trigger c0 c1 c2 c3 c4 standby_en vdd18 0 cath anod short d0 d1 d2 d3 d4 busy sleep
 + cuastim_seq_drive wcath=50 wgap=10 wanod=50 wshort=20
-x1 vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short cuastim_channel
+x1 vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short sleep cuastim_channel
 
 * electrode
 re ref mid {rl}
@@ -47,7 +57,7 @@ ce mid2 ch 100n
 
 .control
 save i(vprobe) v(cath) v(anod) v(short) v(d0) v(d4) v(vint)
-tran 50n 264u 0 50n
+tran 50n $&stop 0 50n
 let ie = i(vprobe)
 set wr_singlescale
 set wr_vecnames
