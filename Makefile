@@ -41,7 +41,7 @@ plots: layout
 channel: rtl layout
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt
 
-test: venv
+test: venv model
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv rtl layout model

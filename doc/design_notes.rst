@@ -373,6 +373,65 @@ Pulse-train imbalance on the loop
    the train sets it from one pulse and corrects it once from a second, and
    the record gives the imbalance measured from each pulse's charge.
 
+Standby
+-------
+
+First pulse after a wake at code 1
+   The first wake filled PG with two cycles of full scale into PM9's dummy
+   path and went straight on into the lead. The fill leaves PG at its
+   full-scale bias, and four lead cycles at 1 uA do not bring it back, so
+   the first cathodic phase after a wake carried 2.40 % more charge than an
+   awake one at tt (0.4916 against 0.4801 nC, standby bench, extracted core;
+   the anodic phase +0.19 %). On the same deck, three fill cycles at code 16
+   gave +1.9 %, and a dead cycle with a settling short of 8 or 16 cycles
+   after the fill, with the idle unit on, gave +0.71 % and +0.52 %. The
+   sequencer now holds short for eight cycles after the fill
+   (SETTLE_CYCLES), so that the pulse starts from the state in which an
+   awake channel rests, and wake_pulse reads 0.72, 0.74 and 0.62 % at tt,
+   slow_cold and fast_hot. About 0.3 % of the excess is still there 40 us
+   into the phase and falls slowly with the time since the wake, with PG
+   0.2 mV and NBIAS 0.1 mV away from their awake values at tt. Its source
+   was not traced further. Note that the awake code-1 pulse is itself 4 to
+   5 % short of its nominal charge, so the pulse after a wake is the closer
+   of the two.
+
+Wake length
+   The first wake held short for 16 cycles while the regulator restarted.
+   V_INT comes back from 0 V to within 1 % of its rest value in about 5 us
+   at tt and within 7 us at slow_cold, so the wake is now 10 cycles, which
+   saves about 0.26 nC of idle current a cycle.
+
+Electrode charge in the standby bench at fast_hot
+   The first standby runs read 84.6 pC of electrode charge at fast_hot, the
+   same in the awake and the asleep run. The operating point is found before
+   the sequencer has asserted short, and at 70 C it left a few millivolts on
+   the electrode, which then flowed out through BALEN with a 0.43 ms time
+   constant over the whole run. The bench now starts with the electrode
+   discharged, as after a long short, and reads 0.05 pC at fast_hot.
+
+Decks left on the old ports
+   The sequencer and the model gained their standby ports in one change,
+   and three decks kept the old port lists. The channel bench failed on its
+   node count, but the model bench and the pulse train ran on with VSS left
+   floating in the model, and failed only at the operating point. Every deck
+   now has the new ports, and tests/test_model_decks.py checks the
+   connections of the generated model decks.
+
+Sequencer charge windows after a wake
+   Once the settling short was added, seqbench counted seven failed charge
+   checks on pulses from standby. Each window began at the first cycle with
+   short low, which after a wake is the wake release, so it took in the
+   settling short and the electrode's residual current through BALEN. The
+   windows now begin at the release before the lead.
+
+Pulse train with standby
+   The wake lengthens each pulse, so a train triggered every 150 us with
+   standby_en high has every second trigger ignored, and the train tool
+   refuses it. Short trains with and without standby were therefore run at
+   200 us (pulse_train.py --standby --period 200). They carried the same
+   charge within 0.001 % a pulse, and ``make train`` keeps its 150 us
+   record with standby_en low.
+
 Recorded attempts at missed limits
 ----------------------------------
 

@@ -234,9 +234,10 @@ Reading of the signed-off build
 
 The signed-off build was read again as netlists, layout and runs, with the
 core extracted with resistance outside CI (cases 16 to 28). The plan for
-margin beyond the specification was then reviewed by hand (case 29), and a
-clean clone was set up as a new user would (case 34). Each case held for
-the build it was found in and is fixed in this one.
+margin beyond the specification was then reviewed by hand (case 29), as
+was the plan for standby between pulses (cases 30 to 32), and a clean clone
+was set up as a new user would (case 34). Each case held for the build or
+plan it was found in and is fixed in this one.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +350,36 @@ the build it was found in and is fixed in this one.
        rows stay missed after three recorded attempts.
      - vint_1k_spread (own row, 30 seeds, every corner);
        runs/attempts/stretch_1 to stretch_3
+   * - 30
+     - Standby, code 1, slow_cold, the first cathodic phase after each
+       wake. Sleep empties PG, and the idle unit's 1 uA cannot refill its
+       40 pC within the wake, so the phase would lose about 16 % of its
+       charge.
+     - high
+     - The wake fills PG, VBC and SNK with two cycles of full scale into
+       PM9's dummy path once V_INT has settled. The fill overshot PG, so
+       that the first code-1 phase carried 2.4 % too much (tt), and a
+       settling short of eight cycles with the idle unit on follows it.
+     - wake_pulse (standby bench, codes 1 and 31, every corner):
+       +0.72 / +0.74 / +0.62 % worst
+   * - 31
+     - Standby, any corner. Diverting I_REF to VSS keeps its 10 uA flowing,
+       twice the channel's 100 Hz budget.
+     - medium-high
+     - SLEEP opens the DAC's reference branch with a series switch driven
+       at the VDDH level, and every bench feeds IREF from a transistor copy
+       on VDDH (benches/reference.inc), so that the branch is counted and
+       stops. The planted fault reference_diverted keeps the switch closed.
+     - standby_current (every corner), which reads 10 uA under
+       reference_diverted; standby_average
+   * - 32
+     - tt, full scale, 3.5 kOhm, gaps of 15 us or more. Lead, gap and trail
+       in the dummy path cost 0.04 uA for each microsecond at 100 Hz, 5 uA
+       at a 15 us gap.
+     - medium
+     - The budget is stated at widths of 50, 10, 50 and 20 us.
+     - standby_average (tt) and standby_average_corners (printed), at the
+       stated widths
    * - 34
      - A clean clone whose Python has none of the project's packages.
        ``make`` stops in the layout script (no module gdstk).
