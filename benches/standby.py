@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Standby between pulses: supply current asleep, one whole cycle from VDDH, and the pulse after a wake.
+"""Standby between pulses, with the sequencer in d_cosim, one pulse of widths 50, 10, 50 and 20 us into 3.5 kOhm and 100 nF.
 
-Each code runs twice with the sequencer in d_cosim, once with standby_en high
-and once low, from the same trigger. With standby_en high the channel falls
-asleep when reset ends, wakes on the trigger, runs one pulse (widths 50, 10,
-50 and 20 us into 3.5 kOhm and 100 nF) and falls asleep again.
+cycle: with standby_en high the channel falls asleep when reset ends, wakes
+on the trigger, runs the pulse at code 31 and falls asleep again, for the
+supply current asleep and the charge of one whole cycle.
+
+wake: codes 1 and 31, each with standby_en high and low from the same
+trigger, for the first pulse after a wake against an awake one.
 """
 
 import os
@@ -26,10 +28,10 @@ RL = 3500
 CODES = (31, 1)
 # the trigger leaves V_INT time to fall and the standby window after it
 TRIGGER_US = 80
-# after the trigger: the pulse and its short end by about 160 us, then V_INT
-# falls and the second standby window follows
-ASLEEP_STOP_US = TRIGGER_US + 250
-AWAKE_STOP_US = TRIGGER_US + 150
+# after the trigger the pulse from standby and its short end by about 165 us,
+# then V_INT falls and the second standby window follows
+CYCLE_STOP_US = TRIGGER_US + 250
+PULSE_STOP_US = TRIGGER_US + 150
 JOBS = 4
 # the sequencer's output buffers, from the kit's cell library
 KIT_CELL = "sky130_fd_sc_hd__buf_2"
@@ -119,10 +121,11 @@ def kit_cell(name=KIT_CELL):
     raise SimulationError(f"{path} holds no complete subcircuit {name}")
 
 
-def runs():
-    """(name, code, standby_en, stop) of every run."""
-    return [(f"{'asleep' if standby_en else 'awake'}_{code}", code, standby_en,
-             ASLEEP_STOP_US if standby_en else AWAKE_STOP_US)
+def runs(mode):
+    """(name, code, standby_en, stop) of every run of a mode."""
+    if mode == "cycle":
+        return [("asleep_31", 31, 1, CYCLE_STOP_US)]
+    return [(f"{'asleep' if standby_en else 'awake'}_{code}", code, standby_en, PULSE_STOP_US)
             for code in CODES for standby_en in (1, 0)]
 
 
@@ -140,18 +143,25 @@ def simulate(directory, name, code, standby_en, stop_us, header, netlist):
     return name, time.monotonic() - start, None
 
 
-def figures(directory):
-    lines, standby_worst, cycle = [], [], None
+def cycle_figures(directory):
+    data = read(directory / "asleep_31" / "standby.txt", COLUMNS)
+    found = standby.asleep(data)
+    if "cycle_c" not in found:
+        raise MeasureError("the channel did not fall asleep again after its pulse")
+    lines = [f"standby_ua = {current * 1e6:.4f}" for current in found["standby"]]
+    lines.append(f"electrode_pc = {found['electrode_pc']:.3f}")
+    lines.append(f"wake_us = {(found['pulse'] - found['wake']) * 1e6:.3f}")
+    lines.append(f"cycle_nc = {found['cycle_c'] * 1e9:.4f}")
+    for rate, current in standby.averages(found["cycle_c"], max(found["standby"])).items():
+        lines.append(f"average_{rate}hz_ua = {current * 1e6:.4f}")
+    return lines
+
+
+def wake_figures(directory):
+    lines = []
     for code in CODES:
         asleep = read(directory / f"asleep_{code}" / "standby.txt", COLUMNS)
         awake = read(directory / f"awake_{code}" / "standby.txt", COLUMNS)
-        found = standby.asleep(asleep)
-
-        for current in found["standby"]:
-            lines.append(f"standby_ua = {current * 1e6:.4f}")
-        standby_worst.append(max(found["standby"]))
-        lines.append(f"electrode_pc = {found['electrode_pc']:.3f}")
-
         after_wake = standby.phase_charges(asleep["time"], asleep["ie"], asleep["cath"], asleep["anod"])
         reference = standby.phase_charges(awake["time"], awake["ie"], awake["cath"], awake["anod"])
         if len(after_wake) != 1 or len(reference) != 1:
@@ -159,22 +169,11 @@ def figures(directory):
                                f"{len(after_wake)} and {len(reference)}")
         for phase, charge, charge_awake in zip(("cath", "anod"), after_wake[0], reference[0]):
             error = standby.charge_error_pct(charge, charge_awake)
-            lines.append(f"wake_qerr_pct = {error:.4f}")
+            lines.append(f"qerr_pct = {error:.4f}")
             sys.stderr.write(f"code {code} {phase}: {charge * 1e9:.4f} nC after a wake, "
                              f"{charge_awake * 1e9:.4f} nC awake\n")
-
         if code == 31:
-            if "cycle_c" not in found:
-                raise MeasureError("code 31: the channel did not fall asleep again after its pulse")
-            cycle = found["cycle_c"]
-            lines.append(f"wake_us = {(found['pulse'] - found['wake']) * 1e6:.3f}")
-            awake_average = awake_mean(awake, 100)
-
-    worst = max(standby_worst)
-    lines.append(f"cycle_nc = {cycle * 1e9:.4f}")
-    for rate, current in standby.averages(cycle, worst).items():
-        lines.append(f"average_{rate}hz_ua = {current * 1e6:.4f}")
-    lines.append(f"awake_100hz_ua = {awake_average * 1e6:.4f}")
+            lines.append(f"awake_100hz_ua = {awake_mean(awake, 100) * 1e6:.4f}")
     return lines
 
 
@@ -186,7 +185,13 @@ def awake_mean(data, rate):
     return idle + extra * rate
 
 
+FIGURES = {"cycle": cycle_figures, "wake": wake_figures}
+
+
 def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:
+        sys.exit(f"usage: {sys.argv[0]} {'|'.join(FIGURES)}")
+    mode = sys.argv[1]
     directory = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -194,7 +199,7 @@ def main():
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = list(pool.map(
-            lambda item: simulate(directory, *item, header, netlist), runs()))
+            lambda item: simulate(directory, *item, header, netlist), runs(mode)))
     for name, seconds, error in results:
         sys.stderr.write(f"standby: {name} ran {seconds:.1f} s{', failed' if error else ''}\n")
     failed = [(name, error) for name, _, error in results if error]
@@ -206,7 +211,7 @@ def main():
         sys.exit("standby: " + "; ".join(error for _, error in failed))
 
     try:
-        lines = figures(directory)
+        lines = FIGURES[mode](directory)
     except MeasureError as error:
         sys.exit(f"standby: {error}")
     print("\n".join(lines))

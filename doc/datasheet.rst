@@ -87,6 +87,11 @@ Pins
      - input
      - 1.8 V logic
      - BALEN, both electrodes to VSS
+   * - SLEEP
+     - input
+     - 1.8 V logic
+     - standby: reference branch open, bias off, V_INT discharged to VSS.
+       SHORT must be asserted and D[4:0] zero while it is high
    * - CH, REF
      - output
      - 0 to V_INT
@@ -208,7 +213,15 @@ in PM9's dummy path).
    * - busy
      - out
      - 1
-     - a pulse is in progress
+     - a pulse, or the wake before it, is in progress
+   * - standby_en
+     - in
+     - 1
+     - standby between pulses, read each time the sequencer returns to idle
+   * - sleep
+     - out
+     - 1
+     - drives SLEEP
 
 Code and the four widths pass through no synchroniser. They are sampled
 together at the third rising clock edge after the trigger rises, the edge
@@ -219,6 +232,70 @@ from the rise of the trigger until busy rises, at most 4 clock cycles
 them again. The synchroniser resets to 1, so a trigger that is held high
 through reset or power-up starts nothing, and the next pulse needs a new
 rising edge.
+
+Standby
+~~~~~~~
+
+With standby_en high the sequencer raises sleep on the edge at which it
+returns to idle, once the short's minimum width has passed, so the channel
+sleeps between pulses. SLEEP opens the DAC's reference branch with a series
+switch, so the shared reference's copy for the channel stops, and it pulls
+NBIAS to VSS, which turns off the DAC, the OTA's tail, the minimum load and
+the idle unit. A switch driven at the VDDH level pulls the pass device's
+gate to VDDH, the DAC's output and with it the mirror gate line PG are
+parked at V_INT, and a weak pull-down then discharges V_INT to VSS in 18 to
+36 us. PG is parked within about 1 us, long before V_INT has fallen, so it
+follows V_INT down and is never driven below VSS. SHORT stays asserted
+throughout.
+
+A trigger while asleep lowers sleep and runs the wake before the pulse's
+own release and lead:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - SHORT
+     - D[4:0]
+     - CATH, ANOD
+   * - wake, the regulator restarts from V_INT at 0 V
+     - 10
+     - 1
+     - 0
+     - 0
+   * - wake release
+     - 1
+     - 0
+     - 0
+     - 0
+   * - fill, full scale into PM9's dummy path
+     - 2
+     - 0
+     - 31
+     - 0
+   * - fill dead cycle
+     - 1
+     - 0
+     - 0
+     - 0
+   * - settling short, PG back to the idle unit's bias
+     - 8
+     - 1
+     - 0
+     - 0
+
+The pulse then runs as above, so a pulse from standby reaches its cathodic
+phase 22 cycles later than one from an awake channel (27 cycles after sleep
+falls, against 5). The fill charges PG, VBC and SNK, which sleep emptied,
+and the settling short lets PG come back from the full-scale bias to the
+bias at which an awake channel rests, so that the first pulse after a wake
+carries the charge of an awake one. A trigger during the wake is ignored,
+and a reset during it returns to idle with sleep low, after which sleep
+rises on the first edge if standby_en is high. Once asleep the channel
+stays asleep until the next trigger, even if standby_en falls, and it stays
+awake after that pulse. With standby_en low the sequencer runs exactly as
+without the mode.
 
 Electrical characteristics
 --------------------------
@@ -625,7 +702,7 @@ mismatch.
 
 ``tools/pulse_train.py --standby`` runs the same train with the sequencer's
 standby_en high, so the model's SLEEP rises after every short and each
-trigger wakes it before the lead. The wake adds 18 cycles to every pulse,
+trigger wakes it before the lead. The wake adds 22 cycles to every pulse,
 which then no longer fits in 150 us, so such a train is given a longer
 period (``--period 200``, for example). A trigger that comes while the
 sequencer is busy starts nothing, and the tool stops when fewer pulses ran

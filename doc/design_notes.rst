@@ -424,6 +424,15 @@ Sequencer charge windows after a wake
    settling short and the electrode's residual current through BALEN. The
    windows now begin at the release before the lead.
 
+Sequencer routing with the standby states
+   The first clean-clone run with standby stopped the flow bench after its
+   540 s limit, with the detailed router still at four met3 spacing
+   violations in its stubborn-tile iterations. The same RTL at 30 % core
+   utilization kept eight such violations when run alone, and routed clean
+   in about 35 s at 20 and 25 %. The sequencer's sleep flop and wake states
+   add a pin and several cells to a die whose edges its 57 pins already
+   crowd. The flow now runs at 25 % (flow/config.mk).
+
 Pulse train with standby
    The wake lengthens each pulse, so a train triggered every 150 us with
    standby_en high has every second trigger ignored, and the train tool

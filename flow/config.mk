@@ -8,7 +8,9 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/cuastim_sequencer.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-export CORE_UTILIZATION = 30
+# at 30 % the pins of the sequencer with standby crowd the die's edges, and the
+# detailed router kept four to eight met3 spacing violations it could not clear
+export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.55
 
 # the stock flow repairs one corner unless given both

@@ -32,9 +32,17 @@ kept.
  SHORT (idle)  +--> regulator                                 ^ V_INT-level controls
  CATH, ANOD --> [ cuastim_level_shifter x2 ] -----------------+
  SHORT ---------------------------------------------------------> BALEN
+ SLEEP --> [ cuastim_level_shifter on VDDH ] --> DAC (reference branch, NBIAS, IDAC park),
+                                                 regulator (pass gate off, V_INT to VSS)
 
- [ cuastim_sequencer, SystemVerilog on sky130_fd_sc_hd ] drives CATH, ANOD, SHORT and D[4:0]
+ [ cuastim_sequencer, SystemVerilog on sky130_fd_sc_hd ] drives CATH, ANOD, SHORT, D[4:0] and SLEEP
 ```
+
+With standby_en high the sequencer puts the channel to sleep between
+pulses: SLEEP opens the reference branch, turns every bias off and
+discharges V_INT, and a trigger runs a 22-cycle wake before the pulse. A
+100 Hz train of full-scale pulses then draws under 5 uA from VDDH, against
+about 48 uA awake (doc/datasheet.rst, Standby).
 
 The H-bridge and the error mirror form `cuastim_core`, the drawn part. Its
 layout is made by a gdstk script and described in doc/layout.rst. Every
