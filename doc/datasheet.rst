@@ -302,7 +302,7 @@ Electrical characteristics
 
 The figures come from the whole ``signoff run`` of signoff/channel.toml and
 signoff/core.toml in the last clean-clone run of ``.ci/run``, on commit
-2075ff2 (1107 s), in which both configurations sign off. Every bench
+aab17b8 (3410 s), in which both configurations sign off. Every bench
 simulates the drawn core's extracted netlist (Magic, capacitance only) with
 the schematic netlists of the DAC, the regulator and the level shifters,
 which keep their estimated wire loads. The model rows compare the
@@ -339,9 +339,9 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - 2.6 V max
    * - V_INT in a phase, spread
      - code 31, 1 kOhm, higher phase, mean + 3 sigma, 30 samples
+     - 2.43 V
+     - 2.47 V
      - 2.38 V
-     - 2.41 V
-     - 2.34 V
      - 2.6 V max (own row)
    * - Settling to 5 %
      - code 31, 7 kOhm, from rest
@@ -351,15 +351,15 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - 10 us max
    * - Phase mismatch
      - code 31, 0 to 7 kOhm (seven loads), mean ± 3 sigma, 30 samples
-     - -0.85 to +0.59 %
-     - -0.71 to +0.58 %
-     - -0.83 to +0.57 %
+     - -0.68 to +0.60 %
+     - -0.55 to +0.56 %
+     - -0.71 to +0.60 %
      - ±1.5 %
    * - Phase mismatch, stretch goal
      - as above
-     - -0.85 %, missed
+     - -0.68 %, missed
+     - -0.56 %, missed
      - -0.71 %, missed
-     - -0.83 %, missed
      - ±0.5 % (stretch)
    * - DNL, INL
      - codes 1 to 31, 3.5 kOhm, end-point fit
@@ -375,27 +375,27 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - 50 deg min
    * - Start-up time
      - 5 V ramp in 10 us, V_INT to 2 % of rest
-     - 14.1 us
      - 14.3 us
-     - 13.8 us
+     - 14.6 us
+     - 13.9 us
      - 50 us max
    * - Stray charge at power-up
      - sequencer in reset, 1 kOhm
-     - 0.59 pC
-     - 0.98 pC
-     - 0.17 pC
+     - 0.55 pC
+     - 0.69 pC
+     - 0.33 pC
      - 10 pC max
    * - Supply current, stimulus excluded
-     - code 31, 3.5 kOhm, in a phase
-     - 91.9 uA
+     - code 31, 3.5 kOhm, in a phase, reference copy included
+     - 101.9 uA
      - -
      - -
      - 250 uA max
    * - Charge per phase
      - codes 31 and 16, 3.5 kOhm, 50 us, sequencer in the loop
-     - -1.45 to -0.52 %
-     - -1.61 to -0.69 %
-     - -1.31 to -0.37 %
+     - -1.44 to -0.51 %
+     - -1.60 to -0.68 %
+     - -1.30 to -0.36 %
      - ±3 % (tt), ±10 %
    * - Core current alone
      - 31 uA from IDAC, V_INT held high, 3.5 kOhm
@@ -430,7 +430,7 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
    * - Model full-scale current
      - code 31, 3.5 kOhm, mean of the two phases
      - 306.2 uA
-     - 305.2 uA
+     - 305.3 uA
      - 307.0 uA
      - 303.8 to 316.2 uA (own row)
 
@@ -443,8 +443,12 @@ and stretch_3_series_monitors.md) either failed the V_INT spread row or
 gave up the 1/10 monitor mirrors that the specification keeps.
 
 The phase mismatch is worst where the cathodic phase runs on the loop and
-the anodic phase still on its own source, between about 2 and 2.75 kOhm
-(2.5 kOhm at tt, 2 kOhm at slow_cold and 2.75 kOhm at fast_hot).
+the anodic phase still on its own source, between about 2 and 3 kOhm. The
+bench reference copy that now feeds IREF draws mismatch of its own, so the
+fixed seeds fall differently on the channel's devices than in the earlier
+runs. The row's worst moved from -0.85 % (tt) to -0.71 % (fast_hot,
+2.5 kOhm), and vint_1k_spread's from 2.41 V to 2.47 V (slow_cold). The sweep
+below was recorded before that change.
 
 The same 30 seeds at every 250 Ohm from 0 to 7 kOhm (``make sweep``,
 runs/mismatch_sweep.md, extracted core) give -0.85 % at 2.5 kOhm (tt),
@@ -497,6 +501,101 @@ The peak of V_INT in a code-1 pulse and the current that the channel draws
 from VDDH between pulses at tt (the same run) are 2.13 V and 33.4 uA. By design
 about 11 uA of the idle current is the idle unit's, 1 uA in PM2 and 10 uA
 in PM9's dummy path.
+
+Standby figures
+~~~~~~~~~~~~~~~
+
+The standby bench runs the transistor channel (extracted core) with the
+sequencer in d_cosim and standby_en high: the channel falls asleep when
+reset ends, wakes on a trigger, runs one full-scale pulse of widths 50, 10,
+50 and 20 us into 3.5 kOhm and 100 nF and falls asleep again. IREF comes
+from a cascoded transistor copy on VDDH (benches/reference.inc), so the
+reference branch's current is counted. The cycle's charge is taken from
+VDDH from the falling edge of sleep until V_INT has fallen below 10 mV
+after the pulse's sleep entry, and the mean current of a train at a given
+rate is that charge times the rate plus the standby current. The wake bench
+runs codes 1 and 31 with standby_en high and low from the same trigger and
+compares the first pulse after a wake with the awake one, phase by phase.
+The figures come from the same clean-clone run as the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Standby current from VDDH
+     - asleep, V_INT below 10 mV, reference copy included
+     - 0.3 nA
+     - 0.4 nA
+     - 2.1 nA
+     - 1 uA max (own row)
+   * - First pulse after a wake
+     - codes 1 and 31, 3.5 kOhm, charge per phase against standby_en low
+     - +0.72 %
+     - +0.74 %
+     - +0.62 %
+     - ±1 % (own row)
+   * - Electrode charge
+     - sleep entry and wake, magnitudes added
+     - 0.063 pC
+     - 0.068 pC
+     - 0.052 pC
+     - 10 pC max (own row)
+   * - Charge of one cycle from VDDH
+     - wake, pulse at code 31, short and sleep entry
+     - 49.14 nC
+     - 48.95 nC
+     - 49.26 nC
+     - -
+   * - Mean current, 50 Hz train
+     - code 31, 3.5 kOhm, widths 50, 10, 50 and 20 us
+     - 2.46 uA
+     - 2.45 uA
+     - 2.47 uA
+     - -
+   * - Mean current, 100 Hz train
+     - as above
+     - 4.91 uA
+     - 4.90 uA
+     - 4.93 uA
+     - 5 uA max at tt (own row), printed elsewhere
+   * - Mean current, 200 Hz train
+     - as above
+     - 9.83 uA
+     - 9.79 uA
+     - 9.85 uA
+     - -
+   * - Mean current, 100 Hz train, standby_en low
+     - as above
+     - 47.5 uA
+     - 47.5 uA
+     - 47.7 uA
+     - -
+   * - Charge per phase with standby
+     - channel bench, codes 31 and 16, standby_en high
+     - -1.46 %
+     - -
+     - -
+     - ±3 % (own row)
+   * - Wake latency
+     - sleep falling to the cathodic phase
+     - 27 cycles
+     - 27 cycles
+     - 27 cycles
+     - -
+
+Of the 49.1 nC of one cycle at tt the phases draw 40.8 nC (310 uA into the
+electrode and about 100 uA of overhead for 100 us), the release and lead
+1.5 nC, the gap in the dummy path 4.0 nC, the trail, dead cycle and short
+1.3 nC, and the wake with its fill and settling short 1.5 nC. The 100 Hz
+budget is therefore met by about 2 % only, and it holds at the stated
+widths: each further microsecond of gap adds about 0.04 uA at 100 Hz. Asleep, the
+channel draws only leakage, most of it at fast_hot in the pass device and
+the VDDH-level translators.
 
 Crossings
 ~~~~~~~~~
@@ -551,7 +650,7 @@ The model bench (benches/model.py) extracts every parameter at the corner
 that it runs, from block simulations of the transistor netlists that the
 channel benches use (the core extracted, the other blocks as schematics).
 Nothing is carried from one run to another. The values below are those of
-the model bench in the clean-clone run on commit 2075ff2.
+the model bench in the clean-clone run on commit aab17b8.
 
 .. list-table::
    :header-rows: 1
@@ -563,13 +662,13 @@ the model bench in the clean-clone run on commit 2075ff2.
      - fast_hot
    * - i_lsb
      - DAC at code 31 into the core, V_INT at rest, over 31
-     - 0.9959 uA
-     - 0.9928 uA
-     - 0.9979 uA
+     - 0.9960 uA
+     - 0.9929 uA
+     - 0.9980 uA
    * - lambda_dac
      - DAC output against its voltage, over 2 V
-     - 0.38 %/V
-     - 0.44 %/V
+     - 0.37 %/V
+     - 0.46 %/V
      - 0.31 %/V
    * - v_int0
      - regulator, no current out of FB
@@ -713,7 +812,7 @@ Sequencer verification
 
 The sequencer is checked by three command benches of signoff/channel.toml,
 each run once (no analog corner bears on it). The results are those of the
-clean-clone run on commit 2075ff2.
+clean-clone run on commit aab17b8.
 
 .. list-table::
    :header-rows: 1
@@ -726,10 +825,10 @@ clean-clone run on commit 2075ff2.
        the model, the electrode (1 kOhm and 100 nF) and BALEN. A Python
        reference written from the table under Operation gives the expected
        pins of every cycle.
-     - 0 failures in 272 checks
+     - 0 failures in 606 checks
    * - seqreset
      - benches/seqreset_tb.sv in Icarus: an asynchronous reset in each of
-       the nine states, and at power-up, with every output counted that is
+       the fourteen states, and at power-up, with every output counted that is
        x or z under reset and for three cycles after it. A trigger held
        high through a reset, in idle and in the cathodic phase, and through
        power-up must start no pulse, and the next rise must start a whole
@@ -740,12 +839,12 @@ clean-clone run on commit 2075ff2.
        flow/constraint.sdc), with the slow (ss, 100 C, 1.60 V) and fast (ff,
        -40 C, 1.95 V) Liberty, a 1 us clock with 0.25 ns uncertainty, a 5 %
        derate and a hold margin of 0.25 ns. Every output port bit of the
-       routed netlist (nine) is walked back through buffer and delay cells
+       routed netlist (ten) is walked back through buffer and delay cells
        to its first driver, which must be a flip-flop, because every output
        drives an analog switch.
-     - 0 routing violations, setup slack 795.47 ns, hold slack
-       0.26 ns, 0 unregistered outputs (flow_unregistered_outputs),
-       308 cells (3219 um2) after synthesis
+     - 0 routing violations, setup slack 795.11 ns, hold slack
+       0.24 ns, 0 unregistered outputs (flow_unregistered_outputs),
+       332 cells (3603 um2) after synthesis, at 25 % core utilization
 
 The sequencer bench checks the pins of each phase (order, width, code and
 busy) for width sets from 1/0/1/0 to 255/255/255/255, the separating gap
@@ -762,13 +861,22 @@ trigger. A trigger held high from power-up, and one held through a reset
 in the cathodic phase, must start nothing until they fall and rise again.
 At the level of the edges, short must rise only after a whole cycle with
 dac at zero, and dac only after a whole cycle with short low. With the dead
-cycle dropped (tests/faults/dead_cycle_dropped.patch), 53 checks fail in
+cycle dropped (tests/faults/dead_cycle_dropped.patch), 95 checks fail in
 the fault run of the same clean-clone run.
+
+With standby_en high the bench also runs pulses from standby at several
+codes and widths, triggers in every wake state (ignored), resets in every
+wake state and in the release and lead after it, standby_en raised while
+idle and lowered while asleep, and a refused trigger while asleep. On every
+sample sleep must be low whenever dac is non-zero or short is low, and
+V_INT (the model's) must have fallen below 0.1 V eight cycles into a sleep.
+With sleep raised as soon as the short begins
+(tests/faults/sleep_before_short.patch), 18 checks fail.
 
 Curves
 ------
 
-The curves come from the same clean-clone run on commit 2075ff2 (extracted
+The curves come from the same clean-clone run on commit aab17b8 (extracted
 core, corners tt, slow_cold and fast_hot) and are made by ``python3 tools/plots.py
 build/signoff/channel/spec doc/plots``. The layout plot is made from the
 GDS by ``make plots``.
@@ -776,7 +884,9 @@ GDS by ``make plots``.
 .. image:: plots/channel.png
 
 Two sequenced pulses, code 31 and code 16, into 3.5 kOhm and 100 nF
-(channel bench).
+(channel bench). The curve marked tt_standby_1 is the same bench at tt with
+standby_en high, where V_INT falls to 0 V between the pulses and each
+pulse starts 22 cycles later.
 
 .. image:: plots/load.png
 
@@ -804,6 +914,13 @@ model's parameters extracted at each corner).
 Residual electrode voltage at the end of each short over 1000 pulses
 carrying -0.776 % of imbalance, model at tt (``make train``,
 runs/pulse_train.md).
+
+.. image:: plots/standby.png
+
+Current from VDDH (log scale) and V_INT over one cycle with standby at
+code 31 into 3.5 kOhm: asleep from reset, the wake and the pulse, and
+asleep again (standby bench). The brief spikes below the axis at the wake
+edge are charge returned into VDDH and are not drawn.
 
 .. image:: plots/core_layout.png
 

@@ -80,30 +80,35 @@ with the transistor channel. The sequencer's rows are logic and run once.
 | current_error | ±5 % | -3.05 % | -2.77 % | -3.40 % | load | extracted core |
 | current_error_stretch | ±2 % (stretch) | -3.05 %, missed | -2.77 %, missed | -3.40 %, missed | load | extracted core |
 | vint_1k | ≤ 2.6 V | 2.12 V | 2.12 V | 2.13 V | load | extracted core |
-| vint_1k_spread | ≤ 2.6 V at mean + 3 sigma of 30 samples, 1 kOhm (own row) | 2.38 V | 2.41 V | 2.34 V | mismatch | extracted core |
+| vint_1k_spread | ≤ 2.6 V at mean + 3 sigma of 30 samples, 1 kOhm (own row) | 2.43 V | 2.47 V | 2.38 V | mismatch | extracted core |
 | settling | ≤ 10 us | 1.04 us | 1.10 us | 0.98 us | settle | extracted core |
-| phase_mismatch | ±1.5 %, mean ± 3 sigma of 30 samples, 0 to 7 kOhm | -0.85 % to +0.59 % | -0.71 % to +0.58 % | -0.83 % to +0.57 % | mismatch | extracted core |
+| phase_mismatch | ±1.5 %, mean ± 3 sigma of 30 samples, 0 to 7 kOhm | -0.68 % to +0.60 % | -0.55 % to +0.56 % | -0.71 % to +0.60 % | mismatch | extracted core |
 | phase_mismatch_stretch | ±0.5 % (stretch) | missed | missed | missed | mismatch | extracted core |
 | dnl | ≤ 0.5 LSB | 0.026 LSB | 0.023 LSB | 0.031 LSB | linearity | extracted core |
 | inl | ≤ 1 LSB | 0.19 LSB | 0.18 LSB | 0.19 LSB | linearity | extracted core |
 | phase_margin | ≥ 50 deg | 72.2 deg | 75.0 deg | 69.0 deg | stability | extracted core |
-| startup_time | ≤ 50 us | 14.1 us | 14.3 us | 13.8 us | startup | extracted core |
-| startup_charge | ≤ 10 pC | 0.59 pC | 0.98 pC | 0.17 pC | startup | extracted core |
-| supply_current | ≤ 250 uA, tt | 91.9 uA | | | supply | extracted core |
-| pulse_typical | ±3 %, tt | -1.45 % | | | channel | extracted core |
-| pulse | ±10 % | -1.45 % | -1.61 % | -1.31 % | channel | extracted core |
+| startup_time | ≤ 50 us | 14.3 us | 14.6 us | 13.9 us | startup | extracted core |
+| startup_charge | ≤ 10 pC | 0.55 pC | 0.69 pC | 0.33 pC | startup | extracted core |
+| supply_current | ≤ 250 uA, tt, reference copy included | 101.9 uA | | | supply | extracted core |
+| pulse_typical | ±3 %, tt | -1.44 % | | | channel | extracted core |
+| pulse | ±10 % | -1.44 % | -1.60 % | -1.30 % | channel | extracted core |
 | sink_monitor_di | ±0.1 uA (own row) | +0.023 uA | +0.020 uA | +0.030 uA | sinkdc | extracted core |
 | core_current | ±3 % (signoff/core.toml) | +0.034 % | +0.016 % | +0.066 % | core | extracted core alone |
 | model_agreement | ≤ 2 % | 0.25 % | 0.42 % | 0.17 % | model | extracted core and the model |
 | model_vint | ≤ 50 mV (own row) | 4.4 mV | 8.1 mV | 6.1 mV | model | extracted core and the model |
-| model_full_scale | 303.8 to 316.2 uA (own row) | 306.2 uA | 305.2 uA | 307.0 uA | model | the model |
+| model_full_scale | 303.8 to 316.2 uA (own row) | 306.2 uA | 305.3 uA | 307.0 uA | model | the model |
 | dac_full_scale | 30.38 to 31.62 uA (own row) | 30.87 uA | 30.78 uA | 30.94 uA | model | DAC schematic into the extracted core |
-| sequencer_bench | 0 failures | 0 of 272 | | | seqbench | RTL in d_cosim around the model |
+| sequencer_bench | 0 failures | 0 of 606 | | | seqbench | RTL in d_cosim around the model |
 | sequencer_reset | 0 unknown outputs | 0 | | | seqreset | RTL in Icarus |
 | flow_violations | 0 | 0 | | | flow | sky130hd, stock flow |
-| flow_setup | ≥ 0 ns, slow and fast Liberty, 5 % derate | 795.47 ns | | | flow | sky130hd, stock flow |
-| flow_hold | ≥ 0 ns, slow and fast Liberty, 5 % derate | 0.26 ns | | | flow | sky130hd, stock flow |
+| flow_setup | ≥ 0 ns, slow and fast Liberty, 5 % derate | 795.11 ns | | | flow | sky130hd, stock flow |
+| flow_hold | ≥ 0 ns, slow and fast Liberty, 5 % derate | 0.24 ns | | | flow | sky130hd, stock flow |
 | flow_unregistered_outputs | 0 (own row) | 0 | | | flow | routed netlist |
+| standby_current | ≤ 1 uA asleep, reference copy included (own row) | 0.3 nA | 0.4 nA | 2.1 nA | standby | extracted core |
+| wake_pulse | ±1 %, first pulse after a wake against awake, codes 1 and 31 (own row) | +0.72 % | +0.74 % | +0.62 % | wake | extracted core |
+| wake_charge | ≤ 10 pC through the electrode, sleep entry and wake (own row) | 0.063 pC | 0.068 pC | 0.052 pC | standby | extracted core |
+| standby_average | ≤ 5 uA, 100 Hz train of full-scale pulses, tt (own row; printed at the other corners) | 4.91 uA | 4.90 uA | 4.93 uA | standby | extracted core |
+| pulse_standby | ±3 %, channel bench with standby_en high, tt (own row) | -1.46 % | | | channel | extracted core |
 
 The phase mismatch row runs its 30 seeds at 0, 2, 2.5, 2.75, 3, 3.5 and
 7 kOhm at every corner (630 runs), and vint_1k_spread the same seeds at
@@ -121,10 +126,25 @@ the layout script) by LVS and by core_current, which reads -9.95 % to
 +10.01 % with it; tests/faults/dac_msb_unit_missing.patch (one of the
 sixteen units of the DAC's MSB bank left out) by model_full_scale, the
 model's own full-scale current, which reads 295.8 to 297.5 uA with it over
-the three corners; and tests/faults/dead_cycle_dropped.patch (the
+the three corners; tests/faults/dead_cycle_dropped.patch (the
 sequencer's dead cycle left out, so that short rises with the last dac
-cycle) by sequencer_bench, with 53 failed checks, among them the rule that
-short rises only after a whole cycle with dac at zero.
+cycle) by sequencer_bench, with 95 failed checks, among them the rule that
+short rises only after a whole cycle with dac at zero;
+tests/faults/reference_diverted.patch (the DAC's sleep line tied to VDDH,
+so that the reference branch stays closed and the NBIAS pull-down sinks the
+reference's 10 uA in sleep) by standby_current, which reads 10.0 uA at every
+corner with it; and tests/faults/sleep_before_short.patch (sleep raised as
+soon as the short begins) by sequencer_bench, with 18 failed checks.
+
+The standby figures come from the standby and wake benches
+(benches/standby.py) on the transistor channel with the sequencer in
+d_cosim, and IREF fed from a cascoded transistor copy on VDDH
+(benches/reference.inc), so that the reference branch is counted. One
+whole cycle at code 31 (wake, pulse at widths 50, 10, 50 and 20 us, short,
+sleep entry) draws 49.1 nC at tt, so a train draws 2.46, 4.91 and 9.83 uA
+at 50, 100 and 200 Hz, against 47.5 uA at 100 Hz with standby_en low. A
+pulse from standby reaches its cathodic phase 22 cycles later than one from
+an awake channel.
 
 The core extracted with resistance, outside CI (`make rc`, runs/rc.md):
 core_current reads -0.026, -0.043 and +0.002 % (rc/core.toml holds it to
@@ -156,14 +176,19 @@ The Makefile makes a virtual environment under build/venv from
 requirements.txt (pytest, numpy, matplotlib and gdstk, with every version
 pinned) and runs every Python step in it, signoff's post commands included.
 `.ci/run` checks that the tools are there and calls `make check`. Its last full run, on a
-clean clone (commit b0b0e7b) in a fresh virtual environment holding no
-packages, with an empty HOME, took 1025 s of wall time on 8 cores and ended
-SIGNOFF PASS for the channel and for the core, with exit 0. On the same
-clone `make`, run first, built its virtual environment and ended the
-channel bench with exit 0 in 49 s. The runs before it, on commits 2075ff2
-(1107 s, with a 1000-pulse train beside it, the source of the datasheet's
-figures and plots) and eb73568 (1232 s), gave the same figures.
-signoff/pending holds no open item.
+clean clone (commit aab17b8) in a fresh virtual environment holding no
+packages, with an empty HOME, took 3410 s of wall time on 8 cores and ended
+SIGNOFF PASS for the channel and for the core, with exit 0. This is over
+the 30 minutes that CI aims at, and the run before the standby mode, on
+commit b0b0e7b, took 1025 s. In the channel's run the spec check took
+2313 s and the fault check 985 s. Within the spec check the mismatch runs
+(720) held every core for about 16 minutes before the other benches
+started, and the model bench, whose two source sweeps of 1050 DC points
+each take most of its time, then ran for 17 to 19 minutes a corner
+alongside the linearity and standby benches. Run alone at tt the model
+bench takes 510 s on this commit against 377 s on b0b0e7b, most of the
+difference in those sweeps. The run time was not reduced further in this
+change. signoff/pending holds no open item.
 
 ## Tools
 
