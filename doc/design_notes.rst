@@ -433,6 +433,20 @@ Sequencer routing with the standby states
    add a pin and several cells to a die whose edges its 57 pins already
    crowd. The flow now runs at 25 % (flow/config.mk).
 
+CI time with standby
+   The clean-clone run on aab17b8 took 3410 s, against 1025 s before the
+   standby mode and the 30 minutes that CI aims at. The first attempt had
+   also lost nine minutes to the stalled flow bench above and ran the
+   reference fault's four standby runs at every corner, which the split
+   into a cycle bench and a wake bench cut to one. What remains is mostly
+   the mismatch runs, which hold every core for about 16 minutes before the
+   other benches start, and the model bench, 510 s a corner alone against
+   377 s before, most of it in its two DC sweeps of the source over 1050
+   points each, where the bench reference's long devices now sit in every
+   deck. Running those sweeps side by side, with a coarser step, or with an
+   ideal reference in the block simulations are the next levers; none was
+   tried here.
+
 Pulse train with standby
    The wake lengthens each pulse, so a train triggered every 150 us with
    standby_en high has every second trigger ignored, and the train tool
