@@ -442,8 +442,10 @@ CI time with standby
    the mismatch runs, which hold every core for about 16 minutes before the
    other benches start, and the model bench, 510 s a corner alone against
    377 s before, most of it in its two DC sweeps of the source over 1050
-   points each, where the bench reference's long devices now sit in every
-   deck. Running those sweeps side by side, with a coarser step, or with an
+   points each. Why the sweeps slowed was not traced: the bench
+   reference's long devices and the new switches are in every deck, and an
+   ideal reference moved a mismatch run's time by 7 % only. Running those
+   sweeps side by side, with a coarser step, or with an
    ideal reference in the block simulations are the next levers; none was
    tried here.
 
