@@ -3,17 +3,15 @@
 import numpy as np
 
 from . import MeasureError
-from .phases import integral, mean_over, values_between
+from .channel import TAIL, THRESHOLD
+from .phases import integral, mean_over, values_between, windows
 
-THRESHOLD = 0.8
 # V_INT counts as fallen below this
 VINT_FALLEN = 0.01
 STANDBY_WINDOW = 20e-6
 # the standby window ends this long before the wake, and the wake's electrode
 # charge is counted until this long before the cathodic phase
 GUARD = 1e-6
-# charge still flowing after a phase's control falls
-TAIL = 2e-6
 RATES_HZ = (50, 100, 200)
 
 
@@ -58,13 +56,7 @@ def standby_current(time, supply, vint, end, window=STANDBY_WINDOW):
 
 def phase_charges(time, current, cath, anod):
     """Charge of each (cathodic, anodic) phase pair, each in its own direction."""
-    edges = {}
-    for name, control in (("cath", cath), ("anod", anod)):
-        rises = crossings(time, control, THRESHOLD, rising=True)
-        falls = crossings(time, control, THRESHOLD, rising=False)
-        if len(rises) != len(falls) or any(f <= r for r, f in zip(rises, falls)):
-            raise MeasureError(f"{name} does not rise and fall in turn within the data")
-        edges[name] = list(zip(rises, falls))
+    edges = {"cath": windows(time, cath, THRESHOLD), "anod": windows(time, anod, THRESHOLD)}
     if len(edges["cath"]) != len(edges["anod"]) or not edges["cath"]:
         raise MeasureError(f"found {len(edges['cath'])} cathodic and {len(edges['anod'])} "
                            "anodic phases, expected equal numbers and at least one")
