@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step low-codes rc train clean
+.PHONY: all venv channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step bench-step low-codes rc train clean
 
 all: channel
 
@@ -105,6 +105,24 @@ mismatch-step: layout
 
 build/step/%.log:
 	$(call logged,$(SIGNOFF) sim signoff/channel.toml mismatch --corner tt --at rl=$(STEP_LOADS) --at tstep=$* -j $(JOBS) --out build/step/$*)
+
+# the time step of the long benches, each at tt alone on the machine, with its
+# run time; the mismatch bench at the loads of the step record above
+BENCH_STEP_LOGS := $(foreach bench,load linearity model,$(foreach step,20n 100n,build/bench_step/$(bench).$(step).log)) \
+	$(foreach step,100n 250n 500n,build/bench_step/mismatch.$(step).log)
+
+TIMED := /usr/bin/time -f 'wall %e s, cpu %U s'
+
+bench-step: rtl layout model
+	rm -rf build/bench_step
+	$(MAKE) $(BENCH_STEP_LOGS)
+	$(PYTHON) tools/record_runs.py --title "Bench time steps" --target bench-step $(BENCH_STEP_LOGS) > runs/bench_step.md
+
+build/bench_step/mismatch.%.log:
+	$(call logged,$(TIMED) $(SIGNOFF) sim signoff/channel.toml mismatch --corner tt --at rl=$(STEP_LOADS) --at tstep=$* -j $(JOBS) --out build/bench_step/mismatch.$*)
+
+build/bench_step/%.log:
+	$(call logged,$(TIMED) $(SIGNOFF) sim signoff/channel.toml $(basename $*) --corner tt --at tstep=$(subst .,,$(suffix $*)) --out build/bench_step/$*)
 
 LOW_CODES := 1,2,3,31
 LOW_CODE_LOGS := $(foreach corner,tt slow_cold fast_hot,build/low_codes/$(corner).log)

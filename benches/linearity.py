@@ -34,6 +34,8 @@ GROUPS = ((1, 8), (9, 16), (17, 24), (25, 31))
 JOBS = 4
 
 RL = 3500
+# 100 ns steps give the same figures as 20 ns (runs/bench_step.md); --at tstep=... overrides
+TSTEP = os.environ.get("SIGNOFF_TSTEP", "100n")
 PERIOD = 111  # us, one code's slot
 TAIL = 1  # us after the last slot, as in the one long run
 
@@ -96,7 +98,7 @@ ce mid2 ch 100n
 .control
 set num_threads=1
 save cath anod d0 d1 d2 d3 d4 vprobe#branch
-tran 20n {stop}u
+tran {TSTEP} {stop}u
 let ie = i(vprobe)
 set wr_singlescale
 set wr_vecnames

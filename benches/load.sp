@@ -5,6 +5,10 @@ cuastim channel load regulation, full scale over 0 to 7 kOhm
 
 .param vdd=5 vdd18=1.8 rl=3500
 
+* 100 ns steps give the same figures as 20 ns (runs/bench_step.md)
+.param tstep=100n
+.csparam tstep={tstep}
+
 * sequencer timing
 .param tshort=5u tcode={tshort+1u} tcath={tcode+4u} wphase=50u wgap=10u
 .param tanod={tcath+wphase+wgap} tend={tanod+wphase} edge=5n
@@ -50,7 +54,7 @@ set wr_vecnames
 foreach load 0 1000 2000 3500 5000 7000
   alterparam rl = $load
   reset
-  tran 20n 126u
+  tran $&tstep 126u
   let ie = i(vprobe)
   set file = load_{$load}.txt
   wrdata $file ie vint cath anod

@@ -5,8 +5,9 @@ cuastim channel phase mismatch, full scale into rl
 
 .param vdd=5 vdd18=1.8 rl=3500
 
-* 100 ns steps give the same figure as 20 ns (runs/mismatch_step.md)
-.param tstep=100n
+* 100 ns steps give the same figure as 20 ns (runs/mismatch_step.md), and 500 ns
+* the same as 100 ns within 0.002 % on the 3-sigma figure in 37 % less time (runs/bench_step.md)
+.param tstep=500n
 .csparam tstep={tstep}
 
 * sequencer timing

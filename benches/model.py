@@ -31,13 +31,24 @@ REGULATOR_LOAD = 31e-6 * 12
 
 # the source's V_SD in the channel at light load, and the parked voltages
 V_SD0 = 1.0
-# the source's edge is swept in steps fine enough for its last half percent
+# the source's edge is swept in steps fine enough for its last half percent.
+# The sweep is a slow ramp in a transient, not a DC sweep: signoff's start-up file
+# sets HSPICE compatibility, under which ngspice solves a whole operating point at
+# every DC point, and with IDLE low the DAC's node SI floats between two off
+# devices, so each of the 1050 points fell back to gmin stepping (0.2 to 0.5 s a
+# point, against a few milliseconds a point on the ramp). The ramp runs up and back down at
+# V_SD_RATE, and the two currents at each V_SD are averaged, which cancels the
+# drain capacitance's C dV/dt.
 V_SD_STEP = 0.002
+V_SD_RATE = 1e3  # V/s, 1 V a millisecond
+V_SD_SETTLE = 20e-6  # s at V_SD = V_INT before the ramp
 # dI forced into IFEED while the error mirror's gain is measured
 MIRROR_SPAN = (0.1e-6, 1e-6)
 V_IFEED = 0.8
 V_FB = 1.2
 V_TAIL = 0.5
+# the transistor runs' step: 100 ns gives the same figures as 20 ns (runs/bench_step.md)
+TSTEP = os.environ.get("SIGNOFF_TSTEP", "100n")
 
 TIMING = """\
 .param tshort=5u tcode={tshort+1u} tcath={tcode+4u} wphase=50u wgap=10u
@@ -116,22 +127,25 @@ wrdata regulator.txt v(vint) v(fb)
 def source_deck(header, netlist, phase, v_int):
     target = "ref" if phase == "cath" else "ch"
     other = "ch" if phase == "cath" else "ref"
+    step = V_SD_STEP / V_SD_RATE
+    ramp = v_int / V_SD_RATE
+    top = V_SD_SETTLE + ramp
     return f"""\
-{phase} source against V_SD at V_INT = {v_int:.4g} V
+{phase} source against V_SD at V_INT = {v_int:.4g} V, swept up and back down
 .include {header}
 .include {netlist}
 .param vifeed=0
 {SUPPLIES}
 VDAC idac idac_out 0
 {bridge_controls(v_int, phase)}
-VOUT {target} 0 0
+VOUT {target} 0 pwl(0 0 {V_SD_SETTLE:.6g} 0 {top:.6g} {v_int:.6g} {top + ramp:.6g} 0)
 VOTHER {other} 0 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc VOUT 0 {v_int:.6g} {V_SD_STEP}
+tran {step:.6g} {top + ramp:.6g} 0 {step:.6g}
 let v_sd = {v_int:.6g} - v({target})
 let i_source = i(vout)
 let i_dac = i(vdac)
@@ -289,7 +303,7 @@ RREF vref_src vref 1k
 .control
 set num_threads=1
 save vint cath anod vprobe#branch
-{load_sweep("transistors", "tran 20n 126u")}
+{load_sweep("transistors", f"tran {TSTEP} 126u")}
 .endc
 .end
 """
@@ -336,8 +350,10 @@ def extract(directory, header, netlist, vdd):
     sources = {}
     for phase in ("cath", "anod"):
         run(f"source_{phase}", source_deck(header, netlist, phase, v_int), [f"source_{phase}.txt"])
-        sources[phase] = read(directory / f"source_{phase}.txt",
-                              ["v_sd", "i_source", "i_dac", "i_ref", "v_idac"])
+        data = read(directory / f"source_{phase}.txt",
+                    ["time", "v_sd", "i_source", "i_dac", "i_ref", "v_idac"])
+        sources[phase] = fit.up_down(data.pop("time"), data, V_SD_SETTLE, v_int / V_SD_RATE,
+                                     V_SD_STEP / V_SD_RATE)
     cathodic = sources["cath"]
     i_dac = float(cathodic["i_dac"][0])
     k_ref = float(cathodic["i_ref"][0]) / i_dac

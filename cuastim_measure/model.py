@@ -60,6 +60,30 @@ def regulator(i_fb, v_int, vref, v_supply, fit_to=1e-6):
             "v_drop": v_supply - ceiling}
 
 
+def up_down(time, columns, start, duration, step):
+    """Each column's mean of a rising and a falling ramp at the same level.
+
+    The ramp rises from start for duration and falls back over the same time.
+    Both are read on the grid start + k step of the rise and its mirror on the
+    fall, by interpolation in time, since ngspice writes the points that it
+    took; a current C dV/dt, equal and opposite on the two ramps, cancels.
+    """
+    time = np.asarray(time, dtype=float)
+    arrays = _arrays(time, *columns.values())[1:]
+    if not step > 0 or not duration >= step:
+        raise MeasureError(f"ramp: step {step:.4g} s and duration {duration:.4g} s do not make a grid")
+    if time.size < 2 or not np.all(np.diff(time) > 0):
+        raise MeasureError("ramp: time is not rising")
+    end = start + 2 * duration
+    if time[0] > start or time[-1] < end - step / 2:
+        raise MeasureError(f"ramp: the data spans {time[0]:.4g} to {time[-1]:.4g} s, "
+                           f"not the ramp's {start:.4g} to {end:.4g} s")
+    rise = start + step * np.arange(int(np.floor(duration / step + 1e-6)) + 1)
+    fall = end - (rise - start)
+    return {name: 0.5 * (np.interp(rise, time, data) + np.interp(fall, time, data))
+            for name, data in zip(columns, arrays)}
+
+
 def triode(v_sd, knee, sharpness):
     """Edge of the cascoded source as 1 - exp(-(V_SD / knee) ** sharpness), 0 at and below 0 V.
 

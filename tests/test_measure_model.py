@@ -271,3 +271,63 @@ def test_full_scale_without_its_load_or_phase_fails():
 def test_cards_carry_the_new_parameters():
     text = fit.cards({"k_e": 1.5076, "m_knee": 0.98, "v_knee": 0.065, "r_balen": 413.0}, 0.9)
     assert text.splitlines()[0] == ".model channel cuastim_channel k_e=1.5076 m_knee=0.98 v_knee=0.065"
+
+
+def _ramp(start=20e-6, duration=2e-3, step=2e-6, capacitance=1e-9, uneven=False):
+    """A level rising at 1 V/ms and falling back, with a current 3 uA/V times it plus C dV/dt."""
+    time = np.arange(0.0, start + 2 * duration + step / 2, step / 3 if uneven else step)
+    if uneven:
+        time = np.sort(np.concatenate([time, time[1:-1:7] + step / 11]))
+    rate = 1.0 / 1e-3
+    level = np.clip(np.minimum(time - start, start + 2 * duration - time), 0, None) * rate
+    slope = np.where(time < start, 0.0, np.where(time < start + duration, rate, -rate))
+    return time, {"v": level, "i": 3e-6 * level + capacitance * slope}
+
+
+def test_up_down_cancels_the_capacitive_current():
+    time, columns = _ramp()
+    out = fit.up_down(time, columns, 20e-6, 2e-3, 2e-6)
+    assert len(out["v"]) == 1001
+    assert out["v"][0] == pytest.approx(0.0, abs=1e-9)
+    assert out["v"][-1] == pytest.approx(2.0, rel=1e-9)
+    # 1 nF at 1 V/ms is 1 uA on each ramp, of opposite sign; the two ends sit on
+    # the corners of the ramp, where the test signal's dV/dt steps
+    assert np.allclose(out["i"][1:-1], 3e-6 * out["v"][1:-1], atol=1e-12)
+
+
+def test_up_down_reads_uneven_time_points_on_the_grid():
+    time, columns = _ramp(uneven=True)
+    out = fit.up_down(time, columns, 20e-6, 2e-3, 2e-6)
+    assert np.allclose(out["v"], 2e-3 * np.arange(1001), atol=1e-9)
+    assert np.allclose(out["i"][2:-2], 3e-6 * out["v"][2:-2], atol=1e-12)
+
+
+def test_up_down_rise_alone_would_carry_the_capacitive_current():
+    # the falling half is what cancels it: read only on the rise, 1 uA would remain
+    time, columns = _ramp()
+    rise_only = np.interp(20e-6 + 1e-3, time, columns["i"]) - 3e-6 * 1.0
+    assert rise_only == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_up_down_cut_short_fails():
+    time, columns = _ramp()
+    keep = time < 20e-6 + 1.5 * 2e-3
+    with pytest.raises(MeasureError, match="spans"):
+        fit.up_down(time[keep], {name: data[keep] for name, data in columns.items()},
+                    20e-6, 2e-3, 2e-6)
+
+
+def test_up_down_time_not_rising_fails():
+    time, columns = _ramp()
+    time = time.copy()
+    time[10], time[11] = time[11], time[10]
+    with pytest.raises(MeasureError, match="not rising"):
+        fit.up_down(time, columns, 20e-6, 2e-3, 2e-6)
+
+
+def test_up_down_nan_fails():
+    time, columns = _ramp()
+    columns["i"] = columns["i"].copy()
+    columns["i"][5] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        fit.up_down(time, columns, 20e-6, 2e-3, 2e-6)
