@@ -109,6 +109,7 @@ build/step/%.log:
 # the time step of the long benches, each at tt alone on the machine, with its
 # run time; the mismatch bench at the loads of the step record above
 BENCH_STEP_LOGS := $(foreach bench,load linearity model,$(foreach step,20n 100n,build/bench_step/$(bench).$(step).log)) \
+	$(foreach bench,channel standby wake,$(foreach step,50n 100n,build/bench_step/$(bench).$(step).log)) \
 	$(foreach step,100n 250n 500n,build/bench_step/mismatch.$(step).log)
 
 TIMED := /usr/bin/time -f 'wall %e s, cpu %U s'

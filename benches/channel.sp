@@ -6,6 +6,10 @@ cuastim channel with its sequencer, two biphasic pulses at 3.5 kOhm
 
 .param vdd=5 vdd18=1.8 rl=3500 standby=0
 
+* the transient's largest step (runs/bench_step.md)
+.param tstep=50n
+.csparam tstep={tstep}
+
 * with standby the wake lengthens each pulse by 23 cycles, and the second
 * trigger waits another 40 us so that V_INT has fallen before it
 .param later={standby * 63u}
@@ -57,7 +61,7 @@ ce mid2 ch 100n
 
 .control
 save i(vprobe) v(cath) v(anod) v(short) v(d0) v(d4) v(vint)
-tran 50n $&stop 0 50n
+tran $&tstep $&stop 0 $&tstep
 let ie = i(vprobe)
 set wr_singlescale
 set wr_vecnames

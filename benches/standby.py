@@ -33,6 +33,8 @@ TRIGGER_US = 80
 CYCLE_STOP_US = TRIGGER_US + 250
 PULSE_STOP_US = TRIGGER_US + 150
 JOBS = 4
+# the transient's largest step; --at tstep=... overrides (runs/bench_step.md)
+TSTEP = os.environ.get("SIGNOFF_TSTEP", "50n")
 # the sequencer's output buffers, from the kit's cell library
 KIT_CELL = "sky130_fd_sc_hd__buf_2"
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -90,7 +92,7 @@ ce mid2 ch 100n
 .control
 set num_threads=1
 save vprobe#branch vdd#branch vint cath anod sleep short
-tran 50n {stop_us}u 0 50n
+tran {TSTEP} {stop_us}u 0 {TSTEP}
 let ie = i(vprobe)
 let isupply = -i(vdd)
 set wr_singlescale

@@ -442,12 +442,43 @@ CI time with standby
    the mismatch runs, which hold every core for about 16 minutes before the
    other benches start, and the model bench, 510 s a corner alone against
    377 s before, most of it in its two DC sweeps of the source over 1050
-   points each. Why the sweeps slowed was not traced: the bench
-   reference's long devices and the new switches are in every deck, and an
-   ideal reference moved a mismatch run's time by 7 % only. Running those
-   sweeps side by side, with a coarser step, or with an
-   ideal reference in the block simulations are the next levers; none was
-   tried here.
+   points each. Why the sweeps slowed was not traced at the time.
+
+Model bench sweeps under HSPICE compatibility
+   Cause, traced after aab17b8: signoff's start-up file sets
+   ``ngbehavior=hsa``, under which ngspice solves a whole operating point at
+   every point of a DC sweep instead of starting Newton from the point
+   before. A direct solution from scratch then failed on the DAC: with IDLE
+   low its idle-unit node SI lies between two off devices, and with both new
+   sleep devices present every point fell back to gmin stepping, 1051 times
+   in each source sweep (2102 "gmin stepping" lines a log, 0.2 s a point
+   alone and 0.5 s in CI). It happened in some runs and not in others of the
+   same deck (tt and slow_cold, not fast_hot, in the CI run), since the
+   fall-back is decided by the first iterations. Run by hand without
+   signoff's start-up file, the same deck took 6 s.
+   Fix: the source's edge is swept as a slow ramp in a transient, 1 V a
+   millisecond up and back down, with the two currents at each V_SD
+   averaged so that C dV/dt cancels (cuastim_measure.model.up_down, with
+   tests). The fitted parameters moved by at most 1e-6 in the ratios and
+   0.04 mV in the knee at tt, and the model rows by 0.003 % or less
+   (signoff sim runs in /tmp, not recorded). The model bench fell from 685 s
+   to 165 s a corner alone, and to 84 s with its transistor runs at 100 ns.
+   An option rshunt=1e12 on the DC decks was tried first; it removed the
+   gmin stepping from the cathodic sweep only.
+
+Time steps of the long benches
+   ``make bench-step`` (runs/bench_step.md) runs the load, linearity and
+   model benches at 20 and 100 ns, the channel, standby and wake benches at
+   50 and 100 ns, and the mismatch bench at 100, 250 and 500 ns, each at tt
+   with its run time. At 100 ns the load figures move by 0.001 %, DNL and
+   INL by 0.001 LSB and model_agreement by 0.003 %, in a third to a little over half of
+   the time; these benches now run at 100 ns. The mismatch bench at 500 ns
+   moves the 3-sigma figure by 0.0015 % in 37 % less time and runs at
+   500 ns. The channel, standby and wake benches gain 5 to 10 % only, since
+   the sequencer's edges set their steps, and stay at 50 ns. The record's
+   mismatch blocks show vint_1k_spread as missed: --at rl= overrides the
+   row's own 1 kOhm, so it is read there at 7 kOhm, where V_INT is meant to
+   rise.
 
 Pulse train with standby
    The wake lengthens each pulse, so a train triggered every 150 us with

@@ -35,7 +35,7 @@ def test_deck_holds_lead_in_then_group(group):
     codes = linearity.slot_codes(*group)
     assert codes == ([group[0] - 1] if group[0] > 1 else []) + list(range(group[0], group[1] + 1))
     assert f"* code bits, slot by slot: {' '.join(map(str, codes))}" in text
-    assert f"tran 20n {len(codes) * 111 + 1}u" in text
+    assert f"tran {linearity.TSTEP} {len(codes) * 111 + 1}u" in text
     assert f"wrdata linearity_{group[0]:02d}_{group[1]:02d}.txt ie cath anod d0 d1 d2 d3 d4" in text
     assert ".include header.spice" in text and ".include cells.spice" in text
     assert "set num_threads=1" in text
@@ -51,7 +51,7 @@ def test_deck_holds_lead_in_then_group(group):
 def test_single_group_deck_is_the_one_long_run():
     # one group of every code: the slots of the one long run, ending at 3442 us
     text = linearity.deck(1, 31, "header.spice", "cells.spice")
-    assert "tran 20n 3442u" in text
+    assert f"tran {linearity.TSTEP} 3442u" in text
     assert "lead-in" not in text.splitlines()[0]
     assert "pulse({vdd18} 0 2u {edge} {edge} {108u-edge} {period})" in text
     assert "pulse(0 {vdd18} 7u {edge} {edge} {wphase-edge} {period})" in text

@@ -74,6 +74,78 @@ Not a sign-off. Schematic of cuastim_dac, cuastim_regulator, cuastim_level_shift
 wall 84.06 s, cpu 83.85 s
 ```
 
+## channel.50n
+
+```
+$ /usr/bin/time -f 'wall %e s, cpu %U s' signoff sim signoff/channel.toml channel --corner tt --at tstep=50n --out build/bench_step/channel.50n
+channel tt tstep=50n: qerr_pct=-1.4431..-0.51384
+channel tt standby=1 tstep=50n: qerr_pct=-1.4597..-0.51228
+row pulse_typical, met on the schematic: -1.44307 % (at least -3, at most 3) at tt tstep=50n; 4 values from -1.4431 to -0.51384
+row pulse, met on the schematic: -1.44307 % (at least -10, at most 10) at tt tstep=50n; 4 values from -1.4431 to -0.51384
+row pulse_standby, met on the schematic: -1.45967 % (at least -3, at most 3) at tt standby=1 tstep=50n; 4 values from -1.4597 to -0.51228
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, cuastim_dac, cuastim_level_shifter, cuastim_regulator; runs in build/bench_step/channel.50n/spec
+wall 89.63 s, cpu 154.54 s
+```
+
+## channel.100n
+
+```
+$ /usr/bin/time -f 'wall %e s, cpu %U s' signoff sim signoff/channel.toml channel --corner tt --at tstep=100n --out build/bench_step/channel.100n
+channel tt tstep=100n: qerr_pct=-1.4431..-0.51384
+channel tt standby=1 tstep=100n: qerr_pct=-1.4695..-0.51228
+row pulse_typical, met on the schematic: -1.44307 % (at least -3, at most 3) at tt tstep=100n; 4 values from -1.4431 to -0.51384
+row pulse, met on the schematic: -1.44307 % (at least -10, at most 10) at tt tstep=100n; 4 values from -1.4431 to -0.51384
+row pulse_standby, met on the schematic: -1.46953 % (at least -3, at most 3) at tt standby=1 tstep=100n; 4 values from -1.4695 to -0.51228
+Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2, cuastim_dac, cuastim_level_shifter, cuastim_regulator; runs in build/bench_step/channel.100n/spec
+wall 83.05 s, cpu 143.26 s
+```
+
+## standby.50n
+
+```
+$ /usr/bin/time -f 'wall %e s, cpu %U s' signoff sim signoff/channel.toml standby --corner tt --at tstep=50n --out build/bench_step/standby.50n
+standby tt tstep=50n: standby_ua=0.0002..0.0003, electrode_pc=0.063, wake_us=26.998, cycle_nc=49.141, average_50hz_ua=2.4573, average_100hz_ua=4.9144, average_200hz_ua=9.8285
+row standby_current, met on the schematic: 0.0003 uA (at most 1) at tt tstep=50n; 2 values from 0.0002 to 0.0003
+row wake_charge, met on the schematic: 0.063 pC (at most 10) at tt tstep=50n
+row standby_average, met on the schematic: 4.9144 uA (at most 5) at tt tstep=50n
+row standby_average_corners, met on the schematic: 4.9144 uA (at most 5) at tt tstep=50n
+Not a sign-off. Schematic of cuastim_dac, cuastim_regulator, cuastim_level_shifter; runs in build/bench_step/standby.50n/spec
+wall 70.67 s, cpu 70.11 s
+```
+
+## standby.100n
+
+```
+$ /usr/bin/time -f 'wall %e s, cpu %U s' signoff sim signoff/channel.toml standby --corner tt --at tstep=100n --out build/bench_step/standby.100n
+standby tt tstep=100n: standby_ua=0.0002..0.0003, electrode_pc=0.063, wake_us=26.993, cycle_nc=49.141, average_50hz_ua=2.4573, average_100hz_ua=4.9144, average_200hz_ua=9.8285
+row standby_current, met on the schematic: 0.0003 uA (at most 1) at tt tstep=100n; 2 values from 0.0002 to 0.0003
+row wake_charge, met on the schematic: 0.063 pC (at most 10) at tt tstep=100n
+row standby_average, met on the schematic: 4.9144 uA (at most 5) at tt tstep=100n
+row standby_average_corners, met on the schematic: 4.9144 uA (at most 5) at tt tstep=100n
+Not a sign-off. Schematic of cuastim_dac, cuastim_regulator, cuastim_level_shifter; runs in build/bench_step/standby.100n/spec
+wall 61.77 s, cpu 61.21 s
+```
+
+## wake.50n
+
+```
+$ /usr/bin/time -f 'wall %e s, cpu %U s' signoff sim signoff/channel.toml wake --corner tt --at tstep=50n --out build/bench_step/wake.50n
+wake tt tstep=50n: qerr_pct=0..0.7156, awake_100hz_ua=47.537
+row wake_pulse, met on the schematic: 0.7156 % (at least -1, at most 1) at tt tstep=50n; 4 values from 0 to 0.7156
+Not a sign-off. Schematic of cuastim_dac, cuastim_regulator, cuastim_level_shifter; runs in build/bench_step/wake.50n/spec
+wall 65.55 s, cpu 220.08 s
+```
+
+## wake.100n
+
+```
+$ /usr/bin/time -f 'wall %e s, cpu %U s' signoff sim signoff/channel.toml wake --corner tt --at tstep=100n --out build/bench_step/wake.100n
+wake tt tstep=100n: qerr_pct=0..0.7253, awake_100hz_ua=47.537
+row wake_pulse, met on the schematic: 0.7253 % (at least -1, at most 1) at tt tstep=100n; 4 values from 0 to 0.7253
+Not a sign-off. Schematic of cuastim_dac, cuastim_regulator, cuastim_level_shifter; runs in build/bench_step/wake.100n/spec
+wall 63.63 s, cpu 215.38 s
+```
+
 ## mismatch.100n
 
 ```
