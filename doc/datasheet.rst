@@ -302,7 +302,7 @@ Electrical characteristics
 
 The figures come from the whole ``signoff run`` of signoff/channel.toml and
 signoff/core.toml in the last clean-clone run of ``.ci/run``, on commit
-aab17b8 (3410 s), in which both configurations sign off. Every bench
+ea96878 (1605 s), in which both configurations sign off. Every bench
 simulates the drawn core's extracted netlist (Magic, capacitance only) with
 the schematic netlists of the DAC, the regulator and the level shifters,
 which keep their estimated wire loads. The model rows compare the
@@ -411,21 +411,21 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - ±0.1 uA (own row)
    * - DAC output at code 31
      - DAC into the core, V_INT at rest
-     - 30.87 uA
+     - 30.88 uA
      - 30.78 uA
      - 30.94 uA
      - 30.38 to 31.62 uA (own row)
    * - Model against transistors
      - code 31, 0 to 7 kOhm, each phase
      - 0.25 %
-     - 0.42 %
-     - 0.17 %
+     - 0.41 %
+     - 0.16 %
      - 2 % max
    * - Model V_INT against transistors
      - code 31, 0 to 7 kOhm, each phase
-     - 4.4 mV
-     - 8.1 mV
-     - 6.1 mV
+     - 4.3 mV
+     - 8.3 mV
+     - 6.0 mV
      - 50 mV max (own row)
    * - Model full-scale current
      - code 31, 3.5 kOhm, mean of the two phases
@@ -650,7 +650,7 @@ The model bench (benches/model.py) extracts every parameter at the corner
 that it runs, from block simulations of the transistor netlists that the
 channel benches use (the core extracted, the other blocks as schematics).
 Nothing is carried from one run to another. The values below are those of
-the model bench in the clean-clone run on commit aab17b8.
+the model bench in the clean-clone run on commit ea96878.
 
 .. list-table::
    :header-rows: 1
@@ -688,13 +688,13 @@ the model bench in the clean-clone run on commit aab17b8.
    * - v_knee
      - source current below 1 V, fitted as t(V_SD) where it keeps 90 to
        99.5 % of its saturated current, mean of PM9 and PM5
-     - 65.1 mV
-     - 55.2 mV
+     - 65.0 mV
+     - 55.1 mV
      - 78.6 mV
    * - m_knee
      - exponent of the same fit
      - 0.983
-     - 0.894
+     - 0.893
      - 1.086
    * - k_ref
      - PM7 over the DAC current
@@ -733,6 +733,10 @@ the model bench in the clean-clone run on commit aab17b8.
      - 500 Ohm
      - 384 Ohm
 
+The source is swept by a ramp of 1 V a millisecond in a transient, up and
+back down, and the two currents at each V_SD are averaged, so that the
+drain capacitance's C dV/dt cancels.
+
 The lag of V_INT (t_loop, 0.5 us), the 20 ns edge of the phase bits
 (t_edge), the 1 nS that holds CH and REF to VSS and the smoothing widths of
 the max and min functions are numerical and are not extracted. g_anod is 1
@@ -749,7 +753,7 @@ model's own full-scale current at 3.5 kOhm is computed by the model from
 the extracted parameters. A block fault reaches the model only through
 those parameters, so model_full_scale is the row that catches a DAC with a
 missing MSB unit. In the fault run of the same clean-clone run it read
-295.85 to 297.49 uA over the corners.
+295.89 to 297.52 uA over the corners.
 
 The model does not show what happens at the phase edges (the first
 microseconds of a phase, where low codes lose charge), the idle DAC unit,
@@ -812,7 +816,7 @@ Sequencer verification
 
 The sequencer is checked by three command benches of signoff/channel.toml,
 each run once (no analog corner bears on it). The results are those of the
-clean-clone run on commit aab17b8.
+clean-clone run on commit ea96878.
 
 .. list-table::
    :header-rows: 1
@@ -876,7 +880,7 @@ With sleep raised as soon as the short begins
 Curves
 ------
 
-The curves come from the same clean-clone run on commit aab17b8 (extracted
+The curves come from the same clean-clone run on commit ea96878 (extracted
 core, corners tt, slow_cold and fast_hot) and are made by ``python3 tools/plots.py
 build/signoff/channel/spec doc/plots``. The layout plot is made from the
 GDS by ``make plots``.

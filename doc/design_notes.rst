@@ -478,7 +478,11 @@ Time steps of the long benches
    the sequencer's edges set their steps, and stay at 50 ns. The record's
    mismatch blocks show vint_1k_spread as missed: --at rl= overrides the
    row's own 1 kOhm, so it is read there at 7 kOhm, where V_INT is meant to
-   rise.
+   rise. With the ramp above and these steps, the clean-clone run on
+   ea96878 took 1605 s (spec check 1174 s, fault check 291 s), and every
+   row's figure in it equals that of aab17b8 to the digits that the README
+   prints, except model_agreement, model_vint and the DAC's full scale,
+   which moved in their last digit.
 
 Pulse train with standby
    The wake lengthens each pulse, so a train triggered every 150 us with

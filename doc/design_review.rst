@@ -177,9 +177,9 @@ that was built. No limit was eased.
        steps would not fit in CI's 30 minutes.
      - high
      - Every unit is drawn as one finger (155 devices in the extracted core)
-       and the mismatch bench runs at 100 ns steps, which move the figure by
-       less than 0.03 % against 20 ns.
-     - runs/mismatch_step.md; the CI wall time in the README
+       and the mismatch bench runs at 500 ns steps, which move the figure by
+       less than 0.03 % against 20 ns and by 0.0015 % against 100 ns.
+     - runs/mismatch_step.md, runs/bench_step.md; the CI wall time in the README
    * - 15
      - The layout fault. A broken common-centroid order moves no figure,
        because the kit's mismatch has no position term, so it would never be
@@ -338,8 +338,9 @@ plan it was found in and is fixed in this one.
      - CI. The linearity bench is one ngspice run of about 10 minutes a
        corner on a loaded machine, the longest single job.
      - medium
-     - Four code groups run side by side.
-     - The clean-clone wall time in the README
+     - Four code groups run side by side, at 100 ns steps, which move DNL
+       and INL by 0.001 LSB against 20 ns in a third of the time.
+     - runs/bench_step.md; the clean-clone wall time in the README
    * - 29
      - slow_cold, full scale, 1 kOhm. With k_e = 3 an unlucky part's
        light-load dI lifts V_INT to about 2.96 V, over 2.6 V.

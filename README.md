@@ -94,10 +94,10 @@ with the transistor channel. The sequencer's rows are logic and run once.
 | pulse | ±10 % | -1.44 % | -1.60 % | -1.30 % | channel | extracted core |
 | sink_monitor_di | ±0.1 uA (own row) | +0.023 uA | +0.020 uA | +0.030 uA | sinkdc | extracted core |
 | core_current | ±3 % (signoff/core.toml) | +0.034 % | +0.016 % | +0.066 % | core | extracted core alone |
-| model_agreement | ≤ 2 % | 0.25 % | 0.42 % | 0.17 % | model | extracted core and the model |
-| model_vint | ≤ 50 mV (own row) | 4.4 mV | 8.1 mV | 6.1 mV | model | extracted core and the model |
+| model_agreement | ≤ 2 % | 0.25 % | 0.41 % | 0.16 % | model | extracted core and the model |
+| model_vint | ≤ 50 mV (own row) | 4.3 mV | 8.3 mV | 6.0 mV | model | extracted core and the model |
 | model_full_scale | 303.8 to 316.2 uA (own row) | 306.2 uA | 305.3 uA | 307.0 uA | model | the model |
-| dac_full_scale | 30.38 to 31.62 uA (own row) | 30.87 uA | 30.78 uA | 30.94 uA | model | DAC schematic into the extracted core |
+| dac_full_scale | 30.38 to 31.62 uA (own row) | 30.88 uA | 30.78 uA | 30.94 uA | model | DAC schematic into the extracted core |
 | sequencer_bench | 0 failures | 0 of 606 | | | seqbench | RTL in d_cosim around the model |
 | sequencer_reset | 0 unknown outputs | 0 | | | seqreset | RTL in Icarus |
 | flow_violations | 0 | 0 | | | flow | sky130hd, stock flow |
@@ -158,7 +158,7 @@ logs (tools/record_runs.py), failures included:
 |---|---|---|
 | `make sweep` | runs/mismatch_sweep.md | the mismatch row's 30 seeds at every 250 Ohm from 0 to 7 kOhm at each corner (2610 runs); worst -0.85 % (tt, 2.5 kOhm), and -0.81 % at 2.25 kOhm at slow_cold, between the row's loads |
 | `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every binding row met, current error -3.82 % at worst (ss, passives low), phase margin 68.7 deg at least |
-| `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns (recorded on the core before its straps and the present error mirror, not run again) |
+| `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns (recorded on the core before its straps and the present error mirror, not run again); the bench now runs at 500 ns, from `make bench-step` |
 | `make bench-step` | runs/bench_step.md | the long benches at tt at two or three time steps, each with its run time; the steps that CI runs were chosen from it (doc/design_notes.rst, Time steps of the long benches) |
 | `make rc` | runs/rc.md | the core extracted with resistance (rc/): the core bench at each corner, the channel bench at tt and the load bench at slow_cold |
 | `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 2.6 to 5.0 % short of charge |
@@ -177,19 +177,18 @@ The Makefile makes a virtual environment under build/venv from
 requirements.txt (pytest, numpy, matplotlib and gdstk, with every version
 pinned) and runs every Python step in it, signoff's post commands included.
 `.ci/run` checks that the tools are there and calls `make check`. Its last full run, on a
-clean clone (commit aab17b8) in a fresh virtual environment holding no
-packages, with an empty HOME, took 3410 s of wall time on 8 cores and ended
-SIGNOFF PASS for the channel and for the core, with exit 0. This is over
-the 30 minutes that CI aims at, and the run before the standby mode, on
-commit b0b0e7b, took 1025 s. In the channel's run the spec check took
-2313 s and the fault check 985 s. Within the spec check the mismatch runs
-(720) held every core for about 16 minutes before the other benches
-started, and the model bench, whose two source sweeps of 1050 DC points
-each take most of its time, then ran for 17 to 19 minutes a corner
-alongside the linearity and standby benches. Run alone at tt the model
-bench takes 510 s on this commit against 377 s on b0b0e7b, most of the
-difference in those sweeps. The run time was not reduced further in this
-change. signoff/pending holds no open item.
+clean clone (commit ea96878) in a fresh virtual environment holding no
+packages, with an empty HOME, took 1605 s of wall time on 8 cores, within
+the 30 minutes that CI aims at, and ended SIGNOFF PASS for the channel and
+for the core, with exit 0. In the channel's run the spec check took 1174 s
+and the fault check 291 s; the core's configuration took about 110 s. The
+run before, on aab17b8, took 3410 s: the model bench's DC sweeps of the
+source had fallen back to gmin stepping at every point, and the load,
+linearity and mismatch benches ran at finer steps than their figures need
+(doc/design_notes.rst, Model bench sweeps under HSPICE compatibility and
+Time steps of the long benches; runs/bench_step.md). The mismatch runs
+(720) still take the first 16 minutes of the spec check, on every core
+that the other benches leave. signoff/pending holds no open item.
 
 ## Tools
 
