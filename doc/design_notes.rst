@@ -481,8 +481,9 @@ Time steps of the long benches
    rise. With the ramp above and these steps, the clean-clone run on
    ea96878 took 1605 s (spec check 1174 s, fault check 291 s), and every
    row's figure in it equals that of aab17b8 to the digits that the README
-   prints, except model_agreement, model_vint and the DAC's full scale,
-   which moved in their last digit.
+   prints, except model_agreement and model_vint, which moved in their
+   last digit. The DAC's full scale at tt, 30.8767 uA in both runs, had been
+   printed as 30.87 uA and now reads 30.88 uA.
 
 Pulse train with standby
    The wake lengthens each pulse, so a train triggered every 150 us with
