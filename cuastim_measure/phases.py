@@ -17,22 +17,28 @@ def _check_trace(time, y):
     return time, y
 
 
+def crossings(time, y, level, rising):
+    """Interpolated times at which y crosses level upward (rising) or downward."""
+    time, y = _check_trace(time, y)
+    y = y.astype(float)
+    above = y > level
+    index = np.flatnonzero(above[1:] != above[:-1]) + 1
+    index = index[above[index] == rising]
+    t0, t1 = time[index - 1], time[index]
+    y0, y1 = y[index - 1], y[index]
+    return list(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
+
+
 def windows(time, control, threshold):
     """Return the (start, end) intervals where control is above threshold."""
     time, control = _check_trace(time, control)
-    control = control.astype(float)
-    above = control > threshold
+    above = control.astype(float) > threshold
     if above[0]:
         raise MeasureError(f"control is already above {threshold} V at the first sample")
     if above[-1]:
         raise MeasureError(f"control is still above {threshold} V at the end of the data")
-
-    edges = []
-    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
-        t0, t1 = time[index - 1], time[index]
-        c0, c1 = control[index - 1], control[index]
-        edges.append(t0 + (threshold - c0) * (t1 - t0) / (c1 - c0))
-    return list(zip(edges[0::2], edges[1::2]))
+    return list(zip(crossings(time, control, threshold, rising=True),
+                    crossings(time, control, threshold, rising=False)))
 
 
 def _segment(time, y, t0, t1):

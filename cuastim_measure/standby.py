@@ -4,7 +4,7 @@ import numpy as np
 
 from . import MeasureError
 from .channel import TAIL, THRESHOLD
-from .phases import integral, mean_over, values_between, windows
+from .phases import crossings, integral, mean_over, values_between, windows
 
 # V_INT counts as fallen below this
 VINT_FALLEN = 0.01
@@ -13,22 +13,6 @@ STANDBY_WINDOW = 20e-6
 # charge is counted until this long before the cathodic phase
 GUARD = 1e-6
 RATES_HZ = (50, 100, 200)
-
-
-def crossings(time, y, level, rising):
-    """Interpolated times at which y crosses level upward (rising) or downward."""
-    time = np.asarray(time, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if time.ndim != 1 or time.shape != y.shape or time.size < 2:
-        raise MeasureError("time and signal differ in shape or hold fewer than two samples")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not increasing")
-    above = y > level
-    index = np.flatnonzero(above[1:] != above[:-1]) + 1
-    index = index[above[index] == rising]
-    t0, t1 = time[index - 1], time[index]
-    y0, y1 = y[index - 1], y[index]
-    return list(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
 
 
 def first_after(times, start, what):

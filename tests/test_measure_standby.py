@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from cuastim_measure import MeasureError
-from cuastim_measure import standby
+from cuastim_measure import phases, standby
 
 STEP = 0.1e-6
 
@@ -40,8 +40,8 @@ def cycle(standby_before=0.3e-6, standby_after=0.7e-6, entry_pa=1.0e-6, wake_pa=
 def test_crossings_both_directions():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     y = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
-    assert standby.crossings(time, y, 0.5, rising=True) == pytest.approx([0.25])
-    assert standby.crossings(time, y, 0.5, rising=False) == pytest.approx([2.75])
+    assert phases.crossings(time, y, 0.5, rising=True) == pytest.approx([0.25])
+    assert phases.crossings(time, y, 0.5, rising=False) == pytest.approx([2.75])
 
 
 def test_cycle_figures():
@@ -124,6 +124,6 @@ def test_averages():
 
 def test_garbled_trace_fails():
     with pytest.raises(MeasureError):
-        standby.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5, rising=True)
+        phases.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5, rising=True)
     with pytest.raises(MeasureError):
-        standby.crossings([0.0, 1.0], [0.0, 1.0, 0.0], 0.5, rising=True)
+        phases.crossings([0.0, 1.0], [0.0, 1.0, 0.0], 0.5, rising=True)
