@@ -124,12 +124,16 @@ wrdata regulator.txt v(vint) v(fb)
 """
 
 
+def source_ramp(v_int):
+    """(start, duration, output step) in seconds of the source's ramp, each way."""
+    return V_SD_SETTLE, v_int / V_SD_RATE, V_SD_STEP / V_SD_RATE
+
+
 def source_deck(header, netlist, phase, v_int):
     target = "ref" if phase == "cath" else "ch"
     other = "ch" if phase == "cath" else "ref"
-    step = V_SD_STEP / V_SD_RATE
-    ramp = v_int / V_SD_RATE
-    top = V_SD_SETTLE + ramp
+    start, ramp, step = source_ramp(v_int)
+    top = start + ramp
     return f"""\
 {phase} source against V_SD at V_INT = {v_int:.4g} V, swept up and back down
 .include {header}
@@ -138,7 +142,7 @@ def source_deck(header, netlist, phase, v_int):
 {SUPPLIES}
 VDAC idac idac_out 0
 {bridge_controls(v_int, phase)}
-VOUT {target} 0 pwl(0 0 {V_SD_SETTLE:.6g} 0 {top:.6g} {v_int:.6g} {top + ramp:.6g} 0)
+VOUT {target} 0 pwl(0 0 {start:.6g} 0 {top:.6g} {v_int:.6g} {top + ramp:.6g} 0)
 VOTHER {other} 0 0
 
 .control
@@ -352,8 +356,7 @@ def extract(directory, header, netlist, vdd):
         run(f"source_{phase}", source_deck(header, netlist, phase, v_int), [f"source_{phase}.txt"])
         data = read(directory / f"source_{phase}.txt",
                     ["time", "v_sd", "i_source", "i_dac", "i_ref", "v_idac"])
-        sources[phase] = fit.up_down(data.pop("time"), data, V_SD_SETTLE, v_int / V_SD_RATE,
-                                     V_SD_STEP / V_SD_RATE)
+        sources[phase] = fit.up_down(data.pop("time"), data, *source_ramp(v_int))
     cathodic = sources["cath"]
     i_dac = float(cathodic["i_dac"][0])
     k_ref = float(cathodic["i_ref"][0]) / i_dac
