@@ -177,12 +177,15 @@ The Makefile makes a virtual environment under build/venv from
 requirements.txt (pytest, numpy, matplotlib and gdstk, with every version
 pinned) and runs every Python step in it, signoff's post commands included.
 `.ci/run` checks that the tools are there and calls `make check`. Its last full run, on a
-clean clone (commit ea96878) in a fresh virtual environment holding no
-packages, with an empty HOME, took 1605 s of wall time on 8 cores, within
+clean clone (commit cf34f33) in a fresh virtual environment holding no
+packages, with an empty HOME, took 1678 s of wall time on 8 cores, within
 the 30 minutes that CI aims at, and ended SIGNOFF PASS for the channel and
-for the core, with exit 0. In the channel's run the spec check took 1174 s
-and the fault check 291 s; the core's configuration took about 110 s. The
-run before, on aab17b8, took 3410 s: the model bench's DC sweeps of the
+for the core, with exit 0. In the channel's run the spec check took 1277 s
+and the fault check 278 s. The figures above come from the run before it
+on ea96878 (1605 s; spec check 1174 s, fault check 291 s), whose every
+row and fault figure the run on cf34f33 repeated exactly; the commits
+between them only moved code of the measurements and the model bench. The
+run before those, on aab17b8, took 3410 s: the model bench's DC sweeps of the
 source had fallen back to gmin stepping at every point, and the load,
 linearity and mismatch benches ran at finer steps than their figures need
 (doc/design_notes.rst, Model bench sweeps under HSPICE compatibility and
