@@ -184,7 +184,8 @@ for the core, with exit 0. In the channel's run the spec check took 1277 s
 and the fault check 278 s. The figures above come from the run before it
 on ea96878 (1605 s; spec check 1174 s, fault check 291 s), whose every
 row and fault figure the run on cf34f33 repeated exactly; the commits
-between them only moved code of the measurements and the model bench. The
+between them changed the docs and moved code in the measurements and the
+model bench without changing what they compute. The
 run before those, on aab17b8, took 3410 s: the model bench's DC sweeps of the
 source had fallen back to gmin stepping at every point, and the load,
 linearity and mismatch benches ran at finer steps than their figures need
