@@ -39,7 +39,7 @@ ranodb anodb_src anodb 1k
 vshort short_src 0 pwl(0 {vdd18} {tshort} {vdd18} {tshort+edge} 0 {tend+2u} 0 {tend+2u+edge} {vdd18})
 rshort short_src short 1k
 
-xdut vint vddh idac ch ref ifeed fb tail cath cathb anod anodb short 0 cuastim_core
+xdut vint vddh idac ch ref ifeed fb tail cath cathb anod anodb short short 0 cuastim_core
 
 * electrode
 re ref mid {rl}

@@ -97,7 +97,7 @@ VSHORT short 0 0
 VIFEED ifeed 0 {{vifeed}}
 VFB fb 0 {V_FB}
 VTAIL tail 0 {V_TAIL}
-XCORE vint vddh idac ch ref ifeed fb tail cath cathb anod anodb short 0 cuastim_core
+XCORE vint vddh idac ch ref ifeed fb tail cath cathb anod anodb short short 0 cuastim_core
 """
 
 
@@ -189,7 +189,7 @@ error mirror, current out of FB against dI into IFEED
 IFEED 0 ifeed 0
 VFB fb 0 {v_fb:.6g}
 VTAIL tail 0 {V_TAIL}
-XCORE vint vddh idac ch ref ifeed fb tail cath cathb anod anodb short 0 cuastim_core
+XCORE vint vddh idac ch ref ifeed fb tail cath cathb anod anodb short short 0 cuastim_core
 RCH ch 0 1k
 RREF ref 0 1k
 
@@ -259,7 +259,7 @@ BALEN on resistance
 VIFEED ifeed 0 {V_IFEED}
 VFB fb 0 {V_FB}
 VTAIL tail 0 {V_TAIL}
-XCORE vint vddh idac ch ref ifeed fb tail cath cathb anod anodb short 0 cuastim_core
+XCORE vint vddh idac ch ref ifeed fb tail cath cathb anod anodb short short 0 cuastim_core
 VCH ch 0 0.1
 VREFN ref 0 0.1
 
@@ -302,7 +302,7 @@ channel transistors, full scale over load
 {STIMULUS}
 VREFS vref_src 0 {VREF}
 RREF vref_src vref 1k
-{REFERENCE}XDUT vddh vdd18 0 vref iref ch ref vint code code code code code cath anod short 0 cuastim_channel
+{REFERENCE}XDUT vddh vdd18 0 vref iref ch ref vint code code code code code cath anod short short 0 cuastim_channel
 
 .control
 set num_threads=1
@@ -321,7 +321,7 @@ channel model, full scale over load
 {TIMING}
 {STIMULUS}
 * SLEEP held low
-NDUT vddh vint ch ref code code code code code cath anod 0 0 channel
+NDUT vddh vint ch ref code code code code code cath anod 0 0 hi lo 0 channel
 
 * BALEN
 SBC ch 0 short 0 balen

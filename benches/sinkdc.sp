@@ -23,7 +23,7 @@ vtail tail 0 0.9
 * cathodic phase, controls at the V_INT level from the level shifters
 xshiftc vdd18 cathv cathvb vdd18 vint 0 cuastim_level_shifter
 xshifta 0 anodv anodvb vdd18 vint 0 cuastim_level_shifter
-x1 vint vddh idac ch ref ifeed fb tail cathv cathvb anodv anodvb 0 0 cuastim_core
+x1 vint vddh idac ch ref ifeed fb tail cathv cathvb anodv anodvb 0 0 0 cuastim_core
 
 * electrode with its capacitor at the mid-phase voltage
 re ref mid 1000

@@ -79,7 +79,7 @@ rstandby standby_source standby_en 1k
 
 xseq clk rst_n trigger c0 c1 c2 c3 c4 standby_en vdd18 0 cath anod short d0 d1 d2 d3 d4 busy sleep
 + cuastim_seq_drive wcath=50 wgap=10 wanod=50 wshort=20
-xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short sleep cuastim_channel
+xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short short sleep cuastim_channel
 
 * electrode, discharged at the start as after a long short. Without this the
 * operating point, taken before the sequencer asserts short, leaves a few mV

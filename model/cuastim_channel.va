@@ -1,10 +1,11 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, SLEEP, VSS);
+module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, SLEEP, SENSE, HI, LO, VSS);
     inout VDDH, VINT, CH, REF, VSS;
-    input D0, D1, D2, D3, D4, CATH, ANOD, SLEEP;
-    electrical VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, SLEEP, VSS;
+    input D0, D1, D2, D3, D4, CATH, ANOD, SLEEP, SENSE;
+    output HI, LO;
+    electrical VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, SLEEP, SENSE, HI, LO, VSS;
     electrical cath_on, anod_on;
 
     // logic inputs
@@ -49,11 +50,18 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, SLEE
     parameter real v_t = 0.8;
     parameter real beta = 0.03 from (0:inf);
 
+    // residual monitor: CH against +-v_window while SENSE is high, outputs at v_out
+    parameter real v_trip_hi = 0.02;
+    parameter real v_trip_lo = -0.02;
+    parameter real v_decide = 1.0e-3 from (0:inf);
+    parameter real v_out = 1.8 from (0:inf);
+    parameter real r_out_logic = 1.0e3 from (0:inf);
+
     parameter real gmin = 1.0e-9 from (0:inf);
 
     real b0, b1, b2, b3, b4, cath, anod, awake;
     real i_dac, v_cath, v_anod, i_cath, i_anod, i_stim;
-    real d_i, v_loop, v_ceiling, v_sink;
+    real d_i, v_loop, v_ceiling, v_sink, sense;
 
     analog function real bit;
         input v, threshold, width;
@@ -128,5 +136,10 @@ module cuastim_channel(VDDH, VINT, CH, REF, D0, D1, D2, D3, D4, CATH, ANOD, SLEE
         I(CH, VSS) <+ cath * 0.5 * beta * v_sink * v_sink + gmin * V(CH, VSS);
         v_sink = positive(V(REF, VSS) - v_t, v_smooth);
         I(REF, VSS) <+ anod * 0.5 * beta * v_sink * v_sink + gmin * V(REF, VSS);
+
+        // residual monitor, a smooth decision with no state, low while disabled or asleep
+        sense = awake * bit(V(SENSE, VSS), vlogic, vedge);
+        I(HI, VSS) <+ (V(HI, VSS) - v_out * sense * bit(V(CH, VSS), v_trip_hi, v_decide)) / r_out_logic;
+        I(LO, VSS) <+ (V(LO, VSS) - v_out * sense * bit(-V(CH, VSS), -v_trip_lo, v_decide)) / r_out_logic;
     end
 endmodule

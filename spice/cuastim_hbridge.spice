@@ -1,5 +1,5 @@
 * cuastim_hbridge
-.subckt cuastim_hbridge VINT VDDH IDAC CH REF IFEED CATH CATHB ANOD ANODB SHORT VSS
+.subckt cuastim_hbridge VINT VDDH IDAC CH REF IFEED CATH CATHB ANOD ANODB SHORTC SHORTR VSS
 
 * reference diode PM2 with its cascode, self-biased through RB
 * unit 200/4 at 31 uA: gm/ID 10, V_SG 1.19 V (tt) to 1.27 V (ss), 800 um2 of gate.
@@ -45,11 +45,11 @@ XPM9_9 S9 PG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=4 nf=1 ad=58 as=58 p
 XPC9T REF G9T S9 S9 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
 XPC9D SNK G9D S9 S9 sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=10 ad=174 as=174 pd=1203 ps=1203
 
-* phase memory, set by the cathodic phase and cleared by SHORT, so that
+* phase memory, set by the cathodic phase and cleared by SHORTR, so that
 * PM9 runs in the dummy path only in the lead and PM5 only in the gap and trail
 XFS FLAGB CATH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4/0.5 at 1.62 V overpowers the 0.42/8 keeper at 5.5 V by ten
-XFR FLAG SHORT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFR FLAG SHORTR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFP1 FLAG FLAGB VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XFP2 FLAGB FLAG VINT VINT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XFN1 FLAG FLAGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -144,7 +144,8 @@ XTAN2 ANODH ANODB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as
 XTAP1 ANODHB ANODH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTAP2 ANODH ANODHB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* BALEN, electrodes to VSS from 1.8 V SHORT
-XBC CH SHORT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XBR REF SHORT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* BALEN, electrodes to VSS from 1.8 V SHORTC and SHORTR.
+* SHORTC alone opens for the residual sense, so that CH shows the electrode's charge
+XBC CH SHORTC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XBR REF SHORTR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 .ends

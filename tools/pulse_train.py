@@ -86,7 +86,7 @@ xseq clk rst_n trigger code code code code code
 + {" ".join(nodes)}
 + standby_en 0 cath anod short d0 d1 d2 d3 d4 busy sleep cuastim_seq_core
 
-NDUT vddh vint ch ref d0 d1 d2 d3 d4 cath anod sleep 0 channel
+NDUT vddh vint ch ref d0 d1 d2 d3 d4 cath anod sleep 0 hi lo 0 channel
 
 * BALEN
 SBC ch 0 short 0 balen
