@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, figures
+from . import MeasureError, figures, precharge
 from .phases import integral, mean_over
 from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
                       SOURCE_RATIO, STABILITY_LOADS, TAIL, about, decode, linearity_group,
@@ -260,6 +260,12 @@ def _channel(directory, args):
     return lines
 
 
+def _precharge(directory, args):
+    data = read(directory / "precharge.txt",
+                ["time", "v_cap", "imposed", "sense", "cath", "anod", "status_hi", "status_lo"])
+    return precharge.measure(data)
+
+
 # bench -> (function, the file named in its errors when it reads only one)
 BENCHES = {
     "load": (_load, None),
@@ -271,6 +277,7 @@ BENCHES = {
     "startup": (_startup, "startup.txt"),
     "supply": (_supply, "supply.txt"),
     "channel": (_channel, "channel.txt"),
+    "precharge": (_precharge, "precharge.txt"),
 }
 
 
