@@ -13,7 +13,7 @@ cuastim channel with its sequencer, two biphasic pulses at 3.5 kOhm
 * with standby the wake lengthens each pulse by 23 cycles, and the second
 * trigger waits another 40 us so that V_INT has fallen before it
 .param later={standby * 63u}
-.csparam stop={264u + standby * 88u}
+.csparam stop={266u + standby * 88u}
 
 * supplies and references
 vdd vddh 0 {vdd}
@@ -30,10 +30,10 @@ rclk clk_source clk 1k
 vrst rst_source 0 pwl(0 0 3u 0 3.005u {vdd18})
 rrst rst_source rst_n 1k
 
-* the second trigger lands half a cycle after the sequencer returns to idle,
-* because an edge seen during the short phase is dropped
+* the second trigger rises in the last cycle of the first pulse's sense, because
+* an edge seen before the sequencer is back in idle is dropped
 vtrig trig_source 0 pwl(0 0 5u 0 5.005u {vdd18} 10u {vdd18} 10.005u 0
-+ {144u + later} 0 {144.005u + later} {vdd18} {149u + later} {vdd18} {149.005u + later} 0)
++ {146u + later} 0 {146.005u + later} {vdd18} {151u + later} {vdd18} {151.005u + later} 0)
 rtrig trig_source trigger 1k
 
 * code 31, then 16 from 40 us while the first pulse runs
@@ -50,9 +50,10 @@ vstandby standby_source 0 {standby * vdd18}
 rstandby standby_source standby_en 1k
 
 * sequencer and channel
-xseq clk rst_n trigger c0 c1 c2 c3 c4 standby_en vdd18 0 cath anod short d0 d1 d2 d3 d4 busy sleep
+xseq clk rst_n trigger c0 c1 c2 c3 c4 standby_en 0 0 0 vdd18 0 cath anod shortc shortr
++ d0 d1 d2 d3 d4 busy sleep sense status_hi status_lo
 + cuastim_seq_drive wcath=50 wgap=10 wanod=50 wshort=20
-x1 vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short short sleep cuastim_channel
+x1 vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod shortc shortr sleep cuastim_channel
 
 * electrode
 re ref mid {rl}
@@ -60,12 +61,12 @@ vprobe mid mid2 0
 ce mid2 ch 100n
 
 .control
-save i(vprobe) v(cath) v(anod) v(short) v(d0) v(d4) v(vint)
+save i(vprobe) v(cath) v(anod) v(shortc) v(shortr) v(d0) v(d4) v(vint)
 tran $&tstep $&stop 0 $&tstep
 let ie = i(vprobe)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt ie cath anod
-wrdata channel_drive.txt short d0 d4 vint
+wrdata channel_drive.txt shortc shortr d0 d4 vint
 .endc
 .end

@@ -12,8 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from cuastim_measure import MeasureError  # noqa: E402
 from cuastim_measure.sequence import (  # noqa: E402
-    FIELDS, FILL_CYCLES, LEVEL, PERIOD, SETTLE_CYCLES, WAKE_CYCLES, Settings, Stimulus,
-    change_time, edge, end_time, reference, reset_fall, reset_rise, run_checks)
+    ANSWERS, COLUMNS, FIELDS, FILL_CYCLES, FIX_LIMIT, LEVEL, PERIOD, SETTLE_CYCLES,
+    WAKE_CYCLES, Check, Settings, Stimulus, change_time, check, comparator, edge, end_time,
+    phase_name, read_trace, reference, reset_fall, reset_rise)
 from cuastim_measure.spice import SimulationError, run, stage_sequencer  # noqa: E402
 
 OSDI = ROOT / "build/model/cuastim_channel.osdi"
@@ -29,18 +30,29 @@ SHOWN_FAILURES = 20
 
 
 class Script:
-    """Stimulus built up cycle by cycle."""
+    """Stimulus built up cycle by cycle.
+
+    The answers that each pulse's senses are planned to read set the length
+    of the pulse that the script waits for. Every sense reads within the
+    window unless planned otherwise.
+    """
 
     def __init__(self, settings, reset_cycles=3):
         self.cycle = reset_cycles + 2
         self.stimulus = Stimulus(0, reset_cycles, [(-1, settings)])
+        self.plans = {}
 
     def wait(self, cycles):
         self.cycle += cycles
 
-    def set(self, code, cath, gap, anod, short):
-        self.stimulus.settings.append((self.cycle, Settings(code, cath, gap, anod, short)))
+    def set(self, *values):
+        self.stimulus.settings.append((self.cycle, Settings(*values)))
         self.wait(2)
+
+    def answer(self, pulse, cycle):
+        plan = self.plans.get(pulse.start, [])
+        index = len(pulse.senses)
+        return ANSWERS[plan[index]] if index < len(plan) else (0, 0)
 
     def standby(self, level):
         self.stimulus.standby.append((self.cycle, level))
@@ -51,9 +63,9 @@ class Script:
         self.stimulus.triggers.append((self.cycle, self.cycle + high))
         return self.cycle + 3
 
-    def ignored(self, high, code, cath, gap, anod, short):
+    def ignored(self, high, *values):
         """Rise now, inside a pulse, with every setting changed the cycle before."""
-        self.stimulus.settings.append((self.cycle - 1, Settings(code, cath, gap, anod, short)))
+        self.stimulus.settings.append((self.cycle - 1, Settings(*values)))
         self.trigger(high)
 
     def held_from_power_up(self, until):
@@ -72,14 +84,30 @@ class Script:
     def started(self, start):
         """The pulse that the stimulus so far starts at a cycle, awake or from standby."""
         so_far = dataclasses.replace(self.stimulus, cycles=start + 1)
-        for pulse in reference(so_far).pulses:
+        for pulse in reference(so_far, self.answer).pulses:
             if pulse.start == start:
                 return pulse
         raise ValueError(f"no pulse starts at cycle {start}")
 
-    def pulse(self, code, cath, gap, anod, short):
-        self.set(code, cath, gap, anod, short)
+    def pulse(self, *values):
+        self.set(*values)
         return self.fire()
+
+    def sensed(self, answers, millivolts=None, where="gap", idle=6):
+        """Trigger a pulse whose senses are planned to read answers, and wait until it is over.
+
+        A step of millivolts lands in the first gap cycle, where the electrode
+        floats, or in the last cycle of the first sense, where only the
+        sampling edge that ends the sense can see it.
+        """
+        start = self.trigger()
+        self.plans[start] = list(answers)
+        pulse = self.started(start)
+        if millivolts is not None:
+            at = pulse.span("gap")[0] if where == "gap" else pulse.span("sense")[1] - 1
+            self.stimulus.steps.append((at, millivolts, answers[0]))
+        self.cycle = pulse.end + idle
+        return start
 
     def reset(self, cycles=2):
         self.stimulus.resets.append((self.cycle, self.cycle + cycles - 1))
@@ -92,6 +120,11 @@ class Script:
 
 
 def stimulus():
+    return plan().stimulus
+
+
+def plan():
+    """The bench's script, its stimulus finished, with the answers planned for its senses."""
     # settings that would run a pulse from power-up
     script = Script(Settings(31, 5, 2, 5, 3))
 
@@ -116,11 +149,15 @@ def stimulus():
         script.trigger()
         script.wait(12)
 
-    # triggers in the lead, cathodic, anodic and last short cycle, after new settings
+    # triggers seen in the lead, cathodic, anodic and sense, and one seen as the
+    # sense ends, after new settings
     script.set(12, 20, 2, 20, 5)
     start = script.fire(idle=0)
-    for offset, high, values in ((2, 3, (25, 3, 1, 7, 2)), (10, 3, (6, 9, 4, 2, 9)),
-                                 (30, 3, (30, 2, 6, 5, 1)), (51, 1, (17, 6, 3, 4, 3))):
+    for offset, high, values in ((2, 3, (25, 3, 1, 7, 2, 1, 9, 40)),
+                                 (10, 3, (6, 9, 4, 2, 9, 1, 20, 3)),
+                                 (30, 3, (30, 2, 6, 5, 1, 1, 4, 30)),
+                                 (51, 1, (17, 6, 3, 4, 3, 1, 31, 255)),
+                                 (53, 1, (3, 7, 1, 3, 2, 1, 6, 7))):
         script.cycle = start + offset
         script.ignored(high, *values)
     script.cycle = start + 60
@@ -129,7 +166,7 @@ def stimulus():
     script.set(12, 20, 2, 20, 5)
     start = script.trigger()
     script.cycle = start + 33
-    script.ignored(30, 8, 7, 5, 9, 6)
+    script.ignored(30, 8, 7, 5, 9, 6, 1, 7, 30)
     script.cycle = start + 70
 
     # settings changed in the lead, anodic and short phases take effect at the next trigger
@@ -144,7 +181,7 @@ def stimulus():
 
     # reset in every phase, then in idle
     script.set(20, 3, 2, 3, 3)
-    for offset in (0, 2, 6, 8, 11, 13, 14, 16, 30):
+    for offset in (0, 2, 6, 8, 11, 13, 14, 16, 18, 19, 30):
         start = script.trigger()
         script.cycle = start + offset
         script.reset()
@@ -165,6 +202,8 @@ def stimulus():
     script.trigger(high=10)
     script.cycle = fall + 11 + 2
     script.fire()
+
+    residual(script)
 
     # standby_en raised while idle and awake, then pulses from standby at several codes
     # and widths, with a zero short width among them
@@ -189,8 +228,10 @@ def stimulus():
         script.set(12, 6, 2, 6, 3)
         start = script.fire(idle=0)
         end = script.cycle
-        for (offset, high), values in zip(offsets, ((25, 3, 1, 7, 2), (6, 9, 4, 2, 9),
-                                                    (30, 2, 6, 5, 1), (3, 4, 5, 4, 1))):
+        for (offset, high), values in zip(offsets, ((25, 3, 1, 7, 2, 1, 9, 40),
+                                                    (6, 9, 4, 2, 9, 1, 20, 3),
+                                                    (30, 2, 6, 5, 1, 1, 4, 30),
+                                                    (3, 4, 5, 4, 1, 1, 31, 255))):
             script.cycle = start + offset
             script.ignored(high, *values)
         script.cycle = end + 6
@@ -237,7 +278,84 @@ def stimulus():
     script.standby(0)
     script.wait(10)
     script.fire()
-    return script.finish()
+
+    # from standby with a correction, asleep again after the sense that follows it
+    script.standby(1)
+    script.wait(10)
+    script.set(10, 5, 2, 5, 2, 1, 10, 20)
+    script.sensed(["hi", "within"], millivolts=RESIDUAL["standby"])
+    script.finish()
+    return script
+
+
+# steps of the residual in mV, from the electrode's 180 us time constant while
+# shorted (1 kOhm and BALEN's two 400 Ohm in series with 100 nF), each packet
+# moving it by code_fix x width_fix x 0.1 mV, and every planned answer at least
+# 5 mV from a trip point
+RESIDUAL = {"sample": 35, "anodic": -55, "cathodic": 57, "no short": -39, "limit": -85,
+            "flip": 80, "cancel": -40, "standby": 35}
+
+
+def residual(script):
+    """Senses and corrections, on residuals that steps of the series source impose."""
+    # a step in the sense's last cycle, seen only by the edge that ends the sense,
+    # with balancing off and a packet that is not checked
+    script.set(10, 5, 2, 5, 2, 0, 31, 255)
+    script.sensed(["hi"], RESIDUAL["sample"], where="sense")
+
+    # corrections of both signs, the second at the largest packet
+    script.set(10, 5, 2, 5, 2, 1, 10, 20)
+    script.sensed(["lo", "within"], RESIDUAL["anodic"])
+    script.set(10, 5, 2, 5, 2, 1, 20, 20)
+    script.sensed(["hi", "within"], RESIDUAL["cathodic"])
+
+    # a zero short width, the sense straight after each dead cycle
+    script.set(10, 5, 2, 5, 0, 1, 10, 20)
+    script.sensed(["lo", "within"], RESIDUAL["no short"])
+
+    # four corrections at the smallest packet leave the residual out of the window,
+    # with triggers seen in the sense, in the first correction's lead, the second's
+    # anodic phase and the last sense's last cycle
+    script.set(10, 5, 2, 5, 2, 1, 5, 5)
+    start = script.sensed(["lo"] * (FIX_LIMIT + 1), RESIDUAL["limit"], idle=0)
+    end = script.cycle
+    for offset, high, values in ((18, 2, (25, 3, 1, 7, 1, 0, 9, 40)),
+                                 (22, 3, (6, 9, 4, 2, 9, 0, 20, 3)),
+                                 (43, 3, (30, 2, 6, 1, 1, 0, 4, 30)),
+                                 (83, 2, (3, 4, 5, 4, 3, 0, 31, 255))):
+        script.cycle = start + offset
+        script.ignored(high, *values)
+    script.cycle = end + 6
+
+    # reset in the sense and in each state of an anodic correction, at the
+    # smallest packet so that the residual stays below the window throughout
+    script.set(20, 3, 2, 3, 3, 1, 5, 5)
+    for offset in (18, 19, 20, 22, 26, 30, 31, 33, 35, 36):
+        start = script.trigger()
+        script.plans[start] = ["lo"] * (FIX_LIMIT + 1)
+        script.cycle = start + offset
+        script.reset()
+        script.wait(4)
+
+    # the residual turned high with balancing off, then reset in a cathodic correction
+    script.set(10, 5, 2, 5, 2, 0, 5, 5)
+    script.sensed(["hi"], RESIDUAL["flip"])
+    script.set(20, 3, 2, 3, 3, 1, 5, 5)
+    start = script.trigger()
+    script.plans[start] = ["hi"] * (FIX_LIMIT + 1)
+    script.cycle = start + 26
+    script.reset()
+    script.wait(4)
+
+    # packets of 0.24 and 4.02 nC refuse the pulse, 0.25 and 4 nC ran above
+    for code_fix, width_fix in ((4, 6), (6, 67)):
+        script.set(10, 5, 2, 5, 2, 1, code_fix, width_fix)
+        script.trigger()
+        script.wait(12)
+
+    # back inside the window
+    script.set(10, 5, 2, 5, 2, 0, 5, 5)
+    script.sensed(["within"], RESIDUAL["cancel"])
 
 
 def pwl(points):
@@ -275,13 +393,11 @@ def sources(stimulus):
         points.append((change_time(fall), 0.0))
     lines.append(f"vtrigger trigger 0 {pwl(sorted(points))}")
 
-    widths = {"code": 5, "cath": 8, "gap": 8, "anod": 8, "short": 8}
     for field in FIELDS:
-        for bit in range(widths[field]):
+        for bit, node in enumerate(setting_nodes(field)):
             points = [(max(change_time(cycle), 0.0),
                        LEVEL * ((getattr(value, field) >> bit) & 1))
                       for cycle, value in stimulus.settings]
-            node = f"c{bit}" if field == "code" else f"w{field}{bit}"
             lines.append(f"v{node} {node} 0 {pwl(points)}")
 
     changes = stimulus.standby
@@ -289,12 +405,28 @@ def sources(stimulus):
         changes = [(-1, 0)] + changes
     points = [(max(change_time(cycle), 0.0), LEVEL * level) for cycle, level in changes]
     lines.append(f"vstandby_en standby_en 0 {pwl(points)}")
+
+    # a rise of the residual is a fall of the source, which sits in series
+    # with the electrode's capacitor on its CH side
+    points, level = [(0.0, 0.0)], 0.0
+    for cycle, millivolts, _ in stimulus.steps:
+        level -= millivolts / 1000
+        points.append((change_time(cycle), round(level, 6)))
+    lines.append(f"vresidual plate ch {pwl(points)}")
     return "\n".join(lines)
 
 
+def setting_nodes(field):
+    """Bench nodes of a setting's bits, bit 0 first."""
+    if field == "balance":
+        return ["balance_en"]
+    prefix = {"code": "c", "code_fix": "cf", "width_fix": "wfix"}.get(field, f"w{field}")
+    return [f"{prefix}{bit}" for bit in range(5 if field.startswith("code") else 8)]
+
+
 def deck(stimulus):
-    pins = " ".join([f"c{bit}" for bit in range(5)]
-                    + [f"w{field}{bit}" for field in FIELDS[1:] for bit in range(8)])
+    widths = " ".join(node for field in FIELDS[:5] for node in setting_nodes(field))
+    balance = " ".join(node for field in FIELDS[5:] for node in setting_nodes(field))
     return f"""\
 sequencer on the channel model, self-checking
 .include seqmodel.inc
@@ -302,27 +434,29 @@ sequencer on the channel model, self-checking
 vdd vddh 0 5
 {sources(stimulus)}
 
-xdut clk rst_n trigger {pins}
-+ standby_en vddh vint ch ref 0 cath anod short d0 d1 d2 d3 d4 busy sleep cuastim_seq_model
+xdut clk rst_n trigger {widths}
++ standby_en {balance}
++ vddh vint ch ref 0 cath anod shortc shortr d0 d1 d2 d3 d4 busy sleep
++ sense status_hi status_lo hi lo cuastim_seq_model
 .model cuastim_seq_channel cuastim_channel
 
-* electrode
+* electrode, with the residual's steps in series with its capacitor
 re ref mid {RESISTANCE}
 vprobe mid mid2 0
-ce mid2 ch {CAPACITANCE:g}
+ce mid2 plate {CAPACITANCE:g}
 
 .control
 set num_threads=1
 pre_osdi {OSDI}
-save cath anod short d0 d1 d2 d3 d4 busy sleep vint vprobe#branch v.xdut.vpin_ch#branch
-+ v.xdut.vpin_ref#branch
+save cath anod shortc shortr d0 d1 d2 d3 d4 busy sleep sense status_hi status_lo hi lo ch
++ vint vprobe#branch v.xdut.vpin_ch#branch v.xdut.vpin_ref#branch
 tran 20n {end_time(stimulus):.9g} 0 250n
 let ie = i(vprobe)
 let ich = i(v.xdut.vpin_ch)
 let iref = i(v.xdut.vpin_ref)
 set wr_singlescale
 set wr_vecnames
-wrdata seqbench.txt cath anod short d0 d1 d2 d3 d4 busy sleep ie ich iref vint
+wrdata seqbench.txt {" ".join(COLUMNS[1:])}
 .endc
 .end
 """
@@ -337,6 +471,32 @@ def simulate(directory, stimulus):
     run(directory, "seqbench", deck(stimulus), ["seqbench.txt"], timeout=TIMEOUT_S)
 
 
+def coverage(stimulus, data):
+    """Cases of the bench's own stimulus that rest on the comparator's answers, as it gave them."""
+    expected = reference(stimulus, comparator(data))
+    whole = [pulse for pulse in expected.pulses if pulse.cut is None]
+    polarities = {polarity for pulse in whole for _, polarity, _, _ in pulse.corrections}
+    cases = {
+        "a sense out of the window with balancing off":
+            any(not pulse.settings.balance and hi != lo
+                for pulse in whole for _, hi, lo in pulse.sensed),
+        "cathodic and anodic corrections": polarities == {"cathodic", "anodic"},
+        f"{FIX_LIMIT} corrections, the last sense still out of the window":
+            any(len(pulse.corrections) == FIX_LIMIT and pulse.sensed[-1][1] != pulse.sensed[-1][2]
+                for pulse in whole),
+        "a correction with a zero short width":
+            any(pulse.corrections and not pulse.settings.short for pulse in whole),
+        "asleep after a pulse with a correction":
+            any(pulse.corrections and expected.pins[pulse.end].sleep for pulse in whole
+                if pulse.end < stimulus.cycles),
+        "a reset in a correction":
+            any(pulse.cut is not None and phase_name(pulse, pulse.cut).startswith("correction")
+                for pulse in expected.pulses),
+    }
+    return [Check(f"the run holds {case}", held, "" if held else "not found")
+            for case, held in cases.items()]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stimulus", type=Path,
@@ -349,13 +509,17 @@ def main():
             simulate(directory, Stimulus.load(arguments.stimulus))
         else:
             simulate(directory, stimulus())
-        checks = run_checks(directory / "stimulus.json", directory / "seqbench.txt")
+        ran = Stimulus.load(directory / "stimulus.json")
+        data = read_trace(directory / "seqbench.txt", ran)
+        checks = check(ran, data)
+        if not arguments.stimulus:
+            checks += coverage(ran, data)
     except (SimulationError, MeasureError) as error:
         sys.exit(f"seqbench: {error}")
 
-    failed = [check for check in checks if not check.passed]
-    for check in failed[:SHOWN_FAILURES]:
-        sys.stderr.write(f"failed: {check.name}: {check.detail}\n")
+    failed = [found for found in checks if not found.passed]
+    for found in failed[:SHOWN_FAILURES]:
+        sys.stderr.write(f"failed: {found.name}: {found.detail}\n")
     if len(failed) > SHOWN_FAILURES:
         sys.stderr.write(f"failed: {len(failed) - SHOWN_FAILURES} more\n")
     sys.stderr.write(f"seqbench made {len(checks)} checks\n")

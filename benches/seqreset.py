@@ -13,7 +13,7 @@ RTL = ROOT / "rtl" / "cuastim_sequencer.sv"
 BENCH = ROOT / "benches" / "seqreset_tb.sv"
 RESULT = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
 
-# the bench stops itself at 368 us of simulated time, well under a second
+# the bench stops itself at 854 us of simulated time, well under a second
 TIMEOUT_S = 60
 
 

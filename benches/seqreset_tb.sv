@@ -16,55 +16,95 @@ module seqreset_tb;
     logic [7:0] width_anod = 8'd3;
     logic [7:0] width_short = 8'd3;
     logic       standby_en = 1'b0;
-    logic       cath, anod, short, busy, sleep;
+    // a packet of 0.3 nC, with the comparator's answers set by each case
+    logic       balance_en = 1'b0;
+    logic [4:0] code_fix = 5'd5;
+    logic [7:0] width_fix = 8'd6;
+    logic       res_hi = 1'b0;
+    logic       res_lo = 1'b0;
+    logic       cath, anod, shortc, shortr, busy, sleep, sense, status_hi, status_lo;
     logic [4:0] dac;
 
     int unknown = 0;
     int failures = 0;
     string phase = "idle";
+    bit fixing = 1'b0;
 
     cuastim_sequencer dut (
         .clk, .rst_n, .trigger, .code,
         .width_cath, .width_gap, .width_anod, .width_short, .standby_en,
-        .cath, .anod, .short, .dac, .busy, .sleep
+        .balance_en, .code_fix, .width_fix, .res_hi, .res_lo,
+        .cath, .anod, .shortc, .shortr, .dac, .busy, .sleep, .sense, .status_hi, .status_lo
     );
 
     always #HALF_PERIOD clk = ~clk;
 
+    localparam int OUTPUTS = 14;
+
     task automatic count_unknown();
-        logic [9:0] outputs = {cath, anod, short, dac, busy, sleep};
-        for (int i = 0; i < 10; i++)
+        logic [OUTPUTS-1:0] outputs = {cath, anod, shortc, shortr, dac, busy, sleep, sense,
+                                       status_hi, status_lo};
+        for (int i = 0; i < OUTPUTS; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown++;
     endtask
 
-    // state from the outputs, with the previous state to tell apart equal patterns
+    // state from the outputs, with the previous state to tell apart equal patterns;
+    // a correction's states carry the prefix fix_
     task automatic observe();
         string last = phase;
-        if (sleep && (busy || !short || cath || anod || dac != 5'd0))
-            phase = "unknown";
-        else if (!busy && short && !cath && !anod && dac == 5'd0)
-            phase = sleep ? "asleep" : "idle";
-        else if (busy && short && !cath && !anod && dac == 5'd0)
-            phase = (last == "asleep" || last == "wake") ? "wake"
-                  : (last == "fill_dead" || last == "settle") ? "settle" : "shorting";
-        else if (busy && cath && !anod && !short && dac != 5'd0)
-            phase = "cathodic";
-        else if (busy && anod && !cath && !short && dac != 5'd0)
-            phase = "anodic";
-        else if (busy && !cath && !anod && !short && dac == 5'd0)
-            phase = (last == "trail") ? "dead"
-                  : (last == "idle" || last == "settle") ? "release"
-                  : (last == "wake") ? "wake_release"
-                  : (last == "fill") ? "fill_dead" : "unknown";
-        // the fill runs at full scale, which the bench's code is not
-        else if (busy && !cath && !anod && !short && dac != 5'd0)
-            phase = (dac == 5'd31 && (last == "wake_release" || last == "fill")) ? "fill"
-                  : (last == "release" || last == "lead") ? "lead"
-                  : (last == "cathodic" || last == "gap") ? "gap"
-                  : (last == "anodic") ? "trail" : "unknown";
+        string base;
+        if (last.len() > 4 && last.substr(0, 3) == "fix_")
+            last = last.substr(4, last.len() - 1);
+        if (sleep && (busy || !shortc || !shortr || sense || cath || anod || dac != 5'd0))
+            base = "unknown";
+        else if (shortc != shortr && !(sense && shortr && !shortc))
+            base = "unknown";
+        else if (!busy && shortc && !cath && !anod && dac == 5'd0 && !sense)
+            base = sleep ? "asleep" : "idle";
+        else if (busy && sense && !cath && !anod && dac == 5'd0)
+            base = "sense";
+        else if (busy && shortc && !cath && !anod && dac == 5'd0)
+            base = (last == "asleep" || last == "wake") ? "wake"
+                 : (last == "fill_dead" || last == "settle") ? "settle" : "shorting";
+        else if (busy && cath && !anod && !shortc && dac != 5'd0)
+            base = "cathodic";
+        else if (busy && anod && !cath && !shortc && dac != 5'd0)
+            base = "anodic";
+        else if (busy && !cath && !anod && !shortc && dac == 5'd0)
+            base = (last == "trail") ? "dead"
+                 : (last == "idle" || last == "settle" || last == "sense") ? "release"
+                 : (last == "wake") ? "wake_release"
+                 : (last == "fill") ? "fill_dead" : "unknown";
+        // the fill runs at full scale, which the bench's codes are not
+        else if (busy && !cath && !anod && !shortc && dac != 5'd0)
+            base = (dac == 5'd31 && (last == "wake_release" || last == "fill")) ? "fill"
+                 : (last == "release" || last == "lead") ? "lead"
+                 : (fixing && (last == "cathodic" || last == "anodic")) ? "trail"
+                 : (last == "cathodic" || last == "gap") ? "gap"
+                 : (last == "anodic") ? "trail" : "unknown";
         else
-            phase = "unknown";
+            base = "unknown";
+
+        // a release after a sense starts a correction, and idle ends it
+        if (base == "release")
+            fixing = (last == "sense");
+        else if (base == "idle" || base == "asleep" || base == "unknown")
+            fixing = 1'b0;
+        if (fixing && base != "unknown")
+            phase = {"fix_", base};
+        else
+            phase = base;
+    endtask
+
+    // every known output at its reset level: both shorts closed, all else low;
+    // unknown ones are counted apart
+    task automatic check_reset_levels(input string where);
+        if ({shortc, shortr} != 2'b11
+            || {cath, anod, dac, busy, sleep, sense, status_hi, status_lo} != 13'd0) begin
+            failures++;
+            $display("failed: outputs not at their reset levels under reset in %s", where);
+        end
     endtask
 
     // outputs counted under reset, then after release at a falling edge
@@ -77,6 +117,7 @@ module seqreset_tb;
         @(negedge clk);
         rst_n = 1'b1;
         phase = "idle";
+        fixing = 1'b0;
         repeat (3) begin
             @(posedge clk);
             #1 count_unknown();
@@ -106,6 +147,7 @@ module seqreset_tb;
         // asynchronous reset between the clock edges
         #200 rst_n = 1'b0;
         trigger = 1'b0;
+        #5 check_reset_levels(target);
         hold_and_release();
         $display("reset in %s with short width %0d", target, short_cycles);
     endtask
@@ -193,6 +235,31 @@ module seqreset_tb;
         reset_held(1'b1);
         reset_held(1'b0);
 
+        // with balancing on and a high residual at every sense, a reset in the
+        // sense, in each state of a cathodic correction and in its sense, then
+        // with a low one in an anodic correction
+        @(negedge clk);
+        balance_en = 1'b1;
+        res_hi = 1'b1;
+        reset_in("sense", 3);
+        reset_in("sense", 0);
+        reset_in("fix_release", 3);
+        reset_in("fix_lead", 3);
+        reset_in("fix_cathodic", 3);
+        reset_in("fix_trail", 3);
+        reset_in("fix_dead", 3);
+        reset_in("fix_shorting", 3);
+        reset_in("fix_sense", 3);
+        reset_in("fix_dead", 0);
+        @(negedge clk);
+        res_hi = 1'b0;
+        res_lo = 1'b1;
+        reset_in("fix_anodic", 3);
+        reset_in("fix_trail", 3);
+        @(negedge clk);
+        balance_en = 1'b0;
+        res_lo = 1'b0;
+
         // standby from here on, so that every reset leaves the channel asleep
         // and the next trigger runs the wake
         @(negedge clk);
@@ -206,8 +273,8 @@ module seqreset_tb;
         reset_in("release", 3);
         reset_in("lead", 3);
 
-        if (failures == 0)
-            $display("unknown_outputs = %0d", unknown);
+        // printed even after a failure, which seqreset.py refuses
+        $display("unknown_outputs = %0d", unknown);
         $finish;
     end
 

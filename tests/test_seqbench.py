@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import re
 from pathlib import Path
@@ -14,6 +15,7 @@ from cuastim_measure.wrdata import read
 ROOT = Path(__file__).resolve().parents[1]
 STIMULUS = ROOT / "tests" / "cases" / "seqbench" / "short.json"
 STANDBY = ROOT / "tests" / "cases" / "seqbench" / "standby.json"
+BALANCE = ROOT / "tests" / "cases" / "seqbench" / "balance.json"
 
 spec = importlib.util.spec_from_file_location("seqbench", ROOT / "benches" / "seqbench.py")
 seqbench = importlib.util.module_from_spec(spec)
@@ -24,30 +26,57 @@ STEP = 10e-6
 EDGE = 1e-9
 QUARTER = 0.25e-6
 VINT = 2.1
-
-# cath, anod, short, dac, busy, sleep
-IDLE = (0, 0, 1, 0, 0, 0)
-ASLEEP = (0, 0, 1, 0, 0, 1)
+RESIDUAL = 0.03
 
 
-def pulse_levels(start, code, cath, gap, anod, short, wake=False, after=IDLE):
-    """(time, pins) at the first edge of every phase, then idle."""
+def level(cath=0, anod=0, short=0, dac=0, busy=1, sleep=0, sense=0, status=(0, 0),
+          answer=(0, 0)):
+    """Pins, then the comparator's HI and LO; SHORTR stays closed in the sense."""
+    return (cath, anod, short, int(short or sense), dac, busy, sleep, sense, *status, *answer)
+
+
+IDLE = level(short=1, busy=0)
+ASLEEP = level(short=1, busy=0, sleep=1)
+
+
+def pulse_levels(start, code, cath, gap, anod, short, wake=False, after=IDLE, status=(0, 0),
+                 answer=(0, 0)):
+    """(time, levels) at the first edge of every phase, then after.
+
+    The comparator gives answer through the sense.
+    """
     if wake:
-        order = [(sequence.WAKE_CYCLES, (0, 0, 1, 0, 1, 0)),
-                 (1, (0, 0, 0, 0, 1, 0)),
-                 (2, (0, 0, 0, 31, 1, 0)),
-                 (1, (0, 0, 0, 0, 1, 0)),
-                 (sequence.SETTLE_CYCLES, (0, 0, 1, 0, 1, 0)),
-                 (1, (0, 0, 0, 0, 1, 0))]
+        order = [(sequence.WAKE_CYCLES, level(short=1, status=status)),
+                 (1, level(status=status)),
+                 (2, level(dac=31, status=status)),
+                 (1, level(status=status)),
+                 (sequence.SETTLE_CYCLES, level(short=1, status=status)),
+                 (1, level(status=status))]
     else:
-        order = [(1, (0, 0, 0, 0, 1, 0))]
-    order += [(4, (0, 0, 0, code, 1, 0)),
-              (cath, (1, 0, 0, code, 1, 0)),
-              (max(gap, 1), (0, 0, 0, code, 1, 0)),
-              (anod, (0, 1, 0, code, 1, 0)),
-              (1, (0, 0, 0, code, 1, 0)),
-              (1, (0, 0, 0, 0, 1, 0)),
-              (short, (0, 0, 1, 0, 1, 0))]
+        order = [(1, level(status=status))]
+    order += [(4, level(dac=code, status=status)),
+              (cath, level(cath=1, dac=code, status=status)),
+              (max(gap, 1), level(dac=code, status=status)),
+              (anod, level(anod=1, dac=code, status=status)),
+              (1, level(dac=code, status=status)),
+              (1, level(status=status)),
+              (short, level(short=1, status=status)),
+              (2, level(sense=1, status=status, answer=answer))]
+    return _levels(start, order, after)
+
+
+def correction_levels(start, code, width, polarity, short, status, answer=(0, 0), after=None):
+    """(time, levels) of one correction from its release, then after (idle with the new status)."""
+    phase = level(cath=1, dac=code, status=status) if polarity == "cathodic" else \
+        level(anod=1, dac=code, status=status)
+    order = [(1, level(status=status)), (4, level(dac=code, status=status)), (width, phase),
+             (1, level(dac=code, status=status)), (1, level(status=status)),
+             (short, level(short=1, status=status)),
+             (2, level(sense=1, status=status, answer=answer))]
+    return _levels(start, order, level(short=1, busy=0, status=answer) if after is None else after)
+
+
+def _levels(start, order, after):
     levels, cycle = [], start
     for length, pins in order:
         if length:
@@ -76,24 +105,47 @@ def standby_levels():
     levels += pulse_levels(9, 5, 2, 0, 2, 1, wake=True, after=ASLEEP)
 
     # standby_en falls in cycle 46 with the channel asleep, the trigger in
-    # cycle 51 wakes it, and the reset in cycle 58 cuts the wake
-    cut = reset_fall(58)
-    levels += [level for level in pulse_levels(54, 5, 2, 0, 2, 1, wake=True) if level[0] < cut]
+    # cycle 53 wakes it, and the reset in cycle 60 cuts the wake
+    cut = reset_fall(60)
+    levels += [level for level in pulse_levels(56, 5, 2, 0, 2, 1, wake=True) if level[0] < cut]
     levels.append((cut, IDLE))
 
-    # standby_en rises again in cycle 61, the trigger in cycle 64 wakes the channel
-    levels.append((edge(62), ASLEEP))
-    levels += pulse_levels(67, 5, 2, 0, 2, 1, wake=True, after=ASLEEP)
+    # standby_en rises again in cycle 63, the trigger in cycle 66 wakes the channel
+    levels.append((edge(64), ASLEEP))
+    levels += pulse_levels(69, 5, 2, 0, 2, 1, wake=True, after=ASLEEP)
 
     # a reset while asleep, asleep again on the first edge after it
-    return levels + [(reset_fall(105), IDLE), (edge(106), ASLEEP)]
+    return levels + [(reset_fall(107), IDLE), (edge(108), ASLEEP)]
 
 
-CASES = {STIMULUS: (short_levels, 38), STANDBY: (standby_levels, 109)}
+HI, LO = (1, 0), (0, 1)
+
+
+def balance_levels():
+    # the step in the gap (cycle 11) reads hi on the edge of cycle 18, so one
+    # cathodic correction of 6 cycles at code 5 follows, and its sense reads within
+    levels = [(0.0, IDLE)]
+    levels += pulse_levels(5, 9, 1, 0, 1, 1, answer=HI)[:-1]
+    levels += correction_levels(18, 5, 6, "cathodic", 1, HI)
+
+    # the packet of 0.24 nC refuses the trigger seen in cycle 41
+
+    # balancing off and no short: the step in the sense's last cycle (60) reads
+    # lo on the edge of cycle 61, which the status holds until the reset in cycle 66
+    sense = pulse_levels(49, 9, 1, 0, 1, 0, after=level(short=1, busy=0, status=LO))
+    sense[-2:-1] = [(edge(59), level(sense=1)), (edge(60) + 0.5e-6, level(sense=1, answer=LO))]
+    levels += sense
+    return levels + [(reset_fall(66), IDLE)]
+
+
+CASES = {STIMULUS: (short_levels, 38), STANDBY: (standby_levels, 111),
+         BALANCE: (balance_levels, 70)}
+NAMES = ("cath", "anod", "shortc", "shortr", "dac", "busy", "sleep", "sense", "status_hi",
+         "status_lo", "hi", "lo")
 
 
 def ideal_trace(case=STIMULUS):
-    """A case as ideal pins, electrode current and V_INT, in the bench's wrdata columns.
+    """A case as ideal pins, comparator, electrode current and V_INT, in the bench's wrdata columns.
 
     Every change falls on a quarter cycle, and each quarter cycle is sampled
     half an edge before and after, so a change is a 1 ns ramp centred on its edge.
@@ -105,19 +157,22 @@ def ideal_trace(case=STIMULUS):
     time = np.sort(np.concatenate(([0.0], quarters - EDGE / 2, quarters + EDGE / 2)))
     pins = np.array([levels[np.searchsorted(changes, moment, side="right") - 1][1]
                      for moment in time])
-    cath, anod, short, dac, busy, sleep = pins.T
+    columns = dict(zip(NAMES, pins.T))
 
-    data = {"time": time, "cath": HIGH * cath, "anod": HIGH * anod, "short": HIGH * short}
+    data = {"time": time}
+    for name, values in columns.items():
+        if name != "dac":
+            data[name] = HIGH * values
+    dac = columns["dac"]
     for bit in range(5):
         data[f"d{bit}"] = HIGH * ((dac >> bit) & 1)
-    data["busy"] = HIGH * busy
-    data["sleep"] = HIGH * sleep
+    data["ch"] = RESIDUAL * (columns["hi"] - columns["lo"])
 
     # signs as the bench's probes read them, cathodic positive in ie
-    data["ie"] = STEP * dac * (cath - anod)
+    data["ie"] = STEP * dac * (columns["cath"] - columns["anod"])
     data["ich"] = -data["ie"]
     data["iref"] = data["ie"].copy()
-    data["vint"] = VINT * (1 - sleep)
+    data["vint"] = VINT * (1 - columns["sleep"])
     return data
 
 
@@ -168,7 +223,7 @@ def test_ideal_trace_is_small(trace):
 def test_known_good_trace_passes(trace):
     checks = sequence.run_checks(STIMULUS, trace)
     assert [check for check in checks if not check.passed] == []
-    assert len(checks) == 26
+    assert len(checks) == 34
 
 
 def test_phase_charge_known_answer(trace):
@@ -208,11 +263,13 @@ def test_missing_cathodic_cycle_is_counted(tmp_path):
         inside = between(data, *cycles(11, 12))
         data["cath"][inside] = 0.0
         data["ie"][inside] = 0.0
+    # the settings change in cycle 18, in the sense, so the latch check sees it too
     found = failed(edited(tmp_path, drop))
-    assert len(found) == 2
+    assert len(found) == 3
     assert found[0].name.endswith("cathodic") and "cycle 11 reads" in found[0].detail
-    assert found[1].name.endswith("cathodic charge")
-    assert cycles_off(found[1]) == pytest.approx(-1.0, abs=0.1)
+    assert found[1].name.endswith("latched settings")
+    assert found[2].name.endswith("cathodic charge")
+    assert cycles_off(found[2]) == pytest.approx(-1.0, abs=0.1)
 
 
 def test_late_anodic_edge_is_counted(tmp_path):
@@ -221,10 +278,10 @@ def test_late_anodic_edge_is_counted(tmp_path):
         data["anod"][inside] = 1.8
         data["ie"][inside] = -50e-6
     found = failed(edited(tmp_path, late))
-    assert len(found) == 2
+    assert len(found) == 3
     assert found[0].name.endswith("trail") and "cycle 15 reads" in found[0].detail
-    assert found[1].name.endswith("anodic charge")
-    assert cycles_off(found[1]) == pytest.approx(1.0, abs=0.1)
+    assert found[2].name.endswith("anodic charge")
+    assert cycles_off(found[2]) == pytest.approx(1.0, abs=0.1)
 
 
 def test_cath_and_anod_together_is_counted(tmp_path):
@@ -234,38 +291,49 @@ def test_cath_and_anod_together_is_counted(tmp_path):
     assert "cath and anod never together" in names(found)
 
 
+def close(data, inside, names=("shortc", "shortr")):
+    for name in names:
+        data[name][inside] = HIGH
+
+
 def test_short_overlapping_dac_is_counted(tmp_path):
-    def overlap(data):
-        data["short"][between(data, *cycles(15, 16))] = 1.8
-    found = failed(edited(tmp_path, overlap))
-    assert "trail" in names(found)
-    assert found[-2].name == "short never with a non-zero dac"
-    assert "15.5" in found[-2].detail
-    assert found[-1].name == SHORT_RULE and "rises at 15.5" in found[-1].detail
+    found = failed(edited(tmp_path, lambda data: close(data, between(data, *cycles(15, 16)))))
+    found = {check.name: check.detail for check in found}
+    assert any(name.endswith("trail") for name in found)
+    for name in ("shortc", "shortr"):
+        assert "15.5" in found[f"{name} never with a non-zero dac"]
+        assert "rises at 15.5" in found[f"{name} rises only after a whole cycle with dac at zero"]
+
+
+@pytest.mark.parametrize("name", ["shortc", "shortr"])
+def test_one_short_overlapping_dac_is_counted(tmp_path, name):
+    found = failed(edited(tmp_path, lambda data: close(data, between(data, *cycles(15, 16)),
+                                                        [name])))
+    assert f"{name} never with a non-zero dac" in names(found)
+    assert f"{name} rises only after a whole cycle with dac at zero" in names(found)
+    assert (name == "shortc") == ("shortc never without shortr" in names(found))
 
 
 # edge rules, with the first pulse's release in cycle 5 and dead cycle in 16
 
-SHORT_RULE = "short rises only after a whole cycle with dac at zero"
-DAC_RULE = "dac rises only after a whole cycle with short low"
+SHORTC_RULE = "shortc rises only after a whole cycle with dac at zero"
+SHORTR_RULE = "shortr rises only after a whole cycle with dac at zero"
+DAC_RULE = "dac rises only after a whole cycle with shortc low"
 
 
 def test_dead_cycle_dropped_is_counted(tmp_path):
-    def early(data):
-        data["short"][between(data, *cycles(16, 17))] = 1.8
-    found = failed(edited(tmp_path, early))
-    assert [check.name for check in found][-1] == SHORT_RULE
+    found = failed(edited(tmp_path, lambda data: close(data, between(data, *cycles(16, 17)))))
+    assert [check.name for check in found][-2:] == [SHORTC_RULE, SHORTR_RULE]
     assert "dead" in names(found)
-    assert "short never with a non-zero dac" not in names(found)
+    assert "never with a non-zero dac" not in names(found)
     assert "16.5" in found[-1].detail and "0.5 ns after dac" in found[-1].detail
 
 
 def test_short_late_in_the_dead_cycle_is_counted(tmp_path):
     # the mid-cycle samples still read the dead cycle, so only the edge rule sees it
-    def late(data):
-        data["short"][between(data, edge(16) + 0.75e-6, edge(17))] = 1.8
-    found = failed(edited(tmp_path, late))
-    assert [check.name for check in found] == [SHORT_RULE]
+    found = failed(edited(tmp_path, lambda data: close(
+        data, between(data, edge(16) + 0.75e-6, edge(17)), ["shortr"])))
+    assert [check.name for check in found] == [SHORTR_RULE]
     assert "rises at 17.25" in found[0].detail
 
 
@@ -275,7 +343,7 @@ def test_dac_early_in_the_release_cycle_is_counted(tmp_path):
         for bit in (0, 2):
             data[f"d{bit}"][inside] = 1.8
     found = failed(edited(tmp_path, early))
-    assert [check.name for check in found] == [DAC_RULE]
+    assert [check.name for check in found] == [DAC_RULE, DAC_RULE.replace("shortc", "shortr")]
 
 
 def test_unresolved_edge_is_counted(tmp_path):
@@ -284,18 +352,20 @@ def test_unresolved_edge_is_counted(tmp_path):
         for name in data:
             data[name] = data[name][keep]
     found = failed(edited(tmp_path, sparse))
-    assert [check.name for check in found] == [SHORT_RULE]
-    assert "not resolved" in found[0].detail
+    assert [check.name for check in found] == [SHORTC_RULE, SHORTR_RULE]
+    assert "not resolved" in found[0].detail and "not resolved" in found[1].detail
 
 
 def test_short_at_a_reset_is_not_an_edge_fault(trace):
     # the reset in cycle 34 closes the switches as it turns the dac off
     stimulus = Stimulus.load(STIMULUS)
     data = sequence.read_trace(trace, stimulus)
-    rises = data["time"][np.flatnonzero(np.diff((data["short"] > 0.9).astype(int)) > 0) + 1]
-    assert any(abs(at - reset_fall(34)) < 1e-9 for at in rises)
-    found = [check for check in sequence.check(stimulus, data) if check.name == SHORT_RULE]
-    assert found[0].passed
+    for name in ("shortc", "shortr"):
+        rises = data["time"][np.flatnonzero(np.diff((data[name] > 0.9).astype(int)) > 0) + 1]
+        assert any(abs(at - reset_fall(34)) < 1e-9 for at in rises)
+    found = [check for check in sequence.check(stimulus, data)
+             if check.name in (SHORTC_RULE, SHORTR_RULE)]
+    assert len(found) == 2 and all(check.passed for check in found)
 
 
 def test_unclear_level_is_counted(tmp_path):
@@ -370,13 +440,22 @@ def stimulus(settings, triggers, resets=(), cycles=60, standby=()):
     return Stimulus(cycles, 1, settings, list(triggers), list(resets), list(standby))
 
 
+def short_pins(pins):
+    """cath, anod, shortc, shortr, dac, busy, sense of each cycle."""
+    return [(pin.cath, pin.anod, pin.shortc, pin.shortr, pin.dac, pin.busy, pin.sense)
+            for pin in pins]
+
+
 def test_reference_smallest_pulse():
+    # no short phase, so the sense follows the dead cycle
     expected = reference(stimulus([(-1, Settings(9, 1, 0, 1, 0))], [(4, 6)]))
     assert [pulse.start for pulse in expected.pulses] == [7]
-    pins = [(pins.cath, pins.anod, pins.short, pins.dac, pins.busy) for pins in expected.pins[7:19]]
-    assert pins == [(0, 0, 0, 0, 1)] + [(0, 0, 0, 9, 1)] * 4 + [
-        (1, 0, 0, 9, 1), (0, 0, 0, 9, 1), (0, 1, 0, 9, 1), (0, 0, 0, 9, 1),
-        (0, 0, 0, 0, 1), (0, 0, 1, 0, 0), (0, 0, 1, 0, 0)]
+    assert short_pins(expected.pins[7:21]) == [(0, 0, 0, 0, 0, 1, 0)] + [
+        (0, 0, 0, 0, 9, 1, 0)] * 4 + [
+        (1, 0, 0, 0, 9, 1, 0), (0, 0, 0, 0, 9, 1, 0), (0, 1, 0, 0, 9, 1, 0),
+        (0, 0, 0, 0, 9, 1, 0), (0, 0, 0, 0, 0, 1, 0), (0, 0, 0, 1, 0, 1, 1),
+        (0, 0, 0, 1, 0, 1, 1), (0, 0, 1, 1, 0, 0, 0), (0, 0, 1, 1, 0, 0, 0)]
+    assert expected.pulses[0].senses == [(19, 0, 0)]
 
 
 @pytest.mark.parametrize("widths", [(0, 1, 1, 1), (1, 1, 0, 1), (0, 0, 0, 0)])
@@ -387,13 +466,13 @@ def test_reference_refuses_zero_phase(widths):
 
 
 def test_reference_ignores_trigger_in_pulse_and_in_its_last_cycle():
-    # the pulse takes cycles 7 to 24
+    # the pulse takes cycles 7 to 26, its sense 25 and 26
     settings = [(-1, Settings(9, 3, 2, 3, 3))]
-    expected = reference(stimulus(settings, [(4, 6), (10, 11), (22, 23)]))
-    assert [pulse.end for pulse in expected.pulses] == [25]
-    assert [cycle for cycle, _ in expected.ignored] == [13, 25]
-    expected = reference(stimulus(settings, [(4, 6), (23, 24)]))
-    assert [pulse.start for pulse in expected.pulses] == [7, 26]
+    expected = reference(stimulus(settings, [(4, 6), (10, 11), (22, 23), (24, 25)]))
+    assert [pulse.end for pulse in expected.pulses] == [27]
+    assert [cycle for cycle, _ in expected.ignored] == [13, 25, 27]
+    expected = reference(stimulus(settings, [(4, 6), (25, 26)]))
+    assert [pulse.start for pulse in expected.pulses] == [7, 28]
 
 
 def test_reference_latches_at_the_start():
@@ -409,9 +488,12 @@ def test_reference_reset_cuts_the_pulse():
     assert expected.pins[12].cath == 1
     assert all(pins == sequence.IDLE for pins in expected.pins[13:])
 
-    # the pulse takes cycles 7 to 24, so a reset in cycle 25 finds it over
-    expected = reference(stimulus([(-1, Settings(9, 3, 2, 3, 3))], [(4, 6)], [(25, 26)]))
-    assert expected.pulses[0].cut is None
+    # the pulse takes cycles 7 to 26, so a reset in cycle 26 cuts its sense
+    # before the sampling edge, and one in cycle 27 finds it over
+    expected = reference(stimulus([(-1, Settings(9, 3, 2, 3, 3))], [(4, 6)], [(26, 26)]))
+    assert expected.pulses[0].cut == 26 and expected.pulses[0].sensed == []
+    expected = reference(stimulus([(-1, Settings(9, 3, 2, 3, 3))], [(4, 6)], [(27, 28)]))
+    assert expected.pulses[0].cut is None and expected.pulses[0].sensed == [(27, 0, 0)]
 
 
 def test_reference_trigger_held_through_power_up():
@@ -457,7 +539,7 @@ def standby_trace(tmp_path_factory):
     return write(tmp_path_factory.mktemp("seqbench") / "standby.txt", ideal_trace(STANDBY))
 
 
-# the trigger seen in the first wake is checked until the next pulse, in cycle 54
+# the trigger seen in the first wake is checked until the next pulse, in cycle 56
 IN_WAKE = "trigger seen at cycle 15 during pulse 1 at cycle 9 from standby (code 5, widths 2/0/2/1)"
 
 
@@ -468,8 +550,8 @@ def standby_failed(tmp_path, change):
 def test_standby_case_passes(standby_trace):
     checks = sequence.run_checks(STANDBY, standby_trace)
     assert [check for check in checks if not check.passed] == []
-    assert len(checks) == 50
-    assert checks[-3].name == "V_INT below 0.1 V after 8 cycles asleep"
+    assert len(checks) == 58
+    assert checks[-5].name == "V_INT below 0.1 V after 8 cycles asleep"
 
 
 def test_standby_charge_known_answer(standby_trace):
@@ -499,7 +581,7 @@ def test_sleep_with_short_low_is_counted(tmp_path):
     found = standby_failed(tmp_path, release)
     assert [check.name for check in found] == [
         "pulse 1 at cycle 9 from standby (code 5, widths 2/0/2/1) wake release", IN_WAKE,
-        "sleep never with short low"]
+        "sleep never with shortc low", "sleep never with shortr low"]
     assert "19.5" in found[-1].detail
 
 
@@ -507,8 +589,9 @@ def test_sleep_with_the_fill_is_counted(tmp_path):
     def fill(data):
         data["sleep"][between(data, *cycles(20, 22))] = HIGH
     found = standby_failed(tmp_path, fill)
-    assert [check.name for check in found][-2:] == ["sleep never with a non-zero dac",
-                                                     "sleep never with short low"]
+    assert [check.name for check in found][-3:] == ["sleep never with a non-zero dac",
+                                                     "sleep never with shortc low",
+                                                     "sleep never with shortr low"]
 
 
 @pytest.mark.parametrize("first, stop, phase", [(18, 19, "wake"), (19, 20, "wake release")])
@@ -516,7 +599,8 @@ def test_short_wake_is_counted(tmp_path, first, stop, phase):
     # the wake one cycle short, so the release, or the fill, comes a cycle early
     def early(data):
         inside = between(data, *cycles(first, stop))
-        data["short"][inside] = 0.0
+        data["shortc"][inside] = 0.0
+        data["shortr"][inside] = 0.0
         if phase == "wake release":
             for bit in range(5):
                 data[f"d{bit}"][inside] = HIGH
@@ -532,33 +616,34 @@ def test_fill_at_the_code_is_counted(tmp_path):
     found = standby_failed(tmp_path, code)
     assert [check.name for check in found] == [
         "pulse 1 at cycle 9 from standby (code 5, widths 2/0/2/1) fill", IN_WAKE]
-    assert found[0].detail == ("cycle 20 reads cath 0 anod 0 short 0 dac 5 busy 1 sleep 0, "
-                               "expected cath 0 anod 0 short 0 dac 31 busy 1 sleep 0")
+    assert found[0].detail == (
+        "cycle 20 reads cath 0 anod 0 shortc 0 shortr 0 dac 5 busy 1 sleep 0 sense 0 status 00, "
+        "expected cath 0 anod 0 shortc 0 shortr 0 dac 31 busy 1 sleep 0 sense 0 status 00")
 
 
 def test_sleep_dropped_with_standby_en_is_counted(tmp_path):
     # standby_en falls in cycle 46, and sleep must hold until the trigger
     def dropped(data):
-        data["sleep"][between(data, *cycles(47, 54))] = 0.0
-        data["vint"][between(data, *cycles(47, 54))] = VINT
+        data["sleep"][between(data, *cycles(47, 56))] = 0.0
+        data["vint"][between(data, *cycles(47, 56))] = VINT
     found = standby_failed(tmp_path, dropped)
-    assert [check.name for check in found] == ["idle from cycle 44 to 53", IN_WAKE,
+    assert [check.name for check in found] == ["idle from cycle 46 to 55", IN_WAKE,
                                                 "V_INT below 0.1 V after 8 cycles asleep"]
     assert "cycle 47 reads" in found[0].detail
 
 
 def test_no_sleep_after_reset_is_counted(tmp_path):
     def awake(data):
-        data["sleep"][data["time"] > reset_rise(105)] = 0.0
+        data["sleep"][data["time"] > reset_rise(107)] = 0.0
     found = standby_failed(tmp_path, awake)
-    assert [check.name for check in found] == ["idle from cycle 106 to 108"]
+    assert [check.name for check in found] == ["idle from cycle 108 to 110"]
 
 
 def test_sleep_under_reset_is_counted(tmp_path):
     def held(data):
-        data["sleep"][between(data, edge(105), reset_rise(105))] = HIGH
+        data["sleep"][between(data, edge(107), reset_rise(107))] = HIGH
     found = standby_failed(tmp_path, held)
-    assert [check.name for check in found] == ["reset at cycle 105 pins"]
+    assert [check.name for check in found] == ["reset at cycle 107 pins"]
     assert found[0].detail == "sleep not at the reset level"
 
 
@@ -567,15 +652,15 @@ def test_vint_left_up_in_sleep_is_counted(tmp_path):
         data["vint"][:] = VINT
     found = standby_failed(tmp_path, up)
     assert [check.name for check in found] == ["V_INT below 0.1 V after 8 cycles asleep"]
-    assert "2.100 V in cycle 53, asleep from cycle 44" in found[0].detail
+    assert "2.100 V in cycle 55, asleep from cycle 46" in found[0].detail
 
 
 @pytest.mark.parametrize("old, new, message", [
     ('"standby": [\n  [3, 1],', '"standby": [\n  [3, 2],', "not a 0 or 1"),
     ('[46, 0],', '[2, 0],', "out of order"),
-    ('[61, 1]', '[109, 1]', "outside the run"),
-    ('[61, 1]', '[61]', "not a sequencer stimulus"),
-    (',\n "standby": [\n  [3, 1],\n  [46, 0],\n  [61, 1]\n ]', "", "not a sequencer stimulus"),
+    ('[63, 1]', '[111, 1]', "outside the run"),
+    ('[63, 1]', '[63]', "not a sequencer stimulus"),
+    ('\n "standby": [\n  [3, 1],\n  [46, 0],\n  [63, 1]\n ],', "", "not a sequencer stimulus"),
 ])
 def test_garbled_standby_fails(tmp_path, standby_trace, old, new, message):
     text = STANDBY.read_text()
@@ -598,9 +683,9 @@ def test_missing_sleep_column_fails(tmp_path, standby_trace):
 
 
 def test_pulse_past_the_run_fails(tmp_path, standby_trace):
-    # a trigger rising in cycle 103 starts a pulse that the run does not hold
-    text = STANDBY.read_text().replace("[64, 66]", "[64, 66],\n  [103, 104]")
-    text = text.replace('"resets": [\n  [58, 58],\n  [105, 105]', '"resets": [\n  [58, 58]')
+    # a trigger rising in cycle 105 starts a pulse whose own phases the run does not hold
+    text = STANDBY.read_text().replace("[66, 68]", "[66, 68],\n  [105, 106]")
+    text = text.replace('"resets": [\n  [60, 60],\n  [107, 107]', '"resets": [\n  [60, 60]')
     path = tmp_path / "stimulus.json"
     path.write_text(text)
     with pytest.raises(MeasureError, match="ends inside pulse 4"):
@@ -618,18 +703,17 @@ def test_reference_wake_pulse():
     # standby_en high from time zero: asleep on the first edge after reset
     expected = reference(Stimulus(60, 1, [(-1, Settings(9, 1, 0, 1, 0))], [(4, 6)],
                                   standby=[(-1, 1)]))
-    pins = [(pins.cath, pins.anod, pins.short, pins.dac, pins.busy, pins.sleep)
-            for pins in expected.pins]
-    assert pins[:7] == [IDLE, IDLE] + [ASLEEP] * 5
+    pins = [tuple(getattr(pin, name) for name in NAMES[:10]) for pin in expected.pins]
+    levels = [pin[:10] for pin in (IDLE, ASLEEP)]
+    assert pins[:7] == [levels[0]] * 2 + [levels[1]] * 5
     wake, settle = sequence.WAKE_CYCLES, sequence.SETTLE_CYCLES
     pulse, = expected.pulses
-    assert pulse.wake and pulse.start == 7 and pulse.end == 7 + wake + settle + 14
-    assert pins[7:7 + wake + settle + 15] == [(0, 0, 1, 0, 1, 0)] * wake + [
-        (0, 0, 0, 0, 1, 0), (0, 0, 0, 31, 1, 0), (0, 0, 0, 31, 1, 0), (0, 0, 0, 0, 1, 0)] + [
-        (0, 0, 1, 0, 1, 0)] * settle + [(0, 0, 0, 0, 1, 0)] + [
-        (0, 0, 0, 9, 1, 0)] * 4 + [
-        (1, 0, 0, 9, 1, 0), (0, 0, 0, 9, 1, 0), (0, 1, 0, 9, 1, 0), (0, 0, 0, 9, 1, 0),
-        (0, 0, 0, 0, 1, 0), ASLEEP]
+    assert pulse.wake and pulse.start == 7 and pulse.end == 7 + wake + settle + 16
+    assert pins[7:7 + wake + settle + 17] == [level(short=1)[:10]] * wake + [
+        level()[:10], level(dac=31)[:10], level(dac=31)[:10], level()[:10]] + [
+        level(short=1)[:10]] * settle + [level()[:10]] + [level(dac=9)[:10]] * 4 + [
+        level(cath=1, dac=9)[:10], level(dac=9)[:10], level(anod=1, dac=9)[:10],
+        level(dac=9)[:10], level()[:10], level(sense=1)[:10], level(sense=1)[:10], levels[1]]
 
 
 def test_reference_standby_en_low_never_sleeps():
@@ -639,9 +723,9 @@ def test_reference_standby_en_low_never_sleeps():
     assert not any(pulse.wake for pulse in expected.pulses)
 
 
-@pytest.mark.parametrize("short, asleep", [(3, 25), (0, 22)])
+@pytest.mark.parametrize("short, asleep", [(3, 27), (0, 24)])
 def test_reference_sleeps_as_idle_begins(short, asleep):
-    # the pulse from cycle 7 ends after its short, or after the dead cycle
+    # the pulse from cycle 7 ends with the sense after its short, or after the dead cycle
     expected = reference(stimulus([(-1, Settings(9, 3, 2, 3, short))], [(4, 6)],
                                   cycles=40, standby=[(10, 1)]))
     assert expected.pulses[0].end == asleep
@@ -691,26 +775,102 @@ def test_reference_refused_trigger_leaves_sleep():
 # the bench's own stimulus
 
 @pytest.fixture(scope="module")
-def bench():
-    return seqbench.stimulus()
+def script():
+    return seqbench.plan()
 
 
-def test_bench_stimulus_covers_its_cases(bench):
-    expected = reference(bench)
+@pytest.fixture(scope="module")
+def bench(script):
+    return script.stimulus
+
+
+@pytest.fixture(scope="module")
+def planned(script):
+    """The reference with the answers the bench plans for its senses."""
+    return reference(script.stimulus, script.answer)
+
+
+CORRECTION_STATES = {f"correction 1 {name}" for name in
+                     ("release", "lead", "cathodic", "anodic", "trail", "dead", "short", "sense")}
+
+
+def test_bench_stimulus_covers_its_cases(planned):
+    expected = planned
     whole = [pulse for pulse in expected.pulses if pulse.cut is None and not pulse.wake]
     for field, required in (("cath", {1, 255}), ("gap", {0, 1, 255}),
                             ("anod", {1, 255}), ("short", {0, 1, 255})):
         assert required <= {getattr(pulse.settings, field) for pulse in whole}
     cut = {sequence.phase_name(pulse, pulse.cut) for pulse in expected.pulses
            if pulse.cut and not pulse.wake}
-    assert cut == {"release", "lead", "cathodic", "gap", "anodic", "trail", "dead", "short"}
-    assert len(expected.refused) == 4
+    assert cut == {"release", "lead", "cathodic", "gap", "anodic", "trail", "dead", "short",
+                   "sense"} | CORRECTION_STATES
+    assert len(expected.refused) == 6
     assert len(expected.ignored) >= 8
-    assert any(cycle == pulse.span("short")[1] for cycle, pulse in expected.ignored)
+    # seen in a sense, in its last cycle, as the pulse ends, and in corrections
+    seen = {sequence.phase_name(pulse, cycle) for cycle, pulse in expected.ignored
+            if cycle < pulse.end}
+    assert {"sense", "correction 1 lead", "correction 2 anodic", "correction 4 sense"} <= seen
+    assert any(cycle == pulse.end - 1 for cycle, pulse in expected.ignored)
+    assert any(cycle == pulse.end for cycle, pulse in expected.ignored)
 
 
-def test_bench_stimulus_covers_standby(bench):
-    expected = reference(bench)
+def test_bench_stimulus_covers_the_residual(bench, planned):
+    expected = planned
+    whole = [pulse for pulse in expected.pulses if pulse.cut is None]
+    settings = dict(bench.settings)
+
+    # corrections of both signs, one with no short, and four leaving the residual out
+    polarities = {polarity for pulse in whole for _, polarity, _, _ in pulse.corrections}
+    assert polarities == {"cathodic", "anodic"}
+    assert any(pulse.corrections and not pulse.settings.short for pulse in whole)
+    assert any(len(pulse.corrections) == sequence.FIX_LIMIT and pulse.sensed[-1][1:] == (0, 1)
+               for pulse in whole)
+
+    # balancing off: an answer out of the window, and a packet out of range that still runs
+    assert any(not pulse.settings.balance and pulse.sensed[0][1:] == (1, 0) for pulse in whole)
+    assert any(not pulse.settings.balance and pulse.settings.code_fix * pulse.settings.width_fix
+               > sequence.PACKET_MAX for pulse in whole)
+
+    # the packet's limits: 0.25 and 4 nC run, 0.24 and 4.02 nC refuse the pulse
+    packets = {pulse.settings.code_fix * pulse.settings.width_fix for pulse in whole
+               if pulse.corrections}
+    assert {sequence.PACKET_MIN, sequence.PACKET_MAX} <= packets
+    refused = [settings[max(cycle for cycle in settings if cycle < seen - 3)]
+               for seen in expected.refused]
+    assert {24, 402} <= {value.code_fix * value.width_fix for value in refused if value.balance}
+
+    # every answer meant by some step, one step in a sense's last cycle, and a sleep
+    # after a pulse with a correction
+    assert {answer for _, _, answer in bench.steps} == set(sequence.ANSWERS)
+    senses = [pulse.span("sense") for pulse in whole]
+    assert any(cycle == stop - 1 for cycle, _, _ in bench.steps for _, stop in senses)
+    assert any(pulse.corrections and expected.pins[pulse.end].sleep for pulse in whole)
+
+
+def test_bench_stimulus_plans_each_step_within_the_pulse_it_hits(bench, planned):
+    # each step lands in a pulse, in its gap or its sense, and the pulse's first sense
+    # is planned to read what the step means
+    for cycle, _, answer in bench.steps:
+        pulse = next(pulse for pulse in planned.pulses if pulse.start <= cycle < pulse.end)
+        assert sequence.phase_name(pulse, cycle) in ("gap", "sense")
+        assert pulse.senses[0][1:] == sequence.ANSWERS[answer]
+
+
+def test_script_waits_for_the_planned_corrections():
+    script = seqbench.Script(Settings(9, 1, 0, 1, 1, 1, 5, 5))
+    first = script.sensed(["hi", "hi", "within"], millivolts=40)
+    second = script.sensed(["within"])
+    pulses = reference(script.finish(), script.answer).pulses
+    assert [pulse.start for pulse in pulses] == [first, second]
+    # 13 cycles to the end of the first sense, then 15 a correction, then 6 idle
+    # and 3 to the start
+    assert pulses[0].end == first + 13 + 2 * 15
+    assert second == pulses[0].end + 6 + 3
+    assert script.stimulus.steps == [(first + 6, 40, "hi")]
+
+
+def test_bench_stimulus_covers_standby(bench, planned):
+    expected = planned
     pins = expected.pins
 
     # standby_en low until the awake cases are done
@@ -739,8 +899,8 @@ def test_bench_stimulus_covers_standby(bench):
     assert any(pins[cycle - 1] == sequence.ASLEEP for cycle in expected.refused)
 
 
-def test_bench_stimulus_moves_standby_en_idle_asleep_and_in_pulses(bench):
-    expected = reference(bench)
+def test_bench_stimulus_moves_standby_en_idle_asleep_and_in_pulses(bench, planned):
+    expected = planned
     pins = expected.pins
     changes = {cycle: level for cycle, level in bench.standby}
 
@@ -764,12 +924,12 @@ def test_bench_stimulus_moves_standby_en_idle_asleep_and_in_pulses(bench):
     # reset with standby_en high, asleep on the first edge after it
     assert any(pins[rise + 1] == sequence.ASLEEP for _, rise in bench.resets)
     # sleep long enough to check V_INT, and not much longer, to keep the run short
-    assert bench.cycles < 3800
+    assert bench.cycles < 4800
 
 
-def test_bench_stimulus_changes_settings_before_ignored_triggers(bench):
+def test_bench_stimulus_changes_settings_before_ignored_triggers(bench, planned):
     changes = dict(bench.settings)
-    ignored = reference(bench).ignored
+    ignored = planned.ignored
     assert len(ignored) >= 8
     for cycle, pulse in ignored:
         # seen three cycles after it rises
@@ -779,8 +939,8 @@ def test_bench_stimulus_changes_settings_before_ignored_triggers(bench):
                    for field in sequence.FIELDS), (cycle, changed, pulse.settings)
 
 
-def test_bench_stimulus_holds_the_trigger_through_power_up_and_resets(bench):
-    expected = reference(bench)
+def test_bench_stimulus_holds_the_trigger_through_power_up_and_resets(bench, planned):
+    expected = planned
     starts = [pulse.start for pulse in expected.pulses]
 
     # held through the power-on reset, then a whole pulse from the next trigger
@@ -808,16 +968,377 @@ def test_bench_deck_settings(bench):
     # the trigger is high from time zero, standby_en low
     assert "vtrigger trigger 0 pwl(0 1.8 " in text
     assert "vstandby_en standby_en 0 pwl(0 0 " in text
-    assert "+ standby_en vddh vint ch ref 0 cath anod short d0 d1 d2 d3 d4 busy sleep" in text
-    assert "wrdata seqbench.txt cath anod short d0 d1 d2 d3 d4 busy sleep ie ich iref vint" in text
+    assert ("+ standby_en balance_en cf0 cf1 cf2 cf3 cf4 wfix0 wfix1 wfix2 wfix3 wfix4 wfix5 "
+            "wfix6 wfix7\n+ vddh vint ch ref 0 cath anod shortc shortr d0 d1 d2 d3 d4 busy sleep\n"
+            "+ sense status_hi status_lo hi lo cuastim_seq_model") in text
+    assert ("wrdata seqbench.txt cath anod shortc shortr d0 d1 d2 d3 d4 busy sleep sense "
+            "status_hi status_lo hi lo ch ie ich iref vint") in text
+    # the steps' source in series with the capacitor, on its CH side
+    assert "ce mid2 plate 1e-07" in text and "vresidual plate ch pwl(" in text
+
+
+def source(stimulus, name):
+    lines = [line for line in seqbench.sources(stimulus).splitlines()
+             if line.startswith(f"v{name} ")]
+    assert len(lines) == 1
+    return lines[0]
 
 
 def test_bench_standby_en_source():
     # low from time zero, up in cycle 3 and down in cycle 7, each a 5 ns edge half a cycle in
-    line = seqbench.sources(Stimulus(12, 1, [(-1, Settings(9, 1, 0, 1, 0))],
-                                     standby=[(3, 1), (7, 0)])).splitlines()[-1]
+    line = source(Stimulus(12, 1, [(-1, Settings(9, 1, 0, 1, 0))], standby=[(3, 1), (7, 0)]),
+                  "standby_en")
     assert line == ("vstandby_en standby_en 0 pwl(0 0 4e-06 0 4.005e-06 1.8 "
                     "8e-06 1.8 8.005e-06 0)")
-    line = seqbench.sources(Stimulus(12, 1, [(-1, Settings(9, 1, 0, 1, 0))],
-                                     standby=[(-1, 1)])).splitlines()[-1]
+    line = source(Stimulus(12, 1, [(-1, Settings(9, 1, 0, 1, 0))], standby=[(-1, 1)]),
+                  "standby_en")
     assert line == "vstandby_en standby_en 0 pwl(0 1.8)"
+
+
+def test_bench_residual_source():
+    # a rise of 30 mV in cycle 3 and a fall of 10 mV in cycle 7 are falls and rises of
+    # the source, which adds its steps up
+    line = source(Stimulus(12, 1, [(-1, Settings(9, 1, 0, 1, 0))],
+                           steps=[(3, 30, "hi"), (7, -10, "hi")]), "residual")
+    assert line == ("vresidual plate ch pwl(0 0 4e-06 0 4.005e-06 -0.03 "
+                    "8e-06 -0.03 8.005e-06 -0.02)")
+    line = source(Stimulus(12, 1, [(-1, Settings(9, 1, 0, 1, 0))]), "residual")
+    assert line == "vresidual plate ch pwl(0 0)"
+
+
+def test_bench_balance_sources():
+    # balance_en, code_fix and width_fix as bits from their first settings
+    text = seqbench.sources(Stimulus(12, 1, [(-1, Settings(9, 1, 0, 1, 0, 1, 20, 130))]))
+    assert "vbalance_en balance_en 0 pwl(0 1.8)" in text
+    assert [source_level(text, f"cf{bit}") for bit in range(5)] == [0, 0, 1.8, 0, 1.8]
+    assert [source_level(text, f"wfix{bit}") for bit in range(8)] == [
+        0, 1.8, 0, 0, 0, 0, 0, 1.8]
+
+
+def source_level(text, node):
+    line, = [line for line in text.splitlines() if line.startswith(f"v{node} ")]
+    return float(re.fullmatch(rf"v{node} {node} 0 pwl\(0 (\S+)\)", line)[1])
+
+
+# residual sense and correction
+
+@pytest.fixture(scope="module")
+def balance_trace(tmp_path_factory):
+    return write(tmp_path_factory.mktemp("seqbench") / "balance.txt", ideal_trace(BALANCE))
+
+
+def balance_failed(tmp_path, change):
+    return failed(edited(tmp_path, change, BALANCE), BALANCE)
+
+
+FIRST = "pulse 1 at cycle 5 (code 9, widths 1/0/1/1, balancing at code 5 for 6)"
+SECOND = "pulse 2 at cycle 49 (code 9, widths 1/0/1/0)"
+
+
+def test_balance_case_passes(balance_trace):
+    checks = sequence.run_checks(BALANCE, balance_trace)
+    assert [check for check in checks if not check.passed] == []
+    assert len(checks) == 52
+    found = {check.name: check.detail for check in checks}
+    assert f"{FIRST} correction 1 cathodic" in found
+    assert found["step of +30 mV at cycle 11 read as hi"] == (
+        f"the sense of {FIRST} sampled at cycle 18 reads HI 1 and LO 0, CH at +30.0 mV")
+    assert "refused trigger seen at cycle 41" in found
+
+
+def test_balance_reference_from_the_trace(balance_trace):
+    stimulus = Stimulus.load(BALANCE)
+    data = sequence.read_trace(balance_trace, stimulus)
+    first, second = reference(stimulus, sequence.comparator(data)).pulses
+    assert first.sensed == [(18, 1, 0), (34, 0, 0)]
+    assert first.corrections == [(1, "cathodic", 18, 30)]
+    assert second.sensed == [(61, 0, 1)] and second.corrections == []
+
+
+def test_correction_charge_known_answer(balance_trace):
+    # six cycles at code 5
+    stimulus = Stimulus.load(BALANCE)
+    data = sequence.read_trace(balance_trace, stimulus)
+    assert sequence.correction_charge(data, "cathodic", 18, 30) == pytest.approx(300e-12, rel=1e-3)
+    assert sequence.correction_charge(data, "anodic", 18, 30) == pytest.approx(-300e-12, rel=1e-3)
+
+
+def test_correction_of_the_wrong_sign_is_counted(tmp_path):
+    def wrong(data):
+        inside = between(data, *cycles(23, 29))
+        data["cath"][inside], data["anod"][inside] = 0.0, HIGH
+        data["ie"][inside] = -data["ie"][inside]
+    found = balance_failed(tmp_path, wrong)
+    assert [check.name for check in found] == [
+        f"{FIRST} correction 1 cathodic", f"{FIRST} correction 1 cathodic charge"]
+    assert cycles_off(found[1]) == pytest.approx(-12.0, abs=0.1)
+
+
+def test_swapped_comparator_is_counted(tmp_path):
+    # the reference follows the answers, so the cathodic correction reads as
+    # the wrong one, and each step reads the opposite of what it meant
+    def swapped(data):
+        data["hi"], data["lo"] = data["lo"].copy(), data["hi"].copy()
+    found = names(balance_failed(tmp_path, swapped))
+    assert f"{FIRST} correction 1 anodic" in found
+    assert "step of +30 mV at cycle 11 read as hi" in found
+    assert "step of -30 mV at cycle 60 read as lo" in found
+
+
+def test_no_correction_is_counted(tmp_path):
+    # idle after the first sense instead of a correction
+    def idle(data):
+        inside = between(data, edge(18), edge(34))
+        for name in ("cath", "anod", "sense", "busy") + tuple(f"d{bit}" for bit in range(5)):
+            data[name][inside] = 0.0
+        close(data, inside)
+        data["status_hi"][inside] = HIGH
+        data["ie"][inside] = 0.0
+    found = names(balance_failed(tmp_path, idle))
+    assert f"{FIRST} correction 1 release" in found
+    assert f"{FIRST} correction 1 cathodic charge" in found
+    assert "step" not in found
+
+
+def test_correction_at_the_pulse_code_is_counted(tmp_path):
+    # code 9 instead of code_fix 5
+    def code(data):
+        inside = between(data, *cycles(19, 30))
+        data["d3"][inside] = data["d0"][inside]
+        data["d2"][inside] = 0.0
+    found = names(balance_failed(tmp_path, code))
+    assert f"{FIRST} correction 1 lead" in found and f"{FIRST} correction 1 cathodic" in found
+
+
+def test_status_not_taken_is_counted(tmp_path):
+    # the status left low after the second pulse's sense, as if sampled an edge early
+    def early(data):
+        data["status_lo"][:] = 0.0
+    found = balance_failed(tmp_path, early)
+    assert [check.name for check in found] == ["idle from cycle 61 to 65"]
+    assert "status 00, expected" in found[0].detail and found[0].detail.endswith("status 01")
+
+
+def test_status_kept_through_a_reset_is_counted(tmp_path):
+    def kept(data):
+        data["status_lo"][data["time"] > edge(61)] = HIGH
+    found = names(balance_failed(tmp_path, kept))
+    assert "reset at cycle 66 pins" in found and "idle from cycle 67 to 69" in found
+
+
+def test_shortc_closed_in_the_sense_is_counted(tmp_path):
+    found = balance_failed(tmp_path, lambda data: close(data, between(data, *cycles(16, 18)),
+                                                        ["shortc"]))
+    assert found[0].name == f"{FIRST} sense"
+    assert "shortc 1" in found[0].detail
+
+
+def test_sense_without_shortr_is_counted(tmp_path):
+    def released(data):
+        data["shortr"][between(data, *cycles(59, 61))] = 0.0
+    found = balance_failed(tmp_path, released)
+    assert found[0].name == f"{SECOND} sense"
+
+
+def test_unclear_answer_is_counted(tmp_path):
+    def halfway(data):
+        data["hi"][between(data, *cycles(16, 18))] = 0.9
+    found = [check for check in balance_failed(tmp_path, halfway)
+             if check.name == "comparator answer clear at every sense"]
+    assert found and "HI 0.90 V and LO 0.00 V at cycle 18" in found[0].detail
+
+
+def test_step_reading_the_window_is_counted(tmp_path):
+    # the second pulse's comparator stays low, so its step is not seen and nothing
+    # else changes: the status stays low too
+    def missed(data):
+        data["lo"][:] = 0.0
+        data["status_lo"][:] = 0.0
+    found = balance_failed(tmp_path, missed)
+    assert [check.name for check in found] == ["step of -30 mV at cycle 60 read as lo"]
+    assert "reads HI 0 and LO 0" in found[0].detail
+
+
+def test_corrections_past_the_run_are_counted(tmp_path):
+    # a run that ends in the first correction: its pins are checked up to the end
+    text = BALANCE.read_text().replace('"cycles": 70', '"cycles": 25')
+    text = text.split('"triggers"')[0].replace('  [36, 9, 1, 0, 1, 1, 1, 4, 6],\n', '').replace(
+        '  [44, 9, 1, 0, 1, 0, 0, 0, 0]\n', '').replace('6],\n ],', '6]\n ],')
+    text += '"triggers": [[2, 4]], "resets": [], "standby": [], "steps": [[11, 30, "hi"]]}\n'
+    path = tmp_path / "stimulus.json"
+    path.write_text(text)
+    found = failed(write(tmp_path / "trace.txt", ideal_trace(BALANCE)), path)
+    assert [check.name for check in found] == [f"{FIRST} over within the run"]
+    assert found[0].detail == "its corrections run to cycle 34, the run ends at cycle 25"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[-1, 9, 1, 0, 1, 1, 1, 5, 6]", "[-1, 9, 1, 0, 1, 1, 1, 5]", "not a sequencer stimulus"),
+    ("[-1, 9, 1, 0, 1, 1, 1, 5, 6]", "[-1, 9, 1, 0, 1, 1, 2, 5, 6]", "balance 2"),
+    ("[-1, 9, 1, 0, 1, 1, 1, 5, 6]", "[-1, 9, 1, 0, 1, 1, 1, 32, 6]", "code_fix 32"),
+    ("[-1, 9, 1, 0, 1, 1, 1, 5, 6]", "[-1, 9, 1, 0, 1, 1, 1, 5, 256]", "width_fix 256"),
+    ('[60, -30, "lo"]', '[10, -30, "lo"]', "out of order"),
+    ('[60, -30, "lo"]', '[70, -30, "lo"]', "outside the run"),
+    ('[60, -30, "lo"]', '[60, -30, "low"]', "'low'"),
+    ('[60, -30, "lo"]', '[60, -30]', "not a sequencer stimulus"),
+    ('[60, -30, "lo"]', '[60, "x", "lo"]', "not a sequencer stimulus"),
+    (',\n "steps": [\n  [11, 30, "hi"],\n  [60, -30, "lo"]\n ]', "", "not a sequencer stimulus"),
+])
+def test_garbled_balance_fails(tmp_path, balance_trace, old, new, message):
+    text = BALANCE.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "stimulus.json"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(MeasureError, match=message):
+        sequence.run_checks(path, balance_trace)
+
+
+@pytest.mark.parametrize("name", ["hi", "lo", "ch", "status_hi", "shortc", "sense"])
+def test_missing_balance_column_fails(tmp_path, balance_trace, name):
+    data = read(balance_trace)
+    names = [column for column in sequence.COLUMNS if column != name]
+    path = tmp_path / "trace.txt"
+    np.savetxt(path, np.column_stack([data[column] for column in names]), fmt="%.9e",
+               header=" ".join(names), comments="")
+    with pytest.raises(MeasureError, match=f"no column '{name}'"):
+        sequence.run_checks(BALANCE, path)
+
+
+# the reference's sense and correction rules
+
+def answers(*planned):
+    """The answers of a pulse's senses in order, then within the window."""
+    def answer(pulse, cycle):
+        index = len(pulse.senses)
+        return sequence.ANSWERS[planned[index]] if index < len(planned) else (0, 0)
+    return answer
+
+
+def balanced(code_fix=5, width_fix=6, short=1, balance=1):
+    return [(-1, Settings(9, 1, 0, 1, short, balance, code_fix, width_fix))]
+
+
+def test_reference_correction_pins():
+    # the pulse from cycle 7 senses on the edge of cycle 20 and reads hi
+    expected = reference(stimulus(balanced(), [(4, 6)]), answers("hi"))
+    pulse, = expected.pulses
+    assert pulse.senses == [(20, 1, 0), (36, 0, 0)]
+    assert pulse.corrections == [(1, "cathodic", 20, 32)]
+    status = [(pin.status_hi, pin.status_lo) for pin in expected.pins]
+    assert status[19] == (0, 0) and set(status[20:36]) == {(1, 0)} and status[36] == (0, 0)
+    assert short_pins(expected.pins[18:37]) == [(0, 0, 0, 1, 0, 1, 1)] * 2 + [
+        (0, 0, 0, 0, 0, 1, 0)] + [(0, 0, 0, 0, 5, 1, 0)] * 4 + [(1, 0, 0, 0, 5, 1, 0)] * 6 + [
+        (0, 0, 0, 0, 5, 1, 0), (0, 0, 0, 0, 0, 1, 0), (0, 0, 1, 1, 0, 1, 0)] + [
+        (0, 0, 0, 1, 0, 1, 1)] * 2 + [(0, 0, 1, 1, 0, 0, 0)]
+
+
+def test_reference_correction_after_lo_is_anodic():
+    expected = reference(stimulus(balanced(), [(4, 6)]), answers("lo"))
+    pulse, = expected.pulses
+    assert pulse.corrections == [(1, "anodic", 20, 32)]
+    assert [pin.anod for pin in expected.pins[24:32]] == [0] + [1] * 6 + [0]
+    assert not any(pin.cath for pin in expected.pins[20:36])
+
+
+def test_reference_stops_after_four_corrections():
+    expected = reference(stimulus(balanced(), [(4, 6)], cycles=100), answers(*["hi"] * 9))
+    pulse, = expected.pulses
+    assert len(pulse.corrections) == sequence.FIX_LIMIT
+    assert pulse.end == 20 + 4 * 16
+    assert pulse.sensed[-1] == (84, 1, 0)
+    assert expected.pins[84] == dataclasses.replace(sequence.IDLE, status_hi=1)
+
+
+@pytest.mark.parametrize("planned", [("hi", "lo"), ("lo", "hi")])
+def test_reference_follows_each_answer(planned):
+    expected = reference(stimulus(balanced(), [(4, 6)], cycles=80), answers(*planned))
+    pulse, = expected.pulses
+    assert [polarity for _, polarity, _, _ in pulse.corrections] == [
+        "cathodic" if answer == "hi" else "anodic" for answer in planned]
+
+
+@pytest.mark.parametrize("settings, answer", [
+    (balanced(balance=0), (1, 0)), (balanced(balance=0), (0, 1)), (balanced(), (1, 1)),
+    (balanced(), (0, 0))])
+def test_reference_no_correction(settings, answer):
+    expected = reference(stimulus(settings, [(4, 6)]), lambda pulse, cycle: answer)
+    pulse, = expected.pulses
+    assert pulse.corrections == [] and pulse.end == 20
+    assert (expected.pins[20].status_hi, expected.pins[20].status_lo) == answer
+    assert expected.pins[20].busy == 0
+
+
+def test_reference_correction_without_a_short():
+    expected = reference(stimulus(balanced(short=0), [(4, 6)]), answers("hi"))
+    pulse, = expected.pulses
+    assert pulse.senses == [(19, 1, 0), (34, 0, 0)]
+    assert "correction 1 short" not in {name for name, first, stop in pulse.spans if stop > first}
+
+
+@pytest.mark.parametrize("code_fix, width_fix, runs", [
+    (5, 5, True), (4, 6, False), (20, 20, True), (6, 67, False), (1, 0, False), (31, 255, False)])
+def test_reference_packet_limits(code_fix, width_fix, runs):
+    for balance in (1, 0):
+        settings = balanced(code_fix, width_fix, balance=balance)
+        expected = reference(stimulus(settings, [(4, 6)]))
+        assert bool(expected.pulses) == (runs or not balance)
+        assert expected.refused == ([] if runs or not balance else [7])
+        assert settings[0][1].packet_ok == (runs or not balance)
+
+
+def test_reference_status_holds_until_the_next_sense_and_clears_in_reset():
+    planned = {7: (0, 1), 30: (1, 1)}
+    expected = reference(stimulus(balanced(balance=0), [(4, 6), (27, 28), (50, 51)],
+                                  [(45, 45)], cycles=80),
+                         lambda pulse, cycle: planned.get(pulse.start, (0, 0)))
+    status = [(pin.status_hi, pin.status_lo) for pin in expected.pins]
+    assert [pulse.start for pulse in expected.pulses] == [7, 30, 53]
+    assert set(status[:20]) == {(0, 0)} and set(status[20:43]) == {(0, 1)}
+    assert set(status[43:45]) == {(1, 1)} and set(status[45:66]) == {(0, 0)}
+
+
+def test_reference_reset_in_a_correction():
+    # the reset in cycle 26 cuts the first correction's cathodic phase
+    expected = reference(stimulus(balanced(), [(4, 6)], [(26, 26)]), answers("hi"))
+    pulse, = expected.pulses
+    assert pulse.cut == 26 and sequence.phase_name(pulse, 26) == "correction 1 cathodic"
+    assert pulse.sensed == [(20, 1, 0)]
+    assert expected.pins[26] == sequence.IDLE and expected.pins[27] == sequence.IDLE
+
+
+def test_reference_sleeps_after_the_last_sense():
+    expected = reference(stimulus(balanced(), [(4, 6)], standby=[(10, 1)]), answers("lo"))
+    pulse, = expected.pulses
+    assert pulse.end == 36
+    assert expected.pins[35].sleep == 0 and expected.pins[35].sense == 1
+    assert expected.pins[36] == sequence.ASLEEP
+
+
+def test_trigger_in_a_correction_is_ignored():
+    expected = reference(stimulus(balanced(), [(4, 6), (20, 21), (30, 31)]), answers("hi"))
+    assert [pulse.start for pulse in expected.pulses] == [7]
+    assert [sequence.phase_name(pulse, cycle) for cycle, pulse in expected.ignored] == [
+        "correction 1 lead", "correction 1 short"]
+
+
+def test_packet_constants_match_the_rtl():
+    rtl = (ROOT / "rtl" / "cuastim_sequencer.sv").read_text()
+    found = dict(re.findall(r"localparam logic \[\d+:0\] (\w+) = \d+'d(\d+);", rtl))
+    for name in ("SENSE_CYCLES", "FIX_LIMIT", "PACKET_MIN", "PACKET_MAX"):
+        assert int(found[name]) == getattr(sequence, name), name
+
+
+# the bench's own cases that rest on the comparator
+
+def test_coverage_of_the_balance_case(balance_trace):
+    stimulus = Stimulus.load(BALANCE)
+    data = sequence.read_trace(balance_trace, stimulus)
+    found = {check.name: check.passed for check in seqbench.coverage(stimulus, data)}
+    assert found == {
+        "the run holds a sense out of the window with balancing off": True,
+        "the run holds cathodic and anodic corrections": False,
+        "the run holds 4 corrections, the last sense still out of the window": False,
+        "the run holds a correction with a zero short width": False,
+        "the run holds asleep after a pulse with a correction": False,
+        "the run holds a reset in a correction": False,
+    }

@@ -24,9 +24,14 @@ def test_real_rtl_leaves_nothing_unknown(tmp_path):
     output = seqreset.simulate(RTL, tmp_path)
     assert seqreset.unknown_outputs(output) == 0
     for state in ("idle", "release", "lead", "cathodic", "gap", "anodic",
-                  "trail", "dead", "shorting"):
+                  "trail", "dead", "shorting", "sense"):
         assert f"reset in {state} with" in output
     assert "reset in dead with short width 0" in output
+    assert "reset in sense with short width 0" in output
+    # each state of a correction, of both signs
+    for state in ("release", "lead", "cathodic", "anodic", "trail", "dead", "shorting", "sense"):
+        assert f"reset in fix_{state} with" in output
+    assert "reset in fix_dead with short width 0" in output
     # with standby_en high, the lead after the fill
     for state in ("asleep", "wake", "wake_release", "fill"):
         assert f"reset in {state} with" in output
@@ -46,21 +51,44 @@ def test_held_trigger_starting_a_pulse_fails(tmp_path, flop):
         seqreset.unknown_outputs(output)
 
 
-@pytest.mark.parametrize("line", ["dac   <= 5'd0;", "busy  <= 1'b0;", "sleep <= 1'b0;"])
+@pytest.mark.parametrize("line", ["dac       <= 5'd0;", "busy      <= 1'b0;",
+                                  "sleep     <= 1'b0;", "sense     <= 1'b0;",
+                                  "status_hi <= 1'b0;", "status_lo <= 1'b0;",
+                                  "shortc    <= 1'b1;"])
 def test_unreset_output_is_counted(tmp_path, line):
+    # unknown from power-up, and left at its last level by every later reset
     copy = patched(tmp_path, line, "")
-    assert seqreset.unknown_outputs(seqreset.simulate(copy, tmp_path)) > 0
+    output = seqreset.simulate(copy, tmp_path)
+    assert int(seqreset.RESULT.findall(output)[0]) > 0
+    with pytest.raises(seqreset.BenchError, match="not at their reset levels"):
+        seqreset.unknown_outputs(output)
 
 
-def test_synchronous_reset_is_counted(tmp_path):
+@pytest.mark.parametrize("old, new", [("status_lo <= 1'b0;", "status_lo <= 1'b1;"),
+                                      ("shortc    <= 1'b1;", "shortc    <= 1'b0;")])
+def test_wrong_reset_level_fails(tmp_path, old, new):
+    copy = patched(tmp_path, old, new)
+    output = seqreset.simulate(copy, tmp_path)
+    assert "failed: outputs not at their reset levels under reset in fix_sense" in output
+    with pytest.raises(seqreset.BenchError, match="not at their reset levels"):
+        seqreset.unknown_outputs(output)
+
+
+def test_synchronous_reset_fails(tmp_path):
+    # the outputs hold their pulse levels until the next clock edge
     old = ("    // outputs are decoded from the next state so that every port is a flop\n"
            "    always_ff @(posedge clk or negedge rst_n) begin")
     copy = patched(tmp_path, old, "    always_ff @(posedge clk) begin")
-    assert seqreset.unknown_outputs(seqreset.simulate(copy, tmp_path)) > 0
+    output = seqreset.simulate(copy, tmp_path)
+    assert "failed: outputs not at their reset levels under reset in cathodic" in output
+    with pytest.raises(seqreset.BenchError, match="not at their reset levels"):
+        seqreset.unknown_outputs(output)
 
 
 @pytest.mark.parametrize("old, new, state", [
     ("state_next = SHORTING;", "state_next = IDLE;", "shorting"),
+    ("state_next  = RELEASE;", "state_next  = IDLE;", "fix_release"),
+    ("end else if (status_hi) begin", "end else if (1'b0) begin", "fix_cathodic"),
     ("state_next = FILL;", "state_next = LEAD;", "fill"),
     ("if (start && sleep) begin", "if (1'b0) begin", "wake"),
 ])

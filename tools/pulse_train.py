@@ -82,15 +82,17 @@ VCODE code 0 {VDD18 if CODE else 0}
 VSTANDBY standby_en 0 {VDD18 if standby else 0}
 {chr(10).join(sources)}
 
+* balance_en low, so the residual is sensed and reported but never corrected
 xseq clk rst_n trigger code code code code code
 + {" ".join(nodes)}
-+ standby_en 0 cath anod short d0 d1 d2 d3 d4 busy sleep cuastim_seq_core
++ standby_en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi lo
++ 0 cath anod shortc shortr d0 d1 d2 d3 d4 busy sleep sense status_hi status_lo cuastim_seq_core
 
-NDUT vddh vint ch ref d0 d1 d2 d3 d4 cath anod sleep 0 hi lo 0 channel
+NDUT vddh vint ch ref d0 d1 d2 d3 d4 cath anod sleep sense hi lo 0 channel
 
 * BALEN
-SBC ch 0 short 0 balen
-SBR ref 0 short 0 balen
+SBC ch 0 shortc 0 balen
+SBR ref 0 shortr 0 balen
 {cards(dict(parameters, g_anod=g_anod), VDD18 / 2)}
 
 * electrode
@@ -101,12 +103,14 @@ CE mid2 ch 100n
 .control
 pre_osdi {OSDI}
 set num_threads=1
-save v(mid2) v(ch) v(short) v(cath) v(anod) v(sleep) vprobe#branch
+save v(mid2) v(ch) v(shortr) v(cath) v(anod) v(sleep) vprobe#branch
 tran {save_step}u {end_us}u 0 1u
 * the running charge into the electrode, on the simulator's own time points
 let q = integ(i(vprobe))
 linearize
 let v_cap = v(mid2) - v(ch)
+* SHORTR opens once a pulse, SHORTC a second time for the sense
+let short = v(shortr)
 let ie = i(vprobe)
 set wr_singlescale
 set wr_vecnames

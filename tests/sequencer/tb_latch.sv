@@ -13,7 +13,8 @@ module tb_latch;
     logic [7:0] width_gap = 8'd0;
     logic [7:0] width_anod = 8'd0;
     logic [7:0] width_short = 8'd0;
-    logic       cath, anod, short, busy;
+    // short is shortr, which the sense leaves closed
+    logic       cath, anod, shortc, short, busy, sense;
     logic [4:0] dac;
 
     int errors = 0;
@@ -24,7 +25,9 @@ module tb_latch;
     cuastim_sequencer dut (
         .clk, .rst_n, .trigger, .code,
         .width_cath, .width_gap, .width_anod, .width_short, .standby_en(1'b0),
-        .cath, .anod, .short, .dac, .busy, .sleep()
+        .balance_en(1'b0), .code_fix(5'd0), .width_fix(8'd0), .res_hi(1'b0), .res_lo(1'b0),
+        .cath, .anod, .shortc, .shortr(short), .dac, .busy, .sleep(), .sense,
+        .status_hi(), .status_lo()
     );
 
     always #HALF_PERIOD clk = ~clk;
@@ -52,6 +55,10 @@ module tb_latch;
             fail("cath and anod not separated");
         if (short && dac != 5'd0)
             fail("short with dac");
+        if (shortc !== (short && !sense))
+            fail("shortc apart from shortr outside the sense");
+        if (sense && !busy)
+            fail("sense while idle");
         if (!busy && dac != 5'd0)
             fail("dac while idle");
         if (!rst_n && !(short && !busy && !cath && !anod && dac == 5'd0))
@@ -141,6 +148,7 @@ module tb_latch;
         push(outputs(1, 0, 0, 0, level));
         push(outputs(1, 0, 0, 0, 0));
         repeat (short_width) push(outputs(1, 1, 0, 0, 0));
+        repeat (2) push(outputs(1, 1, 0, 0, 0));
         push(outputs(0, 1, 0, 0, 0));
 
         // stop scrambling five cycles before the end and hold the trigger high,
