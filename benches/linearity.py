@@ -88,7 +88,7 @@ ranod anod_src anod 1k
 * code bits, slot by slot: {" ".join(str(code) for code in codes)}
 {bits}
 
-xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short short 0 cuastim_channel
+xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short short 0 0 hi lo cuastim_channel
 
 * electrode
 re ref mid {{rl}}

@@ -302,7 +302,7 @@ channel transistors, full scale over load
 {STIMULUS}
 VREFS vref_src 0 {VREF}
 RREF vref_src vref 1k
-{REFERENCE}XDUT vddh vdd18 0 vref iref ch ref vint code code code code code cath anod short short 0 cuastim_channel
+{REFERENCE}XDUT vddh vdd18 0 vref iref ch ref vint code code code code code cath anod short short 0 0 hi lo cuastim_channel
 
 .control
 set num_threads=1

@@ -104,7 +104,7 @@ RCATH vdd18 cath 1k
 RANOD anod 0 1k
 RSHORT short 0 1k
 
-XCH vddh vdd18 0 vref_in iref ch ref vint d0 d1 d2 d3 d4 cath anod short short 0 fb fbg cuastim_channel
+XCH vddh vdd18 0 vref_in iref ch ref vint d0 d1 d2 d3 d4 cath anod short short 0 0 hi lo fb fbg cuastim_channel
 
 * electrode, its capacitor held at the mid-phase voltage
 {electrode}

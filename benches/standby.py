@@ -77,10 +77,10 @@ rtrig trig_source trigger 1k
 vstandby standby_source 0 {"{vdd18}" if standby_en else "0"}
 rstandby standby_source standby_en 1k
 
-xseq clk rst_n trigger c0 c1 c2 c3 c4 standby_en 0 0 0 vdd18 0 cath anod shortc shortr
+xseq clk rst_n trigger c0 c1 c2 c3 c4 standby_en 0 hi lo vdd18 0 cath anod shortc shortr
 + d0 d1 d2 d3 d4 busy sleep sense status_hi status_lo
 + cuastim_seq_drive wcath=50 wgap=10 wanod=50 wshort=20
-xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod shortc shortr sleep cuastim_channel
+xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod shortc shortr sleep sense hi lo cuastim_channel
 
 * electrode, discharged at the start as after a long short. Without this the
 * operating point, taken before the sequencer asserts short, leaves a few mV

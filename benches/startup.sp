@@ -30,7 +30,7 @@ rd2 low_src d2 1k
 rd3 low_src d3 1k
 rd4 low_src d4 1k
 
-xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short short 0 cuastim_channel
+xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short short 0 0 hi lo cuastim_channel
 
 * electrode
 re ref mid {rl}

@@ -33,7 +33,7 @@ ranod anod_src anod 1k
 vshort short_src 0 pwl(0 {vdd18} {tshort} {vdd18} {tshort+edge} 0 {tend+2u} 0 {tend+2u+edge} {vdd18})
 rshort short_src short 1k
 
-xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short short 0 cuastim_channel
+xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod short short 0 0 hi lo cuastim_channel
 
 * electrode
 re ref mid {rl}
