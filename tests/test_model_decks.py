@@ -119,7 +119,9 @@ def test_channel_bench_splits_balen_with_balancing_off():
     for port in ("SHORTC", "SHORTR", "CATH", "ANOD", "SLEEP", "D0", "D4"):
         assert channel[port] == sequencer[port], port
     assert channel["SHORTC"] != channel["SHORTR"]
-    assert (sequencer["BALANCE_EN"], sequencer["RES_HI"], sequencer["RES_LO"]) == ("0", "0", "0")
+    assert sequencer["BALANCE_EN"] == "0"
+    assert (sequencer["RES_HI"], sequencer["RES_LO"]) == (channel["HI"], channel["LO"])
+    assert sequencer["SENSE"] == channel["SENSE"]
 
 
 def test_standby_bench_splits_balen_with_balancing_off():
@@ -127,9 +129,10 @@ def test_standby_bench_splits_balen_with_balancing_off():
     text = bench.deck(31, 1, 100, "header.spice", "netlist.spice")
     sequencer = connections(text, "xseq", drive_ports())
     channel = connections(text, "xdut", channel_ports())
-    for port in ("SHORTC", "SHORTR", "SLEEP"):
+    for port in ("SHORTC", "SHORTR", "SLEEP", "SENSE"):
         assert channel[port] == sequencer[port], port
-    assert (sequencer["BALANCE_EN"], sequencer["RES_HI"], sequencer["RES_LO"]) == ("0", "0", "0")
+    assert sequencer["BALANCE_EN"] == "0"
+    assert (sequencer["RES_HI"], sequencer["RES_LO"]) == (channel["HI"], channel["LO"])
 
 
 def test_pulse_train_senses_without_balancing():
