@@ -145,3 +145,14 @@ def test_pulse_train_senses_without_balancing():
     assert sequencer["BALANCE_EN"] == "0"
     assert switch(text, "SBC")[2] == sequencer["SHORTC"]
     assert switch(text, "SBR")[2] == sequencer["SHORTR"]
+
+
+def test_precharge_bench_balances_through_the_comparator():
+    text = (ROOT / "benches" / "precharge.sp").read_text()
+    sequencer = connections(text, "xseq", drive_ports())
+    channel = connections(text, "x1", channel_ports())
+    for port in ("SHORTC", "SHORTR", "SENSE", "CATH", "ANOD", "D0", "D4"):
+        assert channel[port] == sequencer[port], port
+    assert (sequencer["RES_HI"], sequencer["RES_LO"]) == (channel["HI"], channel["LO"])
+    assert sequencer["BALANCE_EN"] == "balance_en"
+    assert "vbalance balance_source 0 {vdd18}" in text
