@@ -83,15 +83,24 @@ Pins
      - 1.8 V logic
      - source to the electrode for the cathodic or anodic phase, into the
        dummy path otherwise
-   * - SHORT
+   * - SHORTC, SHORTR
      - input
      - 1.8 V logic
-     - BALEN, both electrodes to VSS
+     - BALEN, CH to VSS and REF to VSS. SHORTR also keeps the DAC's idle
+       unit on and clears the H-bridge's phase memory
    * - SLEEP
      - input
      - 1.8 V logic
      - standby: reference branch open, bias off, V_INT discharged to VSS.
-       SHORT must be asserted and D[4:0] zero while it is high
+       SHORTC and SHORTR must be asserted and D[4:0] zero while it is high
+   * - SENSE
+     - input
+     - 1.8 V logic
+     - enables the residual comparator and its bias
+   * - HI, LO
+     - output
+     - 1.8 V logic
+     - CH above +20 mV, CH below -20 mV, both low while SENSE is low
    * - CH, REF
      - output
      - 0 to V_INT
@@ -112,65 +121,71 @@ clock, so widths are counted in 1 us steps.
 
    * - Step
      - Cycles
-     - SHORT
+     - SHORTC, SHORTR
      - D[4:0]
      - CATH
      - ANOD
    * - release
      - 1
-     - 0
+     - 0, 0
      - 0
      - 0
      - 0
    * - lead, source into the dummy path
      - 4
-     - 0
+     - 0, 0
      - code
      - 0
      - 0
    * - cathodic
      - width_cath
-     - 0
+     - 0, 0
      - code
      - 1
      - 0
    * - gap
      - width_gap, at least 1
-     - 0
+     - 0, 0
      - code
      - 0
      - 0
    * - anodic
      - width_anod
-     - 0
+     - 0, 0
      - code
      - 0
      - 1
    * - trail, source into the dummy path
      - 1
-     - 0
+     - 0, 0
      - code
      - 0
      - 0
    * - dead cycle
      - 1
-     - 0
+     - 0, 0
      - 0
      - 0
      - 0
    * - short
-     - width_short, then idle
-     - 1
+     - width_short
+     - 1, 1
+     - 0
+     - 0
+     - 0
+   * - sense, SENSE high
+     - 2, then idle or a correction
+     - 0, 1
      - 0
      - 0
      - 0
 
-A zero cathodic or anodic width refuses the pulse. SHORT is asserted while
-idle and under reset.
+A zero cathodic or anodic width refuses the pulse. SHORTC and SHORTR are
+asserted while idle and under reset.
 
 In the lead, the gap and the trail the source runs into the dummy path,
 which ends in the sink diode, so the rail's load and the sink's bias are
-already those of the phase when it starts. While SHORT is asserted, one DAC
+already those of the phase when it starts. While SHORTR is asserted, one DAC
 unit (the idle unit) keeps 1 uA in PM2, so the source gate PG rests at its
 code-1 bias. This costs about 11 uA between pulses (1 uA in PM2 and 10 uA
 in PM9's dummy path).
@@ -202,10 +217,14 @@ in PM9's dummy path).
      - in
      - 8 each
      - step widths in clock cycles, sampled when busy rises
-   * - cath, anod, short
+   * - cath, anod
      - out
      - 1 each
-     - phase controls and BALEN
+     - phase controls
+   * - shortc, shortr
+     - out
+     - 1 each
+     - BALEN, CH side and REF side
    * - dac
      - out
      - 5
@@ -222,8 +241,28 @@ in PM9's dummy path).
      - out
      - 1
      - drives SLEEP
+   * - balance_en
+     - in
+     - 1
+     - corrections after an out-of-window sense, sampled when busy rises
+   * - code_fix, width_fix
+     - in
+     - 5, 8
+     - amplitude and width of each correction, sampled when busy rises
+   * - res_hi, res_lo
+     - in
+     - 1 each
+     - from HI and LO, sampled at the edge that ends the sense
+   * - sense
+     - out
+     - 1
+     - drives SENSE
+   * - status_hi, status_lo
+     - out
+     - 1 each
+     - result of the last sense, held until the next one, 0 after reset
 
-Code and the four widths pass through no synchroniser. They are sampled
+Code, the four widths, balance_en, code_fix and width_fix pass through no synchroniser. They are sampled
 together at the third rising clock edge after the trigger rises, the edge
 at which busy rises, or at the fourth if the rise falls within the setup or
 hold window of the first synchronising flop. They must therefore be stable
@@ -245,7 +284,7 @@ the idle unit. A switch driven at the VDDH level pulls the pass device's
 gate to VDDH, the DAC's output and with it the mirror gate line PG are
 parked at V_INT, and a weak pull-down then discharges V_INT to VSS in 18 to
 36 us. PG is parked within about 1 us, long before V_INT has fallen, so it
-follows V_INT down and is never driven below VSS. SHORT stays asserted
+follows V_INT down and is never driven below VSS. SHORTC and SHORTR stay asserted
 throughout.
 
 A trigger while asleep lowers sleep and runs the wake before the pulse's
@@ -256,7 +295,7 @@ own release and lead:
 
    * - Step
      - Cycles
-     - SHORT
+     - SHORTC, SHORTR
      - D[4:0]
      - CATH, ANOD
    * - wake, the regulator restarts from V_INT at 0 V
@@ -728,7 +767,7 @@ the model bench in the clean-clone run on commit ea96878.
      - 0.780 V, 12.5 mA/V2
      - 0.633 V, 9.06 mA/V2
    * - BALEN
-     - CH and REF at 0.1 V with SHORT asserted, mean of the two
+     - CH and REF at 0.1 V with SHORTC and SHORTR asserted, mean of the two
      - 413 Ohm
      - 500 Ohm
      - 384 Ohm
