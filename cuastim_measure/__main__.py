@@ -16,6 +16,7 @@ from .phases import integral, mean_over
 from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
                       SOURCE_RATIO, STABILITY_LOADS, TAIL, about, decode, linearity_group,
                       one_window, phase_windows, signed, slot_codes)
+from .residual import off_current, trip_points
 from .wrdata import read
 
 def _load(directory, args):
@@ -260,6 +261,18 @@ def _channel(directory, args):
     return lines
 
 
+def _residual(directory, args):
+    data = read(directory / "residual.txt", ["time", "ch", "en", "hi", "lo", "ivddh", "ivdd18"])
+    trips = trip_points(data)
+    off = off_current(data)
+    for name, (up, down) in trips.items():
+        print(f"cuastim_measure residual: {name} trips at {up * 1e3:+.3f} mV on the way up "
+              f"and {down * 1e3:+.3f} mV on the way down", file=sys.stderr)
+    return [("trip_hi_mv", 1e3 * sum(trips["hi"]) / 2),
+            ("trip_lo_mv", 1e3 * sum(trips["lo"]) / 2),
+            ("off_na", 1e9 * off)]
+
+
 # bench -> (function, the file named in its errors when it reads only one)
 BENCHES = {
     "load": (_load, None),
@@ -271,6 +284,7 @@ BENCHES = {
     "startup": (_startup, "startup.txt"),
     "supply": (_supply, "supply.txt"),
     "channel": (_channel, "channel.txt"),
+    "residual": (_residual, "residual.txt"),
 }
 
 
