@@ -493,6 +493,56 @@ Pulse train with standby
    charge within 0.001 % a pulse, and ``make train`` keeps its 150 us
    record with standby_en low.
 
+Residual-voltage monitor
+------------------------
+
+Comparator bias line too slow
+   The first cut fed 2 uA from one NBIAS unit into a PMOS diode whose gate
+   line carried L = 8 copies, and the line took over 1.5 us to settle after
+   SENSE rose, most of the sense window. Four NBIAS units now give 4 uA into
+   smaller gates, and the line settles within 0.2 us.
+
+Enable switch kicked NBIAS
+   With the enable switch in the source of the NBIAS units, the source
+   floated up while SENSE was low and kicked NBIAS through the units' gate
+   capacitance when SENSE rose. NBIAS is the DAC's own gate line, so the
+   kick would reach the pulse current. The switch sits on the drain side
+   now, where it acts as a cascode.
+
+Comparator offset
+   The first sizing read about 0.6 mV sigma on each trip point. The NMOS
+   mirror load was the largest part, because the 5 V NMOS mismatch
+   coefficient is near 10 mV um and not the 5.5 mV um first assumed. The
+   pairs grew to 400/10 in weak inversion and the tail and bias diode moved
+   to L = 16.
+
+False decision at start-up
+   With stacked mirror loads, the output node charged ahead of the mirror's
+   gate line after SENSE rose, and the outputs showed a false trip that
+   took 1.5 to 2.1 us to recover at fast_hot, longer than the window.
+   Matched 200 kOhm resistor loads and a second PMOS stage replaced the
+   mirror, which brought the decision under 0.52 us at every corner and the
+   sigma to about 0.35 mV. The decision time was checked with scripts
+   outside the project's benches (CH at 0, +-15, +-25 and +-100 mV, from the
+   off state and from the opposite decision), and no row holds it. The
+   pre-charge bench samples the outputs in the channel at tt.
+
+Ringing in the trip bench
+   The trapezoidal rule rang by about 0.5 uA on the supply currents after
+   SENSE fell, which hid a leakage of nanoamperes. The trip bench runs with
+   gear integration.
+
+Trip point against the corners
+   The trip is 4 uA times one resistor plus about 3 mV of body effect, and
+   the resistor moves with the passive corner (+12 % and -13 %, temperature
+   included) while the 1 uA reference does not. The resistor is sized so
+   that slow_cold and fast_hot sit evenly about 20 mV (22.6 and 17.4 mV).
+
+Channel bench timing
+   The sense adds two cycles to every pulse, and the channel bench's second
+   trigger, timed half a cycle after the first pulse's return to idle, fell
+   inside the sense and was dropped. It moved by 2 us.
+
 Recorded attempts at missed limits
 ----------------------------------
 
