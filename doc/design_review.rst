@@ -235,7 +235,8 @@ Reading of the signed-off build
 The signed-off build was read again as netlists, layout and runs, with the
 core extracted with resistance outside CI (cases 16 to 28). The plan for
 margin beyond the specification was then reviewed by hand (case 29), as
-was the plan for standby between pulses (cases 30 to 32), and a clean clone
+was the plan for standby between pulses (cases 30 to 32) and that for the
+residual-voltage monitor (case 33), and a clean clone
 was set up as a new user would (case 34). Each case held for the build or
 plan it was found in and is fixed in this one.
 
@@ -381,6 +382,26 @@ plan it was found in and is fixed in this one.
      - The budget is stated at widths of 50, 10, 50 and 20 us.
      - standby_average (tt) and standby_average_corners (printed), at the
        stated widths
+   * - 33
+     - Any load, rates up to 1 kHz, 1.5 % imbalance. A pulse leaves 2.3 mV,
+       about a ninth of the 20 mV window, and BALEN's time constant of 0.15
+       to 0.85 ms clears it long before the next pulse, so the monitor would
+       never act and a train would read the same with and without it. A
+       packet above 2 V_W x 100 nF (4 nC) jumps the whole window: code 31
+       for 40 us, which the ports would allow, takes the electrode from +25
+       to -99 mV.
+     - medium
+     - The monitor guards the cases in which the short cannot clear the
+       residual: a high rate, a weakened or failed short, a leaking
+       electrode. The sequencer refuses a pulse whose packet lies outside
+       0.25 to 4 nC with balance_en high. The recorded train runs at a high
+       rate with 100 kOhm in series with each BALEN switch, with and without
+       balancing.
+     - residual_trip_hi and residual_trip_lo (30 seeds, every corner);
+       precharge_residual and precharge_status (tt, +-60 mV);
+       sequencer_bench (refused packets of 24 and 402, the four-correction
+       limit); faults residual_threshold_half and correction_wrong_sign;
+       runs/balance_train.md (outside CI)
    * - 34
      - A clean clone whose Python has none of the project's packages.
        ``make`` stops in the layout script (no module gdstk).
