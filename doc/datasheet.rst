@@ -336,6 +336,41 @@ stays asleep until the next trigger, even if standby_en falls, and it stays
 awake after that pulse. With standby_en low the sequencer runs exactly as
 without the mode.
 
+Residual-voltage monitor
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+BALEN clears a pulse's imbalance in the short and between pulses, so the
+monitor matters where the short cannot: at high pulse rates, with a short
+that has weakened or failed, or with an electrode that leaks. After the
+short of every pulse the sequencer releases SHORTC for two cycles while
+SHORTR holds REF at VSS. No current then flows in the electrode, so CH
+shows the voltage left on its capacitor. SENSE enables the comparator
+(cuastim_residual), which compares CH with +20 mV (HI) and -20 mV (LO).
+The sequencer samples HI and LO at the clock edge that ends the second
+sense cycle, asserts SHORTC again and holds the result on status_hi and
+status_lo until the next sense. The comparator draws no current from CH,
+and its bias, four units off the DAC's NBIAS line, runs only while SENSE is
+high.
+
+With balance_en high, a result with exactly one of HI and LO set starts a
+correction of the opposite sign: release, lead, one phase of width_fix
+cycles at code_fix (cathodic after HI, anodic after LO), trail, dead cycle,
+short and a new sense. A cathodic phase lowers the voltage that CH shows in
+the sense. At most four corrections follow one pulse, and the status
+outputs keep the last result, so a status still set after a pulse with
+balancing means that four corrections did not bring the electrode into the
+window. With balance_en low every pulse still senses and reports, and
+nothing is corrected. With standby, sleep follows the last sense.
+
+One correction moves the electrode by code_fix x 10 uA x width_fix / C.
+A packet above 4 nC (40 mV on 100 nF, twice the window's half-width) could
+jump the whole window and overshoot, and one below 0.25 nC would not
+return the worst imbalance of one pulse at the mismatch limit (233 pC). With
+balance_en high the sequencer therefore refuses a pulse whose code_fix x
+width_fix lies outside 25 to 400 (at 1 us a cycle), as it refuses a pulse
+with a zero width. Code 4 for 8 us (320 pC, 3.2 mV) suits a small steady
+imbalance, and code 16 for 20 us (3.2 nC) a residual of tens of millivolts.
+
 Electrical characteristics
 --------------------------
 
