@@ -347,8 +347,9 @@ SHORTR holds REF at VSS. No current then flows in the electrode, so CH
 shows the voltage left on its capacitor. SENSE enables the comparator
 (cuastim_residual), which compares CH with +20 mV (HI) and -20 mV (LO).
 The sequencer samples HI and LO at the clock edge that ends the second
-sense cycle, asserts SHORTC again and holds the result on status_hi and
-status_lo until the next sense. The comparator draws no current from CH,
+sense cycle and holds the result on status_hi and status_lo until the next
+sense. On the same edge SHORTC is asserted again, unless a correction
+follows, whose release opens both switches. The comparator draws no current from CH,
 and its bias, four units off the DAC's NBIAS line, runs only while SENSE is
 high.
 
