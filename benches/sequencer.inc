@@ -10,9 +10,34 @@
 + WFIX0 WFIX1 WFIX2 WFIX3 WFIX4 WFIX5 WFIX6 WFIX7 RES_HI RES_LO
 + VSS CATH ANOD SHORTC SHORTR D0 D1 D2 D3 D4 BUSY SLEEP SENSE STATUS_HI STATUS_LO
 
+aclk [%vd(CLK VSS)] [clk_in] seq_clk
+.model seq_clk adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
+xlogic clk_in RST_N TRIGGER C0 C1 C2 C3 C4
++ WCATH0 WCATH1 WCATH2 WCATH3 WCATH4 WCATH5 WCATH6 WCATH7
++ WGAP0 WGAP1 WGAP2 WGAP3 WGAP4 WGAP5 WGAP6 WGAP7
++ WANOD0 WANOD1 WANOD2 WANOD3 WANOD4 WANOD5 WANOD6 WANOD7
++ WSHORT0 WSHORT1 WSHORT2 WSHORT3 WSHORT4 WSHORT5 WSHORT6 WSHORT7
++ STANDBY_EN BALANCE_EN CF0 CF1 CF2 CF3 CF4
++ WFIX0 WFIX1 WFIX2 WFIX3 WFIX4 WFIX5 WFIX6 WFIX7 RES_HI RES_LO
++ VSS CATH ANOD SHORTC SHORTR D0 D1 D2 D3 D4 BUSY SLEEP SENSE STATUS_HI STATUS_LO cuastim_seq_logic
+
+.ends cuastim_seq_core
+
+
+* the same with CLK a digital node, for a deck that clocks the sequencer
+* with events; every other pin at 1.8 V levels
+.subckt cuastim_seq_logic CLK RST_N TRIGGER C0 C1 C2 C3 C4
++ WCATH0 WCATH1 WCATH2 WCATH3 WCATH4 WCATH5 WCATH6 WCATH7
++ WGAP0 WGAP1 WGAP2 WGAP3 WGAP4 WGAP5 WGAP6 WGAP7
++ WANOD0 WANOD1 WANOD2 WANOD3 WANOD4 WANOD5 WANOD6 WANOD7
++ WSHORT0 WSHORT1 WSHORT2 WSHORT3 WSHORT4 WSHORT5 WSHORT6 WSHORT7
++ STANDBY_EN BALANCE_EN CF0 CF1 CF2 CF3 CF4
++ WFIX0 WFIX1 WFIX2 WFIX3 WFIX4 WFIX5 WFIX6 WFIX7 RES_HI RES_LO
++ VSS CATH ANOD SHORTC SHORTR D0 D1 D2 D3 D4 BUSY SLEEP SENSE STATUS_HI STATUS_LO
+
 * spice names ignore case, so no internal node may reuse a port name
 
-ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(TRIGGER VSS)
+ain [%vd(RST_N VSS) %vd(TRIGGER VSS)
 + %vd(C4 VSS) %vd(C3 VSS) %vd(C2 VSS) %vd(C1 VSS) %vd(C0 VSS)
 + %vd(WCATH7 VSS) %vd(WCATH6 VSS) %vd(WCATH5 VSS) %vd(WCATH4 VSS) %vd(WCATH3 VSS) %vd(WCATH2 VSS) %vd(WCATH1 VSS) %vd(WCATH0 VSS)
 + %vd(WGAP7 VSS) %vd(WGAP6 VSS) %vd(WGAP5 VSS) %vd(WGAP4 VSS) %vd(WGAP3 VSS) %vd(WGAP2 VSS) %vd(WGAP1 VSS) %vd(WGAP0 VSS)
@@ -23,7 +48,7 @@ ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(TRIGGER VSS)
 + %vd(WFIX7 VSS) %vd(WFIX6 VSS) %vd(WFIX5 VSS) %vd(WFIX4 VSS) %vd(WFIX3 VSS) %vd(WFIX2 VSS) %vd(WFIX1 VSS) %vd(WFIX0 VSS)
 + %vd(RES_HI VSS) %vd(RES_LO VSS)
 + ]
-+ [clk_in rst_n_in trigger_in code4_in code3_in code2_in code1_in code0_in
++ [rst_n_in trigger_in code4_in code3_in code2_in code1_in code0_in
 + width_cath7 width_cath6 width_cath5 width_cath4 width_cath3 width_cath2 width_cath1 width_cath0
 + width_gap7 width_gap6 width_gap5 width_gap4 width_gap3 width_gap2 width_gap1 width_gap0
 + width_anod7 width_anod6 width_anod5 width_anod4 width_anod3 width_anod2 width_anod1 width_anod0
@@ -44,7 +69,7 @@ areset [rst_n_in power_on] rst_n_rtl seq_or
 .model seq_or d_or rise_delay=1p fall_delay=1p
 
 * module port order, every vector msb first
-aseq [clk_in rst_n_rtl trigger_in code4_in code3_in code2_in code1_in code0_in
+aseq [CLK rst_n_rtl trigger_in code4_in code3_in code2_in code1_in code0_in
 + width_cath7 width_cath6 width_cath5 width_cath4 width_cath3 width_cath2 width_cath1 width_cath0
 + width_gap7 width_gap6 width_gap5 width_gap4 width_gap3 width_gap2 width_gap1 width_gap0
 + width_anod7 width_anod6 width_anod5 width_anod4 width_anod3 width_anod2 width_anod1 width_anod0
@@ -70,7 +95,7 @@ aout [cath_out anod_out shortc_out shortr_out dac4_out dac3_out dac2_out dac1_ou
 + %vd(STATUS_HI VSS) %vd(STATUS_LO VSS)] seq_out
 .model seq_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n
 
-.ends cuastim_seq_core
+.ends cuastim_seq_logic
 
 
 .subckt cuastim_seq_drive CLK RST_N TRIGGER C0 C1 C2 C3 C4 STANDBY_EN BALANCE_EN RES_HI RES_LO
