@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step bench-step low-codes rc train clean
+.PHONY: all venv channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step bench-step low-codes rc train balance-train clean
 
 all: channel
 
@@ -161,3 +161,12 @@ train: rtl layout model
 	$(PYTHON) tools/pulse_train.py build/train/model/spec/model/tt build/train/mismatch/spec/values.csv \
 		--out build/train/run --pulses $(TRAIN_PULSES) --plot doc/plots/residual.png > build/train/record.md
 	cp build/train/record.md runs/pulse_train.md
+
+# the residual monitor on the model: a 100 kOhm series resistance in each BALEN switch, a
+# 400 us period, +-1.5 % imbalance, each with balance_en low and high (about 6 minutes)
+balance-train: rtl layout model
+	rm -rf build/balance
+	$(SIGNOFF) sim signoff/channel.toml model --corner tt --out build/balance/model
+	$(PYTHON) tools/pulse_train.py build/balance/model/spec/model/tt --balance \
+		--out build/balance --plot doc/plots/balance.png > build/balance/record.md
+	cp build/balance/record.md runs/balance_train.md

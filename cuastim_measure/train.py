@@ -177,3 +177,162 @@ def worst_mismatch(values_csv, corner="tt", row="phase_mismatch"):
     if not found:
         raise MeasureError(f"no {row} value at {corner}")
     return max(found, key=abs)
+
+
+# corrections a pulse may run, as in the sequencer
+FIX_LIMIT = 4
+BALANCE_COLUMNS = ("time", "q", "v_ch", "cath", "anod", "sense", "status_hi", "status_lo", "busy")
+
+
+def _inside(found, start, end, what, number):
+    """Windows of found (each starting with its start and end) within start to end.
+
+    A window that straddles either end fails.
+    """
+    kept = []
+    for window in found:
+        if window[1] <= start or window[0] >= end:
+            continue
+        if window[0] < start or window[1] > end:
+            raise MeasureError(f"pulse {number}: a {what} window crosses the edge of BUSY")
+        kept.append(window)
+    return kept
+
+
+def balance_pulses(data, threshold, guard=0.5e-6, status_delay=0.3e-6, lead=0.1e-6):
+    """Charges, senses and corrections of each pulse, one entry a window of BUSY.
+
+    data maps each of BALANCE_COLUMNS to an array: q is the running charge
+    into the electrode (positive in the cathodic direction) and v_ch the
+    voltage of CH. A window of BUSY holds the pulse's cathodic and anodic
+    phase, a sense, and then up to FIX_LIMIT corrections of one phase each,
+    every one followed by its own sense. The residual is CH lead before SENSE
+    falls, since SHORTC closes on the same clock edge and a weakened short
+    then divides the electrode's voltage between CH and REF. The status
+    outputs are read status_delay after the fall.
+    """
+    missing = [name for name in BALANCE_COLUMNS if name not in data]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} column")
+    time = np.asarray(data["time"], dtype=float)
+    columns = {name: np.asarray(data[name], dtype=float) for name in BALANCE_COLUMNS}
+    if any(column.shape != time.shape for column in columns.values()):
+        raise MeasureError("the columns differ in shape")
+    if not all(np.all(np.isfinite(column)) for column in columns.values()):
+        raise MeasureError("NaN or infinite value in the data")
+
+    busy = windows(time, columns["busy"], threshold)
+    if not busy:
+        raise MeasureError("BUSY never rises, so no pulse ran")
+    phases = sorted([(start, end, polarity) for polarity in ("cath", "anod")
+                     for start, end in windows(time, columns[polarity], threshold)])
+    senses = windows(time, columns["sense"], threshold)
+    level = lambda name, moment: float(np.interp(moment, time, columns[name]))  # noqa: E731
+
+    pulses = []
+    for number, (start, end) in enumerate(busy, start=1):
+        inside = _inside(phases, start, end, "phase", number)
+        polarities = [polarity for _, _, polarity in inside]
+        sensed = _inside(senses, start, end, "sense", number)
+        if polarities[:2] != ["cath", "anod"]:
+            raise MeasureError(f"pulse {number}: phases {polarities[:2]}, "
+                               "a cathodic and then an anodic one expected")
+        corrections = polarities[2:]
+        if len(corrections) > FIX_LIMIT:
+            raise MeasureError(f"pulse {number}: {len(corrections)} corrections, "
+                               f"at most {FIX_LIMIT}")
+        if len(sensed) != len(corrections) + 1:
+            raise MeasureError(f"pulse {number}: {len(sensed)} senses for "
+                               f"{len(corrections)} corrections")
+
+        # each sense after the phase before it, each correction after the sense before it
+        order = [inside[1]] + [window for pair in zip(sensed, inside[2:]) for window in pair]
+        order.append(sensed[-1])
+        if any(later[0] <= earlier[1] for earlier, later in zip(order, order[1:])):
+            raise MeasureError(f"pulse {number}: senses and corrections out of order")
+
+        (cath_start, cath_end, _), (anod_start, anod_end, _) = inside[:2]
+        if not (start <= cath_start - guard and cath_end + guard <= anod_start - guard
+                and anod_end + guard <= sensed[0][0]):
+            raise MeasureError(f"pulse {number}: the {guard:.3g} s guard around each phase "
+                               "overlaps the other phase or the sense")
+        if any(closed - opened <= lead for opened, closed in sensed):
+            raise MeasureError(f"pulse {number}: a sense lasts no longer than {lead:.3g} s")
+        if sensed[-1][1] + status_delay > time[-1]:
+            raise MeasureError(f"pulse {number}: the data ends before the last status")
+        pulses.append({
+            "q_cath": level("q", cath_end + guard) - level("q", cath_start - guard),
+            "q_anod": level("q", anod_start - guard) - level("q", anod_end + guard),
+            "senses": [(closed, level("v_ch", closed - lead),
+                        tuple(int(level(name, closed + status_delay) > threshold)
+                              for name in ("status_hi", "status_lo")))
+                       for _, closed in sensed],
+            "corrections": corrections,
+        })
+    return pulses
+
+
+def _expected_status(residual, trip_hi, trip_lo, tolerance):
+    """(hi, lo) that a residual must read, or None within tolerance of a trip point."""
+    if residual > trip_hi + tolerance:
+        return (1, 0)
+    if residual < trip_lo - tolerance:
+        return (0, 1)
+    if trip_lo + tolerance < residual < trip_hi - tolerance:
+        return (0, 0)
+    return None
+
+
+def balance_summary(pulses, balance, trip_hi, trip_lo, tolerance):
+    """Figures of a train from balance_pulses.
+
+    A pulse's residual is its last sense, after its corrections. Status
+    errors are readings that disagree with their residual away from the
+    trip points. Correction errors are corrections that do not oppose the
+    status before them, any correction with balancing off, and a pulse that
+    stops with its last status outside the window before FIX_LIMIT
+    corrections with balancing on.
+    """
+    if len(pulses) < 10:
+        raise MeasureError(f"{len(pulses)} pulses, at least 10 needed for the summary")
+    if not trip_lo < trip_hi:
+        raise MeasureError(f"trip points {trip_lo} and {trip_hi} V are in the wrong order")
+    senses = [(number, sense) for number, pulse in enumerate(pulses, start=1)
+              for sense in pulse["senses"]]
+    worst_pulse, (_, worst, _) = max(senses, key=lambda entry: abs(entry[1][1]))
+
+    status_errors = 0
+    for _, (_, residual, status) in senses:
+        expected = _expected_status(residual, trip_hi, trip_lo, tolerance)
+        if expected is not None and status != expected:
+            status_errors += 1
+
+    correction_errors = 0
+    for pulse in pulses:
+        statuses = [status for _, _, status in pulse["senses"]]
+        for status, polarity in zip(statuses, pulse["corrections"]):
+            if not balance or polarity != {(1, 0): "cath", (0, 1): "anod"}.get(status):
+                correction_errors += 1
+        if balance and statuses[-1] != (0, 0) and len(pulse["corrections"]) < FIX_LIMIT:
+            correction_errors += 1
+
+    each = imbalance_pct([pulse["q_cath"] for pulse in pulses],
+                         [pulse["q_anod"] for pulse in pulses])
+    after = [pulse["senses"][-1][1] for pulse in pulses]
+    return {
+        "pulses": len(pulses),
+        "imbalance_pct": float(np.mean(each)),
+        "imbalance_first_pct": float(each[0]),
+        "imbalance_last_pct": float(each[-1]),
+        "net_pc": float(np.mean([pulse["q_cath"] - pulse["q_anod"] for pulse in pulses])) * 1e12,
+        "first": pulses[0]["senses"][0][1],
+        "tenth": after[9],
+        "last": after[-1],
+        "last_tenth_change": after[-1] - after[-1 - len(pulses) // 10],
+        "worst": worst,
+        "worst_pulse": worst_pulse,
+        "corrections": sum(len(pulse["corrections"]) for pulse in pulses),
+        "full": sum(len(pulse["corrections"]) == FIX_LIMIT for pulse in pulses),
+        "status_errors": status_errors,
+        "correction_errors": correction_errors,
+    }

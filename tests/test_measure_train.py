@@ -258,3 +258,204 @@ def test_slept_of_a_garbled_trace_fails():
     sleep[40] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         slept(time, sleep, short, 0.9)
+
+
+# balance trains: each pulse as BUSY, its two phases, a sense, and one sense after each
+# correction, all in us from the pulse's start
+BALANCE_PERIOD = 400e-6
+STEP = 0.1e-6
+CURRENT = 310e-6
+
+
+def balance_trace(plans, cathodic=None, anodic=None):
+    """Columns of a train from plans, one per pulse: [(residual, (hi, lo), correction), ...].
+
+    Each entry is one sense, and its correction ('cath', 'anod' or None) follows it.
+    """
+    pulses = len(plans)
+    time = np.arange(0, pulses * BALANCE_PERIOD + 20e-6, STEP)
+    zeros = lambda: np.zeros_like(time)  # noqa: E731
+    data = {name: zeros() for name in ("cath", "anod", "sense", "status_hi", "status_lo",
+                                        "busy", "v_ch")}
+    current = zeros()
+    cathodic = cathodic or [CURRENT] * pulses
+    anodic = anodic or [CURRENT] * pulses
+    senses = []
+    for number, plan in enumerate(plans):
+        base = 5e-6 + number * BALANCE_PERIOD
+        at = lambda start, end: (time > base + start * 1e-6) & (time < base + end * 1e-6)  # noqa
+        data["cath"][at(6, 56)] = 1.8
+        data["anod"][at(66, 116)] = 1.8
+        current[at(6, 56)] += cathodic[number]
+        current[at(66, 116)] -= anodic[number]
+        sense_start = 140
+        for residual, found, correction in plan:
+            data["sense"][at(sense_start, sense_start + 2)] = 1.8
+            # CH settles within the sense, and SHORTC halves it as the sense ends
+            data["v_ch"][at(sense_start - 3, sense_start + 1)] = residual + 0.1
+            data["v_ch"][at(sense_start + 1, sense_start + 2)] = residual
+            data["v_ch"][at(sense_start + 2, sense_start + 3)] = residual / 2
+            senses.append((base + (sense_start + 2) * 1e-6, found))
+            if correction:
+                data[correction][at(sense_start + 8, sense_start + 16)] = 1.8
+                current[at(sense_start + 8, sense_start + 16)] += \
+                    40e-6 * (1 if correction == "cath" else -1)
+            sense_start += 40
+        data["busy"][at(1, sense_start - 40 + 2.5)] = 1.8
+
+    # each status from the end of its sense to the end of the next
+    for (end, found), (following, _) in zip(senses, senses[1:] + [(np.inf, None)]):
+        for name, level in zip(("status_hi", "status_lo"), found):
+            data[name][(time >= end) & (time < following)] = 1.8 * level
+    data["time"] = time
+    data["q"] = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * STEP)))
+    return data
+
+
+def test_balance_pulses_known_answer():
+    from cuastim_measure.train import balance_pulses
+    plans = [[(-0.0021, (0, 0), None)],
+             [(-0.0235, (0, 1), "anod"), (-0.0203, (0, 1), "anod"), (-0.0171, (0, 0), None)],
+             [(0.0262, (1, 0), "cath"), (0.0229, (1, 0), "cath"), (0.0197, (0, 0), None)]]
+    pulses = balance_pulses(balance_trace(plans, cathodic=[310e-6, 312e-6, 308e-6]), 0.9)
+    assert len(pulses) == 3
+    assert [pulse["q_cath"] for pulse in pulses] == pytest.approx(
+        [310e-6 * 50e-6, 312e-6 * 50e-6, 308e-6 * 50e-6], rel=3e-3)
+    assert [pulse["q_anod"] for pulse in pulses] == pytest.approx([CURRENT * 50e-6] * 3, rel=3e-3)
+    for pulse, plan in zip(pulses, plans):
+        assert [residual for _, residual, _ in pulse["senses"]] == \
+            pytest.approx([residual for residual, _, _ in plan])
+        assert [status for _, _, status in pulse["senses"]] == [found for _, found, _ in plan]
+        assert pulse["corrections"] == [polarity for _, _, polarity in plan if polarity]
+    # the senses of pulse 2 end 142, 182 and 222 us into it
+    assert [moment for moment, _, _ in pulses[1]["senses"]] == pytest.approx(
+        [5e-6 + BALANCE_PERIOD + offset * 1e-6 for offset in (142, 182, 222)], abs=STEP)
+
+
+def plan_of(residuals):
+    """One sense a pulse with its status from a +-20 mV window, no correction."""
+    return [[(value, (int(value > 0.02), int(value < -0.02)), None)] for value in residuals]
+
+
+def test_balance_summary_known_answer_in_either_order():
+    from cuastim_measure.train import balance_pulses, balance_summary
+    values = [-0.002 * (k + 1) for k in range(12)]
+    values[4] = 0.031
+    found = balance_summary(balance_pulses(balance_trace(plan_of(values)), 0.9),
+                            False, 0.02, -0.02, 1e-3)
+    assert (found["first"], found["tenth"], found["last"]) == pytest.approx((-0.002, -0.020,
+                                                                             -0.024))
+    assert (found["worst"], found["worst_pulse"]) == (pytest.approx(0.031), 5)
+    assert found["imbalance_pct"] == pytest.approx(0.0, abs=0.05)
+    assert (found["corrections"], found["full"]) == (0, 0)
+    assert (found["status_errors"], found["correction_errors"]) == (0, 0)
+    # the same values backwards: the worst moves with them
+    found = balance_summary(balance_pulses(balance_trace(plan_of(values[::-1])), 0.9),
+                            False, 0.02, -0.02, 1e-3)
+    assert (found["worst"], found["worst_pulse"]) == (pytest.approx(0.031), 8)
+    assert found["last_tenth_change"] == pytest.approx(-0.002 - -0.004)
+
+
+def test_balance_summary_counts_corrections_and_full_pulses():
+    from cuastim_measure.train import balance_pulses, balance_summary
+    four = [(0.080 - 0.003 * k, (1, 0), "cath") for k in range(4)] + [(0.068, (1, 0), None)]
+    plans = plan_of([0.01] * 9) + [four] + [[(0.025, (1, 0), "cath"), (0.019, (0, 0), None)]]
+    found = balance_summary(balance_pulses(balance_trace(plans), 0.9), True, 0.02, -0.02, 1e-3)
+    assert (found["corrections"], found["full"]) == (5, 1)
+    assert found["tenth"] == pytest.approx(0.068)
+    assert found["last"] == pytest.approx(0.019)
+    assert (found["worst"], found["worst_pulse"]) == (pytest.approx(0.080), 10)
+    assert (found["status_errors"], found["correction_errors"]) == (0, 0)
+
+
+def test_balance_summary_imbalance_from_the_pulses_charges():
+    from cuastim_measure.train import balance_pulses, balance_summary
+    cathodic = [314.65e-6] * 9 + [310e-6]
+    data = balance_trace(plan_of([0.0] * 10), cathodic=cathodic, anodic=[310e-6] * 9 + [314.65e-6])
+    found = balance_summary(balance_pulses(data, 0.9), False, 0.02, -0.02, 1e-3)
+    assert found["imbalance_first_pct"] == pytest.approx(100 * 4.65 / 312.325, rel=0.02)
+    assert found["imbalance_last_pct"] == pytest.approx(-100 * 4.65 / 312.325, rel=0.02)
+    assert found["imbalance_pct"] == pytest.approx(0.8 * 100 * 4.65 / 312.325, rel=0.02)
+    assert found["net_pc"] == pytest.approx(0.8 * 4.65e-6 * 50e-6 * 1e12, rel=0.02)
+
+
+def test_balance_summary_errors():
+    from cuastim_measure.train import balance_pulses, balance_summary
+    plans = plan_of([0.0] * 10)
+    # a status that reads inside the window for a high residual, a correction of the
+    # wrong sign, and a pulse that stops outside the window after one correction
+    plans[1] = [(0.030, (0, 0), None)]
+    plans[2] = [(0.030, (1, 0), "anod"), (0.033, (1, 0), None)]
+    found = balance_summary(balance_pulses(balance_trace(plans), 0.9), True, 0.02, -0.02, 1e-3)
+    assert (found["status_errors"], found["correction_errors"]) == (1, 2)
+    # with balancing off every correction is an error, and stopping outside is not
+    plans[2] = [(0.030, (1, 0), "cath"), (0.027, (1, 0), None)]
+    found = balance_summary(balance_pulses(balance_trace(plans), 0.9), False, 0.02, -0.02, 1e-3)
+    assert found["correction_errors"] == 1
+    # near a trip point a status is not judged either way
+    plans = plan_of([0.0] * 10)
+    plans[3] = [(0.0205, (0, 0), None)]
+    found = balance_summary(balance_pulses(balance_trace(plans), 0.9), False, 0.02, -0.02, 1e-3)
+    assert found["status_errors"] == 0
+
+
+def test_balance_summary_of_too_few_pulses_or_swapped_trips_fails():
+    from cuastim_measure.train import balance_pulses, balance_summary
+    pulses = balance_pulses(balance_trace(plan_of([0.0] * 10)), 0.9)
+    with pytest.raises(MeasureError, match="at least 10"):
+        balance_summary(pulses[:9], False, 0.02, -0.02, 1e-3)
+    with pytest.raises(MeasureError, match="wrong order"):
+        balance_summary(pulses, False, -0.02, 0.02, 1e-3)
+
+
+def test_balance_pulses_of_garbled_data_fail():
+    from cuastim_measure.train import balance_pulses
+    plans = [[(0.025, (1, 0), "cath"), (0.019, (0, 0), None)]] * 2
+    data = balance_trace(plans)
+    missing = {name: column for name, column in data.items() if name != "busy"}
+    with pytest.raises(MeasureError, match="no busy"):
+        balance_pulses(missing, 0.9)
+    with pytest.raises(MeasureError, match="shape"):
+        balance_pulses(dict(data, v_ch=data["v_ch"][:-1]), 0.9)
+    broken = dict(data, q=data["q"].copy())
+    broken["q"][100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        balance_pulses(broken, 0.9)
+    with pytest.raises(MeasureError, match="never rises"):
+        balance_pulses(dict(data, busy=np.zeros_like(data["busy"])), 0.9)
+    with pytest.raises(MeasureError, match="cathodic and then an anodic"):
+        balance_pulses(dict(data, cath=data["anod"], anod=data["cath"]), 0.9)
+    cut = data["time"] < BALANCE_PERIOD + 5e-6 + 182.2e-6
+    with pytest.raises(MeasureError, match="end of the data"):
+        balance_pulses({name: column[cut] for name, column in data.items()}, 0.9)
+
+
+def test_balance_pulses_out_of_order_or_unmatched_fail():
+    from cuastim_measure.train import balance_pulses
+    plans = [[(0.025, (1, 0), "cath"), (0.019, (0, 0), None)]] * 2
+    data = balance_trace(plans)
+    time = data["time"]
+
+    # a sense without its correction
+    lost = dict(data, cath=data["cath"].copy())
+    lost["cath"][(time > 5e-6 + 147e-6) & (time < 5e-6 + 157e-6)] = 0.0
+    with pytest.raises(MeasureError, match="2 senses for 0 corrections"):
+        balance_pulses(lost, 0.9)
+
+    # the correction moved before its sense
+    early = dict(data, cath=data["cath"].copy())
+    early["cath"][(time > 5e-6 + 147e-6) & (time < 5e-6 + 157e-6)] = 0.0
+    early["cath"][(time > 5e-6 + 125e-6) & (time < 5e-6 + 133e-6)] = 1.8
+    with pytest.raises(MeasureError, match="out of order"):
+        balance_pulses(early, 0.9)
+
+    # five corrections
+    five = [(0.1, (1, 0), "cath")] * 5 + [(0.08, (1, 0), None)]
+    with pytest.raises(MeasureError, match="5 corrections"):
+        balance_pulses(balance_trace([five]), 0.9)
+
+    # a phase that runs past the end of BUSY
+    late = dict(data, busy=data["busy"].copy())
+    late["busy"][(time > 5e-6 + 100e-6) & (time < BALANCE_PERIOD)] = 0.0
+    with pytest.raises(MeasureError, match="crosses the edge of BUSY"):
+        balance_pulses(late, 0.9)

@@ -31,12 +31,12 @@ def joined(text):
     return lines
 
 
-def sequencer_ports():
+def sequencer_ports(name="cuastim_seq_core"):
     for line in joined((ROOT / "benches" / "sequencer.inc").read_text()):
         words = line.split()
-        if words[:2] == [".subckt", "cuastim_seq_core"]:
+        if words[:2] == [".subckt", name]:
             return words[2:]
-    raise AssertionError("no cuastim_seq_core subcircuit")
+    raise AssertionError(f"no {name} subcircuit")
 
 
 def instance(text, name):
@@ -63,9 +63,9 @@ def test_model_bench_holds_sleep_low():
 def test_pulse_train_model_follows_the_sequencer_sleep():
     train = load("pulse_train", "tools/pulse_train.py")
     for standby, level in ((False, "0"), (True, "1.8")):
-        text = train.deck(PARAMETERS, 1.0, 2, 0.5, standby, 200)
+        text = train.deck(PARAMETERS, 1.0, 2, standby, 200)
         model = connections(text, "NDUT", model_ports())
-        sequencer = connections(text, "xseq", sequencer_ports())
+        sequencer = connections(text, "xseq", sequencer_ports("cuastim_seq_logic"))
         for port in ("CATH", "ANOD", "SLEEP", "D0", "D4", "VSS"):
             assert model[port] == sequencer[port], port
         source = [line.split() for line in joined(text) if line.split()[0] == "VSTANDBY"]
@@ -132,13 +132,80 @@ def test_standby_bench_splits_balen_with_balancing_off():
     assert (sequencer["BALANCE_EN"], sequencer["RES_HI"], sequencer["RES_LO"]) == ("0", "0", "0")
 
 
+def test_sequencer_logic_has_the_core_ports_and_wraps_the_clock():
+    assert sequencer_ports("cuastim_seq_logic") == sequencer_ports()
+    _, body = subcircuit((ROOT / "benches" / "sequencer.inc").read_text(), "cuastim_seq_core")
+    inner = connections(body, "xlogic", sequencer_ports("cuastim_seq_logic"))
+    assert inner["CLK"] != "CLK"
+    assert all(inner[port] == port for port in sequencer_ports() if port != "CLK")
+
+
+def levels(text, prefix, count):
+    """The value of the constant bit sources prefix0 to prefix{count - 1}, bit 0 first."""
+    found = {}
+    for line in joined(text):
+        words = line.split()
+        if words[0].lower().startswith("v" + prefix) and len(words) == 4:
+            found[words[1]] = float(words[3])
+    return sum(int(found[f"{prefix}{bit}"] > 0.9) << bit for bit in range(count))
+
+
 def test_pulse_train_senses_without_balancing():
     train = load("pulse_train", "tools/pulse_train.py")
-    text = train.deck(PARAMETERS, 1.0, 2, 0.5, False, 200)
+    text = train.deck(PARAMETERS, 1.0, 2, False, 200)
     model = connections(text, "NDUT", model_ports())
-    sequencer = connections(text, "xseq", sequencer_ports())
+    sequencer = connections(text, "xseq", sequencer_ports("cuastim_seq_logic"))
     assert model["SENSE"] == sequencer["SENSE"]
     assert (sequencer["RES_HI"], sequencer["RES_LO"]) == (model["HI"], model["LO"])
-    assert sequencer["BALANCE_EN"] == "0"
+    source = [line.split() for line in joined(text) if line.split()[0] == "VBALANCE"]
+    assert source == [["VBALANCE", sequencer["BALANCE_EN"], "0", "0"]]
     assert switch(text, "SBC")[2] == sequencer["SHORTC"]
     assert switch(text, "SBR")[2] == sequencer["SHORTR"]
+
+
+def test_balance_train_deck():
+    train = load("pulse_train", "tools/pulse_train.py")
+    text = train.deck(PARAMETERS, 0.98, 3, False, 400, balance=True, series=100e3)
+    sequencer = connections(text, "xseq", sequencer_ports("cuastim_seq_logic"))
+    source = [line.split() for line in joined(text) if line.split()[0] == "VBALANCE"]
+    assert source == [["VBALANCE", sequencer["BALANCE_EN"], "0", "1.8"]]
+    assert [sequencer[f"CF{bit}"] for bit in range(5)] == [f"code_fix{bit}" for bit in range(5)]
+    assert [sequencer[f"WFIX{bit}"] for bit in range(8)] == [f"width_fix{bit}" for bit in range(8)]
+    assert (levels(text, "code_fix", 5), levels(text, "width_fix", 8)) == (4, 8)
+    assert (levels(text, "wcath", 8), levels(text, "wshort", 8)) == (50, 20)
+    # 100 kOhm in series with each BALEN switch, on the same model card
+    assert ".model balen sw vt=0.9 vh=0.1 ron=100413 roff=1e12" in text
+    assert "g_anod=0.98" in text
+    assert "pulse(0 1.8 5u 5n 5n 5u 400u)" in text
+    assert "tran 0.5u 1205u 0 1u" in text
+
+
+def test_pulse_train_clock_is_an_event_ring():
+    train = load("pulse_train", "tools/pulse_train.py")
+    text = train.deck(PARAMETERS, 1.0, 2, False, 200)
+    sequencer = connections(text, "xseq", sequencer_ports("cuastim_seq_logic"))
+    ring = [line.split() for line in joined(text) if line.split()[0] == "aclock"]
+    assert ring == [["aclock", "[clock_hold", f"{sequencer['CLK']}]", sequencer["CLK"],
+                     "clock_ring"]]
+    assert ".model clock_ring d_nor(rise_delay=500n fall_delay=500n)" in text
+    assert ".options xtrtol=7" in text
+    assert "VCLK" not in text
+
+
+def test_pulse_train_needs_one_mode(tmp_path, capsys):
+    import pytest
+    train = load("pulse_train", "tools/pulse_train.py")
+    for argv in ([str(tmp_path)], [str(tmp_path), "values.csv", "--balance"]):
+        with pytest.raises(SystemExit):
+            train.main(argv)
+        assert "either the mismatch values or --balance" in capsys.readouterr().err
+
+
+def test_pulse_train_without_parameters_fails(tmp_path):
+    import pytest
+    train = load("pulse_train", "tools/pulse_train.py")
+    with pytest.raises(SystemExit, match="parameters.json"):
+        train.main([str(tmp_path), "--balance"])
+    (tmp_path / "parameters.json").write_text("{ garbled")
+    with pytest.raises(SystemExit, match="pulse_train"):
+        train.main([str(tmp_path), "--balance"])
