@@ -119,7 +119,9 @@ def test_channel_bench_splits_balen_with_balancing_off():
     for port in ("SHORTC", "SHORTR", "CATH", "ANOD", "SLEEP", "D0", "D4"):
         assert channel[port] == sequencer[port], port
     assert channel["SHORTC"] != channel["SHORTR"]
-    assert (sequencer["BALANCE_EN"], sequencer["RES_HI"], sequencer["RES_LO"]) == ("0", "0", "0")
+    assert sequencer["BALANCE_EN"] == "0"
+    assert (sequencer["RES_HI"], sequencer["RES_LO"]) == (channel["HI"], channel["LO"])
+    assert sequencer["SENSE"] == channel["SENSE"]
 
 
 def test_standby_bench_splits_balen_with_balancing_off():
@@ -127,9 +129,10 @@ def test_standby_bench_splits_balen_with_balancing_off():
     text = bench.deck(31, 1, 100, "header.spice", "netlist.spice")
     sequencer = connections(text, "xseq", drive_ports())
     channel = connections(text, "xdut", channel_ports())
-    for port in ("SHORTC", "SHORTR", "SLEEP"):
+    for port in ("SHORTC", "SHORTR", "SLEEP", "SENSE"):
         assert channel[port] == sequencer[port], port
-    assert (sequencer["BALANCE_EN"], sequencer["RES_HI"], sequencer["RES_LO"]) == ("0", "0", "0")
+    assert sequencer["BALANCE_EN"] == "0"
+    assert (sequencer["RES_HI"], sequencer["RES_LO"]) == (channel["HI"], channel["LO"])
 
 
 def test_sequencer_logic_has_the_core_ports_and_wraps_the_clock():
@@ -209,3 +212,14 @@ def test_pulse_train_without_parameters_fails(tmp_path):
     (tmp_path / "parameters.json").write_text("{ garbled")
     with pytest.raises(SystemExit, match="pulse_train"):
         train.main([str(tmp_path), "--balance"])
+
+
+def test_precharge_bench_balances_through_the_comparator():
+    text = (ROOT / "benches" / "precharge.sp").read_text()
+    sequencer = connections(text, "xseq", drive_ports())
+    channel = connections(text, "x1", channel_ports())
+    for port in ("SHORTC", "SHORTR", "SENSE", "CATH", "ANOD", "D0", "D4"):
+        assert channel[port] == sequencer[port], port
+    assert (sequencer["RES_HI"], sequencer["RES_LO"]) == (channel["HI"], channel["LO"])
+    assert sequencer["BALANCE_EN"] == "balance_en"
+    assert "vbalance balance_source 0 {vdd18}" in text
