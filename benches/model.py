@@ -6,7 +6,8 @@ gives, run here before the model. The model's own full-scale current at
 3.5 kOhm is printed as well as its errors, because a fault in a block
 reaches the model only through the parameters. The DAC's full-scale output,
 the source ratios, the error mirror's gain and the regulator's resistors are
-printed too.
+printed too. So are the trip points of the residual comparator, run alone
+on the residual bench's ramp, which set the model's decision on SENSE.
 """
 
 import json
@@ -19,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from cuastim_measure import MeasureError, model as fit  # noqa: E402
 from cuastim_measure.channel import LOADS, REFERENCE_LOAD, phase_currents, phase_means  # noqa: E402
+from cuastim_measure.residual import trip_points  # noqa: E402
 from cuastim_measure.spice import run_or_exit  # noqa: E402
 from cuastim_measure.wrdata import read  # noqa: E402
 
@@ -276,6 +278,24 @@ wrdata balen.txt r_ch r_ref
 """
 
 
+def comparator_deck(text, header, netlist, vdd, vdd18):
+    """The residual bench's deck (text) on the comparator alone, with this bench's corner.
+
+    signoff replaces the bench's include of the cell with its own netlist, so
+    the same is done here, and the supplies and thread count are set.
+    """
+    edits = [(".include ../spice/cuastim_residual.spice\n",
+              f".include {header}\n.include {netlist}\n"),
+             (".param vdd=5 vdd18=1.8\n", f".param vdd={vdd:.6g} vdd18={vdd18:.6g}\n"),
+             (".control\n", ".control\nset num_threads=1\n")]
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise MeasureError(f"benches/residual.sp holds {text.count(old)} lines "
+                               f"'{old.strip()}', one expected")
+        text = text.replace(old, new)
+    return text
+
+
 def load_sweep(prefix, analysis):
     """Control lines that run the analysis at each load, each from its own operating point."""
     return f"""\
@@ -337,7 +357,7 @@ pre_osdi {OSDI}
 """
 
 
-def extract(directory, header, netlist, vdd):
+def extract(directory, header, netlist, vdd, vdd18):
     run = lambda name, text, outputs: run_or_exit("model", directory, name, text, outputs)
 
     run("regulator", regulator_deck(header, netlist), ["regulator.txt"])
@@ -377,6 +397,11 @@ def extract(directory, header, netlist, vdd):
     data = read(directory / "balen.txt", ["r_ch", "r_ref"])
     r_balen = 0.5 * float(data["r_ch"][0] + data["r_ref"][0])
 
+    ramp = (ROOT / "benches/residual.sp").read_text()
+    run("residual", comparator_deck(ramp, header, netlist, vdd, vdd18), ["residual.txt"])
+    trips = fit.comparator_trips(trip_points(read(directory / "residual.txt",
+                                                  ["time", "ch", "en", "hi", "lo"])))
+
     return {
         "i_lsb": i_dac / CODE,
         "lambda_dac": lambda_dac,
@@ -396,6 +421,7 @@ def extract(directory, header, netlist, vdd):
         "v_drop": regulator["v_drop"],
         "v_t": sink["v_t"],
         "beta": sink["beta"],
+        **trips,
         "r_balen": r_balen,
     }
 
@@ -411,7 +437,7 @@ def main():
         sys.exit(f"model: {OSDI} is missing, run 'make model' first")
 
     try:
-        parameters = extract(directory, header, netlist, vdd)
+        parameters = extract(directory, header, netlist, vdd, vdd18)
     except MeasureError as error:
         sys.exit(f"model: {error}")
     (directory / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
@@ -456,6 +482,8 @@ def main():
         f"m_knee = {parameters['m_knee']:.4f}",
         f"r1_mohm = {parameters['r1'] * 1e-6:.4f}",
         f"r2_mohm = {parameters['r2'] * 1e-6:.4f}",
+        f"trip_hi_mv = {parameters['v_trip_hi'] * 1e3:.3f}",
+        f"trip_lo_mv = {parameters['v_trip_lo'] * 1e3:.3f}",
     ]
     print("\n".join(lines))
 

@@ -210,3 +210,24 @@ def cards(parameters, balen_threshold):
                       if name != "r_balen")
     return (f".model channel cuastim_channel {values}\n"
             f".model balen sw vt={balen_threshold} vh=0.1 ron={parameters['r_balen']:.6g} roff=1e12")
+
+
+def comparator_trips(trips):
+    """v_trip_hi and v_trip_lo of the model from the residual bench's trip points.
+
+    trips maps hi and lo to their trips on the way up and down, in volts, and
+    each trip point is the mean of its two, as in the residual bench's rows.
+    """
+    missing = [name for name in ("hi", "lo") if name not in trips]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} trip points")
+    found = {}
+    for name in ("hi", "lo"):
+        values = np.asarray(trips[name], dtype=float)
+        if values.shape != (2,) or not np.all(np.isfinite(values)):
+            raise MeasureError(f"{name} trips {trips[name]!r} are not two finite voltages")
+        found[f"v_trip_{name}"] = float(np.mean(values))
+    if not found["v_trip_lo"] < 0 < found["v_trip_hi"]:
+        raise MeasureError(f"trip points {found['v_trip_lo'] * 1e3:+.3f} and "
+                           f"{found['v_trip_hi'] * 1e3:+.3f} mV do not lie either side of VSS")
+    return found

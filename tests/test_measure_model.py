@@ -331,3 +331,35 @@ def test_up_down_nan_fails():
     columns["i"][5] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         fit.up_down(time, columns, 20e-6, 2e-3, 2e-6)
+
+
+def test_comparator_trips_are_the_mean_of_each_direction():
+    found = fit.comparator_trips({"hi": (0.021, 0.019), "lo": (-0.022, -0.024)})
+    assert found == pytest.approx({"v_trip_hi": 0.020, "v_trip_lo": -0.023})
+    found = fit.comparator_trips({"lo": (-0.018, -0.016), "hi": (0.026, 0.024)})
+    assert found == pytest.approx({"v_trip_hi": 0.025, "v_trip_lo": -0.017})
+
+
+def test_comparator_trips_of_the_residual_case():
+    from cuastim_measure.residual import trip_points
+    from cuastim_measure.wrdata import read
+    case = Path(__file__).parent / "cases" / "residual" / "residual.txt"
+    found = fit.comparator_trips(trip_points(read(case, ["time", "ch", "en", "hi", "lo"])))
+    assert found == pytest.approx({"v_trip_hi": 0.018, "v_trip_lo": -0.023}, abs=1e-5)
+
+
+def test_comparator_trips_swapped_missing_or_garbled_fail():
+    with pytest.raises(MeasureError, match="either side"):
+        fit.comparator_trips({"hi": (-0.021, -0.019), "lo": (0.022, 0.024)})
+    with pytest.raises(MeasureError, match="no lo"):
+        fit.comparator_trips({"hi": (0.021, 0.019)})
+    with pytest.raises(MeasureError, match="two finite"):
+        fit.comparator_trips({"hi": (0.021, np.nan), "lo": (-0.022, -0.024)})
+    with pytest.raises(MeasureError, match="two finite"):
+        fit.comparator_trips({"hi": (0.021,), "lo": (-0.022, -0.024)})
+
+
+def test_cards_carry_the_trip_points():
+    text = fit.cards({"v_trip_hi": 0.02004, "v_trip_lo": -0.02003, "r_balen": 413.0}, 0.9)
+    assert text.splitlines()[0] == \
+        ".model channel cuastim_channel v_trip_hi=0.02004 v_trip_lo=-0.02003"

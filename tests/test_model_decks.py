@@ -223,3 +223,39 @@ def test_precharge_bench_balances_through_the_comparator():
     assert (sequencer["RES_HI"], sequencer["RES_LO"]) == (channel["HI"], channel["LO"])
     assert sequencer["BALANCE_EN"] == "balance_en"
     assert "vbalance balance_source 0 {vdd18}" in text
+
+
+def test_model_bench_runs_the_residual_ramp_on_the_comparator_alone():
+    bench = load("model_bench", "benches/model.py")
+    ramp = (ROOT / "benches" / "residual.sp").read_text()
+    text = bench.comparator_deck(ramp, "header.spice", "cells.spice", 4.5, 1.62)
+    lines = text.splitlines()
+    assert lines[0] == ramp.splitlines()[0]
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert ".param vdd=4.5 vdd18=1.62" in lines
+    assert "../spice/" not in text and ".param vdd=5 vdd18=1.8" not in text
+    assert lines[lines.index(".control") + 1] == "set num_threads=1"
+    # the ramp, the comparator's instance and the file the measurement reads, unchanged
+    for line in ramp.splitlines():
+        if line.startswith(("vch ", "xdut ", ".param swing", "wrdata ")):
+            assert line in lines
+
+
+def test_model_bench_refuses_a_changed_residual_ramp():
+    import pytest
+    from cuastim_measure import MeasureError
+    bench = load("model_bench", "benches/model.py")
+    ramp = (ROOT / "benches" / "residual.sp").read_text()
+    for garbled in (ramp.replace(".include ../spice/cuastim_residual.spice\n", ""),
+                    ramp.replace(".control\n", ".control\n.control\n", 1)):
+        with pytest.raises(MeasureError, match="benches/residual.sp"):
+            bench.comparator_deck(garbled, "header.spice", "cells.spice", 5.0, 1.8)
+
+
+def test_balance_trains_need_the_fitted_trip_points(tmp_path):
+    import json
+    import pytest
+    train = load("pulse_train", "tools/pulse_train.py")
+    (tmp_path / "parameters.json").write_text(json.dumps(dict(PARAMETERS, v_trip_hi=0.02)))
+    with pytest.raises(SystemExit, match="no v_trip_lo"):
+        train.main([str(tmp_path), "--balance", "--out", str(tmp_path / "out")])

@@ -294,7 +294,11 @@ def one_pulse(directory, parameters, g_anod, setting):
 
 def balance_trains(args, parameters):
     """The four balance trains, each with its log, and their figures."""
-    trip = parameters.get("v_trip_hi", WINDOW), parameters.get("v_trip_lo", -WINDOW)
+    missing = [name for name in ("v_trip_hi", "v_trip_lo") if name not in parameters]
+    if missing:
+        sys.exit(f"pulse_train: {args.model_run / 'parameters.json'} has no "
+                 f"{' or '.join(missing)}, so it comes from a model bench without the comparator")
+    trip = parameters["v_trip_hi"], parameters["v_trip_lo"]
     setting = dict(period_us=args.period, series=args.series)
     runs = []
     for sign in (1, -1):
@@ -413,8 +417,9 @@ def balance_record(args, parameters, runs, trip):
             f"sense (residual, status and the correction that followed) is build output "
             f"({args.out}/RUN/senses.txt).",
             f"The Verilog-A model runs at tt with the parameters that the model bench "
-            f"extracted in the same make run, and its comparator trips at "
-            f"{trip[0] * 1e3:+.2f} and {trip[1] * 1e3:+.2f} mV. The sequencer "
+            f"extracted in the same make run. Its comparator trips at "
+            f"{trip[0] * 1e3:+.2f} and {trip[1] * 1e3:+.2f} mV, the trip points of "
+            f"cuastim_residual alone on the residual bench's ramp. The sequencer "
             f"(rtl/cuastim_sequencer.sv in d_cosim) drives it with code {CODE}, cathodic "
             f"and anodic widths of {WIDTHS['wcath']} us, a {WIDTHS['wgap']} us gap and a "
             f"{WIDTHS['wshort']} us short, triggered every {args.period} us, into "
