@@ -886,6 +886,58 @@ period (``--period 200``, for example). A trigger that comes while the
 sequencer is busy starts nothing, and the tool stops when fewer pulses ran
 than were triggered.
 
+Balance train
+~~~~~~~~~~~~~
+
+``make balance-train`` runs the model bench at tt and then four trains of
+500 pulses on the model with the sequencer in d_cosim
+(``tools/pulse_train.py --balance``, runs/balance_train.md). The pulses are
+those of the pulse train, triggered every 400 us, and each BALEN switch has
+100 kOhm in series, so that the short discharges the electrode with a time
+constant of 20.4 ms and cannot clear a pulse's imbalance before the next.
+The imbalance is set to +1.5 % and to -1.5 % through g_anod, and each sign
+runs with balance_en low and high (code_fix 4, width_fix 8, 319 pC a
+correction). The model's comparator takes the trip points of
+cuastim_residual alone at tt (+20.04 and -20.03 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Imbalance
+     - balance_en
+     - After pulse 500
+     - Worst over the train
+     - Corrections
+   * - +1.5 %
+     - low
+     - -109.05 mV
+     - -109.05 mV
+     - 0
+   * - +1.5 %
+     - high
+     - -19.34 mV
+     - -21.87 mV
+     - 297
+   * - -1.5 %
+     - low
+     - +108.09 mV
+     - +108.09 mV
+     - 0
+   * - -1.5 %
+     - high
+     - +19.23 mV
+     - +21.90 mV
+     - 296
+
+With balancing the residual stays within 21.9 mV at every sense, the
+window plus about one pulse's imbalance, and no pulse needed more than one
+correction. Without it the residual settles at about 108 mV. As the
+residual grows it moves the headroom of both sources, and the loop's answer
+through k_e R1 dI shrinks the imbalance from 1.50 % at the first pulse to
+about 0.97 % at the last. These are model figures at tt.
+
+.. image:: plots/balance.png
+
 Sequencer verification
 ----------------------
 
