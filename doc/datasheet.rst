@@ -938,6 +938,9 @@ about 0.97 % at the last. These are model figures at tt.
 
 .. image:: plots/balance.png
 
+Residual at each sense over the four trains, with the comparator's window
+dashed (``make balance-train``, model at tt).
+
 Sequencer verification
 ----------------------
 
