@@ -31,11 +31,13 @@ kept.
  D[4:0]        | NBIAS (OTA tail)                    [ monitor, steering and BALEN     ]
  SHORT (idle)  +--> regulator                                 ^ V_INT-level controls
  CATH, ANOD --> [ cuastim_level_shifter x2 ] -----------------+
- SHORT ---------------------------------------------------------> BALEN
+ SHORTC, SHORTR ------------------------------------------------> BALEN (CH side, REF side)
+ SENSE --> [ cuastim_residual: CH against +-20 mV ] --> HI, LO
  SLEEP --> [ cuastim_level_shifter on VDDH ] --> DAC (reference branch, NBIAS, IDAC park),
                                                  regulator (pass gate off, V_INT to VSS)
 
- [ cuastim_sequencer, SystemVerilog on sky130_fd_sc_hd ] drives CATH, ANOD, SHORT, D[4:0] and SLEEP
+ [ cuastim_sequencer, SystemVerilog on sky130_fd_sc_hd ] drives CATH, ANOD, SHORTC, SHORTR, D[4:0],
+   SLEEP and SENSE, and reads HI and LO
 ```
 
 With standby_en high the sequencer puts the channel to sleep between
@@ -43,6 +45,15 @@ pulses: SLEEP opens the reference branch, turns every bias off and
 discharges V_INT, and a trigger runs a 22-cycle wake before the pulse. A
 100 Hz train of full-scale pulses then draws under 5 uA from VDDH, against
 about 48 uA awake (doc/datasheet.rst, Standby).
+
+After the short of every pulse the sequencer releases SHORTC for two
+cycles while SHORTR holds REF, so that CH shows the charge left on the
+electrode, and the comparator cuastim_residual tells it whether CH lies
+above +20 mV or below -20 mV. The result is held on two status outputs.
+With balance_en high an out-of-window result starts a correction of the
+opposite sign at code_fix for width_fix cycles, at most four times a
+pulse, and a pulse whose packet lies outside 0.25 to 4 nC is refused
+(doc/datasheet.rst, Residual-voltage monitor).
 
 The H-bridge and the error mirror form `cuastim_core`, the drawn part. Its
 layout is made by a gdstk script and described in doc/layout.rst. Every
@@ -58,6 +69,7 @@ estimated wire loads.
 | cuastim_core | spice/cuastim_core.spice | tools/layout_core.py, 206 x 703 um |
 | cuastim_regulator | spice/cuastim_regulator.spice | not drawn |
 | cuastim_level_shifter | spice/cuastim_level_shifter.spice | not drawn |
+| cuastim_residual | spice/cuastim_residual.spice | not drawn |
 | cuastim_channel | spice/cuastim_channel.spice | not drawn |
 | cuastim_sequencer | rtl/cuastim_sequencer.sv | placed and routed by the stock OpenROAD flow in its bench (flow/) |
 | behavioural model | model/cuastim_channel.va (Verilog-A, OpenVAF) | none |
