@@ -174,7 +174,8 @@ logs (tools/record_runs.py), failures included:
 | `make bench-step` | runs/bench_step.md | the long benches at tt at two or three time steps, each with its run time; the steps that CI runs were chosen from it (doc/design_notes.rst, Time steps of the long benches) |
 | `make rc` | runs/rc.md | the core extracted with resistance (rc/): the core bench at each corner, the channel bench at tt and the load bench at slow_cold |
 | `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 2.6 to 5.0 % short of charge |
-| `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch (-0.851 %) applied after the loop (about 35 to 45 minutes); the pulses carry -0.776 % measured from their charge, and the residual is -15.10 mV after the last short |
+| `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch (-0.851 %) applied after the loop; the pulses carry -0.776 % measured from their charge, and the residual is -15.10 mV after the last short. The record was made before BALEN was split and before the train's clock became a digital ring, and was not run again; the present code gives -16.03 mV after pulse 1000 in a run that was not recorded |
+| `make balance-train` | runs/balance_train.md | the model bench at tt, then four trains of 500 pulses every 400 us on the model with the sequencer in d_cosim, 100 kOhm in series with each BALEN switch, +1.5 % and -1.5 % of imbalance, balance_en low and high (about 8 minutes); with balancing the residual stays within 21.9 mV at every sense, without it it settles at about 108 mV |
 
 ## Use
 
