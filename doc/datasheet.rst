@@ -847,8 +847,10 @@ next one starts. The anodic current into the electrode is scaled after
 the loop (g_anod), where the monitors cannot see it, so that one pulse of
 the model carries the worst mean ± 3 sigma of the row at tt in the same
 make run (-0.851 %). The model alone carries -0.383 % a pulse, so g_anod
-is 1.0048. The residual electrode voltage at the end of each
-short (runs/pulse_train.md, model at tt):
+is 1.0048. The record was made before BALEN was split into SHORTC and
+SHORTR, on a sequencer without the sense, and was not run again. The
+residual electrode voltage at the end of each short (runs/pulse_train.md,
+model at tt):
 
 .. list-table::
    :header-rows: 1
