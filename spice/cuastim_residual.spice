@@ -26,15 +26,16 @@ XPB PB PB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=8 L=16 nf=1 ad=2.32 as=2.32 p
 XPBU PB ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HI: pair on CH and VSS with RHI in the VSS side's source. The tail's 8 uA splits
-* evenly at the trip, so RHI drops 17 mV, and the body effect of that drop on the
-* VSS side adds 3 mV
+* evenly at the trip, so RHI drops 15 mV, and the body effect of that drop on the
+* VSS side adds 5 mV
 XPTH TH PB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 400/10 at gm/ID 17 puts 0.23 mV of offset sigma on the pair. Bodies at VDDH lift
-* the sources by 0.7 V, which leaves room for the loads with CH at -100 mV
-XPAH DAH CH TH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
-XPBH DBH VSS SBH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
-* 4.15 kOhm, 20 mV at CH with 4 uA a side
-XRHI TH SBH VSS sky130_fd_pr__res_high_po W=2 L=24.3
+* 400/10 at gm/ID 17 puts 0.23 mV of offset sigma on the pair. The bodies sit on TH,
+* because a well at VDDH couples the supply ramp into CH through the gates' depletion
+* charge. TH rests 0.96 to 1.17 V above CH, 0.25 V above the loads at the trip
+XPAH DAH CH TH TH sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
+XPBH DBH VSS SBH TH sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
+* 3.64 kOhm, 20 mV at CH with 4 uA a side
+XRHI TH SBH VSS sky130_fd_pr__res_high_po W=2 L=21.2
 * 200 kOhm loads, 0.8 V at the trip and a gain of 14. They match within 0.1 % and keep
 * DAH and DBH alike when EN rises, where a mirror load raced its own gate line
 XRAH DAH VSS VSS sky130_fd_pr__res_high_po W=1 L=615
@@ -54,9 +55,9 @@ XOHN2 HI ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29
 
 * LO: the same with the pair's gates exchanged, so that RLO sits in the CH side's source
 XPTL TL PB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPAL DAL VSS TL VDDH sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
-XPBL DBL CH SBL VDDH sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
-XRLO TL SBL VSS sky130_fd_pr__res_high_po W=2 L=24.3
+XPAL DAL VSS TL TL sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
+XPBL DBL CH SBL TL sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
+XRLO TL SBL VSS sky130_fd_pr__res_high_po W=2 L=21.2
 XRAL DAL VSS VSS sky130_fd_pr__res_high_po W=1 L=615
 XRBL DBL VSS VSS sky130_fd_pr__res_high_po W=1 L=615
 XPT2L T2L PB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -68,4 +69,23 @@ XOLP1 XL ENB VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=
 XOLP2 LO OL XL VDD18 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOLN1 LO OL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOLN2 LO ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail nodes with EN low and as it rises, after the matched devices so that they leave
+* the seeds' draws of the pairs and loads alone
+* TH and TL to VSS with EN low, so that CH sees no node that follows a supply. 4/0.5
+* holds them against CH's swing to V_INT through 12 pF of gate
+XCLH TH ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCLL TL ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* each tail node holds 8 pF of pair gate, which the 8 uA tail alone takes 1.1 us to lift.
+* KICK rises with EN and steps TH and TL to 0.75 V through 1.5 pF, short of the 0.96 V
+* they settle to at fast_hot, and the tails do the rest. 4/0.5 drives KICK up within
+* 30 ns, and 2/0.5 only has to pull it down with EN low
+XKP KICK ENHB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKN KICK ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCKH TH KICK sky130_fd_pr__cap_mim_m3_1 W=27 L=27
+XCKL TL KICK sky130_fd_pr__cap_mim_m3_1 W=27 L=27
+* 4/4 from ENHB to VDDH, three times the nmos gate on ENHB, so that the latch powers up
+* disabled. ENB holds nothing until VDD18 passes about 1 V, and a latch that comes up
+* enabled drives KICK up with the ramp
+XLSC VDDH ENHB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
