@@ -527,6 +527,27 @@ False decision at start-up
    off state and from the opposite decision), and no row holds it. The
    pre-charge bench samples the outputs in the channel at tt.
 
+Start-up charge through the comparator's wells
+   The first channel run with the comparator failed startup_charge at every
+   corner, 14.9 to 16.5 pC against 10 pC (0.33 to 0.69 pC before). The
+   400/10 input devices had their wells at VDDH, and the gates' depletion
+   charge carried the VDDH ramp into CH while BALEN was still weak, so CH
+   rose to about 1.1 V and the charge went through the electrode. Holding
+   the tail nodes at VSS alone still gave 15.8 pC at tt, and a stub in place
+   of the comparator gave 0.55 pC. The pairs' wells now sit on their own
+   tail nodes (TH, TL), which NMOS switches hold at VSS while SENSE is low,
+   and the threshold resistors were shortened from 24.3 to 21.2 um because
+   the body effect grew without back bias. The tail nodes then carry 8 pF of
+   gate each, which the 8 uA tails took 1.1 us to lift, so a 1.5 pF MIM
+   capacitor from an inverter on the enable steps them to about 0.75 V when
+   SENSE rises. A kick taken from the enable latch's output delayed the bias
+   line and settled in 1.43 us at slow_cold, and a kick from its other side
+   followed VDDH during the ramp, before VDD18 had defined the latch, and
+   read 2.1 pC, so a 4/4 PMOS now makes the latch power up disabled. The
+   channel reads 0.47 to 0.86 pC. The decision settles within 0.95 us
+   (slow_cold), and the enable kicks CH by at most 0.11 mV. These settling
+   and kick figures come from decks outside the project's benches.
+
 Ringing in the trip bench
    The trapezoidal rule rang by about 0.5 uA on the supply currents after
    SENSE fell, which hid a leakage of nanoamperes. The trip bench runs with
