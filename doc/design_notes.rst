@@ -522,7 +522,8 @@ False decision at start-up
    took 1.5 to 2.1 us to recover at fast_hot, longer than the window.
    Matched 200 kOhm resistor loads and a second PMOS stage replaced the
    mirror, which brought the decision under 0.52 us at every corner and the
-   sigma to about 0.35 mV. The decision time was checked with scripts
+   sigma to about 0.35 mV (0.95 us at slow_cold after the change of the
+   wells, below). The decision time was checked with scripts
    outside the project's benches (CH at 0, +-15, +-25 and +-100 mV, from the
    off state and from the opposite decision), and no row holds it. The
    pre-charge bench samples the outputs in the channel at tt.
