@@ -52,6 +52,9 @@ re ref mid {rl}
 vprobe mid mid2 0
 vpre mid3 mid2 pwl(0 0 1u 0 1.5u {vpre})
 ce mid3 ch 100n
+* the electrode starts discharged. Both its nodes float at the operating point, where
+* the switches' leakage alone would place them and leave the capacitor charged
+.ic v(ch)=0 v(ref)=0
 
 * four corrections end by 296 us
 .control

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Regulator loop gain with the dI path closed, at full scale into 0 and 7 kOhm.
+"""Regulator loop gain with the dI path closed, at full scale into 0 and 7 kOhm, in each phase.
 
 The loop is broken at the OTA's FB-side gate, where the divider tap and the dI
 current have already summed. That gate sits inside the regulator cell, so the
@@ -18,8 +18,12 @@ sys.path.insert(0, str(ROOT))
 from cuastim_measure.spice import run_or_exit  # noqa: E402
 
 LOADS = (0, 7000)
+# the source drives REF in the cathodic phase and CH in the anodic one, so each
+# phase loads the loop with the other node's capacitance (file prefix, drive)
+PHASES = {"": ("vdd18", "0"), "anod_": ("0", "vdd18")}
 
-# electrode capacitor halfway through a 25 us phase at 310 uA into 100 nF
+# electrode capacitor halfway through a 25 us phase at 310 uA into 100 nF, REF side
+# positive in both phases: the cathodic phase charges it and the anodic one returns it
 CAP_MIDPHASE = 310e-6 * 25e-6 / 100e-9
 
 
@@ -76,11 +80,13 @@ def split_feedback_gate(netlist, channel):
     return netlist, channel
 
 
-def deck(load, header):
+def deck(prefix, load, header):
+    cath, anod = PHASES[prefix]
+    case = f"{prefix}{load}"
     electrode = (f"RE ref mid {load}\nVCAP mid ch dc {CAP_MIDPHASE:.6g}" if load
                  else f"VCAP ref ch dc {CAP_MIDPHASE:.6g}")
     return f"""\
-stability at {load} ohm
+stability at {load} ohm, {"anodic" if anod != "0" else "cathodic"} phase
 .include {header}
 .include netlist.spice
 .include channel.spice
@@ -94,14 +100,14 @@ RREF vref_src vref_in 1k
 VBENCH vbench 0 {{vdd}}
 XREFERENCE vddh vbench iref 0 cuastim_bench_reference
 
-* code 31, cathodic phase
+* code 31, one phase
 RD0 vdd18 d0 1k
 RD1 vdd18 d1 1k
 RD2 vdd18 d2 1k
 RD3 vdd18 d3 1k
 RD4 vdd18 d4 1k
-RCATH vdd18 cath 1k
-RANOD anod 0 1k
+RCATH {cath} cath 1k
+RANOD {anod} anod 1k
 RSHORT short 0 1k
 
 XCH vddh vdd18 0 vref_in iref ch ref vint d0 d1 d2 d3 d4 cath anod short short 0 0 hi lo fb fbg cuastim_channel
@@ -124,20 +130,21 @@ op
 let vfb = v(fb)
 let vref = v(vref_in)
 let ie = i(vcap)
-wrdata op_{load}.txt vfb vref ie
+wrdata op_{case}.txt vfb vref ie
 ac dec 20 10 1G
 let lg = -v(fb)/v(fbg)
 let lg_db = db(lg)
 let lg_deg = 180/pi*cph(lg)
-wrdata stability_{load}.txt lg_db lg_deg
+wrdata stability_{case}.txt lg_db lg_deg
 .endc
 .end
 """
 
 
-def simulate(directory, load, header):
-    outputs = [f"op_{load}.txt", f"stability_{load}.txt"]
-    run_or_exit("stability", directory, f"stability_{load}", deck(load, header), outputs)
+def simulate(directory, prefix, load, header):
+    case = f"{prefix}{load}"
+    outputs = [f"op_{case}.txt", f"stability_{case}.txt"]
+    run_or_exit("stability", directory, f"stability_{case}", deck(prefix, load, header), outputs)
 
 
 def main():
@@ -154,8 +161,9 @@ def main():
     (directory / "netlist.spice").write_text(netlist)
     (directory / "channel.spice").write_text(channel)
 
-    for load in LOADS:
-        simulate(directory, load, header)
+    for prefix in PHASES:
+        for load in LOADS:
+            simulate(directory, prefix, load, header)
 
     result = subprocess.run([sys.executable, "-m", "cuastim_measure", "stability", str(directory)],
                             cwd=ROOT)

@@ -14,7 +14,7 @@ import numpy as np
 from . import MeasureError, figures, precharge
 from .phases import integral, mean_over
 from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
-                      SOURCE_RATIO, STABILITY_LOADS, TAIL, about, decode, linearity_group,
+                      SOURCE_RATIO, STABILITY_LOADS, STABILITY_PHASES, TAIL, about, decode, linearity_group,
                       one_window, phase_windows, signed, slot_codes)
 from .residual import off_current, trip_points
 from .wrdata import read
@@ -178,8 +178,10 @@ def _write_codes(path, table):
 
 def _stability(directory, args):
     # check every operating point before any margin is reported
-    for load in STABILITY_LOADS:
-        path = directory / f"op_{load}.txt"
+    cases = [(prefix + str(load), sign) for prefix, sign in STABILITY_PHASES
+             for load in STABILITY_LOADS]
+    for case, sign in cases:
+        path = directory / f"op_{case}.txt"
         data = read(path, ["vfb", "vref", "ie"])
         if len(data["ie"]) != 1:
             raise MeasureError(f"{path}: expected one operating-point row, found {len(data['ie'])}")
@@ -191,14 +193,14 @@ def _stability(directory, args):
         # at 7 kOhm the loop holds the source at the edge of saturation, so the
         # current is 310 uA less 10 dI. The pulse row allows 10 % of delivered charge,
         # and ss with low passives at 4.5 V sits 5.3 % low there
-        if abs(ie - FULL_SCALE) > OP_CURRENT_TOLERANCE * FULL_SCALE:
+        if abs(ie - sign * FULL_SCALE) > OP_CURRENT_TOLERANCE * FULL_SCALE:
             raise MeasureError(
                 f"{path}: operating point has ie = {ie * 1e6:.4g} uA, "
-                f"not within {OP_CURRENT_TOLERANCE:.0%} of 310 uA")
+                f"not within {OP_CURRENT_TOLERANCE:.0%} of {sign * 310:+.0f} uA")
 
     lines = []
-    for load in STABILITY_LOADS:
-        path = directory / f"stability_{load}.txt"
+    for case, _ in cases:
+        path = directory / f"stability_{case}.txt"
         data = read(path, ["frequency", "lg_db", "lg_deg"])
         if any(np.iscomplexobj(data[name]) for name in ("frequency", "lg_db", "lg_deg")):
             raise MeasureError(f"{path}: frequency, lg_db and lg_deg must be real vectors")

@@ -15,6 +15,8 @@ SOURCE_RATIO = 10
 LOADS = (0, 1000, 2000, 3500, 5000, 7000)
 REFERENCE_LOAD = 3500
 STABILITY_LOADS = (0, 7000)
+# each phase's file prefix and the sign of its current through the electrode, REF to CH positive
+STABILITY_PHASES = (("", 1.0), ("anod_", -1.0))
 TAIL = 2e-6
 OP_CURRENT_TOLERANCE = 0.10
 

@@ -351,7 +351,9 @@ sense cycle and holds the result on status_hi and status_lo until the next
 sense. On the same edge SHORTC is asserted again, unless a correction
 follows, whose release opens both switches. The comparator draws no current from CH,
 and its bias, four units off the DAC's NBIAS line, runs only while SENSE is
-high.
+high. CH reaches the comparator's input pairs only through a switch closed
+while SENSE is high, so that in a phase CH carries a few femtofarads of the
+comparator instead of its 24 pF of gate.
 
 With balance_en high, a result with exactly one of HI and LO set starts a
 correction of the opposite sign: release, lead, one phase of width_fix
@@ -443,7 +445,7 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - 0.031, 0.19 LSB
      - 0.5, 1 LSB max
    * - Loop phase margin
-     - code 31, 0 and 7 kOhm
+     - code 31, 0 and 7 kOhm, each phase
      - 72.2 deg
      - 75.0 deg
      - 69.0 deg
@@ -682,7 +684,8 @@ nominal passives, ff at 70 C and 4.5 V, ss with passives low and ff with
 passives high, each at 4.5 and 5.5 V. Every binding row is met there, and
 the current-error stretch row is missed at each of them. The worst current
 error is -3.82 % (ss, passives low, 4.5 V), the lowest phase margin
-68.7 deg (ff, 4.5 V) and the largest stray charge 0.90 pC. At ss with
+68.7 deg (ff, 4.5 V; the record's stability runs are of the cathodic phase
+only, as the bench then ran) and the largest stray charge 0.90 pC. At ss with
 passives low and 4.5 V the source holds 293.6 uA at 7 kOhm, and the
 stability bench first refused that operating point, because it checked the
 current against 5 % of full scale. It now allows the pulse row's 10 %, and
@@ -1031,8 +1034,8 @@ bench).
 
 .. image:: plots/loop.png
 
-Loop gain of the regulator with the dI path closed, at 0 and 7 kOhm
-(stability bench).
+Loop gain of the regulator with the dI path closed, at 0 and 7 kOhm in the
+cathodic phase (stability bench; the bench's anodic runs are not plotted).
 
 .. image:: plots/linearity.png
 

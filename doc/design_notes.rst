@@ -565,6 +565,36 @@ Channel bench timing
    trigger, timed half a cycle after the first pulse's return to idle, fell
    inside the sense and was dropped. It moved by 2 us.
 
+Anodic ringing through the comparator's input
+   The clean-clone run on 5209098 failed settling at every corner: the
+   anodic phase rang at 1.25 MHz, between 280 and 317 uA, for its whole
+   50 us (49.7 us against 10 us at slow_cold), while the cathodic phase
+   settled in 1.1 us. With the tail nodes held at VSS, the two 400/10 gates
+   on CH were in accumulation whenever CH was high, 24 pF from CH to VSS.
+   In the anodic phase CH is the source's output, and that pole with
+   7 kOhm fell inside the V_INT loop. The phase margin row had not seen it,
+   because the stability bench ran only the cathodic phase, in which the
+   source drives REF. CH now reaches the gates (CI) through a 4/0.5 NMOS
+   switch closed while SENSE is high, and a pull-down holds CI at VSS while
+   it is open. The bench runs with signoff sim then read settling 0.89 to
+   1.10 us at the three corners, and startup_charge 0.33 to 0.69 pC, its
+   figures from before the comparator. The stability bench now runs both
+   phases at 0 and 7 kOhm. On the design before the switch its anodic phase
+   at 7 kOhm read -20.4 deg at slow_cold, and the planted fault
+   residual_input_unswitched (the gates wired to CH again) is caught by
+   phase_margin. The decision time and the enable kick above were measured
+   before the switch and were not measured again; the pre-charge bench
+   samples the decision in the channel at tt.
+
+The pre-charge bench's electrode at the operating point
+   With the switch's junction on CH, the operating point placed the
+   electrode's two nodes 0.155 V apart (CH at 0.42 V, REF at 0.58 V): both
+   are floating there, because the sequencer's outputs are low before its
+   reset, and the short then needs about 0.35 ms through 3.5 kOhm to clear
+   the capacitor. The bench read -119.8 mV after four corrections from
+   -60 mV. It now starts the electrode discharged (.ic of CH and REF at
+   0 V), and reads -5.49 and +7.19 mV with two corrections each at tt.
+
 Recorded attempts at missed limits
 ----------------------------------
 

@@ -30,9 +30,9 @@ XPBU PB ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.2
 * VSS side adds 5 mV
 XPTH TH PB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 400/10 at gm/ID 17 puts 0.23 mV of offset sigma on the pair. The bodies sit on TH,
-* because a well at VDDH couples the supply ramp into CH through the gates' depletion
-* charge. TH rests 0.96 to 1.17 V above CH, 0.25 V above the loads at the trip
-XPAH DAH CH TH TH sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
+* so that with EN low the wells rest at VSS with the gates and follow no supply ramp.
+* TH rests 0.96 to 1.17 V above CH, 0.25 V above the loads at the trip
+XPAH DAH CI TH TH sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
 XPBH DBH VSS SBH TH sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
 * 3.64 kOhm, 20 mV at CH with 4 uA a side
 XRHI TH SBH VSS sky130_fd_pr__res_high_po W=2 L=21.2
@@ -56,7 +56,7 @@ XOHN2 HI ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29
 * LO: the same with the pair's gates exchanged, so that RLO sits in the CH side's source
 XPTL TL PB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPAL DAL VSS TL TL sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
-XPBL DBL CH SBL TL sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
+XPBL DBL CI SBL TL sky130_fd_pr__pfet_g5v0d10v5 W=400 L=10 nf=1 ad=116 as=116 pd=800.6 ps=800.6
 XRLO TL SBL VSS sky130_fd_pr__res_high_po W=2 L=21.2
 XRAL DAL VSS VSS sky130_fd_pr__res_high_po W=1 L=615
 XRBL DBL VSS VSS sky130_fd_pr__res_high_po W=1 L=615
@@ -70,10 +70,18 @@ XOLP2 LO OL XL VDD18 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58
 XOLN1 LO OL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOLN2 LO ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* CH reaches the pairs' gates (CI) only while enabled. Tied to CH, 24 pF of accumulated
+* gate loaded the source's output in the anodic phase, whose pole at 7 kOhm rang the V_INT
+* loop at 1.25 MHz. 4/0.5 with ENH at VDDH settles CI within 10 ns, and its channel charge
+* moves CH by well under 1 uV on 100 nF. The latch's order makes it break before make
+* with XCIC, which holds CI at VSS while disabled
+XINS CH ENH CI VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCIC CI ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * tail nodes with EN low and as it rises, after the matched devices so that they leave
 * the seeds' draws of the pairs and loads alone
-* TH and TL to VSS with EN low, so that CH sees no node that follows a supply. 4/0.5
-* holds them against CH's swing to V_INT through 12 pF of gate
+* TH and TL to VSS with EN low, so that the wells follow no supply. 4/0.5 holds them
+* through the supply's ramp and EN's edges
 XCLH TH ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCLL TL ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * each tail node holds 8 pF of pair gate, which the 8 uA tail alone takes 1.1 us to lift.

@@ -433,7 +433,11 @@ def test_linearity_bad_groups_argument(tmp_path, capsys, text):
 
 # stability
 
-def write_stability(directory, load, poles, vfb=1.2, vref=1.2, ie=310e-6):
+def write_stability(directory, case, poles, vfb=1.2, vref=1.2, ie=None):
+    """One operating point and loop gain; case is the load, with anod_ before it for the
+    anodic phase, whose electrode current is negative."""
+    if ie is None:
+        ie = -310e-6 if str(case).startswith("anod_") else 310e-6
     freq = np.logspace(0, 9, 451)
     loop = np.full(freq.shape, 1000, dtype=complex)
     for pole in poles:
@@ -441,10 +445,19 @@ def write_stability(directory, load, poles, vfb=1.2, vref=1.2, ie=310e-6):
     lines = [" frequency       lg_db           lg_deg"]
     lines += [f" {f:.8e} {20 * math.log10(abs(g)): .8e} {math.degrees(np.angle(g)): .8e}"
               for f, g in zip(freq, loop)]
-    (directory / f"stability_{load}.txt").write_text("\n".join(lines) + "\n")
-    (directory / f"op_{load}.txt").write_text(
+    (directory / f"stability_{case}.txt").write_text("\n".join(lines) + "\n")
+    (directory / f"op_{case}.txt").write_text(
         f" vdd             vfb             vref            ie\n"
         f" {5.0: .8e} {vfb: .8e} {vref: .8e} {ie: .8e}\n")
+
+
+def write_all(directory, poles=None, **point):
+    """Both phases at 0 and 7 kOhm; poles maps a case to its poles, point applies to
+    the anodic phase at 7 kOhm."""
+    poles = poles or {}
+    for case in (0, 7000, "anod_0", "anod_7000"):
+        extra = point if case == "anod_7000" else {}
+        write_stability(directory, case, poles.get(case, (1e3, 1e6)), **extra)
 
 
 def margin(poles):
@@ -456,43 +469,55 @@ def margin(poles):
     return 180 - sum(math.degrees(math.atan(low / pole)) for pole in poles)
 
 
-def test_stability(tmp_path, capsys):
-    write_stability(tmp_path, 0, (1e3, 1e6))
-    write_stability(tmp_path, 7000, (1e3, 3e5))
+@pytest.mark.parametrize("low_case", [7000, "anod_7000"])
+def test_stability(tmp_path, capsys, low_case):
+    # the lower margin in either phase, so that the worst is not tied to one phase
+    write_all(tmp_path, {low_case: (1e3, 3e5)})
     code, out, err = run(capsys, "stability", tmp_path)
     assert code == 0, err
-    expected = [margin((1e3, 1e6)), margin((1e3, 3e5))]
-    assert expected[0] - expected[1] > 10
-    assert values(out, "pm_deg") == pytest.approx(expected, abs=0.1)
+    found = values(out, "pm_deg")
+    assert len(found) == 4
+    assert margin((1e3, 1e6)) - margin((1e3, 3e5)) > 10
+    assert min(found) == pytest.approx(margin((1e3, 3e5)), abs=0.1)
+    assert max(found) == pytest.approx(margin((1e3, 1e6)), abs=0.1)
 
 
 @pytest.mark.parametrize("point, message", [
     ({"vfb": 1.23}, "not in regulation"),
     ({"vfb": 1.17}, "not in regulation"),
-    ({"ie": 275e-6}, "310 uA"),
-    ({"ie": 345e-6}, "310 uA"),
-    ({"ie": -310e-6}, "310 uA"),
+    ({"ie": -275e-6}, "-310 uA"),
+    ({"ie": -345e-6}, "-310 uA"),
+    ({"ie": 310e-6}, "-310 uA"),
 ])
 def test_stability_operating_point_fails(tmp_path, capsys, point, message):
-    write_stability(tmp_path, 0, (1e3, 1e6))
-    write_stability(tmp_path, 7000, (1e3, 3e5), **point)
+    write_all(tmp_path, **point)
     fails(capsys, "stability", tmp_path, message=message)
 
 
+def test_stability_cathodic_sign_fails(tmp_path, capsys):
+    write_all(tmp_path)
+    write_stability(tmp_path, 0, (1e3, 1e6), ie=-310e-6)
+    fails(capsys, "stability", tmp_path, message="op_0.txt")
+
+
 def test_stability_operating_point_within_tolerance(tmp_path, capsys):
-    write_stability(tmp_path, 0, (1e3, 1e6))
-    write_stability(tmp_path, 7000, (1e3, 3e5), ie=293.6e-6)
+    write_all(tmp_path, ie=-293.6e-6)
     code, out, _ = run(capsys, "stability", tmp_path)
     assert code == 0
-    assert len(values(out, "pm_deg")) == 2
+    assert len(values(out, "pm_deg")) == 4
+
+
+def test_stability_missing_phase_fails(tmp_path, capsys):
+    write_all(tmp_path)
+    (tmp_path / "op_anod_0.txt").unlink()
+    fails(capsys, "stability", tmp_path, message="op_anod_0.txt")
 
 
 def test_stability_no_crossing_fails(tmp_path, capsys):
-    write_stability(tmp_path, 0, (1e3, 1e6))
-    write_stability(tmp_path, 7000, (1e3, 3e5))
-    text = (tmp_path / "stability_7000.txt").read_text().splitlines()
-    (tmp_path / "stability_7000.txt").write_text("\n".join(text[:200]) + "\n")
-    fails(capsys, "stability", tmp_path, message="stability_7000.txt: loop gain never falls")
+    write_all(tmp_path)
+    text = (tmp_path / "stability_anod_7000.txt").read_text().splitlines()
+    (tmp_path / "stability_anod_7000.txt").write_text("\n".join(text[:200]) + "\n")
+    fails(capsys, "stability", tmp_path, message="stability_anod_7000.txt: loop gain never falls")
 
 
 # start-up

@@ -124,7 +124,7 @@ with the transistor channel. The sequencer's rows are logic and run once.
 
 The phase mismatch row runs its 30 seeds at 0, 2, 2.5, 2.75, 3, 3.5 and
 7 kOhm at every corner (630 runs), and vint_1k_spread the same seeds at
-1 kOhm. The phase margin is the lower of 0 and 7 kOhm. The error mirror's
+1 kOhm. The phase margin is the lowest of 0 and 7 kOhm in each phase. The error mirror's
 gain is k_e = 0.75 because vint_1k_spread bounds it: at light load dI is
 mostly the random error of one PM7 unit and one monitor unit, and the row
 read 2.95 V at k_e = 1.5 and 2.65 V at k_e = 1 (slow_cold). Both stretch
@@ -169,7 +169,7 @@ logs (tools/record_runs.py), failures included:
 | Target | Record | What it runs |
 |---|---|---|
 | `make sweep` | runs/mismatch_sweep.md | the mismatch row's 30 seeds at every 250 Ohm from 0 to 7 kOhm at each corner (2610 runs); worst -0.85 % (tt, 2.5 kOhm), and -0.81 % at 2.25 kOhm at slow_cold, between the row's loads |
-| `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every binding row met, current error -3.82 % at worst (ss, passives low), phase margin 68.7 deg at least |
+| `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every binding row met, current error -3.82 % at worst (ss, passives low), phase margin 68.7 deg at least, in the cathodic phase only (the record predates the bench's anodic runs) |
 | `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns (recorded on the core before its straps and the present error mirror, not run again); the bench now runs at 500 ns, from `make bench-step` |
 | `make bench-step` | runs/bench_step.md | the long benches at tt at two or three time steps, each with its run time; the steps that CI runs were chosen from it (doc/design_notes.rst, Time steps of the long benches) |
 | `make rc` | runs/rc.md | the core extracted with resistance (rc/): the core bench at each corner, the channel bench at tt and the load bench at slow_cold |
