@@ -59,6 +59,9 @@ x1 vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod shortc shortr sle
 re ref mid {rl}
 vprobe mid mid2 0
 ce mid2 ch 100n
+* the electrode starts discharged: both its nodes float at the operating point, where
+* the switches' leakage alone would place them and leave the capacitor charged
+.ic v(ch)=0 v(ref)=0
 
 .control
 save i(vprobe) v(cath) v(anod) v(shortc) v(shortr) v(d0) v(d4) v(vint)

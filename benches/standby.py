@@ -88,6 +88,9 @@ xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod shortc shortr s
 re ref mid {{rl}}
 vprobe mid mid2 0
 ce mid2 ch 100n
+* the electrode starts discharged: both its nodes float at the operating point, where
+* the switches' leakage alone would place them and leave the capacitor charged
+.ic v(ch)=0 v(ref)=0
 .ic v(ch)=0 v(ref)=0 v(mid)=0 v(mid2)=0
 
 .control

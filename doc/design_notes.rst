@@ -586,14 +586,19 @@ Anodic ringing through the comparator's input
    before the switch and were not measured again; the pre-charge bench
    samples the decision in the channel at tt.
 
-The pre-charge bench's electrode at the operating point
+The electrode at the operating point
    With the switch's junction on CH, the operating point placed the
-   electrode's two nodes 0.155 V apart (CH at 0.42 V, REF at 0.58 V): both
-   are floating there, because the sequencer's outputs are low before its
-   reset, and the short then needs about 0.35 ms through 3.5 kOhm to clear
-   the capacitor. The bench read -119.8 mV after four corrections from
-   -60 mV. It now starts the electrode discharged (.ic of CH and REF at
-   0 V), and reads -5.49 and +7.19 mV with two corrections each at tt.
+   electrode's two nodes 0.155 V apart (CH at 0.42 V, REF at 0.58 V) in
+   every bench that runs the sequencer in d_cosim: both nodes float there,
+   because the sequencer's outputs are low before its reset, and the short
+   then needs about 0.35 ms through 3.5 kOhm to clear the capacitor. The
+   pre-charge bench read -119.8 mV after four corrections from -60 mV, and
+   the channel bench's first cathodic phase read -1.82 % against -1.44 %
+   with the comparator taken out. The channel, standby and pre-charge
+   benches now start the electrode discharged (.ic of CH and REF at 0 V).
+   The bench runs then read -5.49 and +7.19 mV with two corrections each
+   (pre-charge, tt) and -1.44 % (channel, tt), and the standby and wake
+   rows did not move.
 
 Recorded attempts at missed limits
 ----------------------------------
