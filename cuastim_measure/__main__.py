@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, figures, precharge
+from . import MeasureError, dac, figures, precharge
 from .phases import integral, mean_over
 from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
                       SOURCE_RATIO, STABILITY_LOADS, STABILITY_PHASES, TAIL, about, decode, linearity_group,
@@ -281,6 +281,12 @@ def _residual(directory, args):
             ("off_na", 1e9 * off)]
 
 
+def _dac(directory, args):
+    data = read(directory / "dac.txt", dac.COLUMNS)
+    dnl, inl = dac.linearity(dac.code_currents(data))
+    return [("inl_lsb", inl), ("dnl_lsb", dnl)]
+
+
 # bench -> (function, the file named in its errors when it reads only one)
 BENCHES = {
     "load": (_load, None),
@@ -294,6 +300,7 @@ BENCHES = {
     "channel": (_channel, "channel.txt"),
     "precharge": (_precharge, "precharge.txt"),
     "residual": (_residual, "residual.txt"),
+    "dac": (_dac, "dac.txt"),
 }
 
 

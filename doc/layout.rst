@@ -235,3 +235,118 @@ S9, and core_current reads from -9.95 to +10.01 % over the three corners
 
 Not checked: antenna and density rules, which signoff does not run on this
 cell, and electromigration, which only the table above covers.
+
+DAC layout
+==========
+
+``cuastim_dac`` is drawn by ``tools/layout_dac.py`` (``make layout``), which
+writes ``build/gds/cuastim_dac.gds``. It uses the same kit module, rows,
+channels and spines as the core. The cell is 246.6 x 89.2 um (0.022 mm2),
+hvi included.
+
+Unit array
+----------
+
+The ten reference-diode units, the 31 bank units and the idle unit are all
+the one 6/16 unit, in one array of five rows of nine, with a dummy at both
+ends of every row. Each dummy has its gate, source and drain on VSS. Every
+bank and the reference diode is symmetric about both axes of the array, and
+bank 0 takes the centre. The idle unit carries no code, so it is paired with
+a dummy, and two more dummies fill the centre column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, bottom to top
+     - Units (R reference diode, 0 to 4 banks, I idle, D dummy)
+     - Switches at the row's right end
+   * - 0
+     - D 4 R 4 3 D 3 4 R 4 D
+     - MS4 (16 fingers of 4/0.5)
+   * - 1
+     - D 3 4 R 4 I 4 R 4 3 D
+     - MS3 (8 fingers of 4/0.5), MSI
+   * - 2
+     - D R 2 1 2 0 2 1 2 R D
+     - MS2 (4 fingers of 4/0.5), MS1 (2 fingers), MS0, MSN, MSW
+   * - 3
+     - D 3 4 R 4 D 4 R 4 3 D
+     - MSREF (15 fingers of 6/0.5), then MPK in an n-well of its own on VINT
+   * - 4
+     - D 4 R 4 3 D 3 4 R 4 D
+     - MSREF (15 fingers of 6/0.5), RJOIN
+
+Each switch sits in a row that holds its own bank's units, so the source lines
+of banks 0 to 2 and of the idle unit each stay in one channel. The switches are split into fingers of
+equal width within the unit rows' height, and LVS merges them back to the
+schematic's W. RJOIN is 10.2 um tall with its clearance, which sets the height
+of the top row. A unit is left out by writing D in its place in the script's
+array, since the units of each bank are numbered in reading order from the
+bottom.
+
+Current paths
+-------------
+
+No net of the DAC carries 50 uA, so every terminal rises through one via 1 to
+a 0.3 um metal-2 riser and one via 2 to its 0.4 um metal-3 track, and every
+spine junction has one via 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current
+     - Conductor and its rating
+     - Vias and their rating
+   * - IOUT, bank drains to the pin
+     - 31 uA at code 31
+     - metal 3, 0.4 um: 2.7 mA; metal-2 spine 0.5 um: 1.4 mA
+     - one via 1 (0.29 mA) and one via 2 (0.48 mA) a unit, one via 2 at each
+       spine junction
+   * - S0 to S4, bank sources to their switch
+     - 16 uA at most (S4)
+     - metal 3, 0.4 um: 2.7 mA
+     - one via 1 and one via 2 a unit and a switch finger
+   * - IREF, SREF and DREF, the reference branch
+     - 10 uA
+     - metal 3, 0.4 um: 2.7 mA
+     - one via 1 and one via 2 a terminal
+   * - VSS, switch sources to the pin
+     - 41 uA at code 31
+     - metal 3, 0.4 um: 2.7 mA; metal-2 spine 0.5 um: 1.4 mA
+     - one via 1 and one via 2 a switch finger, one via 2 at each spine
+       junction
+
+Ports
+-----
+
+Every port is labelled on metal 3 in the top cell. A port used in more than
+one channel has its pin on its spine at the left edge, and any other port at
+the right end of its track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Ports, bottom to top
+   * - left
+     - VSS, IOUT, NBIAS, SLEEPHB
+   * - right
+     - D4, D3, IDLE, D2, D1, D0, SLEEP, IREF, VINT
+
+Verification
+------------
+
+``signoff run signoff/dac.toml`` runs both DRC decks, LVS and the DAC bench
+on the extracted cell at the three corners of the core. The bench feeds
+10 uA into IREF, holds IOUT at 1 V through an ammeter and steps the code from
+1 to 31 in one transient, 40 us a code, with the bits driven at the VDD18
+level through 1 kOhm. Each code's current is the mean from 75 to 99 % of its
+step. A bank that switches off keeps conducting while its source node
+charges, and that tail falls as 1/t. At tt the worst INL read 0.029, 0.013
+and 0.006 LSB with 10, 20 and 40 us a code, so most of what remains at 40 us
+is the tail.
+
+The layout fault (tests/faults/dac_bank4_unit_open.patch) leaves the via 2 off
+the drain riser of one bank-4 unit, so that its drain floats. LVS then finds
+the unit apart from the rest of bank 4, and the INL row reads about -0.5 LSB.
