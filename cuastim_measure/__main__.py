@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, figures, precharge
+from . import MeasureError, figures, precharge, regulator
 from .phases import integral, mean_over
 from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
                       SOURCE_RATIO, STABILITY_LOADS, STABILITY_PHASES, TAIL, about, decode, linearity_group,
@@ -281,6 +281,11 @@ def _residual(directory, args):
             ("off_na", 1e9 * off)]
 
 
+def _regulator(directory, args):
+    error, settle = regulator.rest(read(directory / "regulator.txt", ["time", "vint", "vref", "vddh"]))
+    return [("vint_err_pct", error), ("t_settle_us", settle * 1e6)]
+
+
 # bench -> (function, the file named in its errors when it reads only one)
 BENCHES = {
     "load": (_load, None),
@@ -294,6 +299,7 @@ BENCHES = {
     "channel": (_channel, "channel.txt"),
     "precharge": (_precharge, "precharge.txt"),
     "residual": (_residual, "residual.txt"),
+    "regulator": (_regulator, "regulator.txt"),
 }
 
 

@@ -235,3 +235,201 @@ S9, and core_current reads from -9.95 to +10.01 % over the three corners
 
 Not checked: antenna and density rules, which signoff does not run on this
 cell, and electromigration, which only the table above covers.
+
+Regulator layout
+================
+
+``cuastim_regulator`` is drawn by ``tools/layout_regulator.py``
+(``make layout``), which writes ``build/gds/cuastim_regulator.gds``. It uses
+the core's rows of contacted units, but its tracks run on metal 1, so that
+metal 3 is left to the two MIM capacitors, which lie over the devices. The
+cell is 160.3 x 236.3 um (0.038 mm2). C_OUT (158 x 158 um) and C_C
+(70 x 70 um) take 0.030 mm2 of it, and every device lies under one of them.
+
+Matched devices
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Order
+     - Unit
+   * - input pair MN1, MN2
+     - D 1 2 2 1 D, the pair in one diffusion with its drains outermost,
+       each dummy in an island of its own
+     - nfet_05v0_nvt 1/4, two fingers a device
+   * - mirror load MP1, MP2
+     - D 1 2 D
+     - pfet_g5v0d10v5 4/2
+   * - tail units MT0 to MT9
+     - D T T T T T D, in two rows
+     - nfet_g5v0d10v5 6/16, the DAC's unit
+   * - minimum-load units MBL0 to MBL9
+     - D M M M M M D, in two rows, MDIS after the second
+     - nfet_g5v0d10v5 6/16
+   * - divider R1 (A), R2 (B)
+     - D B A B A B A B B A B A B A B B A B A B A B B A B A B A B D, at a
+       1 um pitch
+     - res_high_po 0.35 x 96.25 um: R1 twelve units, R2 sixteen
+
+The schematic is unchanged. The layout differs from it only in ways that
+LVS merges: the pass device is drawn as 16 fingers of 12.5 um (nf=4 in the
+schematic), each input transistor as two fingers of 1 um, and R1 and R2 as
+chains of units. Every block of seven divider units (B A B A B A B) is
+symmetric, so R1 and R2 share the strip's centre as centroid and their
+ratio holds against a gradient. Each chain runs through metal-2 stubs from
+the heads to metal-1 jumper lines, alternately below and above the strip.
+R2's chain starts from the right, so that both FB ends meet there. The
+dummy units have both heads on VSS.
+
+The native devices and their dummies are thick-oxide NMOS under lvtn
+(125/44), drawn 0.18 um past the diffusion, with nsdm and hvntm as for the
+other NMOS. The PDK holds no layout of nfet_05v0_nvt. Magic's sky130A
+technology file extracts one from a thick-oxide gate under lvtn, and LVS
+finds both input transistors as nfet_05v0_nvt.
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, bottom to top
+     - Well and body
+     - Contents, left to right
+   * - divider and zero resistor
+     - substrate, VSS
+     - the divider strip, then RZ (1 x 30 um) 2 um to its right
+   * - input pair
+     - substrate, VSS
+     - D 1 2 2 1 D
+   * - tail units, two rows
+     - substrate, VSS
+     - D T T T T T D
+   * - minimum-load units, two rows
+     - substrate, VSS
+     - D M M M M M D, and MDIS after the second
+   * - mirror and pass device
+     - n-well on VDDH
+     - D 1 2 D, MPOFF, MPP (16 fingers)
+
+Each terminal rises on metal 2 to its net's metal-1 track in the channel
+above its row. Nets used in more than one channel, the ports and the
+capacitors' nets also run on metal-2 spines at the left edge. C_OUT lies
+over the divider, the input pair, the tail units and the first minimum-load
+row, so its VSS plate screens FB. C_C lies over the PMOS row.
+
+Each capacitor's top plate (VINT for C_OUT, OUT for C_C) is reached through
+via 3s inside its capm and metal 4 to a metal-3 island in a 1 um band
+between the two capacitors, then by via 2s to the net's spine. The islands
+are 1.4 um from either capm (capm.11 asks 0.5 um, Magic's rules 1.34 um).
+Each bottom plate (VSS, CZ) reaches its spine through via 2s on a tab of the
+plate below its capm, because via 2 may not lie under capm.
+
+Current paths
+-------------
+
+The pass device carries up to 0.45 mA from VDDH to VINT. Its path is sized
+by the same figures as the core's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current
+     - Conductor and its rating
+     - Vias and their rating
+   * - VDDH pin to the pass device's sources
+     - 0.45 mA
+     - metal-2 spine 1.5 um: 4.2 mA; metal-1 track 1.2 um: 3.4 mA
+     - six via 2s under the pin: 2.9 mA (16 %); nine via 1s at the spine
+       junction: 2.6 mA (17 %)
+   * - pass device's drains to the VINT pin
+     - 0.45 mA
+     - as VDDH
+     - as VDDH
+   * - each source and drain column of the pass device
+     - 56 uA or less (28 uA a finger)
+     - metal 1 0.4 um: 1.1 mA; metal-2 riser 0.3 um: 0.84 mA
+     - twelve mcons: 4.3 mA; one via 1 at the column and one at the track:
+       0.29 mA each (19 %)
+   * - C_OUT's top plate to VINT, in load steps
+     - transient only
+     - metal 4 1.5 um
+     - nine via 3s in the plate and six on the island: 0.48 mA each
+
+Every other path carries 10 uA or less.
+
+Ports
+-----
+
+Every port is labelled on metal 3 in the top cell, on a pin 1 um high at
+the bottom edge of the cell, at the foot of its spine. Positions are from
+the cell's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Pin centre x (um)
+     - Pin width (um)
+   * - VSS
+     - 1.39
+     - 0.5
+   * - VINT
+     - 2.69
+     - 1.5
+   * - FB
+     - 3.99
+     - 0.5
+   * - TAIL
+     - 6.39
+     - 0.5
+   * - VREF
+     - 7.99
+     - 0.5
+   * - NBIAS
+     - 8.79
+     - 0.5
+   * - SLEEP
+     - 9.59
+     - 0.5
+   * - VDDH
+     - 10.89
+     - 1.5
+   * - SLEEPHB
+     - 12.19
+     - 0.5
+
+Verification
+------------
+
+``signoff run signoff/regulator.toml`` runs both DRC decks, LVS and the
+row regulator_rest on the extracted regulator alone (capacitance only).
+The bench ramps VDDH from 0 to its corner's value over 10 us, holds V_REF
+at 1.2 V, takes NBIAS from a diode of ten DAC units on an ideal 10 uA,
+loads V_INT with 21 kOhm and leaves FB on the divider alone and TAIL open.
+The figure is the mean of V_INT over the last 5 us of a 40 us run, against
+V_REF (1 + R1/R2) = 2.1 V. The measurement fails if that mean moved by
+more than 0.01 % from the 5 us before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - regulator_rest (limit ±2 %)
+     - V_INT within 0.5 % of its rest, after the ramp
+   * - tt
+     - +0.175 %
+     - 2.7 us
+   * - slow_cold
+     - +0.216 %
+     - 2.9 us
+   * - fast_hot
+     - +0.243 %
+     - 2.5 us
+
+Not checked: the input pair's random offset (the row runs without
+mismatch), wire resistance, antenna and density rules, and
+electromigration, which only the table above covers.

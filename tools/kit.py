@@ -390,3 +390,66 @@ def draw_row(cell, row, devices, x0, top, via_columns=()):
                        max(b[2] for b in boxes), max(b[3] for b in boxes)]
             grown(cell, NWELL, outline, NWELL_GROW)
     return x, terminals
+
+
+# native devices, narrow resistor units and MIM capacitors
+
+NATIVE_NFET = "sky130_fd_pr__nfet_05v0_nvt"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+LVTN = (125, 44)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+LVTN_GROW = 0.18       # lvtn past a native island, as Magic writes it (lvtn.1a, 2: 0.38)
+NARROW = 0.35          # res_high_po's narrowest width, one licon slot a head
+VIA3_SIZE = 0.2        # via3.1
+VIA3_PITCH = 0.4       # via3.2
+VIA3_END = 0.09        # metal 3 and 4 past via 3 (via3.5, m4.3)
+CAPM_PLATE = 0.14      # metal 3 past capm (capm.3), capm past via 3 (capm.4)
+CAPM_CLEAR = 1.4       # capm to other metal 3 (capm.11 0.5, Magic's 1.34)
+
+
+def narrow_resistor(cell, x, top, length):
+    """A vertical res_high_po of NARROW width, drawn like resistor() with one slot a head.
+
+    The caller draws rpm, psdm and npc over the whole strip, so that neighbours can sit
+    0.21 um apart (poly.2). Returns the via-1 centres of the top and bottom heads.
+    """
+    bottom = top - length - 2 * RES_HEAD
+    body_low, body_high = bottom + RES_HEAD, top - RES_HEAD
+    left, right = x - NARROW / 2, x + NARROW / 2
+    rect(cell, POLY, left, bottom, right, top)
+    rect(cell, POLYRES, left, body_low, right, body_high)
+    vias = []
+    heads = ((body_high, body_high + RES_SLOT[1], body_high - LI_END, top, top - 0.3),
+             (body_low - RES_SLOT[1], body_low, bottom, body_low + LI_END, bottom + 0.3))
+    for slot_low, slot_high, li_low, li_high, via_y in heads:
+        rect(cell, LICON, x - RES_SLOT[0] / 2, slot_low, x + RES_SLOT[0] / 2, slot_high)
+        rect(cell, LI, left, li_low, right, li_high)
+        column(cell, MCON, x, li_low + 0.1, li_high - 0.1, CONTACT, CONTACT + MCON_SPACE)
+        rect(cell, MET1, x - 0.145, li_low + 0.025, x + 0.145, li_high - 0.03)
+        via1(cell, x, via_y)
+        vias.append((x, snap(via_y)))
+    return vias
+
+
+def via3_array(cell, x0, y0, x1, y1):
+    """Via 3s at their minimum pitch inside the box, VIA3_END from its edges, with metal 4 over
+    them; metal 3 is the caller's."""
+    nx = max(1, int((x1 - x0 - 2 * VIA3_END - VIA3_SIZE) / VIA3_PITCH + 1e-9) + 1)
+    ny = max(1, int((y1 - y0 - 2 * VIA3_END - VIA3_SIZE) / VIA3_PITCH + 1e-9) + 1)
+    for i in range(nx):
+        for j in range(ny):
+            square(cell, VIA3, (x0 + x1) / 2 + (i - (nx - 1) / 2) * VIA3_PITCH,
+                   (y0 + y1) / 2 + (j - (ny - 1) / 2) * VIA3_PITCH, VIA3_SIZE)
+    half_x, half_y = ((nx - 1) * VIA3_PITCH + VIA3_SIZE) / 2, ((ny - 1) * VIA3_PITCH + VIA3_SIZE) / 2
+    grown(cell, MET4, ((x0 + x1) / 2 - half_x, (y0 + y1) / 2 - half_y,
+                       (x0 + x1) / 2 + half_x, (y0 + y1) / 2 + half_y), VIA3_END)
+    return nx * ny
+
+
+def mim(cell, x0, y0, width, length):
+    """A cap_mim_m3_1 of width by length with its lower left corner at (x0, y0): capm over its
+    metal-3 bottom plate. The top plate's via 3s and every connection are the caller's."""
+    rect(cell, CAPM, x0, y0, x0 + width, y0 + length)
+    grown(cell, MET3, (x0, y0, x0 + width, y0 + length), CAPM_PLATE)

@@ -67,7 +67,7 @@ estimated wire loads.
 | cuastim_hbridge | spice/cuastim_hbridge.spice | in cuastim_core |
 | cuastim_error_mirror | spice/cuastim_error_mirror.spice | in cuastim_core |
 | cuastim_core | spice/cuastim_core.spice | tools/layout_core.py, 206 x 703 um |
-| cuastim_regulator | spice/cuastim_regulator.spice | not drawn |
+| cuastim_regulator | spice/cuastim_regulator.spice | tools/layout_regulator.py, 160 x 236 um (signoff/regulator.toml; the channel benches still simulate its schematic) |
 | cuastim_level_shifter | spice/cuastim_level_shifter.spice | not drawn |
 | cuastim_residual | spice/cuastim_residual.spice | not drawn |
 | cuastim_channel | spice/cuastim_channel.spice | not drawn |
