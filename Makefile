@@ -35,6 +35,7 @@ gmid: venv
 layout: venv
 	$(PYTHON) tools/layout_core.py
 	$(PYTHON) tools/layout_dac.py
+	$(PYTHON) tools/layout_regulator.py
 
 plots: layout
 	$(PYTHON) tools/plot_layout.py

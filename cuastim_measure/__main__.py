@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, dac, figures, precharge
+from . import MeasureError, dac, figures, precharge, regulator
 from .phases import integral, mean_over
 from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
                       SOURCE_RATIO, STABILITY_LOADS, STABILITY_PHASES, TAIL, about, decode, linearity_group,
@@ -285,6 +285,9 @@ def _dac(directory, args):
     data = read(directory / "dac.txt", dac.COLUMNS)
     dnl, inl = dac.linearity(dac.code_currents(data))
     return [("inl_lsb", inl), ("dnl_lsb", dnl)]
+def _regulator(directory, args):
+    error, settle = regulator.rest(read(directory / "regulator.txt", ["time", "vint", "vref", "vddh"]))
+    return [("vint_err_pct", error), ("t_settle_us", settle * 1e6)]
 
 
 # bench -> (function, the file named in its errors when it reads only one)
@@ -301,6 +304,7 @@ BENCHES = {
     "precharge": (_precharge, "precharge.txt"),
     "residual": (_residual, "residual.txt"),
     "dac": (_dac, "dac.txt"),
+    "regulator": (_regulator, "regulator.txt"),
 }
 
 
