@@ -181,7 +181,12 @@ clock, so widths are counted in 1 us steps.
      - 0
 
 A zero cathodic or anodic width refuses the pulse. SHORTC and SHORTR are
-asserted while idle and under reset.
+asserted while idle and under reset. The reset is asynchronous, and no clock
+is guaranteed while it is low, so a reset during a phase clears dac, cath
+and anod and asserts SHORTC and SHORTR at the same instant, with no dead
+cycle between them. The electrode is then shorted while the sink and the
+source are still turning off, for the few nanoseconds of the switches'
+edges.
 
 In the lead, the gap and the trail the source runs into the dummy path,
 which ends in the sink diode, so the rail's load and the sink's bias are

@@ -183,8 +183,9 @@ a terminal, get a column of via 1s down each column.
    * - X1, sink drains to the sink cascode's sources
      - 310 uA
      - metal-3 tracks 2.4 um: 16 mA; metal-2 spine 2.9 um: 8.1 mA
-     - six via 2s at each riser, a grid of six by six at each spine
-       junction; each finger one via 1 at 62 uA or less (21 %)
+     - six via 2s at each riser, a grid of seven (across the spine) by
+       six (along the track) at each spine junction; each finger one via 1
+       at 62 uA or less (21 %)
 
 X1 is wider than its current needs. The sink's drains sit 0.23 V above VSS,
 near the sink's knee, so a drop between them and the sink cascode moves the
