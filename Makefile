@@ -34,6 +34,7 @@ gmid: venv
 
 layout: venv
 	$(PYTHON) tools/layout_core.py
+	$(PYTHON) tools/layout_level_shifter.py
 
 plots: layout
 	$(PYTHON) tools/plot_layout.py

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, figures, precharge
+from . import MeasureError, figures, level_shifter, precharge
 from .phases import integral, mean_over
 from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
                       SOURCE_RATIO, STABILITY_LOADS, STABILITY_PHASES, TAIL, about, decode, linearity_group,
@@ -281,6 +281,16 @@ def _residual(directory, args):
             ("off_na", 1e9 * off)]
 
 
+def _level_shifter(directory, args):
+    data = read(directory / "level_shifter.txt", level_shifter.COLUMNS)
+    rise, fall = level_shifter.delays(data)
+    high, low = level_shifter.static_currents(data)
+    print(f"cuastim_measure level_shifter: OUT rises {rise * 1e9:.3f} ns and falls "
+          f"{fall * 1e9:.3f} ns after IN; {high * 1e9:.4f} nA with IN high and "
+          f"{low * 1e9:.4f} nA with IN low", file=sys.stderr)
+    return [("delay_ns", 1e9 * max(rise, fall)), ("static_na", 1e9 * max(high, low))]
+
+
 # bench -> (function, the file named in its errors when it reads only one)
 BENCHES = {
     "load": (_load, None),
@@ -294,6 +304,7 @@ BENCHES = {
     "channel": (_channel, "channel.txt"),
     "precharge": (_precharge, "precharge.txt"),
     "residual": (_residual, "residual.txt"),
+    "level_shifter": (_level_shifter, "level_shifter.txt"),
 }
 
 
