@@ -35,6 +35,7 @@ gmid: venv
 layout: venv
 	$(PYTHON) tools/layout_core.py
 	$(PYTHON) tools/layout_level_shifter.py
+	$(PYTHON) tools/layout_residual.py
 
 plots: layout
 	$(PYTHON) tools/plot_layout.py

@@ -390,3 +390,37 @@ def draw_row(cell, row, devices, x0, top, via_columns=()):
                        max(b[2] for b in boxes), max(b[3] for b in boxes)]
             grown(cell, NWELL, outline, NWELL_GROW)
     return x, terminals
+
+
+# cap_mim_m3_1
+
+CAPM = (89, 44)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+VIA3_SIZE = 0.2        # via3.1
+MIM_PLATE_GROW = 0.2   # metal-3 bottom plate past capm (capm.3 0.14)
+MIM_VIA_MARGIN = 0.5   # via 3 inside capm (capm.4 0.14)
+MIM_VIA_PITCH = 2.0
+MIM_CLEAR = 1.4        # capm to metal 3 of another net (Magic's capm.11 1.34; capm.2b 1.2 from the plate)
+
+
+def mim_cap(cell, x0, y0, width, length):
+    """A cap_mim_m3_1 of capm width by length from (x0, y0), with its metal-3 bottom plate and a
+    grid of via 3s to a metal-4 top plate over the capm. The top plate is the device's first
+    terminal in LVS. Returns the bottom plate's box."""
+    rect(cell, CAPM, x0, y0, x0 + width, y0 + length)
+    plate = (x0 - MIM_PLATE_GROW, y0 - MIM_PLATE_GROW, x0 + width + MIM_PLATE_GROW, y0 + length + MIM_PLATE_GROW)
+    rect(cell, MET3, *plate)
+    rect(cell, MET4, x0, y0, x0 + width, y0 + length)
+    inner = (x0 + MIM_VIA_MARGIN, x0 + width - MIM_VIA_MARGIN)
+    for y in _centres(y0 + MIM_VIA_MARGIN, y0 + length - MIM_VIA_MARGIN):
+        for x in _centres(*inner):
+            square(cell, VIA3, x, y, VIA3_SIZE)
+    return plate
+
+
+def _centres(low, high):
+    """Cut centres at MIM_VIA_PITCH, as many as fit between low and high, centred."""
+    count = max(1, int((high - low - VIA3_SIZE) / MIM_VIA_PITCH + 1e-9) + 1)
+    middle = (low + high) / 2
+    return [snap(middle + (k - (count - 1) / 2) * MIM_VIA_PITCH) for k in range(count)]

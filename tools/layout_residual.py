@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+"""Layout of cuastim_residual on the SKY130 5 V devices, drawn with gdstk."""
+
+import datetime
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit import (CHANNEL_END, CHANNEL_START, HVI, HVI_GROW, MET2, MET3, MET3_LABEL, MET3_PIN,
+                 MET4, MIM_CLEAR, NPC, PSDM, RES_CLEAR, RES_GROW, RES_HEAD, RES_NPC_GROW,
+                 RESISTOR, RISER, ROW_BASE, RPM, Row, SPINE, SPINE_SPACE, SPINE_TO_ROWS, TRACK,
+                 TRACK_END, TRACK_MIN, TRACK_SPACE, VIA1_END, VIA1_SIZE, VIA2_END, VIA2_SIZE,
+                 VIA3, VIA3_SIZE, draw_row, flatten, grown, mim_cap, read_subcircuits, rect,
+                 resistor, short_names, snap, square, via2)  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = [ROOT / "spice" / "cuastim_residual.spice"]
+OUTPUT = ROOT / "build" / "gds" / "cuastim_residual.gds"
+TOP = "cuastim_residual"
+
+# every net carries bias or switching current: the tails 8 uA, the bias diode 4 uA, and the
+# latch and logic only the charge of their gates. One mcon a micrometre (0.36 mA each), one
+# via 1 (0.29 mA), a 0.3 um riser (0.84 mA), one via 2 (0.48 mA) and a 0.4 um track of metal 3
+# (2.7 mA) serve every terminal
+
+# fingers: the pair devices as eight of 50/10, the second stages folded in two
+FINGERS = {"XPAH": 8, "XPBH": 8, "XPAL": 8, "XPBL": 8,
+           "XPCH": 2, "XPDH": 2, "XPCL": 2, "XPDL": 2,
+           "XNCH": 2, "XNDH": 2, "XNCL": 2, "XNDL": 2}
+
+
+def pair(a, b, well):
+    """D A B B A A B B A D, each letter an island of two fingers: a and b share one centroid.
+    No island holds more than two fingers of 10 um, so that every p-diffusion lies within
+    15 um of an n-tap (LU.3)."""
+    order = [a, b, b, a, a, b, b, a]
+    return Row(f"{a} {b}", True, well,
+               [("dummy", a)] + [("mos", name, 2) for name in order] + [("dummy", a)])
+
+
+WELL_GAP = 4.0  # island to island across two n-wells (nwell.8 2.0 between HV wells)
+NMOS_ROW = Row("NMOS", False, "VSS", [("mos", name) for name in (
+    "XNB0", "XNB1", "XNB2", "XNB3", "XNBS",
+    "XNCH", "XNDH", "XNCL", "XNDL",
+    "XINS", "XCIC", "XCLH", "XCLL", "XKN",
+    "XENN", "XLSN1", "XLSN2", "XOHN1", "XOHN2", "XOLN1", "XOLN2")])
+PMOS_ROW = Row("PMOS", True, "VDD18", [("mos", name) for name in (
+    "XENP", "XOHP1", "XOHP2", "XOLP1", "XOLP2")] + [("gap", "VDDH", WELL_GAP)]
+    + [("mos", name) for name in (
+        "XPB", "XPTH", "XPT2H", "XPCH", "XPDH", "XPDL", "XPCL", "XPT2L", "XPTL", "XPBU",
+        "XKP", "XLSC", "XLSP1", "XLSP2")])
+
+# the loads: each 200 kOhm resistor as UNITS series strips of one length, the two of a side
+# in the order D ABBA ABBA ... D, so that they share one centroid. Each strip's two heads rise to
+# the channel, where series junctions k and k + 2 of one resistor share a lane
+UNITS = 20
+LOADS = (("XRAH", "XRBH"), ("XRAL", "XRBL"))
+THRESHOLDS = ("XRHI", "XRLO")
+STRIP_SPACE = 0.6  # poly to poly inside one rpm (poly.2 0.21); npc, rpm and psdm are drawn whole
+CAPACITORS = ("XCKH", "XCKL")
+CAP_SPACE = 2.0    # bottom plates apart (capm.2b 1.2)
+
+# bottom to top; the resistors and the capacitors between the pairs and the logic
+ORDER = ["high pair", "low pair", "resistors", "NMOS", "PMOS"]
+
+
+def strip_order(a, b):
+    """The strips of one side, left to right: (device, unit) with None for a dummy."""
+    order = [None]
+    units = {a: 0, b: 0}
+    for k in range(UNITS // 2):
+        for name in (a, b, b, a):
+            order.append((name, units[name]))
+            units[name] += 1
+    return order + [None]
+
+
+def strip_nets(device, unit):
+    """(top head, bottom head) nets of one unit of a load in series: the chain runs from the
+    device's first net through units 0, 1, ... to its second, through bottoms then tops in turn."""
+    first, last, _ = device.nets
+    entry = first if unit == 0 else f"{device.name}.{unit - 1}"
+    exit_ = last if unit == UNITS - 1 else f"{device.name}.{unit}"
+    return (entry, exit_) if unit % 2 == 0 else (exit_, entry)
+
+
+def junction_lane(net):
+    """The lane of a series junction, by load (A or B) and junction parity."""
+    name, unit = net.split(".")
+    load = "A" if name in (a for a, _ in LOADS) else "B"
+    return f"{load}.{int(unit) % 2}"
+
+
+def draw_resistors(cell, devices, x0, base):
+    """The loads and the threshold resistors in one rpm, then the capacitors.
+
+    Returns (right, top, terminals, extra), where extra lists the capacitors' connection points
+    (x, net, kind) for the channel above: kind "plate" is a bottom plate run up to its track on
+    metal 3, "top" a top plate reached from its track by via 3 and metal 4.
+    """
+    length = devices[LOADS[0][0]].l / UNITS
+    for name in (n for side in LOADS for n in side):
+        if devices[name].model != RESISTOR or abs(devices[name].l - length * UNITS) > 1e-6:
+            raise SystemExit(f"{name} is not a {RESISTOR} of {length * UNITS} um")
+    tallest = max([length] + [devices[name].l for name in THRESHOLDS]) + 2 * RES_HEAD
+    top = base + ROW_BASE + tallest + 2 * RES_CLEAR
+    strip_top = top - RES_CLEAR
+
+    terminals, x, width = [], x0 + RES_CLEAR, 0.0
+    strips = [item for a, b in LOADS for item in strip_order(a, b)] + [(name, 0) for name in THRESHOLDS]
+    left = x
+    for item in strips:
+        if item is None:
+            width, strip_length, ends = devices[LOADS[0][0]].w, length, ("VSS", "VSS")
+        else:
+            device = devices[item[0]]
+            width = device.w
+            if item[0] in THRESHOLDS:
+                strip_length, ends = device.l, device.nets[:2]
+            else:
+                strip_length, ends = length, strip_nets(device, item[1])
+            device.drawn += 1
+        if x > left:
+            x += STRIP_SPACE
+        x += width / 2
+        terminals.extend(resistor(cell, x, strip_top, width, strip_length, ends))
+        x += width / 2
+    bottom = strip_top - tallest
+    box = (left, bottom, x, strip_top)
+    grown(cell, RPM, box, RES_GROW)
+    grown(cell, PSDM, box, RES_GROW)
+    grown(cell, NPC, box, RES_NPC_GROW)
+
+    # capacitors beside, their capm MIM_CLEAR under the channel's first lane
+    extra = []
+    x += RES_CLEAR
+    for name in CAPACITORS:
+        device = devices[name]
+        if device.w != device.l:
+            raise SystemExit(f"{name} is not square")
+        side = device.w
+        cap_top = top + CHANNEL_START - TRACK / 2 - MIM_CLEAR
+        plate = mim_cap(cell, x + 0.2, cap_top - side, side, side)
+        extra += [(plate, device.nets[1], "plate"), ((x + 0.2, cap_top - side, x + 0.2 + side, cap_top),
+                                                    device.nets[0], "top")]
+        device.drawn += 1
+        x = plate[2] + CAP_SPACE
+    return x - CAP_SPACE, top, terminals, extra
+
+
+def build(devices):
+    cell = gdstk.Cell(TOP)
+    ports = list(read_subcircuits(SCHEMATIC)[TOP][0])
+    rows = {"high pair": pair("XPAH", "XPBH", "TH"), "low pair": pair("XPAL", "XPBL", "TL"),
+            "NMOS": NMOS_ROW, "PMOS": PMOS_ROW}
+
+    # rows from the bottom, each with its channel of lanes
+    y, channels = 0.0, []
+    for name in ORDER:
+        extra = []
+        if name == "resistors":
+            _, top, terminals, extra = draw_resistors(cell, devices, 0.0, y)
+        else:
+            top = y + ROW_BASE + rows[name].height(devices)
+            _, terminals = draw_row(cell, rows[name], devices, 0.0, top)
+        nets = [net for _, net, kind in extra if kind == "plate"]
+        nets += [t.net for t in terminals] + [net for _, net, _ in extra]
+        lanes = {}
+        for net in nets:
+            lane = junction_lane(net) if "." in net else net
+            if lane not in lanes:
+                lanes[lane] = snap(top + CHANNEL_START + len(lanes) * (TRACK + TRACK_SPACE))
+        tracks = {net: lanes[junction_lane(net) if "." in net else net] for net in nets}
+        channels.append((name, tracks, terminals, extra))
+        y = max(lanes.values()) + TRACK / 2 + CHANNEL_END
+
+    # spines at the left: nets in more than one channel, and ports
+    used = {}
+    for _, tracks, _, _ in channels:
+        for net in tracks:
+            used[net] = used.get(net, 0) + 1
+    spined = [net for net in used if used[net] > 1 or net in ports]
+    spine_x, edge = {}, -SPINE_TO_ROWS + SPINE_SPACE
+    for net in reversed(spined):
+        spine_x[net] = snap(edge - SPINE_SPACE - SPINE / 2)
+        edge = spine_x[net] - SPINE / 2
+
+    # risers, tracks and the capacitors' connections
+    spine_ends = {}
+    via2_reach = VIA2_SIZE / 2 + VIA2_END + 0.015
+    for _, tracks, terminals, extra in channels:
+        for terminal in terminals:
+            track_y = tracks[terminal.net]
+            via2(cell, terminal.x, track_y)
+            rect(cell, MET2, terminal.x - RISER / 2, terminal.y - VIA1_SIZE / 2 - VIA1_END,
+                 terminal.x + RISER / 2, track_y + via2_reach)
+        xs = {net: [t.x for t in terminals if t.net == net] for net in tracks}
+        for box, net, kind in extra:
+            track_y = tracks[net]
+            if kind == "plate":
+                rect(cell, MET3, box[0], box[3] - 0.1, box[2], track_y + TRACK / 2)
+                xs[net] += [box[0] + TRACK_END, box[2] - TRACK_END]
+            else:
+                middle = snap((box[0] + box[2]) / 2)
+                square(cell, VIA3, middle, track_y, VIA3_SIZE)
+                rect(cell, MET4, middle - 0.5, box[3] - 0.1, middle + 0.5, track_y + 0.25)
+                xs[net].append(middle)
+        spans = []
+        for net, track_y in tracks.items():
+            if net in spine_x:
+                xs[net] += [spine_x[net] - SPINE / 2 + TRACK_END, spine_x[net] + SPINE / 2 - TRACK_END]
+                via2(cell, spine_x[net], track_y)
+                ends = spine_ends.setdefault(net, [track_y, track_y])
+                ends[0], ends[1] = min(ends[0], track_y), max(ends[1], track_y)
+            low, high = min(xs[net]) - TRACK_END, max(xs[net]) + TRACK_END
+            high = max(high, low + TRACK_MIN)
+            spans.append((track_y, low, high, net))
+            rect(cell, MET3, low, track_y - TRACK / 2, high, track_y + TRACK / 2)
+        check_lanes(spans)
+    for net, x in spine_x.items():
+        low, high = spine_ends[net]
+        rect(cell, MET2, x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
+
+    # each port's pin on its lowest track, over its spine
+    for port in ports:
+        if port not in spine_x:
+            raise SystemExit(f"port {port} reaches no device")
+        track_y = spine_ends[port][0]
+        x = spine_x[port]
+        rect(cell, MET3_PIN, x - SPINE / 2, track_y - TRACK / 2, x + SPINE / 2, track_y + TRACK / 2)
+        cell.add(gdstk.Label(port, (x, track_y), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+
+    # one hvi over the whole cell
+    (x_low, y_low), (x_high, y_high) = cell.bounding_box()
+    grown(cell, HVI, (x_low, y_low, x_high, y_high), HVI_GROW)
+    return cell
+
+
+def check_lanes(spans):
+    """Nets that share a lane keep TRACK_SPACE apart along it."""
+    spans = sorted(spans)
+    for (y, _, high, net), (other_y, low, _, other) in zip(spans, spans[1:]):
+        if y == other_y and low < high + TRACK_SPACE:
+            raise SystemExit(f"{net} and {other} overlap on their lane")
+
+
+def check_drawn(devices):
+    """Every schematic device is drawn with its fingers or strips, once."""
+    loads = {name for side in LOADS for name in side}
+    wrong = [f"{name} ({d.drawn} of {UNITS if name in loads else d.nf})" for name, d in devices.items()
+             if d.drawn != (UNITS if name in loads else d.nf)]
+    if wrong:
+        raise SystemExit("drawn counts differ from the schematic: " + ", ".join(wrong))
+
+
+def read_devices():
+    devices = flatten(read_subcircuits(SCHEMATIC), TOP)
+    short_names(devices)
+    for name, fingers in FINGERS.items():
+        devices[name].nf = fingers
+    return devices
+
+
+def main():
+    devices = read_devices()
+    cell = build(devices)
+    check_drawn(devices)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(OUTPUT, timestamp=datetime.datetime(2000, 1, 1))
+    (x_low, y_low), (x_high, y_high) = cell.bounding_box()
+    width, height = x_high - x_low, y_high - y_low
+    print(f"{OUTPUT.relative_to(ROOT)}: {TOP}, {width:.1f} x {height:.1f} um, {width * height:.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
