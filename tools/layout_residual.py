@@ -9,7 +9,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (CHANNEL_END, CHANNEL_START, HVI, HVI_GROW, MET2, MET3, MET3_LABEL, MET3_PIN,
-                 MET4, MIM_CLEAR, NPC, PSDM, RES_CLEAR, RES_GROW, RES_HEAD, RES_NPC_GROW,
+                 MET4, MIM_CLEAR, MIM_PLATE_GROW, NPC, PSDM, RES_CLEAR, RES_GROW, RES_HEAD, RES_NPC_GROW,
                  RESISTOR, RISER, ROW_BASE, RPM, Row, SPINE, SPINE_SPACE, SPINE_TO_ROWS, TRACK,
                  TRACK_END, TRACK_MIN, TRACK_SPACE, VIA1_END, VIA1_SIZE, VIA2_END, VIA2_SIZE,
                  VIA3, VIA3_SIZE, draw_row, flatten, grown, mim_cap, read_subcircuits, rect,
@@ -58,12 +58,12 @@ PMOS_ROW = Row("PMOS", True, "VDD18", [("mos", name) for name in (
 UNITS = 20
 LOADS = (("XRAH", "XRBH"), ("XRAL", "XRBL"))
 THRESHOLDS = ("XRHI", "XRLO")
-STRIP_SPACE = 0.6  # poly to poly inside one rpm (poly.2 0.21); npc, rpm and psdm are drawn whole
+# strips 0.6 um apart (poly.2 0.21) under one rpm, psdm and npc over the whole array, because
+# the kit's resistor grows each around its own strip, and at this pitch their gaps would break
+# rpm.2 and npc.2
+STRIP_SPACE = 0.6
 CAPACITORS = ("XCKH", "XCKL")
 CAP_SPACE = 2.0    # bottom plates apart (capm.2b 1.2)
-
-# bottom to top; the resistors and the capacitors between the pairs and the logic
-ORDER = ["high pair", "low pair", "resistors", "NMOS", "PMOS"]
 
 
 def strip_order(a, b):
@@ -93,29 +93,28 @@ def junction_lane(net):
     return f"{load}.{int(unit) % 2}"
 
 
-def draw_resistors(cell, devices, x0, base):
+def draw_resistors(cell, devices, base):
     """The loads and the threshold resistors in one rpm, then the capacitors.
 
-    Returns (right, top, terminals, extra), where extra lists the capacitors' connection points
-    (x, net, kind) for the channel above: kind "plate" is a bottom plate run up to its track on
-    metal 3, "top" a top plate reached from its track by via 3 and metal 4.
+    Returns (top, terminals, connections), where connections lists the capacitors' plates as
+    (box, net, kind) for the channel above: kind "plate" is a bottom plate, run up to its track
+    on metal 3, and "top" a top plate, reached from its track by via 3 and metal 4.
     """
     length = devices[LOADS[0][0]].l / UNITS
-    for name in (n for side in LOADS for n in side):
-        if devices[name].model != RESISTOR or abs(devices[name].l - length * UNITS) > 1e-6:
-            raise SystemExit(f"{name} is not a {RESISTOR} of {length * UNITS} um")
     tallest = max([length] + [devices[name].l for name in THRESHOLDS]) + 2 * RES_HEAD
     top = base + ROW_BASE + tallest + 2 * RES_CLEAR
     strip_top = top - RES_CLEAR
 
-    terminals, x, width = [], x0 + RES_CLEAR, 0.0
+    terminals, left = [], RES_CLEAR
+    x = left
     strips = [item for a, b in LOADS for item in strip_order(a, b)] + [(name, 0) for name in THRESHOLDS]
-    left = x
     for item in strips:
         if item is None:
             width, strip_length, ends = devices[LOADS[0][0]].w, length, ("VSS", "VSS")
         else:
             device = devices[item[0]]
+            if device.model != RESISTOR:
+                raise SystemExit(f"{device.name} is not a {RESISTOR}")
             width = device.w
             if item[0] in THRESHOLDS:
                 strip_length, ends = device.l, device.nets[:2]
@@ -127,76 +126,148 @@ def draw_resistors(cell, devices, x0, base):
         x += width / 2
         terminals.extend(resistor(cell, x, strip_top, width, strip_length, ends))
         x += width / 2
-    bottom = strip_top - tallest
-    box = (left, bottom, x, strip_top)
+    box = (left, strip_top - tallest, x, strip_top)
     grown(cell, RPM, box, RES_GROW)
     grown(cell, PSDM, box, RES_GROW)
     grown(cell, NPC, box, RES_NPC_GROW)
 
-    # capacitors beside, their capm MIM_CLEAR under the channel's first lane
-    extra = []
-    x += RES_CLEAR
+    # capacitors beside, each capm MIM_CLEAR under the channel's first lane, which is KICK's
+    connections = []
+    x += RES_CLEAR + MIM_PLATE_GROW
+    cap_top = top + CHANNEL_START - TRACK / 2 - MIM_CLEAR
     for name in CAPACITORS:
         device = devices[name]
-        if device.w != device.l:
-            raise SystemExit(f"{name} is not square")
-        side = device.w
-        cap_top = top + CHANNEL_START - TRACK / 2 - MIM_CLEAR
-        plate = mim_cap(cell, x + 0.2, cap_top - side, side, side)
-        extra += [(plate, device.nets[1], "plate"), ((x + 0.2, cap_top - side, x + 0.2 + side, cap_top),
-                                                    device.nets[0], "top")]
+        capm = (x, cap_top - device.l, x + device.w, cap_top)
+        plate = mim_cap(cell, capm[0], capm[1], device.w, device.l)
+        connections += [(plate, device.nets[1], "plate"), (capm, device.nets[0], "top")]
         device.drawn += 1
-        x = plate[2] + CAP_SPACE
-    return x - CAP_SPACE, top, terminals, extra
+        x = plate[2] + CAP_SPACE + MIM_PLATE_GROW
+    return top, terminals, connections
+
+
+def first_use(terminals):
+    nets = []
+    for terminal in terminals:
+        if terminal.net not in nets:
+            nets.append(terminal.net)
+    return nets
+
+
+def facing_order(lower, upper):
+    """Lane order of a channel between a row below and a mirrored row above.
+
+    Risers come up from the lower row and down from the upper one, so wherever two of
+    different nets share an x, the lower one's lane must lie below the upper one's. Nets of the
+    lower row alone go first and those of the upper row alone last; the nets of both are
+    ordered to satisfy every such pair."""
+    lower_nets, upper_nets = first_use(lower), first_use(upper)
+    shared = [net for net in lower_nets if net in upper_nets]
+    below = {net: set() for net in shared}
+    for a in lower:
+        for b in upper:
+            if a.net != b.net and a.net in below and b.net in below and abs(a.x - b.x) < RISER + 0.14:
+                below[b.net].add(a.net)
+    order, pending = [], list(shared)
+    while pending:
+        ready = [net for net in pending if below[net] <= set(order)]
+        if not ready:
+            raise SystemExit("risers of " + ", ".join(pending) + " cross in every lane order")
+        order.append(ready[0])
+        pending.remove(ready[0])
+    return ([net for net in lower_nets if net not in below] + order
+            + [net for net in upper_nets if net not in below])
+
+
+def lanes_above(nets, top):
+    """{net: track y} with the first lane CHANNEL_START above top; junctions share lanes."""
+    lanes, tracks = {}, {}
+    for net in nets:
+        lane = junction_lane(net) if "." in net else net
+        if lane not in lanes:
+            lanes[lane] = snap(top + CHANNEL_START + len(lanes) * (TRACK + TRACK_SPACE))
+        tracks[net] = lanes[lane]
+    return tracks
 
 
 def build(devices):
+    """From the bottom: the pairs, the resistors with the capacitors, and the logic, where the
+    PMOS row is drawn mirrored over the NMOS row's channel so that the two rows share it."""
     cell = gdstk.Cell(TOP)
     ports = list(read_subcircuits(SCHEMATIC)[TOP][0])
-    rows = {"high pair": pair("XPAH", "XPBH", "TH"), "low pair": pair("XPAL", "XPBL", "TL"),
-            "NMOS": NMOS_ROW, "PMOS": PMOS_ROW}
+    channels = []  # ({net: track y}, [(terminal, riser runs down)], capacitor connections)
 
-    # rows from the bottom, each with its channel of lanes
-    y, channels = 0.0, []
-    for name in ORDER:
-        extra = []
-        if name == "resistors":
-            _, top, terminals, extra = draw_resistors(cell, devices, 0.0, y)
-        else:
-            top = y + ROW_BASE + rows[name].height(devices)
-            _, terminals = draw_row(cell, rows[name], devices, 0.0, top)
-        nets = [net for _, net, kind in extra if kind == "plate"]
-        nets += [t.net for t in terminals] + [net for _, net, _ in extra]
-        lanes = {}
-        for net in nets:
-            lane = junction_lane(net) if "." in net else net
-            if lane not in lanes:
-                lanes[lane] = snap(top + CHANNEL_START + len(lanes) * (TRACK + TRACK_SPACE))
-        tracks = {net: lanes[junction_lane(net) if "." in net else net] for net in nets}
-        channels.append((name, tracks, terminals, extra))
-        y = max(lanes.values()) + TRACK / 2 + CHANNEL_END
+    def channel_end(tracks):
+        return max(tracks.values()) + TRACK / 2 + CHANNEL_END
 
-    # spines at the left: nets in more than one channel, and ports
+    # the pairs
+    y = 0.0
+    for row in (pair("XPAH", "XPBH", "TH"), pair("XPAL", "XPBL", "TL")):
+        top = y + ROW_BASE + row.height(devices)
+        _, terminals = draw_row(cell, row, devices, 0.0, top)
+        tracks = lanes_above(first_use(terminals), top)
+        channels.append((tracks, [(t, False) for t in terminals], []))
+        y = channel_end(tracks)
+
+    # resistors and capacitors, with each bottom plate's net first so that its plate reaches
+    # the first lane without crossing another
+    top, terminals, extra = draw_resistors(cell, devices, y)
+    nets = [net for _, net, kind in extra if kind == "plate"]
+    tracks = lanes_above(nets + [net for net in first_use(terminals) if net not in nets], top)
+    channels.append((tracks, [(t, False) for t in terminals], extra))
+    y = channel_end(tracks)
+
+    # NMOS row, the shared channel, and the PMOS row facing down
+    nmos_top = y + ROW_BASE + NMOS_ROW.height(devices)
+    _, lower = draw_row(cell, NMOS_ROW, devices, 0.0, nmos_top)
+    pmos_cell = gdstk.Cell("pmos")
+    _, upper = draw_row(pmos_cell, PMOS_ROW, devices, 0.0, 0.0)
+    tracks = lanes_above(facing_order(lower, upper), nmos_top)
+    face = snap(max(tracks.values()) + CHANNEL_START)
+    cell.add(*[polygon.mirror((0, 0), (1, 0)).translate(0, face) for polygon in pmos_cell.polygons])
+    for terminal in upper:
+        terminal.y = snap(face - terminal.y)
+    channels.append((tracks, [(t, False) for t in lower] + [(t, True) for t in upper], []))
+
+    # spines at the left: nets in more than one channel
     used = {}
-    for _, tracks, _, _ in channels:
+    for tracks, _, _ in channels:
         for net in tracks:
             used[net] = used.get(net, 0) + 1
-    spined = [net for net in used if used[net] > 1 or net in ports]
+    spined = [net for net in used if used[net] > 1]
     spine_x, edge = {}, -SPINE_TO_ROWS + SPINE_SPACE
     for net in reversed(spined):
         spine_x[net] = snap(edge - SPINE_SPACE - SPINE / 2)
         edge = spine_x[net] - SPINE / 2
+    left = edge - TRACK_END
 
-    # risers, tracks and the capacitors' connections
-    spine_ends = {}
+    # risers, via 2s, tracks and the capacitors' connections
+    spine_ends, pins = {}, {}
+    via1_reach = VIA1_SIZE / 2 + VIA1_END
     via2_reach = VIA2_SIZE / 2 + VIA2_END + 0.015
-    for _, tracks, terminals, extra in channels:
-        for terminal in terminals:
+    for tracks, risers, extra in channels:
+        xs = {net: [] for net in tracks}
+        for terminal, down in risers:
             track_y = tracks[terminal.net]
-            via2(cell, terminal.x, track_y)
-            rect(cell, MET2, terminal.x - RISER / 2, terminal.y - VIA1_SIZE / 2 - VIA1_END,
-                 terminal.x + RISER / 2, track_y + via2_reach)
-        xs = {net: [t.x for t in terminals if t.net == net] for net in tracks}
+            if down:
+                low, high = track_y - via2_reach, terminal.y + via1_reach
+            else:
+                low, high = terminal.y - via1_reach, track_y + via2_reach
+            rect(cell, MET2, terminal.x - RISER / 2, low, terminal.x + RISER / 2, high)
+            xs[terminal.net].append(terminal.x)
+
+        # a riser from above that lands closer than m2.2 allows to one of its net from below
+        # is joined to it across the track, and the two share one via 2 (via2.2)
+        for net, track_y in tracks.items():
+            group_start = None
+            for x in sorted(xs[net]):
+                if group_start is not None and x - previous < RISER + 0.14:
+                    rect(cell, MET2, group_start - RISER / 2, track_y - via2_reach,
+                         x + RISER / 2, track_y + via2_reach)
+                else:
+                    via2(cell, x, track_y)
+                    group_start = x
+                previous = x
+
         for box, net, kind in extra:
             track_y = tracks[net]
             if kind == "plate":
@@ -207,6 +278,7 @@ def build(devices):
                 square(cell, VIA3, middle, track_y, VIA3_SIZE)
                 rect(cell, MET4, middle - 0.5, box[3] - 0.1, middle + 0.5, track_y + 0.25)
                 xs[net].append(middle)
+
         spans = []
         for net, track_y in tracks.items():
             if net in spine_x:
@@ -215,6 +287,9 @@ def build(devices):
                 ends = spine_ends.setdefault(net, [track_y, track_y])
                 ends[0], ends[1] = min(ends[0], track_y), max(ends[1], track_y)
             low, high = min(xs[net]) - TRACK_END, max(xs[net]) + TRACK_END
+            if net in ports and net not in pins:
+                low = left  # a port's first track runs out to the left edge, where its pin is
+                pins[net] = track_y
             high = max(high, low + TRACK_MIN)
             spans.append((track_y, low, high, net))
             rect(cell, MET3, low, track_y - TRACK / 2, high, track_y + TRACK / 2)
@@ -223,14 +298,12 @@ def build(devices):
         low, high = spine_ends[net]
         rect(cell, MET2, x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
 
-    # each port's pin on its lowest track, over its spine
     for port in ports:
-        if port not in spine_x:
+        if port not in pins:
             raise SystemExit(f"port {port} reaches no device")
-        track_y = spine_ends[port][0]
-        x = spine_x[port]
-        rect(cell, MET3_PIN, x - SPINE / 2, track_y - TRACK / 2, x + SPINE / 2, track_y + TRACK / 2)
-        cell.add(gdstk.Label(port, (x, track_y), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+        rect(cell, MET3_PIN, left, pins[port] - TRACK / 2, left + TRACK_MIN, pins[port] + TRACK / 2)
+        cell.add(gdstk.Label(port, (left + TRACK_MIN / 2, pins[port]),
+                             layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
 
     # one hvi over the whole cell
     (x_low, y_low), (x_high, y_high) = cell.bounding_box()
