@@ -36,6 +36,8 @@ layout: venv
 	$(PYTHON) tools/layout_core.py
 	$(PYTHON) tools/layout_dac.py
 	$(PYTHON) tools/layout_regulator.py
+	$(PYTHON) tools/layout_level_shifter.py
+	$(PYTHON) tools/layout_residual.py
 
 plots: layout
 	$(PYTHON) tools/plot_layout.py

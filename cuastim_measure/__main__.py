@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, dac, figures, precharge, regulator
+from . import MeasureError, dac, figures, level_shifter, precharge, regulator
 from .phases import integral, mean_over
 from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
                       SOURCE_RATIO, STABILITY_LOADS, STABILITY_PHASES, TAIL, about, decode, linearity_group,
@@ -288,6 +288,14 @@ def _dac(directory, args):
 def _regulator(directory, args):
     error, settle = regulator.rest(read(directory / "regulator.txt", ["time", "vint", "vref", "vddh"]))
     return [("vint_err_pct", error), ("t_settle_us", settle * 1e6)]
+def _level_shifter(directory, args):
+    data = read(directory / "level_shifter.txt", level_shifter.COLUMNS)
+    rise, fall = level_shifter.delays(data)
+    high, low = level_shifter.static_currents(data)
+    print(f"cuastim_measure level_shifter: OUT rises {rise * 1e9:.3f} ns and falls "
+          f"{fall * 1e9:.3f} ns after IN; {high * 1e9:.4f} nA with IN high and "
+          f"{low * 1e9:.4f} nA with IN low", file=sys.stderr)
+    return [("delay_ns", 1e9 * max(rise, fall)), ("static_na", 1e9 * max(high, low))]
 
 
 # bench -> (function, the file named in its errors when it reads only one)
@@ -305,6 +313,7 @@ BENCHES = {
     "residual": (_residual, "residual.txt"),
     "dac": (_dac, "dac.txt"),
     "regulator": (_regulator, "regulator.txt"),
+    "level_shifter": (_level_shifter, "level_shifter.txt"),
 }
 
 
