@@ -47,8 +47,27 @@ def _subckt_span(text, name):
     return found[0].span()
 
 
+def _split_native_gates(body):
+    """Every native device gated by FB (XMN1, or its fingers in an extracted netlist) moves
+    its gate onto FBG, and a copy with both diffusions on TAIL keeps its gate on FB."""
+    pattern = r"^[ \t]*(X\S+)[ \t]+(\S+)[ \t]+FB[ \t]+(\S+)[ \t]+(\S+)[ \t]+(sky130_fd_pr__nfet_05v0_nvt\b.*)$"
+    found = list(re.finditer(pattern, body, flags=re.MULTILINE | re.IGNORECASE))
+    if not found:
+        raise SplitError(f"regulator: expected a native device gated by FB, found none (/{pattern}/)")
+    names = [match.group(1).lower() for match in found]
+    if len(set(names)) != len(names):
+        raise SplitError("regulator: a native device gated by FB appears twice")
+    for match in reversed(found):
+        name, drain, source, bulk, rest = match.groups()
+        if "TAIL" not in (drain.upper(), source.upper()):
+            raise SplitError(f"regulator: {name} is gated by FB but has no diffusion on TAIL")
+        lines = f"{name} {drain} FBG {source} {bulk} {rest}\n{name}LOAD TAIL FB TAIL {bulk} {rest}"
+        body = body[:match.start()] + lines + body[match.end():]
+    return body
+
+
 def split_feedback_gate(netlist, channel):
-    """Move the regulator's FB-side input gate onto a new port FBG.
+    """Move the regulator's FB-side input gate (every finger of it) onto a new port FBG.
 
     netlist holds cuastim_regulator and channel holds cuastim_channel. Both
     are returned changed: the regulator gets port FBG with XMN1's gate on it,
@@ -63,9 +82,7 @@ def split_feedback_gate(netlist, channel):
     body = _replace_once(
         body, r"^([ \t]*\.subckt[ \t]+cuastim_regulator(?:[ \t]+[^\s=]+){9})[ \t]*$",
         r"\1 FBG", "regulator port list")
-    body = _replace_once(
-        body, r"^[ \t]*XMN1[ \t]+(\S+)[ \t]+FB[ \t]+(\S+)[ \t]+(\S+)[ \t]+(.*)$",
-        r"XMN1 \1 FBG \2 \3 \4\nXMN1LOAD \2 FB \2 \3 \4", "regulator XMN1")
+    body = _split_native_gates(body)
     netlist = netlist[:start] + body + netlist[end:]
 
     start, end = _subckt_span(channel, "cuastim_channel")

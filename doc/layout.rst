@@ -549,3 +549,66 @@ more than 0.01 % from the 5 us before it.
 Not checked: the input pair's random offset (the row runs without
 mismatch), wire resistance, antenna and density rules, and
 electromigration, which only the table above covers.
+
+Level shifter layout
+====================
+
+``cuastim_level_shifter`` is drawn by ``tools/layout_level_shifter.py``
+(``make layout``), 28.6 x 18.7 um. The NMOS row holds XMNI, XMN1, XMN2,
+XMNO and XMNOB, with the two 6 um pull-downs folded into two fingers of
+3 um. The PMOS row is drawn mirrored above it so that both rows share one
+channel of nine metal-3 tracks, with an n-well on VDD18 for the input
+inverter and one on VHI for the latch and the buffers, 4 um apart. The
+cell needs no matching and no dummies. IN, VSS, VDD18 and VHI have their
+pins at the left edge, OUT and OUTB at the right edge.
+
+Every terminal carries switching charge only, under 3 uA on average, and
+rises through one via 1 and one via 2 to a 0.4 um track. Where a riser
+from each row lands on the same track 0.2 um apart, the two share one via 2
+(via2.2).
+
+``signoff run signoff/level_shifter.toml`` checks both DRC decks, LVS and
+the bench on the extracted cell: the delay from IN to OUT with V_INT at
+2.1 V and 0.5 pF on each output at slow_cold, and the static current from
+VHI and VDD18 at 5.5 V in both input states at fast_hot.
+
+Comparator layout
+=================
+
+``cuastim_residual`` is drawn by ``tools/layout_residual.py`` (``make
+layout``), 229.6 x 228.5 um (0.052 mm2). From the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents and order
+   * - upper pair, n-well on TH
+     - D A B B A A B B A D, each letter two fingers of 50/10 (A XPAH, B XPBH),
+       dummies on TH
+   * - lower pair, n-well on TL
+     - the same order with XPAL and XPBL
+   * - resistors and capacitors
+     - each 200 kOhm load as 20 series strips of 1 x 30.75 um in the order
+       D ABBA x 10 D for each side, under one rpm, psdm and npc; then XRHI
+       and XRLO; then the two 27 x 27 um MIM capacitors
+   * - NMOS row, VSS
+     - bias units, enable and clamp switches, second stages, NOR outputs
+   * - PMOS row, mirrored across a shared channel
+     - n-wells on VDD18 and on VDDH; the second-stage devices folded in two
+
+Each pair island holds two fingers, because islands of four put
+p-diffusion 21 um from an n-tap (Magic's LU.3 allows 15 um). The strips
+sit 0.6 um apart, which rpm.2 and npc.2 allow only with one rpm, psdm and
+npc over the whole array. Each load's strips add their own head
+resistance in the extracted netlist, about 3.6 % above the schematic's
+single strip, which moved the trip at tt from 20.12 to 20.26 mV without
+mismatch. The capacitors' bottom plates run on metal 3 to the KICK track,
+and each top plate reaches the TH or TL track through a grid of via 3s at
+its centre and metal 4. No path carries more than the tails' 8 uA, so every
+terminal has one via 1 and one via 2. Every pin is on metal 3 at the left
+edge, on eleven metal-2 spines.
+
+``signoff run signoff/residual.toml`` runs both DRC decks, LVS and the trip
+and off-current rows of the channel on the extracted comparator (30 seeds
+at every corner).

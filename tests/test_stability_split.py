@@ -43,7 +43,8 @@ def test_split_moves_gate_to_new_port():
 
 @pytest.mark.parametrize("netlist, channel", [
     (NETLIST.replace("XMN1 OD FB TAIL", "XMN1 OD VREF TAIL"), CHANNEL),
-    (NETLIST.replace("XMN2 OUT VREF", "XMN1 OD FB TAIL VSS m\nXMN2 OUT VREF"), CHANNEL),
+    (NETLIST.replace("XMN2 OUT VREF", "XMN1 OD FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=4\nXMN2 OUT VREF"), CHANNEL),
+    (NETLIST.replace("XMN1 OD FB TAIL", "XMN1 OD FB VSS"), CHANNEL),
     (NETLIST + NETLIST, CHANNEL),
     (NETLIST, CHANNEL.replace("XREG", "XOTHER")),
     (NETLIST.replace("VINT SLEEP SLEEPHB VSS", "VINT VSS"), CHANNEL),
@@ -53,3 +54,18 @@ def test_split_moves_gate_to_new_port():
 def test_split_refuses_missing_or_doubled_pattern(netlist, channel):
     with pytest.raises(stability.SplitError):
         stability.split_feedback_gate(netlist, channel)
+
+
+def test_split_moves_every_extracted_finger():
+    # an extracted regulator holds the FB-side device as two fingers, one drawn each way
+    extracted = NETLIST.replace(
+        "XMN1 OD FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=4 nf=1",
+        "X11 od FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt ad=0.7 w=1 l=4\n"
+        "X45 TAIL FB od VSS sky130_fd_pr__nfet_05v0_nvt ad=0.35 w=1 l=4")
+    netlist, _ = stability.split_feedback_gate(extracted, CHANNEL)
+    lines = netlist.splitlines()
+    assert "X11 od FBG TAIL VSS sky130_fd_pr__nfet_05v0_nvt ad=0.7 w=1 l=4" in lines
+    assert "X45 TAIL FBG od VSS sky130_fd_pr__nfet_05v0_nvt ad=0.35 w=1 l=4" in lines
+    assert "X11LOAD TAIL FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt ad=0.7 w=1 l=4" in lines
+    assert "X45LOAD TAIL FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt ad=0.35 w=1 l=4" in lines
+    assert sum(" FB " in line for line in lines if "nvt" in line) == 2
