@@ -600,6 +600,44 @@ The electrode at the operating point
    (pre-charge, tt) and -1.44 % (channel, tt), and the standby and wake
    rows did not move.
 
+Drawn leaves
+------------
+
+Trapezoidal ringing in the leaves' benches
+   The DAC's output current rang by 0.2 uA from sample to sample, and the
+   level shifter's supply currents by microamperes, which hid picoampere
+   leakage. Both benches run with gear integration.
+
+DAC steps and their tails
+   Averaging each code up to the next step's edge took in that step's
+   switching transient (-0.034 LSB at fast_hot). A bank that switches off
+   keeps conducting while its source node charges, and that tail falls as
+   1/t: at tt the worst INL read 0.029, 0.013 and 0.006 LSB with 10, 20 and
+   40 us a code. The bench holds each code 40 us and averages from 75 to
+   99 % of the step.
+
+Via cuts at the edge of their box
+   The regulator's via-3 arrays filled their box to its edge (via3.4,
+   via3.5), and the tab of C_C's bottom plate put via 2s past the end of
+   its spine (via2.4). The arrays keep 0.09 um inside their box, and the
+   spine runs past the tab's grid. In the level shifter two risers of one
+   net landed 0.2 um apart with a via 2 each (via2.2), and now share one.
+
+Comparator islands and strips
+   Islands of four 10 um fingers put p-diffusion 21 um from an n-tap
+   (Magic's LU.3 allows 15 um), so each pair island holds two. Resistor
+   strips 0.6 um apart broke rpm.2 and npc.2 while each strip had its own
+   implants, so one rpm, psdm and npc covers the whole strip array.
+
+The stability bench on the extracted regulator
+   The bench breaks the loop at the OTA's FB-side gate by rewriting the
+   regulator's netlist, and it looked for XMN1 by name. The extracted
+   regulator holds that device as two fingers under names of Magic's (X11
+   and X45, one drawn each way), so the bench now moves every native
+   device gated by FB to FBG and keeps a copy of each on FB with both
+   diffusions on TAIL. With every leaf extracted the lowest margin fell from
+   68.9 to 57.3 deg (fast_hot, 7 kOhm), against 50 deg.
+
 Recorded attempts at missed limits
 ----------------------------------
 
