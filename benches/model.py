@@ -8,6 +8,10 @@ reaches the model only through the parameters. The DAC's full-scale output,
 the source ratios, the error mirror's gain and the regulator's resistors are
 printed too. So are the trip points of the residual comparator, run alone
 on the residual bench's ramp, which set the model's decision on SENSE.
+
+Codes 1 and 16 are compared as well, at 3.5 kOhm only, because the
+sequencer bench and the pulse train run the model at every code while its
+parameters are fitted at full scale.
 """
 
 import json
@@ -27,6 +31,7 @@ from cuastim_measure.wrdata import read  # noqa: E402
 OSDI = ROOT / "build/model/cuastim_channel.osdi"
 VREF = 1.2
 CODE = 31
+LOW_CODES = (1, 16)
 
 # load on V_INT while the regulator is measured: the source, PM2 and PM7 at full scale
 REGULATOR_LOAD = 31e-6 * 12
@@ -311,37 +316,68 @@ foreach load {" ".join(str(load) for load in LOADS)}
 end"""
 
 
-def transistor_deck(header, netlist):
+def code_pins(code):
+    """D0 to D4 of a code, each bit on the code's pulse or on VSS."""
+    return " ".join("code" if code >> bit & 1 else "0" for bit in range(5))
+
+
+def single_run(name, analysis):
+    """Control lines that run the analysis once, at the reference load."""
     return f"""\
-channel transistors, full scale over load
+set wr_singlescale
+set wr_vecnames
+{analysis}
+let ie = i(vprobe)
+wrdata {name}.txt ie vint cath anod"""
+
+
+# The default reltol of 1e-3 moved the code 1 phase current by up to 0.4 % between
+# steps of 100 and 20 ns. At 1e-4 it stays within 0.02 % of a 10 ns run at 1e-5.
+LOW_CODE_OPTIONS = ".options reltol=1e-4\n"
+
+
+def transistor_deck(header, netlist, code=CODE):
+    if code == CODE:
+        title, options = "full scale over load", ""
+        runs = load_sweep("transistors", f"tran {TSTEP} 126u")
+    else:
+        title, options = f"code {code} at {REFERENCE_LOAD} ohm", LOW_CODE_OPTIONS
+        runs = single_run(f"transistors_code{code}", f"tran {TSTEP} 126u")
+    return f"""\
+channel transistors, {title}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/cuastim_channel.spice
-.param rl=3500
+{options}.param rl={REFERENCE_LOAD}
 {TIMING}
 {STIMULUS}
 VREFS vref_src 0 {VREF}
 RREF vref_src vref 1k
-{REFERENCE}XDUT vddh vdd18 0 vref iref ch ref vint code code code code code cath anod short short 0 0 hi lo cuastim_channel
+{REFERENCE}XDUT vddh vdd18 0 vref iref ch ref vint {code_pins(code)} cath anod short short 0 0 hi lo cuastim_channel
 
 .control
 set num_threads=1
 save vint cath anod vprobe#branch
-{load_sweep("transistors", f"tran {TSTEP} 126u")}
+{runs}
 .endc
 .end
 """
 
 
-def model_deck(parameters, vdd, vdd18):
+def model_deck(parameters, vdd, vdd18, code=CODE):
+    if code == CODE:
+        title, runs = "full scale over load", load_sweep("model", "tran 20n 126u 0 50n")
+    else:
+        title = f"code {code} at {REFERENCE_LOAD} ohm"
+        runs = single_run(f"model_code{code}", "tran 20n 126u 0 50n")
     return f"""\
-channel model, full scale over load
-.param rl=3500
+channel model, {title}
+.param rl={REFERENCE_LOAD}
 .param vdd={vdd:.6g} vdd18={vdd18:.6g}
 {TIMING}
 {STIMULUS}
 * SLEEP held low
-NDUT vddh vint ch ref code code code code code cath anod 0 0 hi lo 0 channel
+NDUT vddh vint ch ref {code_pins(code)} cath anod 0 0 hi lo 0 channel
 
 * BALEN
 SBC ch 0 short 0 balen
@@ -351,7 +387,7 @@ SBR ref 0 short 0 balen
 .control
 set num_threads=1
 pre_osdi {OSDI}
-{load_sweep("model", "tran 20n 126u 0 50n")}
+{runs}
 .endc
 .end
 """
@@ -447,6 +483,15 @@ def main():
     outputs = [f"transistors_{load}.txt" for load in LOADS]
     run_or_exit("model", directory, "transistors", transistor_deck(header, netlist), outputs)
 
+    low_codes = {}
+    for code in LOW_CODES:
+        model, transistors = f"model_code{code}", f"transistors_code{code}"
+        run_or_exit("model", directory, model, model_deck(parameters, vdd, vdd18, code),
+                    [f"{model}.txt"])
+        run_or_exit("model", directory, transistors, transistor_deck(header, netlist, code),
+                    [f"{transistors}.txt"])
+        low_codes[code] = directory / f"{model}.txt", directory / f"{transistors}.txt"
+
     lines = []
     model_currents, vint = {}, {"model": {}, "transistors": {}}
     try:
@@ -468,6 +513,12 @@ def main():
         vint_err, (load, polarity) = fit.worst_difference(vint["model"], vint["transistors"])
         sys.stderr.write(f"V_INT worst at {load} ohm {polarity}: {vint_err * 1e3:.1f} mV\n")
         full_scale = fit.full_scale(model_currents, REFERENCE_LOAD)
+        for code, paths in low_codes.items():
+            for polarity, (error, model, transistors) in fit.phase_errors(*paths).items():
+                lines.append(f"low_code_err_pct = {error:.4f}")
+                sys.stderr.write(f"code {code} at {REFERENCE_LOAD} ohm {polarity}: model "
+                                 f"{model * 1e6:.4f} uA, transistors {transistors * 1e6:.4f} uA, "
+                                 f"{error:+.3f} %\n")
     except MeasureError as error:
         sys.exit(f"model: {error}")
 

@@ -13,9 +13,10 @@ import numpy as np
 
 from . import MeasureError, dac, figures, precharge, regulator
 from .phases import integral, mean_over
-from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, REFERENCE_LOAD,
-                      SOURCE_RATIO, STABILITY_LOADS, STABILITY_PHASES, TAIL, about, decode, linearity_group,
-                      one_window, phase_windows, signed, slot_codes)
+from .channel import (FULL_SCALE, LOADS, OP_CURRENT_TOLERANCE, OP_LOAD_TOLERANCE,
+                      REFERENCE_LOAD, SOURCE_RATIO, STABILITY_LOADS, STABILITY_PHASES, TAIL,
+                      about, decode, linearity_group, one_window, phase_windows, signed,
+                      slot_codes)
 from .residual import off_current, trip_points
 from .wrdata import read
 
@@ -176,30 +177,45 @@ def _write_codes(path, table):
     path.write_text("\n".join(rows) + "\n")
 
 
+def _operating_point(path):
+    """ie of a stability operating point, once FB is found in regulation."""
+    data = read(path, ["vfb", "vref", "ie"])
+    if len(data["ie"]) != 1:
+        raise MeasureError(f"{path}: expected one operating-point row, found {len(data['ie'])}")
+    vfb, vref, ie = (float(data[name][0]) for name in ("vfb", "vref", "ie"))
+    if abs(vfb - vref) > 0.02:
+        raise MeasureError(
+            f"{path}: operating point has vfb - vref = {vfb - vref:.4g} V, beyond 20 mV, "
+            "so the loop is not in regulation")
+    return ie
+
+
 def _stability(directory, args):
     # check every operating point before any margin is reported
-    cases = [(prefix + str(load), sign) for prefix, sign in STABILITY_PHASES
-             for load in STABILITY_LOADS]
-    for case, sign in cases:
-        path = directory / f"op_{case}.txt"
-        data = read(path, ["vfb", "vref", "ie"])
-        if len(data["ie"]) != 1:
-            raise MeasureError(f"{path}: expected one operating-point row, found {len(data['ie'])}")
-        vfb, vref, ie = (float(data[name][0]) for name in ("vfb", "vref", "ie"))
-        if abs(vfb - vref) > 0.02:
+    cases = []
+    for prefix, sign in STABILITY_PHASES:
+        unloaded, *loaded = (f"{prefix}{load}" for load in STABILITY_LOADS)
+        path = directory / f"op_{unloaded}.txt"
+        reference = _operating_point(path)
+        if abs(reference - sign * FULL_SCALE) > OP_CURRENT_TOLERANCE * FULL_SCALE:
             raise MeasureError(
-                f"{path}: operating point has vfb - vref = {vfb - vref:.4g} V, beyond 20 mV, "
-                "so the loop is not in regulation")
-        # at 7 kOhm the loop holds the source at the edge of saturation, so the
-        # current is 310 uA less 10 dI. The pulse row allows 10 % of delivered charge,
-        # and ss with low passives at 4.5 V sits 5.3 % low there
-        if abs(ie - sign * FULL_SCALE) > OP_CURRENT_TOLERANCE * FULL_SCALE:
-            raise MeasureError(
-                f"{path}: operating point has ie = {ie * 1e6:.4g} uA, "
+                f"{path}: operating point has ie = {reference * 1e6:.4g} uA, "
                 f"not within {OP_CURRENT_TOLERANCE:.0%} of {sign * 310:+.0f} uA")
 
+        # at high load the loop holds the source at the edge of saturation, 10 dI short
+        # of the current at 0 Ohm, which itself moves with the corner
+        for case in loaded:
+            path = directory / f"op_{case}.txt"
+            ie = _operating_point(path)
+            if abs(ie - reference) > OP_LOAD_TOLERANCE * abs(reference):
+                raise MeasureError(
+                    f"{path}: operating point has ie = {ie * 1e6:.4g} uA, not within "
+                    f"{OP_LOAD_TOLERANCE:.0%} of {reference * 1e6:.4g} uA, the current at "
+                    f"{STABILITY_LOADS[0]} ohm")
+        cases += [unloaded] + loaded
+
     lines = []
-    for case, _ in cases:
+    for case in cases:
         path = directory / f"stability_{case}.txt"
         data = read(path, ["frequency", "lg_db", "lg_deg"])
         if any(np.iscomplexobj(data[name]) for name in ("frequency", "lg_db", "lg_deg")):

@@ -18,7 +18,9 @@ STABILITY_LOADS = (0, 7000)
 # each phase's file prefix and the sign of its current through the electrode, REF to CH positive
 STABILITY_PHASES = (("", 1.0), ("anod_", -1.0))
 TAIL = 2e-6
+# stability operating points: the first load against full scale, the others against the first
 OP_CURRENT_TOLERANCE = 0.10
+OP_LOAD_TOLERANCE = 0.05
 
 
 @contextlib.contextmanager

@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import MeasureError
-from .channel import REFERENCE_LOAD
+from .channel import REFERENCE_LOAD, phase_currents
 
 POLARITIES = ("cath", "anod")
 
@@ -172,6 +172,31 @@ def agreement_pct(model, transistors):
         raise MeasureError(
             f"currents must be positive (model {model:.4g} A, transistors {transistors:.4g} A)")
     return 100.0 * abs(model - transistors) / transistors
+
+
+def error_pct(model, transistors):
+    """(model - transistors) over transistors in percent, negative where the model reads low."""
+    if not transistors > 0 or not model > 0:
+        raise MeasureError(
+            f"currents must be positive (model {model:.4g} A, transistors {transistors:.4g} A)")
+    return 100.0 * (model - transistors) / transistors
+
+
+def phase_errors(model_path, transistor_path):
+    """Signed error of the model's current in each phase, from a model and a transistor run.
+
+    Returns {polarity: (error in percent, model current, transistor current)}.
+    """
+    model = phase_currents(model_path)
+    transistors = phase_currents(transistor_path)
+    found = {}
+    for polarity in POLARITIES:
+        try:
+            error = error_pct(model[polarity], transistors[polarity])
+        except MeasureError as problem:
+            raise MeasureError(f"{model_path} against {transistor_path}, {polarity}: {problem}")
+        found[polarity] = error, model[polarity], transistors[polarity]
+    return found
 
 
 def worst_difference(model, transistors):

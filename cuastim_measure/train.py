@@ -147,6 +147,49 @@ def anodic_gain(own_pct, target_pct):
     return (2 + own) / (2 - own) * (2 - target) / (2 + target)
 
 
+def steady_imbalance(each, tail, tolerance_pct):
+    """Mean imbalance in percent of the last tail pulses, once the train has settled.
+
+    The tail before them must agree within tolerance_pct, or the train is too
+    short for its residual to have settled.
+    """
+    each = np.asarray(each, dtype=float)
+    if not tail > 0 or each.ndim != 1 or each.size < 2 * tail:
+        raise MeasureError(f"{each.size} pulses, at least {2 * tail} needed to read the last "
+                           f"{tail} in steady state")
+    if not np.all(np.isfinite(each)):
+        raise MeasureError("NaN or infinite imbalance")
+    last = float(np.mean(each[-tail:]))
+    before = float(np.mean(each[-2 * tail:-tail]))
+    if abs(last - before) > tolerance_pct:
+        raise MeasureError(f"the imbalance moved from {before:+.4f} to {last:+.4f} % over the "
+                           f"last {2 * tail} pulses, so the train has not settled")
+    return last
+
+
+def steady_gain(measure, target_pct, tolerance_pct, runs, gain=1.0):
+    """Anodic gain whose train carries target_pct in steady state, and every run's reading.
+
+    measure(gain) runs a train with that gain and returns its steady imbalance
+    in percent. Each run corrects the gain by anodic_gain from its reading. The
+    residual of the train takes back part of any change, so the correction
+    falls a little short each time and the runs close in from one side.
+    Returns the gain of the first run within tolerance_pct of the target and
+    the list of (gain, reading) of all runs.
+    """
+    if not runs >= 1 or not tolerance_pct > 0:
+        raise MeasureError(f"{runs} runs with a tolerance of {tolerance_pct} % cannot calibrate")
+    readings = []
+    for _ in range(runs):
+        found = measure(gain)
+        readings.append((gain, found))
+        if abs(found - target_pct) <= tolerance_pct:
+            return gain, readings
+        gain *= anodic_gain(found, target_pct)
+    raise MeasureError(f"after {runs} runs the train carries {found:+.4f} %, not within "
+                       f"{tolerance_pct} % of {target_pct:+.4f} %")
+
+
 def summary(values):
     values = np.asarray(values, dtype=float)
     if values.size < 10:

@@ -510,6 +510,16 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - 305.3 uA
      - 307.0 uA
      - 303.8 to 316.2 uA (own row)
+   * - Model against transistors at low codes
+     - codes 1 and 16, 3.5 kOhm, each phase, signed
+     - -1.10 %
+     - -1.18 %
+     - -1.08 %
+     - ±2 % (own row)
+
+The row on the model at low codes was added after that run. Its figures
+come from ``signoff sim`` of the model bench at each corner, with the same
+netlists.
 
 Two rows are missed at every corner, and both are stretch goals of the
 specification, the phase current change over load within ±2 % and the
@@ -688,8 +698,11 @@ error is -3.82 % (ss, passives low, 4.5 V), the lowest phase margin
 only, as the bench then ran) and the largest stray charge 0.90 pC. At ss with
 passives low and 4.5 V the source holds 293.6 uA at 7 kOhm, and the
 stability bench first refused that operating point, because it checked the
-current against 5 % of full scale. It now allows the pulse row's 10 %, and
-that crossing's stability run was made again with the wider check.
+current against 5 % of a fixed 310 uA. The bench now judges each phase's
+7 kOhm point against the same phase's current at 0 Ohm, within 5 %, and
+the 0 Ohm point against 310 uA, within 10 %. At that crossing the
+cathodic phase holds 308.6 uA at 0 Ohm, so its 7 kOhm point lies 4.84 %
+below (``signoff sim``, both phases, not recorded).
 
 Behavioural model
 -----------------
@@ -833,6 +846,14 @@ those parameters, so model_full_scale is the row that catches a DAC with a
 missing MSB unit. In the fault run of the same clean-clone run it read
 295.89 to 297.52 uA over the corners.
 
+The sequencer bench and the pulse trains run the model at every code, so
+the bench also runs codes 1 and 16 into 3.5 kOhm on the model and on the
+transistors, and model_low_codes holds the signed error of each phase to
+±2 %. The model reads 1.05 to 1.18 % low at code 1 and 0.13 to 0.43 % low
+at code 16 over the corners. The transistor runs of these two codes use
+reltol = 1e-4, because the code 1 current moved by up to 0.4 % with the
+time step at the default 1e-3.
+
 The model does not show what happens at the phase edges (the first
 microseconds of a phase, where low codes lose charge), the idle DAC unit,
 noise or mismatch. It is meant for system simulations of many pulses, where
@@ -847,11 +868,14 @@ with the sequencer in d_cosim (tools/pulse_train.py). The pulses are code
 31 with 50 us phases, a 10 us gap and a 20 us short, triggered every
 150 us into 3.5 kOhm and 100 nF. BALEN closes after each pulse until the
 next one starts. The anodic current into the electrode is scaled after
-the loop (g_anod), where the monitors cannot see it, so that one pulse of
-the model carries the worst mean ± 3 sigma of the row at tt in the same
-make run (-0.851 %). The model alone carries -0.383 % a pulse, so g_anod
-is 1.0048. The record was made before BALEN was split into SHORTC and
-SHORTR, on a sequencer without the sense, and was not run again. The
+the loop (g_anod), where the monitors cannot see it, so that the pulses
+carry the worst mean ± 3 sigma of the row at tt in the same make run
+(-0.851 %) once the residual has settled. The gain is set on trains of 100
+pulses from rest, each read over its last 20 pulses, and corrected after
+each train until it carries the request within 0.002 %. The record was
+made before BALEN was split into SHORTC and SHORTR, on a sequencer without
+the sense, with the gain set on one pulse from rest (g_anod = 1.0048, the
+model alone carrying -0.383 % a pulse), and was not run again. The
 residual electrode voltage at the end of each short (runs/pulse_train.md,
 model at tt):
 
@@ -875,7 +899,10 @@ carry -0.776 % in the mean, -119.1 pC a pulse (runs/pulse_train.md, from the
 charge of each pulse). The first pulse carries -0.850 %, the requested
 figure, and the imbalance shrinks to -0.775 % as the residual builds up,
 because the anodic phase runs on the loop and the residual moves its
-operating point.
+operating point. With the gain set in steady state, a run of 200 pulses at
+tt that was not recorded needed four calibration trains (g_anod =
+1.005723). Its first pulse carried -0.938 % and pulses 101 to 200 carried
+-0.850 %, against -0.851 % requested.
 SHORT stays asserted for 33 us between pulses, and BALEN discharges the
 electrode through R_E and both switches with a time constant of 0.43 ms
 (BALEN of 413 Ohm a side at tt), so each short removes about 7 % of the
@@ -903,7 +930,12 @@ constant of 20.4 ms and cannot clear a pulse's imbalance before the next.
 The imbalance is set to +1.5 % and to -1.5 % through g_anod, and each sign
 runs with balance_en low and high (code_fix 4, width_fix 8, 319 pC a
 correction). The model's comparator takes the trip points of
-cuastim_residual alone at tt (+20.04 and -20.03 mV).
+cuastim_residual alone at tt (+20.04 and -20.03 mV). The gain is set as
+for the pulse train, on trains with balance_en high, where the monitor
+holds the residual near its window. The record was made with the gain set
+on one pulse from rest and was not run again. Set on trains, in runs that
+were not recorded, g_anod is 0.979876 for +1.5 % (+1.4999 % after four
+trains) and 1.012519 for -1.5 % (-1.4992 % after three).
 
 .. list-table::
    :header-rows: 1

@@ -41,8 +41,15 @@ Stability bench operating-point check
    allowed 5 %, and FB must still sit within 20 mV of V_REF. With the error
    mirror at k_e = 0.75 the crossing of ss, low passives and 4.5 V holds
    293.6 uA at 7 kOhm (5.3 % low, with FB in regulation), and the bench
-   refused it (runs/crossings.md). The check now allows the 10 % that the
-   pulse row allows the delivered charge.
+   refused it (runs/crossings.md). The check then allowed the 10 % that the
+   pulse row allows the delivered charge, still of a fixed 310 uA, although
+   the current at 7 kOhm follows the corner's own current at 0 Ohm. Each
+   phase's 7 kOhm point is now judged against the same phase's 0 Ohm point
+   within 5 %, and the 0 Ohm point against 310 uA within 10 % with the
+   phase's sign, so that a dead or reversed channel still fails. At that
+   crossing the 0 Ohm point holds 308.6 uA and the 7 kOhm point sits 4.84 %
+   below it in the cathodic phase, 4.26 % in the anodic one. At tt,
+   slow_cold and fast_hot the 7 kOhm points sit 2.96 to 4.23 % below.
 
 Regulator minimum load
    The first start-up run overshot V_INT to 3.1 V at the end of the supply
@@ -372,6 +379,34 @@ Pulse-train imbalance on the loop
    gain on the anodic current into the electrode after the loop (g_anod),
    the train sets it from one pulse and corrects it once from a second, and
    the record gives the imbalance measured from each pulse's charge.
+
+Pulse-train gain set on one pulse from rest
+   A gain set on one pulse from rest did not hold over the train. The 1000
+   pulses of the record carried -0.776 % in the mean against -0.851 %
+   requested, because the residual that builds up moves both sources'
+   headroom and the loop takes back part of the imbalance. The gain is now
+   set on trains of 100 pulses from rest, each read over its last 20, where
+   the residual has settled (a time constant of about 14 pulses). Each train
+   corrects the gain by the one-pulse law, which falls a little short, and
+   the trains stop within 0.002 % of the request, after at most six. The
+   balance trains are set the same way with balance_en high, since their
+   short cannot settle the residual within a short train without the
+   monitor. In a run of 200 pulses at tt that was not recorded, four trains
+   set g_anod to 1.005723 (-0.8501 %), and pulses 101 to 200 carried
+   -0.8500 % against -0.851 %. The first pulse carried -0.938 %.
+
+Model at low codes
+   The model's parameters are fitted at code 31, but the sequencer bench and
+   the pulse trains run it at every code. The model bench now also runs
+   codes 1 and 16 into 3.5 kOhm, on the model and on the transistors, and
+   the row model_low_codes holds the signed error of each phase to ±2 %.
+   With ngspice's default reltol of 1e-3 the transistors' code 1 current
+   moved by up to 0.4 % between steps of 100 and 20 ns (10.038 against
+   10.069 uA, cathodic, tt), so these two runs use reltol = 1e-4, which
+   keeps it within 0.02 % of a 10 ns run at 1e-5. Code 16 moved by 0.02 %
+   only. The two runs add 12 to 16 s to the bench at each corner. The model
+   reads 1.05 to 1.18 % low at code 1 and 0.13 to 0.43 % low at code 16,
+   inside the row, and was left as it is.
 
 Standby
 -------

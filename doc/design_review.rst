@@ -66,8 +66,9 @@ that was built. No limit was eased.
        crossover.
      - high
      - The capacitor is replaced by a DC source at its mid-phase voltage for
-       the operating point. The bench checks FB against V_REF and the
-       current against 310 uA, and breaks the loop at the OTA's FB-side gate.
+       the operating point. The bench checks FB against V_REF, the current
+       at 0 Ohm against 310 uA and the current at 7 kOhm against the same
+       phase's at 0 Ohm, and breaks the loop at the OTA's FB-side gate.
      - Row phase_margin; the stability bench exits non-zero when its
        operating-point check fails
    * - 6

@@ -451,12 +451,15 @@ def write_stability(directory, case, poles, vfb=1.2, vref=1.2, ie=None):
         f" {5.0: .8e} {vfb: .8e} {vref: .8e} {ie: .8e}\n")
 
 
-def write_all(directory, poles=None, **point):
-    """Both phases at 0 and 7 kOhm; poles maps a case to its poles, point applies to
-    the anodic phase at 7 kOhm."""
+def write_all(directory, poles=None, currents=None, **point):
+    """Both phases at 0 and 7 kOhm; poles maps a case to its poles and currents a case to
+    its ie, and point applies to the anodic phase at 7 kOhm."""
     poles = poles or {}
+    currents = currents or {}
     for case in (0, 7000, "anod_0", "anod_7000"):
-        extra = point if case == "anod_7000" else {}
+        extra = dict(point) if case == "anod_7000" else {}
+        if case in currents:
+            extra["ie"] = currents[case]
         write_stability(directory, case, poles.get(case, (1e3, 1e6)), **extra)
 
 
@@ -485,9 +488,9 @@ def test_stability(tmp_path, capsys, low_case):
 @pytest.mark.parametrize("point, message", [
     ({"vfb": 1.23}, "not in regulation"),
     ({"vfb": 1.17}, "not in regulation"),
-    ({"ie": -275e-6}, "-310 uA"),
-    ({"ie": -345e-6}, "-310 uA"),
-    ({"ie": 310e-6}, "-310 uA"),
+    ({"ie": -275e-6}, "op_anod_7000.txt"),
+    ({"ie": -345e-6}, "op_anod_7000.txt"),
+    ({"ie": 310e-6}, "op_anod_7000.txt"),
 ])
 def test_stability_operating_point_fails(tmp_path, capsys, point, message):
     write_all(tmp_path, **point)
@@ -500,11 +503,52 @@ def test_stability_cathodic_sign_fails(tmp_path, capsys):
     fails(capsys, "stability", tmp_path, message="op_0.txt")
 
 
-def test_stability_operating_point_within_tolerance(tmp_path, capsys):
-    write_all(tmp_path, ie=-293.6e-6)
-    code, out, _ = run(capsys, "stability", tmp_path)
-    assert code == 0
-    assert len(values(out, "pm_deg")) == 4
+@pytest.mark.parametrize("case, ie", [
+    (0, 275e-6), (0, 345e-6), (0, 0.0), ("anod_0", -275e-6), ("anod_0", 310e-6), ("anod_0", 0.0),
+])
+def test_stability_unloaded_point_against_full_scale(tmp_path, capsys, case, ie):
+    # the 7 kOhm point follows the 0 Ohm one, so a dead or reversed channel fails at 0 Ohm
+    loaded = 7000 if case == 0 else "anod_7000"
+    write_all(tmp_path, currents={case: ie, loaded: ie})
+    fails(capsys, "stability", tmp_path, message=f"op_{case}.txt")
+
+
+@pytest.mark.parametrize("unloaded, passes", [(-300e-6, True), (-296e-6, True), (-310e-6, False)])
+def test_stability_loaded_point_against_its_own_phase(tmp_path, capsys, unloaded, passes):
+    # 293.6 uA at 7 kOhm, the crossing of ss, low passives and 4.5 V
+    write_all(tmp_path, currents={"anod_0": unloaded}, ie=-293.6e-6)
+    if passes:
+        code, out, err = run(capsys, "stability", tmp_path)
+        assert code == 0, err
+        assert len(values(out, "pm_deg")) == 4
+    else:
+        fails(capsys, "stability", tmp_path, message="op_anod_7000.txt")
+
+
+@pytest.mark.parametrize("case, unloaded, loaded", [
+    (7000, 300e-6, 284e-6), (7000, 300e-6, 316e-6),
+    ("anod_7000", -300e-6, -284e-6), ("anod_7000", -300e-6, -316e-6),
+])
+def test_stability_loaded_point_beyond_5_percent_fails(tmp_path, capsys, case, unloaded, loaded):
+    unloaded_case = 0 if case == 7000 else "anod_0"
+    write_all(tmp_path, currents={unloaded_case: unloaded, case: loaded})
+    fails(capsys, "stability", tmp_path, message=f"op_{case}.txt")
+    # 4.7 % either way is held
+    inside = unloaded + (loaded - unloaded) * 14 / 16
+    write_all(tmp_path, currents={unloaded_case: unloaded, case: inside})
+    code, _, err = run(capsys, "stability", tmp_path)
+    assert code == 0, err
+
+
+@pytest.mark.parametrize("currents", [
+    {0: 310e-6, 7000: 295e-6, "anod_0": -300e-6, "anod_7000": -293.6e-6},
+    {0: 300e-6, 7000: 293.6e-6, "anod_0": -310e-6, "anod_7000": -295e-6},
+])
+def test_stability_each_phase_has_its_own_reference(tmp_path, capsys, currents):
+    # 293.6 uA is within 5 % of its own phase's 300 uA, not of the other phase's 310 uA
+    write_all(tmp_path, currents=currents)
+    code, _, err = run(capsys, "stability", tmp_path)
+    assert code == 0, err
 
 
 def test_stability_missing_phase_fails(tmp_path, capsys):

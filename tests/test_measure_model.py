@@ -363,3 +363,48 @@ def test_cards_carry_the_trip_points():
     text = fit.cards({"v_trip_hi": 0.02004, "v_trip_lo": -0.02003, "r_balen": 413.0}, 0.9)
     assert text.splitlines()[0] == \
         ".model channel cuastim_channel v_trip_hi=0.02004 v_trip_lo=-0.02003"
+
+
+def test_error_keeps_its_sign_against_the_transistors():
+    assert fit.error_pct(9.96e-6, 10.07e-6) == pytest.approx(-100 * 0.11 / 10.07)
+    assert fit.error_pct(10.07e-6, 9.96e-6) == pytest.approx(100 * 0.11 / 9.96)
+    assert fit.error_pct(20e-6, 10e-6) == pytest.approx(100.0)
+    with pytest.raises(MeasureError, match="positive"):
+        fit.error_pct(10e-6, -10e-6)
+
+
+def scaled_pulse(path, cathodic, anodic):
+    """The model pulse case with each phase's current scaled."""
+    lines = PULSE.read_text().splitlines()
+    rows = [lines[0]]
+    for line in lines[1:]:
+        time, ie, vint, cath, anod = (float(cell) for cell in line.split())
+        scale = cathodic if cath > 0.9 else anodic if anod > 0.9 else 1.0
+        rows.append(f" {time:.8e} {ie * scale:.8e} {vint:.8e} {cath:.8e} {anod:.8e}")
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_phase_errors_of_each_phase(tmp_path):
+    model = scaled_pulse(tmp_path / "model.txt", 0.99, 1.005)
+    found = fit.phase_errors(model, PULSE)
+    assert found["cath"][0] == pytest.approx(-1.0, abs=1e-3)
+    assert found["anod"][0] == pytest.approx(0.5, abs=1e-3)
+    assert found["cath"][1:] == pytest.approx((0.99 * 310e-6, 310e-6), rel=1e-5)
+    assert found["anod"][1:] == pytest.approx((1.005 * 308e-6, 308e-6), rel=1e-5)
+    # the same files the other way round
+    found = fit.phase_errors(PULSE, model)
+    assert found["cath"][0] == pytest.approx(100 * (1 / 0.99 - 1), abs=1e-3)
+    assert found["anod"][0] == pytest.approx(100 * (1 / 1.005 - 1), abs=1e-3)
+
+
+def test_phase_errors_of_a_missing_or_garbled_file_name_it(tmp_path):
+    with pytest.raises(MeasureError, match="absent.txt"):
+        fit.phase_errors(tmp_path / "absent.txt", PULSE)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(PULSE.read_text().replace("ie ", "i_e", 1))
+    with pytest.raises(MeasureError, match="garbled.txt"):
+        fit.phase_errors(PULSE, garbled)
+    reversed_anodic = scaled_pulse(tmp_path / "reversed.txt", 1.0, -1.0)
+    with pytest.raises(MeasureError, match="reversed.txt"):
+        fit.phase_errors(reversed_anodic, PULSE)

@@ -459,3 +459,72 @@ def test_balance_pulses_out_of_order_or_unmatched_fail():
     late["busy"][(time > 5e-6 + 100e-6) & (time < BALANCE_PERIOD)] = 0.0
     with pytest.raises(MeasureError, match="crosses the edge of BUSY"):
         balance_pulses(late, 0.9)
+
+
+# steady-state calibration of g_anod
+
+def settling(levels, start, tau=14.0):
+    """Imbalance of each pulse of a train whose residual settles from start to the last level."""
+    pulses = np.arange(len(levels))
+    return np.asarray(levels) + (start - np.asarray(levels)) * np.exp(-pulses / tau)
+
+
+def test_steady_imbalance_is_the_mean_of_the_last_pulses():
+    from cuastim_measure.train import steady_imbalance
+    each = settling([-0.776] * 80, -0.850)
+    assert steady_imbalance(each, 10, 0.002) == pytest.approx(-0.776, abs=1e-3)
+    each = np.r_[np.full(70, 5.0), np.full(5, -0.70), np.full(5, -0.71)]
+    assert steady_imbalance(each, 5, 0.02) == pytest.approx(-0.71)
+
+
+def test_steady_imbalance_of_an_unsettled_train_fails():
+    from cuastim_measure.train import steady_imbalance
+    with pytest.raises(MeasureError, match="not settled"):
+        steady_imbalance(settling([-0.776] * 30, -0.850), 10, 0.002)
+    with pytest.raises(MeasureError, match="at least 20"):
+        steady_imbalance([-0.776] * 19, 10, 0.002)
+    with pytest.raises(MeasureError, match="NaN"):
+        steady_imbalance([-0.776] * 19 + [np.nan], 10, 0.002)
+
+
+def loop_train(own, share):
+    """Steady imbalance against gain for a model that carries own percent at gain 1, where
+    the residual takes back 1 - share of the one-pulse change that the gain makes."""
+    from cuastim_measure.train import imbalance_pct
+    calls = []
+
+    def measure(gain):
+        calls.append(gain)
+        one_pulse = float(imbalance_pct([2 + own / 100], [gain * (2 - own / 100)])[0])
+        return own + share * (one_pulse - own)
+    return measure, calls
+
+
+@pytest.mark.parametrize("target", [-0.851, 1.5, -1.5])
+def test_steady_gain_reaches_the_target_in_steady_state(target):
+    from cuastim_measure.train import steady_gain
+    measure, calls = loop_train(own=-0.38, share=0.9)
+    gain, readings = steady_gain(measure, target, 0.002, 6)
+    assert abs(measure(gain) - target) <= 0.002
+    assert readings[0] == (1.0, pytest.approx(-0.38))
+    assert [entry[0] for entry in readings] == calls[:-1]
+    assert 2 <= len(readings) <= 4
+    # a larger anodic charge lowers the imbalance
+    assert (gain > 1) == (target < -0.38)
+
+
+def test_steady_gain_already_on_target_runs_once():
+    from cuastim_measure.train import steady_gain
+    measure, calls = loop_train(own=-0.851, share=0.9)
+    gain, readings = steady_gain(measure, -0.851, 0.002, 6)
+    assert gain == 1.0 and len(readings) == 1 and calls == [1.0]
+
+
+def test_steady_gain_that_never_closes_in_fails():
+    from cuastim_measure.train import steady_gain
+    # a gain that moves the imbalance the wrong way runs away
+    measure, _ = loop_train(own=-0.38, share=-0.9)
+    with pytest.raises(MeasureError, match="after 6 runs"):
+        steady_gain(measure, -0.851, 0.002, 6)
+    with pytest.raises(MeasureError, match="cannot calibrate"):
+        steady_gain(measure, -0.851, 0.002, 0)

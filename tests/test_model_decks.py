@@ -259,3 +259,74 @@ def test_balance_trains_need_the_fitted_trip_points(tmp_path):
     (tmp_path / "parameters.json").write_text(json.dumps(dict(PARAMETERS, v_trip_hi=0.02)))
     with pytest.raises(SystemExit, match="no v_trip_lo"):
         train.main([str(tmp_path), "--balance", "--out", str(tmp_path / "out")])
+
+
+def fake_trains(train, monkeypatch, own=-0.35, share=0.9, pulses=None):
+    """simulate and pulse_imbalances of the train tool replaced by a model of the loop: a
+    train from rest settles from the one-pulse imbalance to own plus share of its change."""
+    import numpy as np
+    from cuastim_measure.train import imbalance_pct
+    calls = []
+
+    def simulate(directory, parameters, g_anod, count, **setting):
+        calls.append((g_anod, count, setting))
+        return g_anod, pulses or count
+
+    def pulse_imbalances(data, balance):
+        g_anod, count = data
+        one_pulse = float(imbalance_pct([2 + own / 100], [g_anod * (2 - own / 100)])[0])
+        steady = own + share * (one_pulse - own)
+        return steady + (one_pulse - steady) * np.exp(-np.arange(count) / 14.0)
+
+    monkeypatch.setattr(train, "simulate", simulate)
+    monkeypatch.setattr(train, "pulse_imbalances", pulse_imbalances)
+    return calls
+
+
+def test_pulse_train_calibrates_on_the_last_pulses_of_each_train(tmp_path, monkeypatch):
+    import pytest
+    train = load("pulse_train", "tools/pulse_train.py")
+    calls = fake_trains(train, monkeypatch)
+    g_anod, readings = train.calibrate(tmp_path / "calibration", PARAMETERS, -0.851,
+                                       balance=True, period_us=400)
+    assert readings[-1][1] == pytest.approx(-0.851, abs=train.CALIBRATION_TOLERANCE)
+    assert readings[0] == (1.0, pytest.approx(-0.35, abs=1e-3))
+    assert g_anod == readings[-1][0] > 1
+    assert len(readings) <= train.CALIBRATION_RUNS
+    assert all(count == train.CALIBRATION_PULSES for _, count, _ in calls)
+    assert all(setting == {"balance": True, "period_us": 400} for _, _, setting in calls)
+    # the first pulse from rest carries more than the target; the residual takes part of it back
+    each = train.pulse_imbalances(train.simulate(tmp_path, PARAMETERS, g_anod, 100), True)
+    assert each[0] < -0.851 - 0.03
+    assert each[-1] == pytest.approx(-0.851, abs=train.CALIBRATION_TOLERANCE)
+
+
+def test_pulse_train_calibration_with_pulses_lost_fails(tmp_path, monkeypatch):
+    import pytest
+    from cuastim_measure import MeasureError
+    train = load("pulse_train", "tools/pulse_train.py")
+    fake_trains(train, monkeypatch, pulses=train.CALIBRATION_PULSES - 1)
+    with pytest.raises(MeasureError, match=f"{train.CALIBRATION_PULSES - 1} pulses ran"):
+        train.calibrate(tmp_path / "calibration", PARAMETERS, -0.851)
+
+
+def test_model_bench_low_codes_drive_their_own_bits():
+    bench = load("model_bench", "benches/model.py")
+    bits = [f"D{bit}" for bit in range(5)]
+    for code, driven in ((1, ["D0"]), (16, ["D4"]), (31, bits)):
+        model_text = bench.model_deck(PARAMETERS, 5.0, 1.8, code)
+        transistor_text = bench.transistor_deck("header.spice", "cells.spice", code)
+        model = connections(model_text, "NDUT", model_ports())
+        channel = connections(transistor_text, "XDUT", channel_ports())
+        for nodes in (model, channel):
+            assert [bit for bit in bits if nodes[bit] == "code"] == driven, code
+            assert all(nodes[bit] == "0" for bit in bits if bit not in driven), code
+        if code == 31:
+            assert "foreach load 0 1000 2000 3500 5000 7000" in transistor_text
+            assert ".options" not in transistor_text
+        else:
+            assert f"wrdata transistors_code{code}.txt ie vint cath anod" in transistor_text
+            assert f"wrdata model_code{code}.txt ie vint cath anod" in model_text
+            assert ".options reltol=1e-4" in transistor_text.splitlines()
+            assert ".param rl=3500" in transistor_text.splitlines()
+            assert "foreach" not in transistor_text + model_text

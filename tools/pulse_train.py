@@ -4,9 +4,9 @@
 The sequencer runs in d_cosim with its channel-bench widths, triggered once
 every period, and drives the model, the electrode and BALEN. The model takes
 its parameters from a model bench run. The imbalance is set as a gain on the
-anodic current into the electrode (g_anod) so that one pulse carries the worst
-mean +- 3 sigma of the phase_mismatch row at tt. The gain is applied after the
-loop, where its monitors do not see it.
+anodic current into the electrode (g_anod) so that the pulses carry the worst
+mean +- 3 sigma of the phase_mismatch row at tt once the residual has settled.
+The gain is applied after the loop, where its monitors do not see it.
 
 With --standby the sequencer's standby_en is high, so the model sleeps after
 every short and the next trigger wakes it. The wake makes the sequence about
@@ -40,9 +40,9 @@ sys.path.insert(0, str(ROOT))
 from cuastim_measure import MeasureError  # noqa: E402
 from cuastim_measure.model import cards  # noqa: E402
 from cuastim_measure.spice import SimulationError, run, stage_sequencer  # noqa: E402
-from cuastim_measure.train import (FIX_LIMIT, anodic_gain, balance_pulses,  # noqa: E402
-                                   balance_summary, imbalance_pct, pulse_charges, residuals,
-                                   slept, summary, worst_mismatch)
+from cuastim_measure.train import (FIX_LIMIT, balance_pulses, balance_summary,  # noqa: E402
+                                   imbalance_pct, pulse_charges, residuals, slept,
+                                   steady_gain, steady_imbalance, summary, worst_mismatch)
 from cuastim_measure.wrdata import read  # noqa: E402
 
 OSDI = ROOT / "build/model/cuastim_channel.osdi"
@@ -55,6 +55,12 @@ VDD18 = 1.8
 CAPACITANCE = 100e-9
 # margin of each phase's charge window around its control
 GUARD = 0.5e-6
+
+# g_anod calibration: trains from rest, each read over its last pulses
+CALIBRATION_PULSES = 100
+CALIBRATION_TAIL = 20
+CALIBRATION_RUNS = 6
+CALIBRATION_TOLERANCE = 0.002
 
 # balance trains: the pulse, its short and sense and four corrections take 287 cycles
 BALANCE_PERIOD_US = 400
@@ -178,6 +184,30 @@ def imbalances(data):
     return imbalance_pct(q_cath, q_anod), q_cath, q_anod
 
 
+def pulse_imbalances(data, balance):
+    """Imbalance of each pulse in percent, from its own phases (corrections left out)."""
+    if not balance:
+        return imbalances(data)[0]
+    pulses = balance_pulses(data, VDD18 / 2, GUARD, lead=SENSE_LEAD)
+    return imbalance_pct([pulse["q_cath"] for pulse in pulses],
+                         [pulse["q_anod"] for pulse in pulses])
+
+
+def calibrate(directory, parameters, target, **setting):
+    """g_anod that carries target percent in steady state, and the reading of every train."""
+    directory.mkdir(parents=True, exist_ok=True)
+
+    def measure(g_anod):
+        data = simulate(directory, parameters, g_anod, CALIBRATION_PULSES, **setting)
+        each = pulse_imbalances(data, setting.get("balance", False))
+        if each.size != CALIBRATION_PULSES:
+            raise MeasureError(f"calibration: {each.size} pulses ran, "
+                               f"{CALIBRATION_PULSES} were triggered")
+        return steady_imbalance(each, CALIBRATION_TAIL, CALIBRATION_TOLERANCE)
+
+    return steady_gain(measure, target, CALIBRATION_TOLERANCE, CALIBRATION_RUNS)
+
+
 def plot(values, path, title):
     fig, axis = plt.subplots(figsize=(7, 3), dpi=80)
     axis.plot(np.arange(1, values.size + 1), values * 1e3, lw=0.8)
@@ -196,17 +226,10 @@ def mismatch_train(args, parameters):
     except (OSError, MeasureError) as error:
         sys.exit(f"pulse_train: {error}")
 
-    # anodic gain from one pulse of the model alone, corrected from a second pulse
-    # because the anodic phase's larger drop on the electrode moves the loop a little
-    args.out.mkdir(parents=True, exist_ok=True)
-    single = args.out / "single"
-    single.mkdir(exist_ok=True)
     mode = args.standby, args.period
     try:
-        own = float(imbalances(simulate(single, parameters, 1.0, 1, *mode))[0][0])
-        g_anod = anodic_gain(own, target)
-        first = float(imbalances(simulate(single, parameters, g_anod, 1, *mode))[0][0])
-        g_anod *= anodic_gain(first, target)
+        g_anod, readings = calibrate(args.out / "calibration", parameters, target,
+                                     standby=args.standby, period_us=args.period)
     except MeasureError as error:
         sys.exit(f"pulse_train: {error}")
 
@@ -259,11 +282,12 @@ a side, from the model bench's block simulation) closes after each pulse
 until the next one starts.{standby_note}
 
 The imbalance requested is the worst mean +- 3 sigma of the phase_mismatch
-row at tt in the same make run ({target:+.3f} %). One pulse of the model
-alone carries {own:+.3f} %, so the anodic phase's current into the electrode
-is scaled by {g_anod:.6f} (g_anod), after the loop, where the loop's monitors
-cannot see it (one pulse with the first estimate of that gain carried
-{first:+.3f} %, and the gain was corrected from it).
+row at tt in the same make run ({target:+.3f} %). The anodic phase's current
+into the electrode is scaled by g_anod after the loop, where the loop's
+monitors cannot see it. The gain is set on trains of {CALIBRATION_PULSES} pulses from rest,
+each read over its last {CALIBRATION_TAIL} pulses, where the residual has settled. The
+trains carried {", ".join(f"{found:+.4f} %" for _, found in readings)} in turn, the first at
+g_anod = 1 and the last at g_anod = {g_anod:.6f}.
 
 The pulses carry an imbalance of {carried:+.3f} % (cathodic less anodic
 charge over their mean, from the charge of each pulse, the mean over
@@ -285,13 +309,6 @@ def measured(data, balance, trip):
     return pulses, balance_summary(pulses, balance, *trip, TRIP_TOLERANCE)
 
 
-def one_pulse(directory, parameters, g_anod, setting):
-    """Imbalance in percent of one pulse of the model alone."""
-    pulse = balance_pulses(simulate(directory, parameters, g_anod, 1, **setting), VDD18 / 2,
-                           GUARD, lead=SENSE_LEAD)[0]
-    return float(imbalance_pct([pulse["q_cath"]], [pulse["q_anod"]])[0])
-
-
 def balance_trains(args, parameters):
     """The four balance trains, each with its log, and their figures."""
     missing = [name for name in ("v_trip_hi", "v_trip_lo") if name not in parameters]
@@ -303,13 +320,10 @@ def balance_trains(args, parameters):
     runs = []
     for sign in (1, -1):
         target = sign * args.imbalance
-        single = args.out / f"single{target:+g}"
-        single.mkdir(parents=True, exist_ok=True)
+        # with balancing, which holds the residual near the window within a few pulses
         try:
-            own = one_pulse(single, parameters, 1.0, setting)
-            g_anod = anodic_gain(own, target)
-            first = one_pulse(single, parameters, g_anod, setting)
-            g_anod *= anodic_gain(first, target)
+            g_anod, readings = calibrate(args.out / f"calibration{target:+g}", parameters,
+                                         target, balance=True, **setting)
         except MeasureError as error:
             sys.exit(f"pulse_train: {error}")
 
@@ -335,7 +349,7 @@ def balance_trains(args, parameters):
                           for number, pulse in enumerate(pulses, start=1)
                           for index, (moment, residual, (hi, lo)) in enumerate(pulse["senses"])))
             runs.append({"name": name, "target": target, "balance": balance, "g_anod": g_anod,
-                         "own": own, "first": first, "seconds": seconds, "found": found,
+                         "readings": readings, "seconds": seconds, "found": found,
                          "senses": [(moment, residual) for pulse in pulses
                                     for moment, residual, _ in pulse["senses"]]})
     return runs, trip
@@ -379,9 +393,10 @@ def balance_record(args, parameters, runs, trip):
             f"| {millivolt(found['worst'])} ({found['worst_pulse']}) | {found['corrections']} "
             f"| {found['full']} | {entry['seconds']:.0f} s |")
     calibration = " ".join(
-        f"For {entry['target']:+.1f} % one pulse carried {entry['own']:+.3f} % at "
-        f"g_anod = 1 and {entry['first']:+.3f} % with the first estimate, so g_anod is "
-        f"{entry['g_anod']:.6f}." for entry in runs if not entry["balance"])
+        f"For {entry['target']:+.1f} % the model carried {entry['readings'][0][1]:+.4f} % at "
+        f"g_anod = 1, and after {len(entry['readings'])} trains g_anod = "
+        f"{entry['g_anod']:.6f} carries {entry['readings'][-1][1]:+.4f} %."
+        for entry in runs if not entry["balance"])
     errors = sum(entry["found"]["status_errors"] + entry["found"]["correction_errors"]
                  for entry in runs)
 
@@ -431,8 +446,9 @@ def balance_record(args, parameters, runs, trip):
             f"{packet / CAPACITANCE * 1e3:.1f} mV on 100 nF), and the period holds the "
             f"pulse and {FIX_LIMIT} corrections.",
             f"The imbalance is set on the anodic current into the electrode after the "
-            f"loop (g_anod), from one pulse of the model alone and a second one that "
-            f"corrects the first estimate. {calibration} Each sign runs "
+            f"loop (g_anod), on trains of {CALIBRATION_PULSES} pulses from rest with "
+            f"balance_en high, each read over its last {CALIBRATION_TAIL} pulses, where "
+            f"the monitor holds the residual near its window. {calibration} Each sign runs "
             f"{args.pulses} pulses ({args.pulses * args.period * 1e-3:.0f} ms) with "
             f"balance_en low and high.",
             f"The residual is CH against VSS {SENSE_LEAD * 1e6:g} us before SENSE falls, "

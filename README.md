@@ -109,6 +109,7 @@ with the transistor channel. The sequencer's rows are logic and run once.
 | model_agreement | ≤ 2 % | 0.25 % | 0.41 % | 0.16 % | model | extracted core and the model |
 | model_vint | ≤ 50 mV (own row) | 4.3 mV | 8.3 mV | 6.0 mV | model | extracted core and the model |
 | model_full_scale | 303.8 to 316.2 uA (own row) | 306.2 uA | 305.3 uA | 307.0 uA | model | the model |
+| model_low_codes | ±2 %, codes 1 and 16, 3.5 kOhm (own row) | -1.10 % | -1.18 % | -1.08 % | model | extracted core and the model |
 | dac_full_scale | 30.38 to 31.62 uA (own row) | 30.88 uA | 30.78 uA | 30.94 uA | model | DAC schematic into the extracted core |
 | sequencer_bench | 0 failures | 0 of 606 | | | seqbench | RTL in d_cosim around the model |
 | sequencer_reset | 0 unknown outputs | 0 | | | seqreset | RTL in Icarus |
@@ -121,6 +122,9 @@ with the transistor channel. The sequencer's rows are logic and run once.
 | wake_charge | ≤ 10 pC through the electrode, sleep entry and wake (own row) | 0.063 pC | 0.068 pC | 0.052 pC | standby | extracted core |
 | standby_average | ≤ 5 uA, 100 Hz train of full-scale pulses, tt (own row; printed at the other corners) | 4.91 uA | 4.90 uA | 4.93 uA | standby | extracted core |
 | pulse_standby | ±3 %, channel bench with standby_en high, tt (own row) | -1.46 % | | | channel | extracted core |
+
+model_low_codes was added after that run, and its figures are from
+`signoff sim` of the model bench at each corner.
 
 The phase mismatch row runs its 30 seeds at 0, 2, 2.5, 2.75, 3, 3.5 and
 7 kOhm at every corner (630 runs), and vint_1k_spread the same seeds at
@@ -174,8 +178,8 @@ logs (tools/record_runs.py), failures included:
 | `make bench-step` | runs/bench_step.md | the long benches at tt at two or three time steps, each with its run time; the steps that CI runs were chosen from it (doc/design_notes.rst, Time steps of the long benches) |
 | `make rc` | runs/rc.md | the core extracted with resistance (rc/): the core bench at each corner, the channel bench at tt and the load bench at slow_cold |
 | `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 2.6 to 5.0 % short of charge |
-| `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch (-0.851 %) applied after the loop; the pulses carry -0.776 % measured from their charge, and the residual is -15.10 mV after the last short. The record was made before BALEN was split and before the train's clock became a digital ring, and was not run again; the present code gives -16.03 mV after pulse 1000 in a run that was not recorded |
-| `make balance-train` | runs/balance_train.md | the model bench at tt, then four trains of 500 pulses every 400 us on the model with the sequencer in d_cosim, 100 kOhm in series with each BALEN switch, +1.5 % and -1.5 % of imbalance, balance_en low and high (about 8 minutes); with balancing the residual stays within 21.9 mV at every sense, without it it settles at about 108 mV |
+| `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch (-0.851 %) applied after the loop; the pulses carry -0.776 % measured from their charge, and the residual is -15.10 mV after the last short. The record was made before BALEN was split and before the train's clock became a digital ring, with g_anod set on one pulse from rest, and was not run again. g_anod is now set on trains of 100 pulses in steady state, and a run of 200 pulses that was not recorded carried -0.850 % over pulses 101 to 200 |
+| `make balance-train` | runs/balance_train.md | the model bench at tt, then four trains of 500 pulses every 400 us on the model with the sequencer in d_cosim, 100 kOhm in series with each BALEN switch, +1.5 % and -1.5 % of imbalance, balance_en low and high (about 8 minutes, and about a minute more to set g_anod on trains with balance_en high, which the record predates); with balancing the residual stays within 21.9 mV at every sense, without it it settles at about 108 mV |
 
 ## Use
 
