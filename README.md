@@ -55,24 +55,28 @@ opposite sign at code_fix for width_fix cycles, at most four times a
 pulse, and a pulse whose packet lies outside 0.25 to 4 nC is refused
 (doc/datasheet.rst, Residual-voltage monitor).
 
-The H-bridge and the error mirror form `cuastim_core`, the drawn part. Its
-layout is made by a gdstk script and described in doc/layout.rst. Every
-channel bench simulates the core's extracted netlist (Magic, capacitance
-only) with the schematic netlists of the other blocks, which keep their
-estimated wire loads.
+The H-bridge and the error mirror form `cuastim_core`. Every block is
+drawn by a short gdstk script of its own, and the scripts share only
+tools/kit.py, the kit's layers, rules, unit finger, resistor and MIM
+capacitor (doc/layout.rst). Each drawn block has a configuration of its own
+under signoff/ with one bench on the block alone. Every channel bench
+simulates the extracted netlists of all the blocks (Magic, capacitance
+only), joined by the channel's schematic, which keeps its estimated wire
+loads between blocks because the channel is not yet assembled as one
+macro (signoff/pending).
 
-| Cell | Source | Layout |
-|---|---|---|
-| cuastim_dac | spice/cuastim_dac.spice | not drawn |
-| cuastim_hbridge | spice/cuastim_hbridge.spice | in cuastim_core |
-| cuastim_error_mirror | spice/cuastim_error_mirror.spice | in cuastim_core |
-| cuastim_core | spice/cuastim_core.spice | tools/layout_core.py, 206 x 703 um |
-| cuastim_regulator | spice/cuastim_regulator.spice | tools/layout_regulator.py, 160 x 236 um (signoff/regulator.toml; the channel benches still simulate its schematic) |
-| cuastim_level_shifter | spice/cuastim_level_shifter.spice | not drawn |
-| cuastim_residual | spice/cuastim_residual.spice | not drawn |
-| cuastim_channel | spice/cuastim_channel.spice | not drawn |
-| cuastim_sequencer | rtl/cuastim_sequencer.sv | placed and routed by the stock OpenROAD flow in its bench (flow/) |
-| behavioural model | model/cuastim_channel.va (Verilog-A, OpenVAF) | none |
+| Cell | Source | Layout | Configuration |
+|---|---|---|---|
+| cuastim_dac | spice/cuastim_dac.spice | tools/layout_dac.py, 247 x 89 um | signoff/dac.toml |
+| cuastim_hbridge | spice/cuastim_hbridge.spice | in cuastim_core | |
+| cuastim_error_mirror | spice/cuastim_error_mirror.spice | in cuastim_core | |
+| cuastim_core | spice/cuastim_core.spice | tools/layout_core.py, 207 x 704 um | signoff/core.toml |
+| cuastim_regulator | spice/cuastim_regulator.spice | tools/layout_regulator.py, 160 x 236 um | signoff/regulator.toml |
+| cuastim_level_shifter | spice/cuastim_level_shifter.spice | tools/layout_level_shifter.py, 29 x 19 um | signoff/level_shifter.toml |
+| cuastim_residual | spice/cuastim_residual.spice | tools/layout_residual.py, 230 x 229 um | signoff/residual.toml |
+| cuastim_channel | spice/cuastim_channel.spice | not drawn | signoff/channel.toml |
+| cuastim_sequencer | rtl/cuastim_sequencer.sv | placed and routed by the stock OpenROAD flow in its bench (flow/) | in signoff/channel.toml |
+| behavioural model | model/cuastim_channel.va (Verilog-A, OpenVAF) | none | in signoff/channel.toml |
 
 ![cuastim_core as drawn](doc/plots/core_layout.png)
 

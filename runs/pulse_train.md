@@ -12,22 +12,23 @@ a side, from the model bench's block simulation) closes after each pulse
 until the next one starts.
 
 The imbalance requested is the worst mean +- 3 sigma of the phase_mismatch
-row at tt in the same make run (-0.851 %). One pulse of the model
-alone carries -0.383 %, so the anodic phase's current into the electrode
-is scaled by 1.004824 (g_anod), after the loop, where the loop's monitors
-cannot see it (one pulse with the first estimate of that gain carried
--0.837 %, and the gain was corrected from it).
+row at tt in the same make run (-1.005 %). The anodic phase's current
+into the electrode is scaled by g_anod after the loop, where the loop's
+monitors cannot see it. The gain is set on trains of 100 pulses from rest,
+each read over its last 20 pulses, where the residual has settled. The
+trains carried -0.3456 %, -0.9255 %, -0.9952 %, -1.0037 % in turn, the first at
+g_anod = 1 and the last at g_anod = 1.007510.
 
-The pulses carry an imbalance of -0.776 % (cathodic less anodic
+The pulses carry an imbalance of -1.005 % (cathodic less anodic
 charge over their mean, from the charge of each pulse, the mean over
-1000 pulses, -0.850 to -0.775 %), or -119.1 pC a pulse,
-against -0.851 % requested. Each pulse's log is build output
+1000 pulses, -1.107 to -1.004 %), or -154.4 pC a pulse,
+against -1.005 % requested. Each pulse's log is build output
 (build/train/run/charges.txt).
 
 | Pulse | Residual |
 |---|---|
-| 1 | -1.209 mV |
-| 10 | -8.530 mV |
-| 1000 | -15.097 mV |
-| worst (1000) | -15.097 mV |
+| 1 | -1.583 mV |
+| 10 | -11.370 mV |
+| 1000 | -20.879 mV |
+| worst (1000) | -20.879 mV |
 
