@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step bench-step low-codes rc train balance-train clean
+.PHONY: all venv channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step bench-step low-codes rc train balance-train gain-sweep load-range clean
 
 all: channel
 
@@ -172,3 +172,67 @@ balance-train: rtl layout model
 	$(PYTHON) tools/pulse_train.py build/balance/model/spec/model/tt --balance \
 		--out build/balance --plot doc/plots/balance.png > build/balance/record.md
 	cp build/balance/record.md runs/balance_train.md
+
+# The error mirror's gain on identical mismatch draws (gain/channel.toml, tools/gain_sweep.py),
+# on three cores. Each variant holds five NM2 units and ties off those that its gain leaves
+# out, so that every device keeps its draw. The first seeds also run a copy of the mismatch
+# deck that prints every drawn parameter, compared between the variants (about 25 minutes).
+GAIN_VARIANTS := 0.50 0.75 1.00 1.25
+GAIN_SAMPLES := 300
+GAIN_JOBS := 3
+GAIN_SWEEP_LOGS := $(foreach variant,$(GAIN_VARIANTS),build/gain/sweep_$(variant).log)
+GAIN_DRAWS_LOGS := $(foreach variant,$(GAIN_VARIANTS) 1.00_in_place,build/gain/draws_$(variant).log)
+
+gain-sweep: venv
+	rm -rf build/gain
+	$(MAKE) -j1 build/gain/netlists.log
+	$(MAKE) -j1 $(GAIN_SWEEP_LOGS) $(GAIN_DRAWS_LOGS)
+	$(MAKE) -j1 build/gain/spread.log build/gain/draws.log
+	$(PYTHON) tools/record_runs.py --title "Error mirror gain" --target gain-sweep build/gain/netlists.log \
+		$(GAIN_SWEEP_LOGS) build/gain/spread.log $(GAIN_DRAWS_LOGS) build/gain/draws.log > runs/gain_sweep.md
+
+build/gain/netlists.log:
+	$(call logged,$(PYTHON) tools/gain_sweep.py variants build/gain/netlists)
+
+build/gain/sweep_%.log:
+	$(call logged,$(TIMED) $(SIGNOFF) sim gain/channel.toml mismatch -D variant=$* --corner slow_cold \
+		--at rl=1000 --samples $(GAIN_SAMPLES) -j $(GAIN_JOBS) --out build/gain/sweep_$*)
+
+build/gain/draws_%.log:
+	$(call logged,$(SIGNOFF) sim gain/channel.toml draws -D variant=$* --corner slow_cold \
+		--at rl=1000 --samples 3 -j $(GAIN_JOBS) --out build/gain/draws_$*)
+
+build/gain/spread.log:
+	$(call logged,$(PYTHON) tools/gain_sweep.py spread $(GAIN_SWEEP_LOGS))
+
+build/gain/draws.log:
+	$(call logged,$(PYTHON) tools/gain_sweep.py draws build/gain $(GAIN_SWEEP_LOGS))
+
+# full scale from 0 to 15 kOhm at 4.5 and 5 V for each gain, no mismatch, and the product's
+# own load bench at tt against the variant of its gain (about 11 minutes)
+LOAD_RANGE_LOGS := $(foreach variant,$(GAIN_VARIANTS),build/load_range/$(variant).log)
+LOAD_RANGE_CORNERS := tt,slow_cold
+LOAD_RANGE_SUPPLIES := 4.5,5.0
+
+load-range: venv
+	rm -rf build/load_range build/gain/netlists build/gain/netlists.log
+	$(MAKE) -j1 build/gain/netlists.log
+	$(MAKE) -j1 $(LOAD_RANGE_LOGS) build/load_range/product.log
+	$(MAKE) -j1 build/load_range/ranges.log build/load_range/inert.log
+	$(PYTHON) tools/record_runs.py --title "Load range against the error mirror gain" --target load-range \
+		build/gain/netlists.log $(LOAD_RANGE_LOGS) build/load_range/ranges.log build/load_range/product.log \
+		build/load_range/inert.log > runs/load_range.md
+
+build/load_range/product.log:
+	$(call logged,$(TIMED) $(SIGNOFF) sim signoff/channel.toml load --corner tt --schematic --out build/load_range/product)
+
+build/load_range/ranges.log:
+	$(call logged,$(PYTHON) tools/gain_sweep.py ranges $(LOAD_RANGE_LOGS))
+
+build/load_range/inert.log:
+	$(call logged,$(PYTHON) tools/gain_sweep.py waves build/load_range/product/spec/load/tt \
+		build/load_range/0.75/spec/range/tt_vdd_5.0)
+
+build/load_range/%.log:
+	$(call logged,$(TIMED) $(SIGNOFF) sim gain/channel.toml range -D variant=$* --corner $(LOAD_RANGE_CORNERS) \
+		--at vdd=$(LOAD_RANGE_SUPPLIES) -j $(GAIN_JOBS) --out build/load_range/$*)
