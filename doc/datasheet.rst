@@ -378,11 +378,11 @@ Electrical characteristics
 --------------------------
 
 The figures come from the whole ``signoff run`` of signoff/channel.toml and
-signoff/core.toml in the last clean-clone run of ``.ci/run``, on commit
-ea96878 (1605 s), in which both configurations sign off. Every bench
-simulates the drawn core's extracted netlist (Magic, capacitance only) with
-the schematic netlists of the DAC, the regulator and the level shifters,
-which keep their estimated wire loads. The model rows compare the
+signoff/core.toml in the clean-clone run of ``.ci/run`` on commit 4d00794
+(862 s), in which both configurations sign off. Every bench simulates the
+drawn core's extracted netlist (Magic, capacitance only) with the schematic
+netlists of the DAC, the regulator, the level shifters and the residual
+comparator, which keep their estimated wire loads. The model rows compare the
 Verilog-A model with that transistor channel (Behavioural model, below).
 Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5 V,
 0 C, passives high) and fast_hot (ff, 5.5 V, 70 C, passives low).
@@ -416,39 +416,39 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - 2.6 V max
    * - V_INT in a phase, spread
      - code 31, 1 kOhm, higher phase, mean + 3 sigma, 30 samples
-     - 2.43 V
-     - 2.47 V
-     - 2.38 V
+     - 2.37 V
+     - 2.40 V
+     - 2.34 V
      - 2.6 V max (own row)
    * - Settling to 5 %
      - code 31, 7 kOhm, from rest
-     - 1.04 us
+     - 1.03 us
      - 1.10 us
-     - 0.98 us
+     - 0.97 us
      - 10 us max
    * - Phase mismatch
      - code 31, 0 to 7 kOhm (seven loads), mean ± 3 sigma, 30 samples
-     - -0.68 to +0.60 %
-     - -0.55 to +0.56 %
-     - -0.71 to +0.60 %
+     - -0.70 to +0.40 %
+     - -0.57 to +0.34 %
+     - -0.72 to +0.42 %
      - ±1.5 %
    * - Phase mismatch, stretch goal
      - as above
-     - -0.68 %, missed
-     - -0.56 %, missed
-     - -0.71 %, missed
+     - -0.70 %, missed
+     - -0.57 %, missed
+     - -0.72 %, missed
      - ±0.5 % (stretch)
    * - DNL, INL
      - codes 1 to 31, 3.5 kOhm, end-point fit
      - 0.026, 0.19 LSB
      - 0.023, 0.18 LSB
-     - 0.031, 0.19 LSB
+     - 0.032, 0.19 LSB
      - 0.5, 1 LSB max
    * - Loop phase margin
      - code 31, 0 and 7 kOhm, each phase
-     - 72.2 deg
-     - 75.0 deg
-     - 69.0 deg
+     - 72.1 deg
+     - 74.9 deg
+     - 68.9 deg
      - 50 deg min
    * - Start-up time
      - 5 V ramp in 10 us, V_INT to 2 % of rest
@@ -472,12 +472,12 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - codes 31 and 16, 3.5 kOhm, 50 us, sequencer in the loop
      - -1.44 to -0.51 %
      - -1.60 to -0.68 %
-     - -1.30 to -0.36 %
+     - -1.29 to -0.36 %
      - ±3 % (tt), ±10 %
    * - Core current alone
      - 31 uA from IDAC, V_INT held high, 3.5 kOhm
-     - +0.034 %
-     - +0.016 %
+     - +0.032 %
+     - +0.015 %
      - +0.066 %
      - ±3 %
    * - Light-load monitor difference (PM7 over the stimulus monitor)
@@ -510,6 +510,36 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - 305.3 uA
      - 307.0 uA
      - 303.8 to 316.2 uA (own row)
+   * - Residual comparator, upper trip
+     - comparator alone, ramp of CH at 2 mV/us, mean ± 3 sigma, 30 samples
+     - +18.96 to +21.25 mV
+     - +21.34 to +23.66 mV
+     - +16.45 to +18.77 mV
+     - +15 to +25 mV (own row)
+   * - Residual comparator, lower trip
+     - as above
+     - -21.15 to -19.09 mV
+     - -23.59 to -21.46 mV
+     - -18.65 to -16.59 mV
+     - -25 to -15 mV (own row)
+   * - Residual comparator, current while off
+     - SENSE low, VDDH and VDD18 together
+     - 0.33 nA
+     - 0.29 nA
+     - 1.61 nA
+     - 10 nA max (own row)
+   * - Residual after balancing
+     - one pulse at code 31, 3.5 kOhm, code_fix 16, width_fix 20, electrode pre-charged to +60 and -60 mV
+     - -5.49, +7.19 mV
+     - -
+     - -
+     - ±25 mV (own row)
+   * - Wrong status readings and corrections
+     - as above
+     - 0
+     - -
+     - -
+     - 0 (own row)
 
 Two rows are missed at every corner, and both are stretch goals of the
 specification, the phase current change over load within ±2 % and the
@@ -521,17 +551,18 @@ gave up the 1/10 monitor mirrors that the specification keeps.
 
 The phase mismatch is worst where the cathodic phase runs on the loop and
 the anodic phase still on its own source, between about 2 and 3 kOhm. The
-bench reference copy that now feeds IREF draws mismatch of its own, so the
-fixed seeds fall differently on the channel's devices than in the earlier
-runs. The row's worst moved from -0.85 % (tt) to -0.71 % (fast_hot,
-2.5 kOhm), and vint_1k_spread's from 2.41 V to 2.47 V (slow_cold). The sweep
-below was recorded before that change.
+fixed seeds fall differently on the channel's devices whenever devices are
+added to the netlist, so the row's worst has moved between builds, from
+-0.85 % (tt) before the bench's reference copy to -0.71 % with it and to
+-0.72 % (fast_hot, 2.75 kOhm) with the split short, and vint_1k_spread's
+from 2.41 V to 2.47 V and 2.40 V (slow_cold). The sweep below was recorded
+before the reference copy.
 
 The same 30 seeds at every 250 Ohm from 0 to 7 kOhm (``make sweep``,
 runs/mismatch_sweep.md, extracted core) give -0.85 % at 2.5 kOhm (tt),
 -0.81 % at 2.25 kOhm (slow_cold) and -0.83 % at 2.75 kOhm (fast_hot). Only
 at slow_cold is a point between the row's loads worse than the row's own
--0.71 %, and it is still inside ±1.5 %. The kit models
+-0.72 %, and it is still inside ±1.5 %. The kit models
 mismatch mostly through voff and nfactor, so these figures understate the
 mismatch of strongly inverted devices.
 
@@ -606,45 +637,45 @@ The figures come from the same clean-clone run as the table above.
      - Limit
    * - Standby current from VDDH
      - asleep, V_INT below 10 mV, reference copy included
-     - 0.3 nA
-     - 0.4 nA
-     - 2.1 nA
+     - 0.6 nA
+     - 0.5 nA
+     - 2.9 nA
      - 1 uA max (own row)
    * - First pulse after a wake
      - codes 1 and 31, 3.5 kOhm, charge per phase against standby_en low
-     - +0.72 %
+     - +0.71 %
      - +0.74 %
      - +0.62 %
      - ±1 % (own row)
    * - Electrode charge
      - sleep entry and wake, magnitudes added
-     - 0.063 pC
-     - 0.068 pC
-     - 0.052 pC
+     - 0.049 pC
+     - 0.045 pC
+     - 0.050 pC
      - 10 pC max (own row)
    * - Charge of one cycle from VDDH
      - wake, pulse at code 31, short and sleep entry
-     - 49.14 nC
-     - 48.95 nC
-     - 49.26 nC
+     - 49.21 nC
+     - 49.09 nC
+     - 49.40 nC
      - -
    * - Mean current, 50 Hz train
      - code 31, 3.5 kOhm, widths 50, 10, 50 and 20 us
      - 2.46 uA
-     - 2.45 uA
+     - 2.46 uA
      - 2.47 uA
      - -
    * - Mean current, 100 Hz train
      - as above
+     - 4.92 uA
      - 4.91 uA
-     - 4.90 uA
-     - 4.93 uA
+     - 4.94 uA
      - 5 uA max at tt (own row), printed elsewhere
    * - Mean current, 200 Hz train
      - as above
-     - 9.83 uA
-     - 9.79 uA
-     - 9.85 uA
+     - 9.84 uA
+     - 9.82 uA
+     - 9.88 uA
      - -
    * - Mean current, 100 Hz train, standby_en low
      - as above
@@ -665,11 +696,12 @@ The figures come from the same clean-clone run as the table above.
      - 27 cycles
      - -
 
-Of the 49.1 nC of one cycle at tt the phases draw 40.8 nC (310 uA into the
-electrode and about 100 uA of overhead for 100 us), the release and lead
-1.5 nC, the gap in the dummy path 4.0 nC, the trail, dead cycle and short
-1.3 nC, and the wake with its fill and settling short 1.5 nC. The 100 Hz
-budget is therefore met by about 2 % only, and it holds at the stated
+Of the 49.1 nC that one cycle drew at tt before the sense was added, the
+phases drew 40.8 nC (310 uA into the electrode and about 100 uA of overhead
+for 100 us), the release and lead 1.5 nC, the gap in the dummy path 4.0 nC,
+the trail, dead cycle and short 1.3 nC, and the wake with its fill and
+settling short 1.5 nC. With the split short, the sense and the comparator
+the cycle draws 0.07 nC more (run on 4d00794), which was not split further. The 100 Hz budget is therefore met by about 2 % only, and it holds at the stated
 widths: each further microsecond of gap adds about 0.04 uA at 100 Hz. Asleep, the
 channel draws only leakage, most of it at fast_hot in the pass device and
 the VDDH-level translators.
@@ -728,7 +760,7 @@ The model bench (benches/model.py) extracts every parameter at the corner
 that it runs, from block simulations of the transistor netlists that the
 channel benches use (the core extracted, the other blocks as schematics).
 Nothing is carried from one run to another. The values below are those of
-the model bench in the clean-clone run on commit ea96878.
+the model bench in the clean-clone run on commit 4d00794.
 
 .. list-table::
    :header-rows: 1
@@ -903,7 +935,7 @@ constant of 20.4 ms and cannot clear a pulse's imbalance before the next.
 The imbalance is set to +1.5 % and to -1.5 % through g_anod, and each sign
 runs with balance_en low and high (code_fix 4, width_fix 8, 319 pC a
 correction). The model's comparator takes the trip points of
-cuastim_residual alone at tt (+20.04 and -20.03 mV).
+cuastim_residual alone at tt from the same make run (+20.12 and -20.14 mV).
 
 .. list-table::
    :header-rows: 1
@@ -920,8 +952,8 @@ cuastim_residual alone at tt (+20.04 and -20.03 mV).
      - 0
    * - +1.5 %
      - high
-     - -19.34 mV
-     - -21.87 mV
+     - -18.08 mV
+     - -21.98 mV
      - 297
    * - -1.5 %
      - low
@@ -930,16 +962,16 @@ cuastim_residual alone at tt (+20.04 and -20.03 mV).
      - 0
    * - -1.5 %
      - high
-     - +19.23 mV
-     - +21.90 mV
+     - +18.09 mV
+     - +22.00 mV
      - 296
 
-With balancing the residual stays within 21.9 mV at every sense, the
+With balancing the residual stays within 22.0 mV at every sense, the
 window plus about one pulse's imbalance, and no pulse needed more than one
 correction. Without it the residual settles at about 108 mV. As the
 residual grows it moves the headroom of both sources, and the loop's answer
 through k_e R1 dI shrinks the imbalance from 1.50 % at the first pulse to
-about 0.97 % at the last. These are model figures at tt.
+about 0.97 % at the last without balancing, and to about 1.40 % with it. These are model figures at tt.
 
 .. image:: plots/balance.png
 
@@ -951,7 +983,7 @@ Sequencer verification
 
 The sequencer is checked by three command benches of signoff/channel.toml,
 each run once (no analog corner bears on it). The results are those of the
-clean-clone run on commit ea96878.
+clean-clone run on commit 4d00794.
 
 .. list-table::
    :header-rows: 1
@@ -964,10 +996,11 @@ clean-clone run on commit ea96878.
        the model, the electrode (1 kOhm and 100 nF) and BALEN. A Python
        reference written from the table under Operation gives the expected
        pins of every cycle.
-     - 0 failures in 606 checks
+     - 0 failures in 1022 checks
    * - seqreset
      - benches/seqreset_tb.sv in Icarus: an asynchronous reset in each of
-       the fourteen states, and at power-up, with every output counted that is
+       the fifteen states, in each state of a correction of either sign and
+       in its sense, and at power-up, with every output counted that is
        x or z under reset and for three cycles after it. A trigger held
        high through a reset, in idle and in the cathodic phase, and through
        power-up must start no pulse, and the next rise must start a whole
@@ -978,12 +1011,12 @@ clean-clone run on commit ea96878.
        flow/constraint.sdc), with the slow (ss, 100 C, 1.60 V) and fast (ff,
        -40 C, 1.95 V) Liberty, a 1 us clock with 0.25 ns uncertainty, a 5 %
        derate and a hold margin of 0.25 ns. Every output port bit of the
-       routed netlist (ten) is walked back through buffer and delay cells
+       routed netlist (fourteen) is walked back through buffer and delay cells
        to its first driver, which must be a flip-flop, because every output
        drives an analog switch.
-     - 0 routing violations, setup slack 795.11 ns, hold slack
+     - 0 routing violations, setup slack 787.95 ns, hold slack
        0.24 ns, 0 unregistered outputs (flow_unregistered_outputs),
-       332 cells (3603 um2) after synthesis, at 25 % core utilization
+       570 cells (6047 um2) after synthesis, at 25 % core utilization
 
 The sequencer bench checks the pins of each phase (order, width, code and
 busy) for width sets from 1/0/1/0 to 255/255/255/255, the separating gap
@@ -1000,7 +1033,7 @@ trigger. A trigger held high from power-up, and one held through a reset
 in the cathodic phase, must start nothing until they fall and rise again.
 At the level of the edges, short must rise only after a whole cycle with
 dac at zero, and dac only after a whole cycle with short low. With the dead
-cycle dropped (tests/faults/dead_cycle_dropped.patch), 95 checks fail in
+cycle dropped (tests/faults/dead_cycle_dropped.patch), 250 checks fail in
 the fault run of the same clean-clone run.
 
 With standby_en high the bench also runs pulses from standby at several
@@ -1010,12 +1043,21 @@ idle and lowered while asleep, and a refused trigger while asleep. On every
 sample sleep must be low whenever dac is non-zero or short is low, and
 V_INT (the model's) must have fallen below 0.1 V eight cycles into a sleep.
 With sleep raised as soon as the short begins
-(tests/faults/sleep_before_short.patch), 18 checks fail.
+(tests/faults/sleep_before_short.patch), 20 checks fail.
+
+With the residual monitor the bench checks the sense after every short
+(SHORTC released for two cycles with SHORTR held, SENSE high, the status
+outputs sampled in the last cycle and held until the next sense), both
+polarities of correction with balance_en high, the limit of four
+corrections, refused packets (code_fix x width_fix of 24 and 402), pulses
+with balance_en low that sense and report without correcting, and resets
+during a sense and during a correction. With a correction after HI made
+anodic (tests/faults/correction_wrong_sign.patch), 36 checks fail.
 
 Curves
 ------
 
-The curves come from the same clean-clone run on commit ea96878 (extracted
+The curves come from the same clean-clone run on commit 4d00794 (extracted
 core, corners tt, slow_cold and fast_hot) and are made by ``python3 tools/plots.py
 build/signoff/channel/spec doc/plots``. The layout plot is made from the
 GDS by ``make plots``.

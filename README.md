@@ -92,35 +92,40 @@ with the transistor channel. The sequencer's rows are logic and run once.
 | current_error | ±5 % | -3.05 % | -2.77 % | -3.40 % | load | extracted core |
 | current_error_stretch | ±2 % (stretch) | -3.05 %, missed | -2.77 %, missed | -3.40 %, missed | load | extracted core |
 | vint_1k | ≤ 2.6 V | 2.12 V | 2.12 V | 2.13 V | load | extracted core |
-| vint_1k_spread | ≤ 2.6 V at mean + 3 sigma of 30 samples, 1 kOhm (own row) | 2.43 V | 2.47 V | 2.38 V | mismatch | extracted core |
-| settling | ≤ 10 us | 1.04 us | 1.10 us | 0.98 us | settle | extracted core |
-| phase_mismatch | ±1.5 %, mean ± 3 sigma of 30 samples, 0 to 7 kOhm | -0.68 % to +0.60 % | -0.55 % to +0.56 % | -0.71 % to +0.60 % | mismatch | extracted core |
+| vint_1k_spread | ≤ 2.6 V at mean + 3 sigma of 30 samples, 1 kOhm (own row) | 2.37 V | 2.40 V | 2.34 V | mismatch | extracted core |
+| settling | ≤ 10 us | 1.03 us | 1.10 us | 0.97 us | settle | extracted core |
+| phase_mismatch | ±1.5 %, mean ± 3 sigma of 30 samples, 0 to 7 kOhm | -0.70 % to +0.40 % | -0.57 % to +0.34 % | -0.72 % to +0.42 % | mismatch | extracted core |
 | phase_mismatch_stretch | ±0.5 % (stretch) | missed | missed | missed | mismatch | extracted core |
-| dnl | ≤ 0.5 LSB | 0.026 LSB | 0.023 LSB | 0.031 LSB | linearity | extracted core |
+| dnl | ≤ 0.5 LSB | 0.026 LSB | 0.023 LSB | 0.032 LSB | linearity | extracted core |
 | inl | ≤ 1 LSB | 0.19 LSB | 0.18 LSB | 0.19 LSB | linearity | extracted core |
-| phase_margin | ≥ 50 deg | 72.2 deg | 75.0 deg | 69.0 deg | stability | extracted core |
+| phase_margin | ≥ 50 deg | 72.1 deg | 74.9 deg | 68.9 deg | stability | extracted core |
 | startup_time | ≤ 50 us | 14.3 us | 14.6 us | 13.9 us | startup | extracted core |
 | startup_charge | ≤ 10 pC | 0.55 pC | 0.69 pC | 0.33 pC | startup | extracted core |
 | supply_current | ≤ 250 uA, tt, reference copy included | 101.9 uA | | | supply | extracted core |
 | pulse_typical | ±3 %, tt | -1.44 % | | | channel | extracted core |
-| pulse | ±10 % | -1.44 % | -1.60 % | -1.30 % | channel | extracted core |
+| pulse | ±10 % | -1.44 % | -1.60 % | -1.29 % | channel | extracted core |
 | sink_monitor_di | ±0.1 uA (own row) | +0.023 uA | +0.020 uA | +0.030 uA | sinkdc | extracted core |
-| core_current | ±3 % (signoff/core.toml) | +0.034 % | +0.016 % | +0.066 % | core | extracted core alone |
+| core_current | ±3 % (signoff/core.toml) | +0.032 % | +0.015 % | +0.066 % | core | extracted core alone |
 | model_agreement | ≤ 2 % | 0.25 % | 0.41 % | 0.16 % | model | extracted core and the model |
 | model_vint | ≤ 50 mV (own row) | 4.3 mV | 8.3 mV | 6.0 mV | model | extracted core and the model |
 | model_full_scale | 303.8 to 316.2 uA (own row) | 306.2 uA | 305.3 uA | 307.0 uA | model | the model |
 | dac_full_scale | 30.38 to 31.62 uA (own row) | 30.88 uA | 30.78 uA | 30.94 uA | model | DAC schematic into the extracted core |
-| sequencer_bench | 0 failures | 0 of 606 | | | seqbench | RTL in d_cosim around the model |
+| sequencer_bench | 0 failures | 0 of 1022 | | | seqbench | RTL in d_cosim around the model |
 | sequencer_reset | 0 unknown outputs | 0 | | | seqreset | RTL in Icarus |
 | flow_violations | 0 | 0 | | | flow | sky130hd, stock flow |
-| flow_setup | ≥ 0 ns, slow and fast Liberty, 5 % derate | 795.11 ns | | | flow | sky130hd, stock flow |
+| flow_setup | ≥ 0 ns, slow and fast Liberty, 5 % derate | 787.95 ns | | | flow | sky130hd, stock flow |
 | flow_hold | ≥ 0 ns, slow and fast Liberty, 5 % derate | 0.24 ns | | | flow | sky130hd, stock flow |
 | flow_unregistered_outputs | 0 (own row) | 0 | | | flow | routed netlist |
-| standby_current | ≤ 1 uA asleep, reference copy included (own row) | 0.3 nA | 0.4 nA | 2.1 nA | standby | extracted core |
-| wake_pulse | ±1 %, first pulse after a wake against awake, codes 1 and 31 (own row) | +0.72 % | +0.74 % | +0.62 % | wake | extracted core |
-| wake_charge | ≤ 10 pC through the electrode, sleep entry and wake (own row) | 0.063 pC | 0.068 pC | 0.052 pC | standby | extracted core |
-| standby_average | ≤ 5 uA, 100 Hz train of full-scale pulses, tt (own row; printed at the other corners) | 4.91 uA | 4.90 uA | 4.93 uA | standby | extracted core |
+| standby_current | ≤ 1 uA asleep, reference copy included (own row) | 0.6 nA | 0.5 nA | 2.9 nA | standby | extracted core |
+| wake_pulse | ±1 %, first pulse after a wake against awake, codes 1 and 31 (own row) | +0.71 % | +0.74 % | +0.62 % | wake | extracted core |
+| wake_charge | ≤ 10 pC through the electrode, sleep entry and wake (own row) | 0.049 pC | 0.045 pC | 0.050 pC | standby | extracted core |
+| standby_average | ≤ 5 uA, 100 Hz train of full-scale pulses, tt (own row; printed at the other corners) | 4.92 uA | 4.91 uA | 4.94 uA | standby | extracted core |
 | pulse_standby | ±3 %, channel bench with standby_en high, tt (own row) | -1.46 % | | | channel | extracted core |
+| precharge_residual | ±25 mV after one full-scale pulse with balancing, electrode pre-charged to +60 and -60 mV, tt (own row) | -5.49 and +7.19 mV | | | precharge | extracted core, sequencer in d_cosim |
+| precharge_status | 0 wrong readings or corrections (own row) | 0 | | | precharge | extracted core, sequencer in d_cosim |
+| residual_trip_hi | +15 to +25 mV, mean ± 3 sigma of 30 samples (own row) | +18.96 to +21.25 mV | +21.34 to +23.66 mV | +16.45 to +18.77 mV | residual | comparator schematic |
+| residual_trip_lo | -25 to -15 mV, mean ± 3 sigma of 30 samples (own row) | -21.15 to -19.09 mV | -23.59 to -21.46 mV | -18.65 to -16.59 mV | residual | comparator schematic |
+| residual_off_current | ≤ 10 nA from VDDH and VDD18 with SENSE low (own row) | 0.33 nA | 0.29 nA | 1.61 nA | residual | comparator schematic |
 
 The phase mismatch row runs its 30 seeds at 0, 2, 2.5, 2.75, 3, 3.5 and
 7 kOhm at every corner (630 runs), and vint_1k_spread the same seeds at
@@ -134,26 +139,34 @@ errors in the kit's KLayout deck and in Magic's full rules, and an LVS
 match. The planted faults are caught: tests/faults/dI_to_tail.patch (the
 error mirror's output on the OTA tail) by current_error, at -42.5 %;
 tests/faults/pm5_drain_on_pm9.patch (one PM5 unit's drain on PM9's node in
-the layout script) by LVS and by core_current, which reads -9.95 % to
+the layout script) by LVS and by core_current, which reads -9.96 % to
 +10.01 % with it; tests/faults/dac_msb_unit_missing.patch (one of the
 sixteen units of the DAC's MSB bank left out) by model_full_scale, the
-model's own full-scale current, which reads 295.8 to 297.5 uA with it over
+model's own full-scale current, which reads 295.9 to 297.5 uA with it over
 the three corners; tests/faults/dead_cycle_dropped.patch (the
 sequencer's dead cycle left out, so that short rises with the last dac
-cycle) by sequencer_bench, with 95 failed checks, among them the rule that
+cycle) by sequencer_bench, with 250 failed checks, among them the rule that
 short rises only after a whole cycle with dac at zero;
 tests/faults/reference_diverted.patch (the DAC's sleep line tied to VDDH,
 so that the reference branch stays closed and the NBIAS pull-down sinks the
 reference's 10 uA in sleep) by standby_current, which reads 10.0 uA at every
-corner with it; and tests/faults/sleep_before_short.patch (sleep raised as
-soon as the short begins) by sequencer_bench, with 18 failed checks.
+corner with it; tests/faults/sleep_before_short.patch (sleep raised as
+soon as the short begins) by sequencer_bench, with 20 failed checks;
+tests/faults/correction_wrong_sign.patch (a correction after HI made
+anodic) by sequencer_bench, with 36 failed checks;
+tests/faults/residual_threshold_half.patch (the comparator's upper
+threshold resistor drawn at half its length) by residual_trip_hi, which
+reads +8.2 to +13.0 mV with it; and
+tests/faults/residual_input_unswitched.patch (the comparator's input pairs
+wired straight to CH, without the input switch) by phase_margin, at
+-20.4 deg in the anodic phase at 7 kOhm, slow_cold.
 
 The standby figures come from the standby and wake benches
 (benches/standby.py) on the transistor channel with the sequencer in
 d_cosim, and IREF fed from a cascoded transistor copy on VDDH
 (benches/reference.inc), so that the reference branch is counted. One
 whole cycle at code 31 (wake, pulse at widths 50, 10, 50 and 20 us, short,
-sleep entry) draws 49.1 nC at tt, so a train draws 2.46, 4.91 and 9.83 uA
+sleep entry) draws 49.2 nC at tt, so a train draws 2.46, 4.92 and 9.84 uA
 at 50, 100 and 200 Hz, against 47.5 uA at 100 Hz with standby_en low. A
 pulse from standby reaches its cathodic phase 22 cycles later than one from
 an awake channel.
@@ -175,7 +188,7 @@ logs (tools/record_runs.py), failures included:
 | `make rc` | runs/rc.md | the core extracted with resistance (rc/): the core bench at each corner, the channel bench at tt and the load bench at slow_cold |
 | `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 2.6 to 5.0 % short of charge |
 | `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch (-0.851 %) applied after the loop; the pulses carry -0.776 % measured from their charge, and the residual is -15.10 mV after the last short. The record was made before BALEN was split and before the train's clock became a digital ring, and was not run again; the present code gives -16.03 mV after pulse 1000 in a run that was not recorded |
-| `make balance-train` | runs/balance_train.md | the model bench at tt, then four trains of 500 pulses every 400 us on the model with the sequencer in d_cosim, 100 kOhm in series with each BALEN switch, +1.5 % and -1.5 % of imbalance, balance_en low and high (about 8 minutes); with balancing the residual stays within 21.9 mV at every sense, without it it settles at about 108 mV |
+| `make balance-train` | runs/balance_train.md | the model bench at tt, then four trains of 500 pulses every 400 us on the model with the sequencer in d_cosim, 100 kOhm in series with each BALEN switch, +1.5 % and -1.5 % of imbalance, balance_en low and high (about 8 minutes); with balancing the residual stays within 22.0 mV at every sense, without it it settles at about 108 mV |
 
 ## Use
 
@@ -189,23 +202,21 @@ Two commands do all the set-up on a fresh machine:
 The Makefile makes a virtual environment under build/venv from
 requirements.txt (pytest, numpy, matplotlib and gdstk, with every version
 pinned) and runs every Python step in it, signoff's post commands included.
-`.ci/run` checks that the tools are there and calls `make check`. Its last full run, on a
-clean clone (commit cf34f33) in a fresh virtual environment holding no
-packages, with an empty HOME, took 1678 s of wall time on 8 cores, within
-the 30 minutes that CI aims at, and ended SIGNOFF PASS for the channel and
-for the core, with exit 0. In the channel's run the spec check took 1277 s
-and the fault check 278 s. The figures above come from the run before it
-on ea96878 (1605 s; spec check 1174 s, fault check 291 s), whose every
-row and fault figure the run on cf34f33 repeated exactly; the commits
-between them changed the docs and moved code in the measurements and the
-model bench without changing what they compute. The
-run before those, on aab17b8, took 3410 s: the model bench's DC sweeps of the
-source had fallen back to gmin stepping at every point, and the load,
-linearity and mismatch benches ran at finer steps than their figures need
-(doc/design_notes.rst, Model bench sweeps under HSPICE compatibility and
-Time steps of the long benches; runs/bench_step.md). The mismatch runs
-(720) still take the first 16 minutes of the spec check, on every core
-that the other benches leave. signoff/pending holds no open item.
+`.ci/run` checks that the tools are there and calls `make check`. The
+figures above come from its run on a clean clone (commit 4d00794) in a
+fresh virtual environment holding no packages, with an empty HOME, which
+took 862 s of wall time on 8 cores, within the 30 minutes that CI aims at,
+and ended SIGNOFF PASS for the channel and for the core, with exit 0. In
+the channel's run the spec check took 615 s and the fault check 171 s.
+Three layout jobs outside CI shared the machine during that run; the run
+before it on dd694dc, alone on the machine, took 771 s (spec check 545 s,
+fault check 140 s) and gave the same figures except those of the channel,
+standby and pre-charge benches, whose electrode then started charged
+(doc/design_notes.rst, The electrode at the operating point). The runs on
+ea96878 and cf34f33, before the comparator, took 1605 and 1678 s on an
+earlier machine; the difference between the machines was not measured.
+The mismatch runs (720) take most of the spec check, on every core that
+the other benches leave. signoff/pending holds no open item.
 
 ## Tools
 

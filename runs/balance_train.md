@@ -5,7 +5,7 @@ every sense (residual, status and the correction that followed) is build
 output (build/balance/RUN/senses.txt).
 
 The Verilog-A model runs at tt with the parameters that the model bench
-extracted in the same make run. Its comparator trips at +20.04 and -20.03
+extracted in the same make run. Its comparator trips at +20.12 and -20.14
 mV, the trip points of cuastim_residual alone on the residual bench's ramp.
 The sequencer (rtl/cuastim_sequencer.sv in d_cosim) drives it with code 31,
 cathodic and anodic widths of 50 us, a 10 us gap and a 20 us short,
@@ -32,12 +32,12 @@ sense.
 
 | Imbalance set | balance_en | Imbalance measured | First sense | After pulse 10 | After pulse 500 | Worst (pulse) | Corrections | Pulses with four | Run time |
 |---|---|---|---|---|---|---|---|---|---|
-| +1.5 % | low | +1.032 % | -2.27 mV | -20.68 mV | -109.05 mV | -109.05 mV (500) | 0 | 0 | 77 s |
-| +1.5 % | high | +1.410 % | -2.27 mV | -17.54 mV | -19.34 mV | -21.87 mV (47) | 297 | 0 | 68 s |
-| -1.5 % | low | -1.010 % | +2.31 mV | +20.98 mV | +108.09 mV | +108.09 mV (500) | 0 | 0 | 46 s |
-| -1.5 % | high | -1.408 % | +2.31 mV | +17.77 mV | +19.23 mV | +21.90 mV (392) | 296 | 0 | 51 s |
+| +1.5 % | low | +1.032 % | -2.27 mV | -20.68 mV | -109.05 mV | -109.05 mV (500) | 0 | 0 | 41 s |
+| +1.5 % | high | +1.409 % | -2.27 mV | -17.54 mV | -18.08 mV | -21.98 mV (287) | 297 | 0 | 52 s |
+| -1.5 % | low | -1.010 % | +2.31 mV | +20.98 mV | +108.09 mV | +108.09 mV (500) | 0 | 0 | 34 s |
+| -1.5 % | high | -1.408 % | +2.31 mV | +17.77 mV | +18.09 mV | +22.00 mV (82) | 296 | 0 | 40 s |
 
-With balancing the residual stays within 21.9 mV at every sense of both
+With balancing the residual stays within 22.0 mV at every sense of both
 trains, the window plus about one pulse's imbalance. Without it the residual
 after the last pulse is 108 mV or more, 5.4 times the window, and it moved
 by at most 0.01 mV over the last 50 pulses.
@@ -47,9 +47,9 @@ other. The loop answers by moving V_INT through k_e R1 dI, so each source's
 current moves by k_mon dI, and the imbalance shrinks as the residual grows.
 For +1.5 % with balance_en low the first pulse carries +1.498 % and the last
 +0.983 %. For +1.5 % with balance_en high the first pulse carries +1.498 %
-and the last +1.414 %. For -1.5 % with balance_en low the first pulse
+and the last +1.405 %. For -1.5 % with balance_en low the first pulse
 carries -1.499 % and the last -0.960 %. For -1.5 % with balance_en high the
-first pulse carries -1.499 % and the last -1.413 %.
+first pulse carries -1.499 % and the last -1.403 %.
 
 Status readings that disagree with their residual more than 1 mV from a trip
 point, corrections that do not oppose the status before them, and pulses
