@@ -238,8 +238,10 @@ core extracted with resistance outside CI (cases 16 to 28). The plan for
 margin beyond the specification was then reviewed by hand (case 29), as
 was the plan for standby between pulses (cases 30 to 32) and that for the
 residual-voltage monitor (case 33), and a clean clone
-was set up as a new user would (case 34). Each case held for the build or
-plan it was found in and is fixed in this one.
+was set up as a new user would (case 34). The build that chose the error
+mirror's gain was read again as netlists, records and runs (cases 35 to
+41). Each case held for the build or plan it was found in and is fixed in
+this one.
 
 .. list-table::
    :header-rows: 1
@@ -410,3 +412,60 @@ plan it was found in and is fixed in this one.
      - The Makefile builds a virtual environment from requirements.txt with
        pinned versions, and runs every Python step in it.
      - ``make``, then ``make check``, on a clean clone with a bare Python
+   * - 35
+     - Full scale beyond the specification's loads at tt: 288.5 uA at 10 kOhm
+       against 306.2 uA at 3.5 kOhm (-5.8 %, -4.3 % at k_e = 1). The lower
+       gain bought the V_INT spread row with load range.
+     - medium
+     - k_e is chosen from case 36's run, and the datasheet states the load
+       range within ±5 % at 4.5 and 5 V.
+     - runs/load_range.md (``make load-range``, outside CI) and the
+       datasheet's load-range line
+   * - 36
+     - slow_cold, 1 kOhm, mean plus three sigma: the row read 2.414 V where
+       2.594 V recorded at k_e = 0.8 predicted about 2.56 V. Changing the
+       mirror's instance count moved the fixed-seed draws of every device
+       after it, and 30 seeds estimate sigma to about 13 %.
+     - medium
+     - Every gain is run on the same draws (five NM2 units in each variant,
+       those that the gain leaves out tied off) with 300 seeds. k_e = 0.75
+       is the highest gain tried whose mean plus three sigma stays at or
+       below 2.55 V (2.486 V; 2.611 V at k_e = 1). The error mirror's comment
+       quotes only that run.
+     - runs/gain_sweep.md (``make gain-sweep``, outside CI)
+   * - 37
+     - The model below full scale: at code 1 and 3.5 kOhm (tt) the model
+       gave 9.96 uA against 10.06 to 10.08 uA on transistors, and no bench
+       compared them there.
+     - low
+     - The model bench runs codes 1 and 16 at 3.5 kOhm on the model and on
+       transistors, at a tighter reltol for those runs.
+     - model_low_codes (±2 %, every corner)
+   * - 38
+     - Under an asynchronous reset SHORTC and SHORTR close at the instant
+       dac, cath and anod fall, with no dead cycle, and the bench exempts
+       resets.
+     - low
+     - The datasheet's operation table states it.
+     - read in doc/datasheet.rst (Operation)
+   * - 39
+     - The train's imbalance gain was set on one pulse from rest: its 1000
+       pulses carried -0.776 % against -0.851 % requested.
+     - low
+     - g_anod is set on trains of 100 pulses, each read over its last 20
+       pulses, and corrected until it is within 0.002 % of the request.
+     - runs/pulse_train.md (``make train``) and the train's unit tests
+   * - 40
+     - doc/layout.rst gave a six-by-six via-2 grid at each X1 spine
+       junction, where the script draws seven by six.
+     - low
+     - The table gives seven across the spine by six along the track.
+     - read in doc/layout.rst
+   * - 41
+     - The stability bench's operating-point guard judged the 7 kOhm
+       current against 10 % of a fixed 310 uA.
+     - low
+     - Each phase's 0 Ohm current is held within 10 % of 310 uA with its
+       sign, and its 7 kOhm current within 5 % of that 0 Ohm current.
+     - phase_margin (the bench exits non-zero when the guard fails) and its
+       unit tests
