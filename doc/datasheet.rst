@@ -556,6 +556,12 @@ The row on the model at low codes was added after that run. Its figures
 come from ``signoff sim`` of the model bench at each corner, with the same
 netlists.
 
+With the error mirror at k_e = 0.75 the full-scale current stays within
+±5 % of its 3.5 kOhm value from 0 to 9.0 kOhm at tt and to 9.5 kOhm at
+slow_cold, at 4.5 V and at 5 V, and it is 5.8 % low at 10 kOhm at tt
+(``make load-range``, runs/load_range.md, the core from its schematic, no
+mismatch).
+
 Two rows are missed at every corner, and both are stretch goals of the
 specification, the phase current change over load within ±2 % and the
 phase mismatch within ±0.5 %. A stretch row gates nothing, so both

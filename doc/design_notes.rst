@@ -310,7 +310,13 @@ V_INT spread at 1 kOhm against the mirror gain
    1/4 against three), which holds the row with margin at every corner, at
    the cost of current error (-3.4 % at fast_hot against -2.5 % at k_e = 1),
    and both stretch rows stay missed. At k_e = 0.8 the row read 2.594 V at
-   slow_cold, too close to 2.6 V to keep.
+   slow_cold, too close to 2.6 V to keep. Those runs changed NM2's count,
+   which moved the draws of every device after it, so each gain saw other
+   samples. The gains were then run on the same draws with 300 seeds
+   (runs/gain_sweep.md): mean plus three sigma at slow_cold and 1 kOhm reads
+   2.36, 2.49, 2.61 and 2.74 V at k_e = 0.5, 0.75, 1 and 1.25, and the
+   light-load dI is about 0.12 uA in sigma at k_e = 0.75 (V_INT's sigma over
+   k_e R1). k_e = 0.75 stays.
 
 Behavioural model
 -----------------

@@ -139,8 +139,10 @@ The phase mismatch row runs its 30 seeds at 0, 2, 2.5, 2.75, 3, 3.5 and
 7 kOhm at every corner (630 runs), and vint_1k_spread the same seeds at
 1 kOhm. The phase margin is the lowest of 0 and 7 kOhm in each phase. The error mirror's
 gain is k_e = 0.75 because vint_1k_spread bounds it: at light load dI is
-mostly the random error of one PM7 unit and one monitor unit, and the row
-read 2.95 V at k_e = 1.5 and 2.65 V at k_e = 1 (slow_cold). Both stretch
+mostly the random error of one PM7 unit and one monitor unit, and on the
+same draws with 300 seeds V_INT at slow_cold and 1 kOhm reads 2.49 V at
+mean plus three sigma at k_e = 0.75 and 2.61 V at k_e = 1
+(runs/gain_sweep.md). Both stretch
 rows stay missed, after three recorded attempts (runs/attempts/stretch_1 to
 stretch_3, doc/design_notes.rst). The core configuration also has zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, and an LVS
