@@ -910,17 +910,16 @@ Pulse train
 with the sequencer in d_cosim (tools/pulse_train.py). The pulses are code
 31 with 50 us phases, a 10 us gap and a 20 us short, triggered every
 150 us into 3.5 kOhm and 100 nF. BALEN closes after each pulse until the
-next one starts. The anodic current into the electrode is scaled after
-the loop (g_anod), where the monitors cannot see it, so that the pulses
-carry the worst mean ± 3 sigma of the row at tt in the same make run
-(-0.851 %) once the residual has settled. The gain is set on trains of 100
-pulses from rest, each read over its last 20 pulses, and corrected after
-each train until it carries the request within 0.002 %. The record was
-made before BALEN was split into SHORTC and SHORTR, on a sequencer without
-the sense, with the gain set on one pulse from rest (g_anod = 1.0048, the
-model alone carrying -0.383 % a pulse), and was not run again. The
-residual electrode voltage at the end of each short (runs/pulse_train.md,
-model at tt):
+next one starts, apart from the sense. The anodic current into the
+electrode is scaled after the loop (g_anod), where the monitors cannot see
+it, so that the pulses carry the worst mean ± 3 sigma of the row at tt in
+the same make run once the residual has settled. The gain is set on trains
+of 100 pulses from rest, each read over its last 20 pulses, and corrected
+after each train until it carries the request within 0.002 %. In the
+recorded run (runs/pulse_train.md, every block extracted for the row and
+the model bench) the row's worst was -1.005 %, and four trains set g_anod
+to 1.00751. The residual electrode voltage at the end of each short, on the
+model at tt:
 
 .. list-table::
    :header-rows: 1
@@ -928,30 +927,22 @@ model at tt):
    * - After pulse
      - Residual
    * - 1
-     - -1.21 mV
+     - -1.58 mV
    * - 10
-     - -8.53 mV
+     - -11.37 mV
    * - 1000
-     - -15.10 mV
+     - -20.88 mV
    * - the worst (pulse 1000)
-     - -15.10 mV
+     - -20.88 mV
 
-The row's figure is a mean over the last 40 us of each phase, while the
-residual follows the charge of whole phases. Over the train the pulses
-carry -0.776 % in the mean, -119.1 pC a pulse (runs/pulse_train.md, from the
-charge of each pulse). The first pulse carries -0.850 %, the requested
-figure, and the imbalance shrinks to -0.775 % as the residual builds up,
-because the anodic phase runs on the loop and the residual moves its
-operating point. With the gain set in steady state, a run of 200 pulses at
-tt that was not recorded needed four calibration trains (g_anod =
-1.005723). Its first pulse carried -0.938 % and pulses 101 to 200 carried
--0.850 %, against -0.851 % requested.
-SHORT stays asserted for 33 us between pulses, and BALEN discharges the
-electrode through R_E and both switches with a time constant of 0.43 ms
-(BALEN of 413 Ohm a side at tt), so each short removes about 7 % of the
-residual. The residual settles where that equals the charge of one pulse.
-It is a model figure at tt, and it grows in proportion to the phase
-mismatch.
+Over the train the pulses carry -1.005 % in the mean, -154.4 pC a pulse
+(from the charge of each pulse), and single pulses range from -1.107 % at
+the start to -1.004 %, because the anodic phase runs on the loop and the
+residual moves its operating point. BALEN of 413 Ohm a side at tt
+discharges the electrode through R_E and both switches with a time constant
+of 0.43 ms, so the residual settles where each short removes the charge of
+one pulse. It is a model figure at tt, and it grows in proportion to the
+phase mismatch.
 
 ``tools/pulse_train.py --standby`` runs the same train with the sequencer's
 standby_en high, so the model's SLEEP rises after every short and each
