@@ -964,12 +964,11 @@ constant of 20.4 ms and cannot clear a pulse's imbalance before the next.
 The imbalance is set to +1.5 % and to -1.5 % through g_anod, and each sign
 runs with balance_en low and high (code_fix 4, width_fix 8, 319 pC a
 correction). The model's comparator takes the trip points of
-cuastim_residual alone at tt from the same make run (+20.12 and -20.14 mV). The gain is set as
-for the pulse train, on trains with balance_en high, where the monitor
-holds the residual near its window. The record was made with the gain set
-on one pulse from rest and was not run again. Set on trains, in runs that
-were not recorded, g_anod is 0.979876 for +1.5 % (+1.4999 % after four
-trains) and 1.012519 for -1.5 % (-1.4992 % after three).
+cuastim_residual alone at tt from the same make run (+20.21 and -20.23 mV,
+the comparator extracted). The gain is set as for the pulse train, on
+trains with balance_en high, where the monitor holds the residual near its
+window: g_anod is 0.979926 for +1.5 % (+1.4995 % after four trains) and
+1.012549 for -1.5 % (-1.4985 % after three).
 
 .. list-table::
    :header-rows: 1
@@ -981,31 +980,32 @@ trains) and 1.012519 for -1.5 % (-1.4992 % after three).
      - Corrections
    * - +1.5 %
      - low
-     - -109.05 mV
-     - -109.05 mV
+     - -116.08 mV
+     - -116.08 mV
      - 0
    * - +1.5 %
      - high
-     - -18.08 mV
-     - -21.98 mV
-     - 297
+     - -18.81 mV
+     - -22.21 mV
+     - 319
    * - -1.5 %
      - low
-     - +108.09 mV
-     - +108.09 mV
+     - +115.05 mV
+     - +115.05 mV
      - 0
    * - -1.5 %
      - high
-     - +18.09 mV
-     - +22.00 mV
-     - 296
+     - +19.42 mV
+     - +22.20 mV
+     - 318
 
-With balancing the residual stays within 22.0 mV at every sense, the
-window plus about one pulse's imbalance, and no pulse needed more than one
-correction. Without it the residual settles at about 108 mV. As the
+With balancing the residual stays within 22.2 mV at every sense, the
+window plus about one pulse's imbalance, and no pulse needed four
+corrections. Without it the residual settles at about 115 mV. As the
 residual grows it moves the headroom of both sources, and the loop's answer
-through k_e R1 dI shrinks the imbalance from 1.50 % at the first pulse to
-about 0.97 % at the last without balancing, and to about 1.40 % with it. These are model figures at tt.
+through k_e R1 dI shrinks the imbalance from 1.59 % at the first pulse to
+about 1.03 % at the last without balancing, and to about 1.50 % with it.
+These are model figures at tt.
 
 .. image:: plots/balance.png
 

@@ -198,7 +198,7 @@ logs (tools/record_runs.py), failures included:
 | `make rc` | runs/rc.md | the core extracted with resistance (rc/): the core bench at each corner, the channel bench at tt and the load bench at slow_cold |
 | `make low-codes` | runs/low_codes.md | one pulse at codes 1, 2, 3 and 31 at each corner; code 1 is 2.6 to 5.0 % short of charge |
 | `make train` | runs/pulse_train.md | the model bench and the mismatch row at tt, then 1000 pulses on the model with the sequencer in d_cosim and the row's worst mismatch (-1.005 %) set after the loop on trains in steady state; the pulses carry -1.005 % measured from their charge, and the residual is -20.88 mV after the last short |
-| `make balance-train` | runs/balance_train.md | the model bench at tt, then four trains of 500 pulses every 400 us on the model with the sequencer in d_cosim, 100 kOhm in series with each BALEN switch, +1.5 % and -1.5 % of imbalance, balance_en low and high (about 8 minutes, and about a minute more to set g_anod on trains with balance_en high, which the record predates); with balancing the residual stays within 22.0 mV at every sense, without it it settles at about 108 mV |
+| `make balance-train` | runs/balance_train.md | the model bench at tt, then four trains of 500 pulses every 400 us on the model with the sequencer in d_cosim, 100 kOhm in series with each BALEN switch, +1.5 % and -1.5 % of imbalance set on trains in steady state, balance_en low and high (about 5 minutes); with balancing the residual stays within 22.2 mV at every sense, without it it settles at about 115 mV |
 | `make gain-sweep` | runs/gain_sweep.md | the mismatch bench at slow_cold and 1 kOhm, 300 seeds, at k_e = 0.5, 0.75, 1 and 1.25 (gain/channel.toml, the core from its schematic, about 25 minutes on three cores). Every variant holds five NM2 units and ties off those that its gain leaves out, so that each device keeps its draw, and the 315 drawn parameters agree between the gains on the first three seeds. V_INT at mean + 3 sigma reads 2.36, 2.49, 2.61 and 2.74 V |
 | `make load-range` | runs/load_range.md | full scale from 0 to 15 kOhm for the same gains at tt and slow_cold, 4.5 and 5 V, no mismatch. At k_e = 0.75 the current stays within ±5 % of its 3.5 kOhm value up to 9.0 kOhm at tt and 9.5 kOhm at slow_cold at both supplies (-5.8 % at 10 kOhm, tt), at k_e = 1 up to 10.5 to 11.5 kOhm |
 

@@ -5,7 +5,7 @@ every sense (residual, status and the correction that followed) is build
 output (build/balance/RUN/senses.txt).
 
 The Verilog-A model runs at tt with the parameters that the model bench
-extracted in the same make run. Its comparator trips at +20.12 and -20.14
+extracted in the same make run. Its comparator trips at +20.21 and -20.23
 mV, the trip points of cuastim_residual alone on the residual bench's ramp.
 The sequencer (rtl/cuastim_sequencer.sv in d_cosim) drives it with code 31,
 cathodic and anodic widths of 50 us, a 10 us gap and a 20 us short,
@@ -16,12 +16,12 @@ With balance_en high a correction is code 4 for 8 us (319 pC, 3.2 mV on 100
 nF), and the period holds the pulse and 4 corrections.
 
 The imbalance is set on the anodic current into the electrode after the loop
-(g_anod), from one pulse of the model alone and a second one that corrects
-the first estimate. For +1.5 % one pulse carried -0.384 % at g_anod = 1 and
-+1.445 % with the first estimate, so g_anod is 0.980797. For -1.5 % one
-pulse carried -0.384 % at g_anod = 1 and -1.466 % with the first estimate,
-so g_anod is 1.011559. Each sign runs 500 pulses (200 ms) with balance_en
-low and high.
+(g_anod), on trains of 100 pulses from rest with balance_en high, each read
+over its last 20 pulses, where the monitor holds the residual near its
+window. For +1.5 % the model carried -0.2903 % at g_anod = 1, and after 4
+trains g_anod = 0.979926 carries +1.4995 %. For -1.5 % the model carried
+-0.2903 % at g_anod = 1, and after 3 trains g_anod = 1.012549 carries
+-1.4985 %. Each sign runs 500 pulses (200 ms) with balance_en low and high.
 
 The residual is CH against VSS 0.1 us before SENSE falls, the comparator's
 input where the sequencer latches its status, so a cathodic excess reads
@@ -32,24 +32,24 @@ sense.
 
 | Imbalance set | balance_en | Imbalance measured | First sense | After pulse 10 | After pulse 500 | Worst (pulse) | Corrections | Pulses with four | Run time |
 |---|---|---|---|---|---|---|---|---|---|
-| +1.5 % | low | +1.032 % | -2.27 mV | -20.68 mV | -109.05 mV | -109.05 mV (500) | 0 | 0 | 41 s |
-| +1.5 % | high | +1.409 % | -2.27 mV | -17.54 mV | -18.08 mV | -21.98 mV (287) | 297 | 0 | 52 s |
-| -1.5 % | low | -1.010 % | +2.31 mV | +20.98 mV | +108.09 mV | +108.09 mV (500) | 0 | 0 | 34 s |
-| -1.5 % | high | -1.408 % | +2.31 mV | +17.77 mV | +18.09 mV | +22.00 mV (82) | 296 | 0 | 40 s |
+| +1.5 % | low | +1.099 % | -2.41 mV | -21.92 mV | -116.08 mV | -116.08 mV (500) | 0 | 0 | 37 s |
+| +1.5 % | high | +1.500 % | -2.41 mV | -18.78 mV | -18.81 mV | -22.21 mV (118) | 319 | 0 | 53 s |
+| -1.5 % | low | -1.075 % | +2.45 mV | +22.27 mV | +115.05 mV | +115.05 mV (500) | 0 | 0 | 42 s |
+| -1.5 % | high | -1.500 % | +2.45 mV | +19.16 mV | +19.42 mV | +22.20 mV (353) | 318 | 0 | 46 s |
 
-With balancing the residual stays within 22.0 mV at every sense of both
+With balancing the residual stays within 22.2 mV at every sense of both
 trains, the window plus about one pulse's imbalance. Without it the residual
-after the last pulse is 108 mV or more, 5.4 times the window, and it moved
+after the last pulse is 115 mV or more, 5.8 times the window, and it moved
 by at most 0.01 mV over the last 50 pulses.
 
 A residual takes headroom from the source of one phase and gives it to the
 other. The loop answers by moving V_INT through k_e R1 dI, so each source's
 current moves by k_mon dI, and the imbalance shrinks as the residual grows.
-For +1.5 % with balance_en low the first pulse carries +1.498 % and the last
-+0.983 %. For +1.5 % with balance_en high the first pulse carries +1.498 %
-and the last +1.405 %. For -1.5 % with balance_en low the first pulse
-carries -1.499 % and the last -0.960 %. For -1.5 % with balance_en high the
-first pulse carries -1.499 % and the last -1.403 %.
+For +1.5 % with balance_en low the first pulse carries +1.589 % and the last
++1.047 %. For +1.5 % with balance_en high the first pulse carries +1.589 %
+and the last +1.493 %. For -1.5 % with balance_en low the first pulse
+carries -1.590 % and the last -1.021 %. For -1.5 % with balance_en high the
+first pulse carries -1.590 % and the last -1.505 %.
 
 Status readings that disagree with their residual more than 1 mV from a trip
 point, corrections that do not oppose the status before them, and pulses
