@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv channel rtl model gmid layout plots test signoff pending check crossings sweep mismatch-step bench-step low-codes rc train balance-train clean
+.PHONY: all venv channel rtl model gmid layout lef plots test signoff pending check crossings sweep mismatch-step bench-step low-codes rc train balance-train clean
 
 all: channel
 
@@ -38,6 +38,15 @@ layout: venv
 	$(PYTHON) tools/layout_regulator.py
 	$(PYTHON) tools/layout_level_shifter.py
 	$(PYTHON) tools/layout_residual.py
+	$(PYTHON) tools/layout_channel.py
+
+MAGIC_TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+
+lef: layout
+	@mkdir -p build/lef
+	rm -f build/lef/cuastim_channel.lef
+	magic -dnull -noconsole -T $(MAGIC_TECH) tools/lef.tcl > build/lef/magic.log 2>&1
+	@test -s build/lef/cuastim_channel.lef || { cat build/lef/magic.log; exit 1; }
 
 plots: layout
 	$(PYTHON) tools/plot_layout.py
@@ -48,7 +57,7 @@ channel: rtl layout
 test: venv model
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl layout model
+signoff: venv rtl layout lef model
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:

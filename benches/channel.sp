@@ -2,6 +2,7 @@ cuastim channel with its sequencer, two biphasic pulses at 3.5 kOhm
 .include sequencer.inc
 .include ../spice/cuastim_core.spice
 .include ../spice/cuastim_channel.spice
+.include wire_load.inc
 .include reference.inc
 
 .param vdd=5 vdd18=1.8 rl=3500 standby=0
@@ -53,7 +54,7 @@ rstandby standby_source standby_en 1k
 xseq clk rst_n trigger c0 c1 c2 c3 c4 standby_en 0 hi lo vdd18 0 cath anod shortc shortr
 + d0 d1 d2 d3 d4 busy sleep sense status_hi status_lo
 + cuastim_seq_drive wcath=50 wgap=10 wanod=50 wshort=20
-x1 vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod shortc shortr sleep sense hi lo cuastim_channel
+xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod shortc shortr sleep sense hi lo cuastim_channel
 
 * electrode
 re ref mid {rl}

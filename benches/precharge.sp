@@ -2,6 +2,7 @@ cuastim channel with its sequencer and residual monitor, one full-scale pulse on
 .include sequencer.inc
 .include ../spice/cuastim_core.spice
 .include ../spice/cuastim_channel.spice
+.include wire_load.inc
 .include reference.inc
 
 .param vdd=5 vdd18=1.8 rl=3500 vpre=0.06
@@ -43,7 +44,7 @@ vstandby standby_en 0 0
 xseq clk rst_n trigger c0 c1 c2 c3 c4 standby_en balance_en hi lo vdd18 0
 + cath anod shortc shortr d0 d1 d2 d3 d4 busy sleep sense status_hi status_lo
 + cuastim_seq_drive wcath=50 wgap=10 wanod=50 wshort=10 cfix=16 wfix=20
-x1 vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod shortc shortr sleep sense hi lo
+xdut vddh vdd18 0 vref iref ch ref vint d0 d1 d2 d3 d4 cath anod shortc shortr sleep sense hi lo
 + cuastim_channel
 
 * electrode. The series source steps after the operating point, which charges the

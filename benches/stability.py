@@ -26,6 +26,9 @@ PHASES = {"": ("vdd18", "0"), "anod_": ("0", "vdd18")}
 # positive in both phases: the cathodic phase charges it and the anodic one returns it
 CAP_MIDPHASE = 310e-6 * 25e-6 / 100e-9
 
+# FB is a port of the split channel, so its wire load goes on the deck's node fb
+WIRE_LOAD = (ROOT / "benches/wire_load.inc").read_text().replace("xdut.fb ", "fb ")
+
 
 class SplitError(ValueError):
     pass
@@ -91,7 +94,7 @@ stability at {load} ohm, {"anodic" if anod != "0" else "cathodic"} phase
 .include netlist.spice
 .include channel.spice
 .include {ROOT}/benches/reference.inc
-
+{WIRE_LOAD}
 * supplies and references
 VDDH vddh 0 {{vdd}}
 VDD18 vdd18 0 {{vdd18}}
@@ -110,7 +113,7 @@ RCATH {cath} cath 1k
 RANOD {anod} anod 1k
 RSHORT short 0 1k
 
-XCH vddh vdd18 0 vref_in iref ch ref vint d0 d1 d2 d3 d4 cath anod short short 0 0 hi lo fb fbg cuastim_channel
+XDUT vddh vdd18 0 vref_in iref ch ref vint d0 d1 d2 d3 d4 cath anod short short 0 0 hi lo fb fbg cuastim_channel
 
 * electrode, its capacitor held at the mid-phase voltage
 {electrode}

@@ -549,3 +549,276 @@ more than 0.01 % from the 5 us before it.
 Not checked: the input pair's random offset (the row runs without
 mismatch), wire resistance, antenna and density rules, and
 electromigration, which only the table above covers.
+
+Channel macro
+=============
+
+``cuastim_channel`` is the whole channel as one macro, drawn by
+``tools/layout_channel.py`` (``make layout``, after the leaves). The script
+reads each leaf's GDS from ``build/gds``, places the leaves' top cells as
+references, and joins their pins with straight tracks that it draws itself.
+Trunks run vertically on metal 3, each pin reaches its net's trunk on a
+horizontal metal-4 branch, and via 3s join the two where they cross. Every
+leaf's pins are on metal 3 near its edge, so a branch starts with a via 3 on
+the pin. The regulator's pins lie on its top edge, and each rises on metal 3
+to a height of its own before it turns. No metal 2 is drawn, and no leaf is
+changed. ``make lef`` writes the abstract ``build/lef/cuastim_channel.lef``
+with Magic's LEF writer (``lef write -hide``, so every layer is one
+obstruction with the pins cut out).
+
+The macro is 468.6 x 703.5 um (0.330 mm2). The leaves alone take 0.259 mm2,
+so 79 % of the macro is leaf.
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Placed
+     - Lower left corner (um)
+     - Size (um)
+   * - cuastim_core
+     - mirrored left for right, so that its pins face the channel
+     - 0, 0
+     - 206.8 x 703.5
+   * - cuastim_dac
+     - as drawn
+     - 222.0, 0
+     - 246.6 x 89.2
+   * - cuastim_residual
+     - as drawn, its CH pin level with the core's
+     - 222.0, 133.7
+     - 229.6 x 228.5
+   * - cuastim_regulator
+     - upside down, so that its pins lie on its top edge
+     - 222.0, 375.7
+     - 160.3 x 236.3
+   * - cuastim_level_shifter, SLEEP, CATH and ANOD from the bottom
+     - as drawn
+     - 241.0, 615.0; 241.0, 635.0; 241.0, 664.1
+     - 28.6 x 18.7
+
+The core's pins all lie on one side of it, so the other leaves stand in one
+column beside it, with a channel of trunks between. The regulator's top
+edge lies 2.2 um under the core's TAIL pin, so FB and TAIL each cross the
+channel on one metal-4 track at the height of the core's pin, about 45 um
+from pin to pin. The tracks that FB crosses are supplies, NBIAS, SLEEP,
+SLEEPHB and SHORTR. The nearest phase line, from the shifter of CATH, runs
+29 um above FB, and CH and REF lie about 290 um below it. The shifter of
+ANOD sits above the core's phase pins, so that no branch of a shifter runs
+level with one of the core's.
+
+Trunks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trunk, left to right from the core
+     - Width (um)
+     - Joins
+   * - VSS
+     - 2.0
+     - the VSS pin, the DAC, the regulator and the three shifters
+   * - VSS of the residual monitor
+     - 1.0
+     - the VSS pin and the residual monitor
+   * - VINT
+     - 3.0
+     - the regulator, the core's V_INT strap, the DAC, the shifters of CATH and
+       ANOD, and the VINT pin through the DAC's pin
+   * - VDDH
+     - 1.0
+     - the residual monitor, the shifter of SLEEP, the core's translators and
+       the regulator's VDDH riser
+   * - VDD18
+     - 0.4
+     - the residual monitor, the shifters and the VDD18 pin
+   * - NBIAS
+     - 0.4
+     - the DAC's reference diode, the residual monitor and the regulator
+   * - SLEEP, SLEEPHB, SHORTR
+     - 0.4 each
+     - the DAC, the regulator, the shifter of SLEEP and the core
+   * - IDAC, then SHORTC above it
+     - 0.4
+     - the DAC's output and the core; the core's SHORTC and its pin
+   * - CATH, CATHV, CATHVB, ANOD, ANODV, ANODVB
+     - 0.4 each
+     - between the regulator's pins and the shifters: the shifters' inputs
+       and their pins, and their outputs to the core's phase pins
+
+NBIAS is one trunk from the DAC's pin past the residual monitor to the
+regulator. VSS reaches the blocks in three branches that meet only at the
+VSS pin on the top edge: the core's sink return (341 uA) on metal 4 straight
+down over the core to its strap's pin, the residual monitor's own trunk, and
+the trunk of the DAC, the regulator and the shifters. The core's return and
+the monitor's current therefore never flow between the DAC's VSS and the
+regulator's, where only the DAC's own 41 uA does. The regulator's tail and
+minimum-load units mirror the DAC's reference diode on NBIAS, so a drop
+there would move their currents.
+
+The core's V_INT and VSS straps are fed at their pins, the centres of its
+matched arrays, as the core's own layout requires (Supply straps, above).
+V_INT stays inside the macro. Its pin at the right edge, on the DAC's
+V_INT track, serves the testbenches, and an SoC connects nothing to it.
+
+Current paths
+-------------
+
+The paths are sized by the same figures as the core's, with 0.48 mA a via 3
+and 6.8 mA per um of metal 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current
+     - Conductor and its rating
+     - Vias and their rating
+   * - VDDH pin to the regulator's pass device
+     - 0.45 mA at most
+     - its own metal-3 riser 1.5 um from the pin down to the regulator's
+       pin: 10.2 mA
+     - none in the macro; the regulator's six via 2s under its pin
+   * - regulator's VINT pin to the core's V_INT strap
+     - 0.45 mA at most (372 uA into the source array at full scale)
+     - metal 4 1.2 um: 8.2 mA; trunk 3 um: 20.4 mA; metal 4 3 um to the
+       strap's pin: 20.4 mA
+     - 9 via 3s at the regulator's pin: 4.3 mA (10 %); 21 onto the trunk
+       and 49 off it; 16 on the strap's pin: 7.7 mA (6 %)
+   * - VSS pin to the core's VSS strap
+     - 341 uA
+     - metal 4 2 um along the top edge and 3 um down over the core:
+       13.6 mA
+     - 25 via 3s at the pin; 16 on the strap's pin: 7.7 mA (4 %)
+   * - VSS pin to the DAC, the regulator and the shifters
+     - under 0.1 mA
+     - trunk 2 um: 13.6 mA
+     - 25 via 3s at the pin; 5 at each branch: 2.4 mA
+   * - CH and REF, the core's pins to the macro's pins
+     - 310 uA
+     - metal 4 3 um to the left edge: 20.4 mA
+     - 15 via 3s on each of the core's 1.2 um tracks: 7.2 mA (4 %)
+   * - every other branch
+     - 41 uA or less
+     - metal 4 and metal 3 0.4 um: 2.7 mA
+     - one via 3 or more at each end: 0.48 mA (9 %)
+
+Ports
+-----
+
+Every port is labelled in the top cell at the macro's edge. Positions are
+from the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Metal
+     - Ports
+   * - top
+     - 3
+     - VDD18 (x 216.8), SHORTC (220.8), VREF (230.0), VDDH (232.9, 1.5 um
+       wide), CATH (235.6), ANOD (238.0)
+   * - top
+     - 4
+     - VSS (x 208.0 to 211.4, 2 um deep)
+   * - left
+     - 4
+     - CH (y 317.8 to 320.8), REF (326.0 to 329.0)
+   * - right
+     - 3
+     - D4 (y 14.1), D3 (30.7), SHORTR (31.5), D2 (48.1), D1 (48.9),
+       D0 (49.7), SLEEP (50.5), IREF (51.3), VINT (67.9)
+   * - right
+     - 4
+     - SENSE (y 321.0), HI (329.0), LO (329.8)
+
+Magic writes the LEF's size as 468.6 x 702.5 um, from y = 1.0 um. The
+lowest 1 um of the GDS holds nothing but the leaves' hvi, which the abstract
+leaves out.
+
+Wiring between blocks
+---------------------
+
+The channel's schematic no longer carries wire-load estimates, because LVS
+refuses ideal elements. ``benches/wire_load.inc`` holds them instead, on the
+nets of the channel instance ``xdut``, and every channel bench that
+simulates the leaves inside the channel's schematic includes it. The supply
+bench goes without, since its figure is a mean over the phase: at tt the
+estimates move it from 101.844 to 101.845 uA. The table compares the
+estimates with the macro's extraction at tt, each net's capacitance in the
+extracted macro less that of the same net in the extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate (fF)
+     - Macro's wiring (fF)
+   * - IDAC
+     - 100
+     - 52
+   * - NBIAS
+     - 50
+     - 110
+   * - FB
+     - 20
+     - 8
+   * - TAIL
+     - 20
+     - 8
+   * - VINT
+     - 200
+     - 180
+   * - CATHV, CATHVB, ANODV, ANODVB
+     - 30 each
+     - 16, 19, 14, 18
+   * - SLEEPHB
+     - 50
+     - 132
+
+Area
+----
+
+The budget is 0.20 mm2 a channel. The leaves alone exceed it by 0.059 mm2,
+and the macro by 0.130 mm2. Its width is the core's 206.8 um, the channel's
+15.2 um and the DAC's 246.6 um, and its height is the core's 703.5 um. At
+this width the macro can be at most 426.8 um tall. The core would have to
+come down to about 425 um at its width (0.088 mm2 instead of 0.145, 39 %
+less). The column beside it needs about 560 um for the DAC, the residual
+monitor and the regulator with 3 um between them and the shifters beside
+the regulator, so it would have to lose about 135 um, for example with the
+residual monitor at about 93 um tall at its width (0.021 mm2 instead of
+0.052, 59 % less). The regulator's C_OUT (158 x 158 um) sets most of the
+regulator's 236 um, and the DAC sets the column's width.
+
+Verification
+------------
+
+``signoff run signoff/macro.toml`` runs both DRC decks and LVS on the whole
+macro, extracts it with capacitance only (17.7 pF of wiring), checks the LEF
+against the GDS and runs the channel's supply bench on the extracted macro.
+The supply bench includes ``spice/cuastim_channel.spice``, and signoff
+drops a deck's own definition of a listed cell, so the bench simulates the
+extracted macro. Its row macro_supply_current holds the current from VDDH
+during a full-scale phase into 3.5 kOhm, stimulus excluded, to 250 uA at tt,
+as the channel's supply_current row does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - macro_supply_current, higher phase (limit 250 uA at tt)
+   * - tt
+     - 101.85 uA
+   * - slow_cold (printed by ``signoff sim``, not a row)
+     - 101.79 uA
+   * - fast_hot (printed by ``signoff sim``, not a row)
+     - 101.95 uA
+
+Not checked: wire resistance, antenna and density rules, and
+electromigration, which only the table above covers.

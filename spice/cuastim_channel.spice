@@ -7,17 +7,4 @@ XSHIFTS SLEEP SLEEPH SLEEPHB VDD18 VDDH VSS cuastim_level_shifter
 XCORE VINT VDDH IDAC CH REF IFEED FB TAIL CATHV CATHVB ANODV ANODVB SHORTC SHORTR VSS cuastim_core
 XREG VDDH VREF NBIAS FB TAIL VINT SLEEP SLEEPHB VSS cuastim_regulator
 XRES CH SENSE HI LO NBIAS VDDH VDD18 VSS cuastim_residual
-
-* wire load estimates between blocks
-CWIDAC IDAC VSS 100f
-CWNBIAS NBIAS VSS 50f
-CWFB FB VSS 20f
-CWTAIL TAIL VSS 20f
-CWVINT VINT VSS 200f
-CWCATHV CATHV VSS 30f
-CWCATHVB CATHVB VSS 30f
-CWANODV ANODV VSS 30f
-CWANODVB ANODVB VSS 30f
-CWSLEEPH SLEEPH VSS 30f
-CWSLEEPHB SLEEPHB VSS 50f
 .ends

@@ -115,7 +115,7 @@ def drive_ports():
 def test_channel_bench_splits_balen_with_balancing_off():
     text = (ROOT / "benches" / "channel.sp").read_text()
     sequencer = connections(text, "xseq", drive_ports())
-    channel = connections(text, "x1", channel_ports())
+    channel = connections(text, "xdut", channel_ports())
     for port in ("SHORTC", "SHORTR", "CATH", "ANOD", "SLEEP", "D0", "D4"):
         assert channel[port] == sequencer[port], port
     assert channel["SHORTC"] != channel["SHORTR"]
@@ -217,7 +217,7 @@ def test_pulse_train_without_parameters_fails(tmp_path):
 def test_precharge_bench_balances_through_the_comparator():
     text = (ROOT / "benches" / "precharge.sp").read_text()
     sequencer = connections(text, "xseq", drive_ports())
-    channel = connections(text, "x1", channel_ports())
+    channel = connections(text, "xdut", channel_ports())
     for port in ("SHORTC", "SHORTR", "SENSE", "CATH", "ANOD", "D0", "D4"):
         assert channel[port] == sequencer[port], port
     assert (sequencer["RES_HI"], sequencer["RES_LO"]) == (channel["HI"], channel["LO"])

@@ -453,3 +453,9 @@ def mim(cell, x0, y0, width, length):
     metal-3 bottom plate. The top plate's via 3s and every connection are the caller's."""
     rect(cell, CAPM, x0, y0, x0 + width, y0 + length)
     grown(cell, MET3, (x0, y0, x0 + width, y0 + length), CAPM_PLATE)
+
+
+# pins on metal 4
+
+MET4_LABEL = (71, 5)
+MET4_PIN = (71, 16)

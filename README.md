@@ -70,7 +70,7 @@ estimated wire loads.
 | cuastim_regulator | spice/cuastim_regulator.spice | tools/layout_regulator.py, 160 x 236 um (signoff/regulator.toml; the channel benches still simulate its schematic) |
 | cuastim_level_shifter | spice/cuastim_level_shifter.spice | not drawn |
 | cuastim_residual | spice/cuastim_residual.spice | not drawn |
-| cuastim_channel | spice/cuastim_channel.spice | not drawn |
+| cuastim_channel | spice/cuastim_channel.spice | tools/layout_channel.py, the leaves placed and wired as one macro, 469 x 704 um, with its LEF from `make lef` (signoff/macro.toml) |
 | cuastim_sequencer | rtl/cuastim_sequencer.sv | placed and routed by the stock OpenROAD flow in its bench (flow/) |
 | behavioural model | model/cuastim_channel.va (Verilog-A, OpenVAF) | none |
 
@@ -184,7 +184,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for ngspice's d_cosim and the core's layout, and runs the channel bench at typical with the sequencer in the loop, printing its figures |
-| `make check` | builds the gm/ID tables, runs the tests (pytest), builds the sequencer, the model and the layout, then `signoff run` on each configuration in signoff/, then prints the open items of signoff/pending |
+| `make check` | builds the gm/ID tables, runs the tests (pytest), builds the sequencer, the model, the layout and the macro's LEF, then `signoff run` on each configuration in signoff/, then prints the open items of signoff/pending |
 
 The Makefile makes a virtual environment under build/venv from
 requirements.txt (pytest, numpy, matplotlib and gdstk, with every version
