@@ -317,7 +317,6 @@ channel transistors, full scale over load
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/cuastim_channel.spice
-.include {ROOT}/benches/wire_load.inc
 .param rl=3500
 {TIMING}
 {STIMULUS}

@@ -57,9 +57,8 @@ pulse, and a pulse whose packet lies outside 0.25 to 4 nC is refused
 
 The H-bridge and the error mirror form `cuastim_core`, the drawn part. Its
 layout is made by a gdstk script and described in doc/layout.rst. Every
-channel bench simulates the core's extracted netlist (Magic, capacitance
-only) with the schematic netlists of the other blocks, which keep their
-estimated wire loads.
+channel bench simulates the whole channel macro extracted (Magic,
+capacitance only), the wiring between the blocks included.
 
 | Cell | Source | Layout |
 |---|---|---|
