@@ -58,12 +58,12 @@ pulse, and a pulse whose packet lies outside 0.25 to 4 nC is refused
 The H-bridge and the error mirror form `cuastim_core`. Every block is
 drawn by a short gdstk script of its own, and the scripts share only
 tools/kit.py, the kit's layers, rules, unit finger, resistor and MIM
-capacitor (doc/layout.rst). Each drawn block has a configuration of its own
-under signoff/ with one bench on the block alone. Every channel bench
-simulates the extracted netlists of all the blocks (Magic, capacitance
-only), joined by the channel's schematic, which keeps its estimated wire
-loads between blocks because the channel is not yet assembled as one
-macro (signoff/pending).
+capacitor. tools/layout_channel.py places the drawn blocks and wires them
+with straight tracks into one macro with its LEF (doc/layout.rst). Each
+drawn block has a configuration of its own under signoff/ with one bench on
+the block alone, and signoff/macro.toml checks the macro. Every channel
+bench simulates the whole macro extracted (Magic, capacitance only), the
+wiring between the blocks included.
 
 | Cell | Source | Layout | Configuration |
 |---|---|---|---|
@@ -74,7 +74,7 @@ macro (signoff/pending).
 | cuastim_regulator | spice/cuastim_regulator.spice | tools/layout_regulator.py, 160 x 236 um | signoff/regulator.toml |
 | cuastim_level_shifter | spice/cuastim_level_shifter.spice | tools/layout_level_shifter.py, 29 x 19 um | signoff/level_shifter.toml |
 | cuastim_residual | spice/cuastim_residual.spice | tools/layout_residual.py, 230 x 229 um | signoff/residual.toml |
-| cuastim_channel | spice/cuastim_channel.spice | not drawn | signoff/channel.toml |
+| cuastim_channel | spice/cuastim_channel.spice | tools/layout_channel.py, the blocks placed and wired as one macro, 469 x 704 um (0.330 mm2), with its LEF from `make lef` | signoff/macro.toml, signoff/channel.toml |
 | cuastim_sequencer | rtl/cuastim_sequencer.sv | placed and routed by the stock OpenROAD flow in its bench (flow/) | in signoff/channel.toml |
 | behavioural model | model/cuastim_channel.va (Verilog-A, OpenVAF) | none | in signoff/channel.toml |
 
@@ -209,7 +209,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer for ngspice's d_cosim and the core's layout, and runs the channel bench at typical with the sequencer in the loop, printing its figures |
-| `make check` | builds the gm/ID tables, runs the tests (pytest), builds the sequencer, the model and the layout, then `signoff run` on each configuration in signoff/, then prints the open items of signoff/pending |
+| `make check` | builds the gm/ID tables, runs the tests (pytest), builds the sequencer, the model, the layout and the macro's LEF, then `signoff run` on each configuration in signoff/, then prints the open items of signoff/pending |
 
 The Makefile makes a virtual environment under build/venv from
 requirements.txt (pytest, numpy, matplotlib and gdstk, with every version
