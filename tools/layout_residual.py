@@ -246,11 +246,19 @@ def build(devices):
         edge = spine_x[net] - SPINE / 2
     left = edge - TRACK_END
 
+    # each port's pin on its first track, but CH's on its last, by the input switch, the one
+    # device that should reach it, so that the pairs' wiring moves no pin
+    pin_channel = {}
+    for index, (tracks, _, _) in enumerate(channels):
+        for net in tracks:
+            if net in ports and (net not in pin_channel or net == "CH"):
+                pin_channel[net] = index
+
     # risers, via 2s, tracks and the capacitors' connections
     spine_ends, pins = {}, {}
     via1_reach = VIA1_SIZE / 2 + VIA1_END
     via2_reach = VIA2_SIZE / 2 + VIA2_END + 0.015
-    for tracks, risers, extra in channels:
+    for index, (tracks, risers, extra) in enumerate(channels):
         xs = {net: [] for net in tracks}
         for terminal, down in risers:
             track_y = tracks[terminal.net]
@@ -293,8 +301,8 @@ def build(devices):
                 ends = spine_ends.setdefault(net, [track_y, track_y])
                 ends[0], ends[1] = min(ends[0], track_y), max(ends[1], track_y)
             low, high = min(xs[net]) - TRACK_END, max(xs[net]) + TRACK_END
-            if net in ports and net not in pins:
-                low = left  # a port's first track runs out to the left edge, where its pin is
+            if net in ports and pin_channel[net] == index:
+                low = left  # the pin's track runs out to the left edge, where its pin is
                 pins[net] = track_y
             high = max(high, low + TRACK_MIN)
             spans.append((track_y, low, high, net))
