@@ -50,6 +50,7 @@ lef: layout
 
 plots: layout
 	$(PYTHON) tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py --cell cuastim_channel --out doc/plots/channel_layout.png
 
 channel: rtl layout
 	$(SIGNOFF) sim signoff/channel.toml channel --corner tt

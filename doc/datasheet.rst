@@ -1140,3 +1140,10 @@ edge are charge returned into VDDH and are not drawn.
 .. image:: plots/core_layout.png
 
 The drawn core, 206 x 703 um, turned a quarter turn (doc/layout.rst).
+
+.. image:: plots/channel_layout.png
+
+The channel macro, 469 x 704 um, turned a quarter turn: the core at the
+top, the phase and supply trunks below it, and from the left the DAC, the
+comparator, the regulator under its two MIM capacitors and the three level
+shifters (``make plots``).

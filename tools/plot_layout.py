@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Plot of the drawn core, build/gds/cuastim_core.gds, to doc/plots/core_layout.png.
+"""Plot of a drawn cell, by default the core (build/gds/cuastim_core.gds), to doc/plots.
 
-The cell is about three times taller than wide, so it is drawn turned a quarter turn clockwise:
-the layout's y runs to the right and its x downwards, both in um as drawn.
+The cells are taller than wide, so they are drawn turned a quarter turn clockwise: the layout's
+y runs to the right and its x downwards, both in um as drawn.
 """
 
 import argparse
@@ -32,21 +32,26 @@ LAYERS = {
     (68, 20): ("metal 1", "#1f77b4", 0.6),
     (69, 20): ("metal 2", "#9467bd", 0.6),
     (70, 20): ("metal 3", "#ff7f0e", 0.6),
+    (71, 20): ("metal 4", "#17becf", 0.5),
+    (89, 44): ("MIM", "#7f7f7f", 0.5),
 }
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", default=ROOT / "build" / "gds" / f"{TOP}.gds", type=Path)
+    parser.add_argument("--cell", default=TOP)
+    parser.add_argument("--gds", type=Path, help="default build/gds/CELL.gds")
     parser.add_argument("--out", default=ROOT / "doc" / "plots" / "core_layout.png", type=Path)
     args = parser.parse_args()
+    top = args.cell
+    gds = args.gds or ROOT / "build" / "gds" / f"{top}.gds"
 
-    library = gdstk.read_gds(args.gds)
-    cells = [cell for cell in library.cells if cell.name == TOP]
+    library = gdstk.read_gds(gds)
+    cells = [cell for cell in library.cells if cell.name == top]
     if not cells:
-        print(f"{args.gds} holds no cell {TOP}", file=sys.stderr)
+        print(f"{gds} holds no cell {top}", file=sys.stderr)
         return 1
-    cell = cells[0].copy(TOP + "_flat").flatten()
+    cell = cells[0].copy(top + "_flat").flatten()
     (x_low, y_low), (x_high, y_high) = cell.bounding_box()
 
     # turned clockwise: horizontal is the layout's y, vertical its x, growing downwards
@@ -67,7 +72,7 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("y (um)")
     axes.set_ylabel("x (um)")
-    axes.set_title(f"{TOP}, {x_high - x_low:.0f} x {y_high - y_low:.0f} um, turned a quarter turn clockwise",
+    axes.set_title(f"{top}, {x_high - x_low:.0f} x {y_high - y_low:.0f} um, turned a quarter turn clockwise",
                    fontsize=10)
     axes.tick_params(labelsize=8)
     figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=8, frameon=False)

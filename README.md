@@ -78,7 +78,7 @@ wiring between the blocks included.
 | cuastim_sequencer | rtl/cuastim_sequencer.sv | placed and routed by the stock OpenROAD flow in its bench (flow/) | in signoff/channel.toml |
 | behavioural model | model/cuastim_channel.va (Verilog-A, OpenVAF) | none | in signoff/channel.toml |
 
-![cuastim_core as drawn](doc/plots/core_layout.png)
+![cuastim_channel, the macro as drawn](doc/plots/channel_layout.png)
 
 ## Results
 
