@@ -64,6 +64,7 @@ linearity codes {first} to {last} into {RL} ohm, {lead_in}code after code in {PE
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/cuastim_channel.spice
+.include {ROOT}/benches/wire_load.inc
 .include {ROOT}/benches/reference.inc
 
 .param rl={RL}

@@ -348,6 +348,7 @@ channel transistors, {title}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/cuastim_channel.spice
+.include {ROOT}/benches/wire_load.inc
 {options}.param rl={REFERENCE_LOAD}
 {TIMING}
 {STIMULUS}

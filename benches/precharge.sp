@@ -2,6 +2,7 @@ cuastim channel with its sequencer and residual monitor, one full-scale pulse on
 .include sequencer.inc
 .include ../spice/cuastim_core.spice
 .include ../spice/cuastim_channel.spice
+.include wire_load.inc
 .include reference.inc
 
 .param vdd=5 vdd18=1.8 rl=3500 vpre=0.06

@@ -1,6 +1,7 @@
 cuastim channel settling from rest, full scale into 7 kOhm
 .include ../spice/cuastim_core.spice
 .include ../spice/cuastim_channel.spice
+.include wire_load.inc
 .include reference.inc
 
 .param vdd=5 vdd18=1.8 rl=7000

@@ -26,6 +26,9 @@ PHASES = {"": ("vdd18", "0"), "anod_": ("0", "vdd18")}
 # positive in both phases: the cathodic phase charges it and the anodic one returns it
 CAP_MIDPHASE = 310e-6 * 25e-6 / 100e-9
 
+# FB is a port of the split channel, so its wire load goes on the deck's node fb
+WIRE_LOAD = (ROOT / "benches/wire_load.inc").read_text().replace("xdut.fb ", "fb ")
+
 
 class SplitError(ValueError):
     pass
@@ -97,30 +100,6 @@ def split_feedback_gate(netlist, channel):
     return netlist, channel
 
 
-def split_macro_feedback_gate(netlist):
-    """Move every finger of the FB-side input gate in the extracted macro onto a new port FBG.
-
-    The macro's netlist is flat, so the fingers are the native devices gated by FB. The macro
-    brings FB and FBG out as ports, and a copy of each finger with both diffusions on TAIL keeps
-    the gate's capacitance on FB.
-    """
-    start, end = _subckt_span(netlist, "cuastim_channel")
-    body = _replace_once(
-        netlist[start:end], r"^([ \t]*\.subckt[ \t]+cuastim_channel(?:[ \t]+[^\s=]+)+?)[ \t]*$",
-        r"\1 FB FBG", "macro port list")
-    pattern = r"^[ \t]*(X\S+)[ \t]+(\S+)[ \t]+FB[ \t]+(\S+)[ \t]+(\S+)[ \t]+(sky130_fd_pr__nfet_05v0_nvt\b.*)$"
-    found = list(re.finditer(pattern, body, flags=re.MULTILINE | re.IGNORECASE))
-    if not found:
-        raise SplitError(f"macro: expected a native device gated by FB, found none (/{pattern}/)")
-    for match in reversed(found):
-        name, drain, source, bulk, rest = match.groups()
-        if "TAIL" not in (drain.upper(), source.upper()):
-            raise SplitError(f"macro: {name} is gated by FB but has no diffusion on TAIL")
-        lines = f"{name} {drain} FBG {source} {bulk} {rest}\n{name}LOAD TAIL FB TAIL {bulk} {rest}"
-        body = body[:match.start()] + lines + body[match.end():]
-    return netlist[:start] + body + netlist[end:]
-
-
 def deck(prefix, load, header):
     cath, anod = PHASES[prefix]
     case = f"{prefix}{load}"
@@ -132,7 +111,7 @@ stability at {load} ohm, {"anodic" if anod != "0" else "cathodic"} phase
 .include netlist.spice
 .include channel.spice
 .include {ROOT}/benches/reference.inc
-
+{WIRE_LOAD}
 * supplies and references
 VDDH vddh 0 {{vdd}}
 VDD18 vdd18 0 {{vdd18}}
@@ -196,11 +175,7 @@ def main():
     channel = (ROOT / "spice/cuastim_channel.spice").read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     try:
-        if re.search(r"(?im)^[ \t]*\.subckt[ \t]+cuastim_channel\b", netlist):
-            # the extracted macro defines the channel itself
-            netlist, channel = split_macro_feedback_gate(netlist), ""
-        else:
-            netlist, channel = split_feedback_gate(netlist, channel)
+        netlist, channel = split_feedback_gate(netlist, channel)
     except SplitError as error:
         sys.exit(f"stability: {error}")
     (directory / "netlist.spice").write_text(netlist)

@@ -51,6 +51,7 @@ channel standby cycle, code {code}, standby_en {standby_en}
 .include kit_cells.spice
 .include {ROOT}/benches/reference.inc
 .include {ROOT}/spice/cuastim_channel.spice
+.include {ROOT}/benches/wire_load.inc
 
 .param rl={RL}
 

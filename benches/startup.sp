@@ -1,6 +1,7 @@
 cuastim channel power-up with the sequencer in reset, 1 kOhm
 .include ../spice/cuastim_core.spice
 .include ../spice/cuastim_channel.spice
+.include wire_load.inc
 .include reference.inc
 
 .param vdd=5 vdd18=1.8 rl=1000

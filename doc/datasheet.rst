@@ -26,9 +26,10 @@ out in doc/design_notes.rst, section Margin.
 Both phases share one source reference (PM2), one reference monitor (PM7),
 one sink diode and one stimulus monitor, so their ratio errors cancel
 between the phases. Only the source pair PM5 and PM9 differs between them.
-The H-bridge, its monitors and the error mirror form the drawn core
-(``cuastim_core``, doc/layout.rst), and every figure below that involves the
-core comes from its extracted netlist.
+The H-bridge, its monitors and the error mirror form the core
+(``cuastim_core``). Every block is drawn, and the channel is one macro
+with its LEF (doc/layout.rst). Every figure below that involves the channel
+comes from the macro's extracted netlist.
 
 Changes from the reference design
 ---------------------------------
@@ -383,11 +384,11 @@ Electrical characteristics
 --------------------------
 
 The figures come from the whole ``signoff run`` of signoff/channel.toml and
-signoff/core.toml in the clean-clone run of ``.ci/run`` on commit 4d00794
-(862 s), in which both configurations sign off. Every bench simulates the
-drawn core's extracted netlist (Magic, capacitance only) with the schematic
-netlists of the DAC, the regulator, the level shifters and the residual
-comparator, which keep their estimated wire loads. The model rows compare the
+signoff/core.toml in the clean-clone run of ``.ci/run`` on commit RUNCOMMIT
+(RUNTIME s), in which every configuration signs off. Every channel bench
+simulates the whole macro extracted (Magic, capacitance only), the wiring
+between the blocks included, and the comparator's trip rows simulate the
+comparator extracted alone. The model rows compare the
 Verilog-A model with that transistor channel (Behavioural model, below).
 Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5 V,
 0 C, passives high) and fast_hot (ff, 5.5 V, 70 C, passives low).

@@ -807,14 +807,14 @@ leaves out.
 Wiring between blocks
 ---------------------
 
-signoff/channel.toml lists ``cuastim_channel`` with the macro's layout, so
-every channel bench simulates the whole macro extracted, the wiring between
-the leaves included, and the leaves stay listed for the benches of single
-blocks. The channel's schematic no longer carries the wire-load estimates
-that stood for that wiring, which LVS would refuse as ideal elements. The
-table compares those estimates with the macro's extraction at tt, each
-net's capacitance in the extracted macro less that of the same net in the
-extracted leaves.
+The channel's schematic no longer carries wire-load estimates, because LVS
+refuses ideal elements. ``benches/wire_load.inc`` holds them instead, on the
+nets of the channel instance ``xdut``, and every channel bench that
+simulates the leaves inside the channel's schematic includes it. The supply
+bench goes without, since its figure is a mean over the phase: at tt the
+estimates move it from 101.844 to 101.845 uA. The table compares the
+estimates with the macro's extraction at tt, each net's capacitance in the
+extracted macro less that of the same net in the extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -882,21 +882,6 @@ as the channel's supply_current row does.
      - 101.79 uA
    * - fast_hot (printed by ``signoff sim``, not a row)
      - 101.95 uA
-
-The deck benches of signoff/channel.toml get the extracted macro in the
-same way. Its command benches name the macro among their cells, and signoff
-puts the extracted netlists first, so ngspice keeps the macro's definition
-and ignores the schematic's that their decks include after it. The
-stability bench breaks the loop inside the extracted macro, at every native
-finger gated by FB.
-
-With the macro extracted, the channel bench read -1.463 % at worst at tt
-(pulse_typical, ±3 %) against -1.462 % with the leaves extracted apart and
-the estimates, and the stability bench 63.0 deg of phase margin at worst at
-tt (phase_margin, at least 50 deg) against 59.7 deg. The fault
-reference_diverted now patches the macro's layout script too, since the
-macro no longer follows the channel's schematic. On the extracted macro it
-read 10.0 uA of standby current at tt (standby_current, 1 uA).
 
 Not checked: wire resistance, antenna and density rules, and
 electromigration, which only the table above covers.

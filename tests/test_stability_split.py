@@ -69,36 +69,3 @@ def test_split_moves_every_extracted_finger():
     assert "X11LOAD TAIL FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt ad=0.7 w=1 l=4" in lines
     assert "X45LOAD TAIL FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt ad=0.35 w=1 l=4" in lines
     assert sum(" FB " in line for line in lines if "nvt" in line) == 2
-
-
-MACRO = """\
-.subckt cuastim_channel VDDH VDD18 VSS VREF VINT
-X225 xreg_out VREF tail VSS sky130_fd_pr__nfet_05v0_nvt ad=0.35 pd=1.7 as=0.35 ps=1.7 w=1 l=4
-X532 tail fb xreg_od VSS sky130_fd_pr__nfet_05v0_nvt ad=0.35 pd=1.7 as=0.7 ps=3.4 w=1 l=4
-X567 xreg_od fb tail VSS sky130_fd_pr__nfet_05v0_nvt ad=0.7 pd=3.4 as=0.35 ps=1.7 w=1 l=4
-X600 fb xreg_x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
-.ends
-"""
-
-
-def test_macro_split_moves_every_finger():
-    lines = stability.split_macro_feedback_gate(MACRO).splitlines()
-    assert lines[0] == ".subckt cuastim_channel VDDH VDD18 VSS VREF VINT FB FBG"
-    assert "X532 tail FBG xreg_od VSS sky130_fd_pr__nfet_05v0_nvt ad=0.35 pd=1.7 as=0.7 ps=3.4 w=1 l=4" in lines
-    assert "X567 xreg_od FBG tail VSS sky130_fd_pr__nfet_05v0_nvt ad=0.7 pd=3.4 as=0.35 ps=1.7 w=1 l=4" in lines
-    assert "X532LOAD TAIL FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt ad=0.35 pd=1.7 as=0.7 ps=3.4 w=1 l=4" in lines
-    assert "X567LOAD TAIL FB TAIL VSS sky130_fd_pr__nfet_05v0_nvt ad=0.7 pd=3.4 as=0.35 ps=1.7 w=1 l=4" in lines
-    assert "X225 xreg_out VREF tail VSS sky130_fd_pr__nfet_05v0_nvt ad=0.35 pd=1.7 as=0.35 ps=1.7 w=1 l=4" in lines
-    assert "X600 fb xreg_x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1" in lines
-    assert len(lines) == len(MACRO.splitlines()) + 2
-
-
-@pytest.mark.parametrize("netlist", [
-    MACRO.replace(" fb ", " vref "),
-    MACRO.replace("X532 tail fb xreg_od", "X532 xreg_x fb xreg_od"),
-    MACRO + MACRO,
-    MACRO.replace("cuastim_channel", "cuastim_other"),
-])
-def test_macro_split_refuses_missing_or_doubled_pattern(netlist):
-    with pytest.raises(stability.SplitError):
-        stability.split_macro_feedback_gate(netlist)

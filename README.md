@@ -62,8 +62,10 @@ capacitor. tools/layout_channel.py places the drawn blocks and wires them
 with straight tracks into one macro with its LEF (doc/layout.rst). Each
 drawn block has a configuration of its own under signoff/ with one bench on
 the block alone, and signoff/macro.toml checks the macro. Every channel
-bench simulates the whole macro extracted (Magic, capacitance only), the
-wiring between the blocks included.
+bench simulates the extracted netlists of the blocks (Magic, capacitance
+only), joined by the channel's schematic with estimated wire loads between
+them (benches/wire_load.inc); the channel benches do not yet simulate the
+extracted macro (signoff/pending).
 
 | Cell | Source | Layout | Configuration |
 |---|---|---|---|
