@@ -29,7 +29,8 @@ between the phases. Only the source pair PM5 and PM9 differs between them.
 The H-bridge, its monitors and the error mirror form the core
 (``cuastim_core``). Every block is drawn, and the channel is one macro
 with its LEF (doc/layout.rst). Every figure below that involves the channel
-comes from the macro's extracted netlist.
+comes from the blocks' extracted netlists, joined by the channel's
+schematic with estimated wire loads between them.
 
 Changes from the reference design
 ---------------------------------
@@ -384,10 +385,11 @@ Electrical characteristics
 --------------------------
 
 The figures come from the whole ``signoff run`` of signoff/channel.toml and
-signoff/core.toml in the clean-clone run of ``.ci/run`` on commit RUNCOMMIT
-(RUNTIME s), in which every configuration signs off. Every channel bench
-simulates the whole macro extracted (Magic, capacitance only), the wiring
-between the blocks included, and the comparator's trip rows simulate the
+signoff/core.toml in the clean-clone run of ``.ci/run`` on commit 863936c
+(1242 s), in which every configuration signs off. Every channel bench
+simulates the extracted netlists of the blocks (Magic, capacitance only),
+joined by the channel's schematic with the estimated wire loads of
+benches/wire_load.inc, and the comparator's trip rows simulate the
 comparator extracted alone. The model rows compare the
 Verilog-A model with that transistor channel (Behavioural model, below).
 Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5 V,
@@ -404,15 +406,15 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - Limit
    * - Phase current change over load
      - code 31, 0 to 7 kOhm, against 3.5 kOhm
-     - -3.05 to +0.84 %
-     - -2.77 to +0.68 %
-     - -3.40 to +0.91 %
+     - -3.02 to +0.84 %
+     - -2.73 to +0.67 %
+     - -3.37 to +0.89 %
      - ±5 %
    * - Phase current change over load, stretch goal
      - as above
-     - -3.05 %, missed
-     - -2.77 %, missed
-     - -3.40 %, missed
+     - -3.02 %, missed
+     - -2.73 %, missed
+     - -3.37 %, missed
      - ±2 % (stretch)
    * - V_INT in a phase
      - code 31, 1 kOhm
@@ -422,63 +424,63 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - 2.6 V max
    * - V_INT in a phase, spread
      - code 31, 1 kOhm, higher phase, mean + 3 sigma, 30 samples
-     - 2.37 V
-     - 2.40 V
-     - 2.34 V
+     - 2.47 V
+     - 2.51 V
+     - 2.41 V
      - 2.6 V max (own row)
    * - Settling to 5 %
      - code 31, 7 kOhm, from rest
-     - 1.03 us
-     - 1.10 us
-     - 0.97 us
+     - 1.18 us
+     - 1.26 us
+     - 1.12 us
      - 10 us max
    * - Phase mismatch
      - code 31, 0 to 7 kOhm (seven loads), mean ± 3 sigma, 30 samples
-     - -0.70 to +0.40 %
-     - -0.57 to +0.34 %
-     - -0.72 to +0.42 %
+     - -1.00 to +0.65 %
+     - -0.97 to +0.69 %
+     - -1.03 to +0.63 %
      - ±1.5 %
    * - Phase mismatch, stretch goal
      - as above
-     - -0.70 %, missed
-     - -0.57 %, missed
-     - -0.72 %, missed
+     - -1.00 %, missed
+     - -0.97 %, missed
+     - -1.03 %, missed
      - ±0.5 % (stretch)
    * - DNL, INL
      - codes 1 to 31, 3.5 kOhm, end-point fit
      - 0.026, 0.19 LSB
-     - 0.023, 0.18 LSB
-     - 0.032, 0.19 LSB
+     - 0.024, 0.19 LSB
+     - 0.031, 0.19 LSB
      - 0.5, 1 LSB max
    * - Loop phase margin
      - code 31, 0 and 7 kOhm, each phase
-     - 72.1 deg
-     - 74.9 deg
-     - 68.9 deg
+     - 59.7 deg
+     - 62.4 deg
+     - 57.3 deg
      - 50 deg min
    * - Start-up time
      - 5 V ramp in 10 us, V_INT to 2 % of rest
-     - 14.3 us
-     - 14.6 us
-     - 13.9 us
+     - 14.4 us
+     - 14.8 us
+     - 14.0 us
      - 50 us max
    * - Stray charge at power-up
      - sequencer in reset, 1 kOhm
-     - 0.55 pC
-     - 0.69 pC
-     - 0.33 pC
+     - 0.60 pC
+     - 0.74 pC
+     - 0.16 pC
      - 10 pC max
    * - Supply current, stimulus excluded
      - code 31, 3.5 kOhm, in a phase, reference copy included
-     - 101.9 uA
+     - 101.8 uA
      - -
      - -
      - 250 uA max
    * - Charge per phase
      - codes 31 and 16, 3.5 kOhm, 50 us, sequencer in the loop
-     - -1.44 to -0.51 %
-     - -1.60 to -0.68 %
-     - -1.29 to -0.36 %
+     - -1.46 to -0.55 %
+     - -1.63 to -0.72 %
+     - -1.29 to -0.40 %
      - ±3 % (tt), ±10 %
    * - Core current alone
      - 31 uA from IDAC, V_INT held high, 3.5 kOhm
@@ -494,55 +496,55 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - ±0.1 uA (own row)
    * - DAC output at code 31
      - DAC into the core, V_INT at rest
-     - 30.88 uA
-     - 30.78 uA
-     - 30.94 uA
+     - 30.86 uA
+     - 30.76 uA
+     - 30.93 uA
      - 30.38 to 31.62 uA (own row)
    * - Model against transistors
      - code 31, 0 to 7 kOhm, each phase
      - 0.25 %
-     - 0.41 %
-     - 0.16 %
+     - 0.42 %
+     - 0.17 %
      - 2 % max
    * - Model V_INT against transistors
      - code 31, 0 to 7 kOhm, each phase
-     - 4.3 mV
+     - 4.5 mV
      - 8.3 mV
-     - 6.0 mV
+     - 6.1 mV
      - 50 mV max (own row)
    * - Model full-scale current
      - code 31, 3.5 kOhm, mean of the two phases
-     - 306.2 uA
-     - 305.3 uA
-     - 307.0 uA
+     - 306.1 uA
+     - 305.1 uA
+     - 306.9 uA
      - 303.8 to 316.2 uA (own row)
    * - Model against transistors at low codes
      - codes 1 and 16, 3.5 kOhm, each phase, signed
-     - -1.10 %
-     - -1.18 %
-     - -1.08 %
+     - -1.16 %
+     - -1.20 %
+     - -1.16 %
      - ±2 % (own row)
    * - Residual comparator, upper trip
      - comparator alone, ramp of CH at 2 mV/us, mean ± 3 sigma, 30 samples
-     - +18.96 to +21.25 mV
-     - +21.34 to +23.66 mV
-     - +16.45 to +18.77 mV
+     - +19.02 to +21.23 mV
+     - +21.37 to +23.68 mV
+     - +16.56 to +18.70 mV
      - +15 to +25 mV (own row)
    * - Residual comparator, lower trip
      - as above
-     - -21.15 to -19.09 mV
-     - -23.59 to -21.46 mV
-     - -18.65 to -16.59 mV
+     - -21.49 to -18.79 mV
+     - -23.95 to -21.16 mV
+     - -19.01 to -16.28 mV
      - -25 to -15 mV (own row)
    * - Residual comparator, current while off
      - SENSE low, VDDH and VDD18 together
-     - 0.33 nA
-     - 0.29 nA
-     - 1.61 nA
+     - 0.49 nA
+     - 0.43 nA
+     - 1.78 nA
      - 10 nA max (own row)
    * - Residual after balancing
      - one pulse at code 31, 3.5 kOhm, code_fix 16, width_fix 20, electrode pre-charged to +60 and -60 mV
-     - -5.49, +7.19 mV
+     - -5.49, +7.13 mV
      - -
      - -
      - ±25 mV (own row)
@@ -553,9 +555,6 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - -
      - 0 (own row)
 
-The row on the model at low codes was added after that run. Its figures
-come from ``signoff sim`` of the model bench at each corner, with the same
-netlists.
 
 With the error mirror at k_e = 0.75 the full-scale current stays within
 ±5 % of its 3.5 kOhm value from 0 to 9.0 kOhm at tt and to 9.5 kOhm at
@@ -659,32 +658,32 @@ The figures come from the same clean-clone run as the table above.
      - Limit
    * - Standby current from VDDH
      - asleep, V_INT below 10 mV, reference copy included
-     - 0.6 nA
-     - 0.5 nA
-     - 2.9 nA
+     - 0.8 nA
+     - 0.7 nA
+     - 3.2 nA
      - 1 uA max (own row)
    * - First pulse after a wake
      - codes 1 and 31, 3.5 kOhm, charge per phase against standby_en low
-     - +0.71 %
      - +0.74 %
+     - +0.77 %
      - +0.62 %
      - ±1 % (own row)
    * - Electrode charge
      - sleep entry and wake, magnitudes added
-     - 0.049 pC
-     - 0.045 pC
-     - 0.050 pC
+     - 0.040 pC
+     - 0.033 pC
+     - 0.047 pC
      - 10 pC max (own row)
    * - Charge of one cycle from VDDH
      - wake, pulse at code 31, short and sleep entry
-     - 49.21 nC
-     - 49.09 nC
-     - 49.40 nC
+     - 49.18 nC
+     - 49.06 nC
+     - 49.38 nC
      - -
    * - Mean current, 50 Hz train
      - code 31, 3.5 kOhm, widths 50, 10, 50 and 20 us
      - 2.46 uA
-     - 2.46 uA
+     - 2.45 uA
      - 2.47 uA
      - -
    * - Mean current, 100 Hz train
@@ -696,7 +695,7 @@ The figures come from the same clean-clone run as the table above.
    * - Mean current, 200 Hz train
      - as above
      - 9.84 uA
-     - 9.82 uA
+     - 9.81 uA
      - 9.88 uA
      - -
    * - Mean current, 100 Hz train, standby_en low
@@ -723,7 +722,7 @@ phases drew 40.8 nC (310 uA into the electrode and about 100 uA of overhead
 for 100 us), the release and lead 1.5 nC, the gap in the dummy path 4.0 nC,
 the trail, dead cycle and short 1.3 nC, and the wake with its fill and
 settling short 1.5 nC. With the split short, the sense and the comparator
-the cycle draws 0.07 nC more (run on 4d00794), which was not split further. The 100 Hz budget is therefore met by about 2 % only, and it holds at the stated
+the cycle draws about 0.05 nC more (run on 863936c), which was not split further. The 100 Hz budget is therefore met by about 2 % only, and it holds at the stated
 widths: each further microsecond of gap adds about 0.04 uA at 100 Hz. Asleep, the
 channel draws only leakage, most of it at fast_hot in the pass device and
 the VDDH-level translators.
@@ -785,7 +784,7 @@ The model bench (benches/model.py) extracts every parameter at the corner
 that it runs, from block simulations of the transistor netlists that the
 channel benches use (the core extracted, the other blocks as schematics).
 Nothing is carried from one run to another. The values below are those of
-the model bench in the clean-clone run on commit 4d00794.
+the model bench in the clean-clone run on commit 863936c.
 
 .. list-table::
    :header-rows: 1
@@ -797,19 +796,19 @@ the model bench in the clean-clone run on commit 4d00794.
      - fast_hot
    * - i_lsb
      - DAC at code 31 into the core, V_INT at rest, over 31
-     - 0.9960 uA
-     - 0.9929 uA
-     - 0.9980 uA
+     - 0.9956 uA
+     - 0.9924 uA
+     - 0.9976 uA
    * - lambda_dac
      - DAC output against its voltage, over 2 V
      - 0.37 %/V
-     - 0.46 %/V
-     - 0.31 %/V
+     - 0.44 %/V
+     - 0.32 %/V
    * - v_int0
      - regulator, no current out of FB
-     - 2.1015 V
+     - 2.1014 V
      - 2.1018 V
-     - 2.1021 V
+     - 2.1020 V
    * - k_cath, k_anod
      - PM9 and PM5 over the DAC current at V_SD = 1 V (v_sd0)
      - 9.9993
@@ -843,9 +842,9 @@ the model bench in the clean-clone run on commit 4d00794.
      - 10.002
    * - r1, r2
      - V_INT against current drawn out of FB, 0 to 1 uA
-     - 1.150, 1.531 MOhm
-     - 1.250, 1.664 MOhm
-     - 1.039, 1.382 MOhm
+     - 1.161, 1.545 MOhm
+     - 1.262, 1.679 MOhm
+     - 1.048, 1.395 MOhm
    * - k_e
      - error mirror of the core, current out of FB against 0.1 to 1 uA
        forced into IFEED, both phases off
@@ -854,8 +853,8 @@ the model bench in the clean-clone run on commit 4d00794.
      - 0.755
    * - v_drop
      - V_INT at the end of that sweep, 372 uA load
-     - 18.6 mV
      - 18.8 mV
+     - 19.1 mV
      - 19.2 mV
    * - v_t, beta
      - V(CH) against current into CH, 100 to 400 uA, cathodic steering
@@ -888,7 +887,7 @@ model's own full-scale current at 3.5 kOhm is computed by the model from
 the extracted parameters. A block fault reaches the model only through
 those parameters, so model_full_scale is the row that catches a DAC with a
 missing MSB unit. In the fault run of the same clean-clone run it read
-295.89 to 297.52 uA over the corners.
+295.75 to 297.42 uA over the corners.
 
 The sequencer bench and the pulse trains run the model at every code, so
 the bench also runs codes 1 and 16 into 3.5 kOhm on the model and on the
@@ -1018,7 +1017,7 @@ Sequencer verification
 
 The sequencer is checked by three command benches of signoff/channel.toml,
 each run once (no analog corner bears on it). The results are those of the
-clean-clone run on commit 4d00794.
+clean-clone run on commit 863936c.
 
 .. list-table::
    :header-rows: 1
@@ -1092,7 +1091,7 @@ anodic (tests/faults/correction_wrong_sign.patch), 36 checks fail.
 Curves
 ------
 
-The curves come from the same clean-clone run on commit 4d00794 (extracted
+The curves come from the same clean-clone run on commit 863936c (extracted
 core, corners tt, slow_cold and fast_hot) and are made by ``python3 tools/plots.py
 build/signoff/channel/spec doc/plots``. The layout plot is made from the
 GDS by ``make plots``.

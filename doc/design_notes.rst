@@ -679,6 +679,22 @@ The stability bench on the extracted regulator
    diffusions on TAIL. With every leaf extracted the lowest margin fell from
    68.9 to 57.3 deg (fast_hot, 7 kOhm), against 50 deg.
 
+Faults that move a block's pins
+   The macro's script joins the blocks with straight tracks from their
+   pins, and each block's script puts a port's pin on its first track. With
+   the comparator's pairs wired to CH (residual_input_unswitched) CH's
+   first track moved 132 um down, and the macro no longer fitted the
+   comparator between the DAC and the regulator, so the fault's build
+   failed. CH's pin now sits on its last track, by the input switch, which
+   leaves the drawn comparator unchanged. With the channel benches on the
+   extracted macro, dI_to_tail leaves the core's FB port on no device, its
+   pin moves to a stub below the rows, and the macro's FB track then shorts
+   VDDH to VDD18, VSS and CH, so that fault run could not extract the macro.
+   The channel benches therefore still simulate the extracted blocks joined
+   by the schematic with estimated wire loads (signoff/pending,
+   macro_in_channel). On the extracted macro the channel bench read
+   -1.463 % at tt and the phase margin 63.0 deg (signoff sim, not in CI).
+
 Recorded attempts at missed limits
 ----------------------------------
 

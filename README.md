@@ -86,56 +86,68 @@ extracted macro (signoff/pending).
 
 The figures come from the whole `signoff run` of each configuration in the
 last clean-clone run of `.ci/run`, whose wall time is given under Use. Rows
-marked extracted core simulate the channel with the core's extracted netlist and the schematic
-netlists of the blocks that are not drawn. signoff prints such rows as met
-"on the schematic", because not every block is drawn. Each value is the
-worst at its corner. The model bench extracts the Verilog-A model's
-parameters from block simulations at each corner and compares the model
-with the transistor channel. The sequencer's rows are logic and run once.
+marked extracted blocks simulate the channel with the extracted netlists of
+every block, joined by the channel's schematic with estimated wire loads
+between them. signoff prints such rows as met "on the schematic" where a
+bench also holds a kit cell from its schematic (the sequencer's output
+buffer). Each value is the worst at its corner. The model bench extracts
+the Verilog-A model's parameters from block simulations at each corner and
+compares the model with the transistor channel. The sequencer's rows are
+logic and run once.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| current_error | ±5 % | -3.05 % | -2.77 % | -3.40 % | load | extracted core |
-| current_error_stretch | ±2 % (stretch) | -3.05 %, missed | -2.77 %, missed | -3.40 %, missed | load | extracted core |
-| vint_1k | ≤ 2.6 V | 2.12 V | 2.12 V | 2.13 V | load | extracted core |
-| vint_1k_spread | ≤ 2.6 V at mean + 3 sigma of 30 samples, 1 kOhm (own row) | 2.37 V | 2.40 V | 2.34 V | mismatch | extracted core |
-| settling | ≤ 10 us | 1.03 us | 1.10 us | 0.97 us | settle | extracted core |
-| phase_mismatch | ±1.5 %, mean ± 3 sigma of 30 samples, 0 to 7 kOhm | -0.70 % to +0.40 % | -0.57 % to +0.34 % | -0.72 % to +0.42 % | mismatch | extracted core |
-| phase_mismatch_stretch | ±0.5 % (stretch) | missed | missed | missed | mismatch | extracted core |
-| dnl | ≤ 0.5 LSB | 0.026 LSB | 0.023 LSB | 0.032 LSB | linearity | extracted core |
-| inl | ≤ 1 LSB | 0.19 LSB | 0.18 LSB | 0.19 LSB | linearity | extracted core |
-| phase_margin | ≥ 50 deg | 72.1 deg | 74.9 deg | 68.9 deg | stability | extracted core |
-| startup_time | ≤ 50 us | 14.3 us | 14.6 us | 13.9 us | startup | extracted core |
-| startup_charge | ≤ 10 pC | 0.55 pC | 0.69 pC | 0.33 pC | startup | extracted core |
-| supply_current | ≤ 250 uA, tt, reference copy included | 101.9 uA | | | supply | extracted core |
-| pulse_typical | ±3 %, tt | -1.44 % | | | channel | extracted core |
-| pulse | ±10 % | -1.44 % | -1.60 % | -1.29 % | channel | extracted core |
-| sink_monitor_di | ±0.1 uA (own row) | +0.023 uA | +0.020 uA | +0.030 uA | sinkdc | extracted core |
+| current_error | ±5 % | -3.02 % | -2.73 % | -3.37 % | load | extracted blocks |
+| current_error_stretch | ±2 % (stretch) | -3.02 %, missed | -2.73 %, missed | -3.37 %, missed | load | extracted blocks |
+| vint_1k | ≤ 2.6 V | 2.12 V | 2.12 V | 2.13 V | load | extracted blocks |
+| vint_1k_spread | ≤ 2.6 V at mean + 3 sigma of 30 samples, 1 kOhm (own row) | 2.47 V | 2.51 V | 2.41 V | mismatch | extracted blocks |
+| settling | ≤ 10 us | 1.18 us | 1.26 us | 1.12 us | settle | extracted blocks |
+| phase_mismatch | ±1.5 %, mean ± 3 sigma of 30 samples, 0 to 7 kOhm | -1.00 % to +0.65 % | -0.97 % to +0.69 % | -1.03 % to +0.63 % | mismatch | extracted blocks |
+| phase_mismatch_stretch | ±0.5 % (stretch) | missed | missed | missed | mismatch | extracted blocks |
+| dnl | ≤ 0.5 LSB | 0.026 LSB | 0.024 LSB | 0.031 LSB | linearity | extracted blocks |
+| inl | ≤ 1 LSB | 0.19 LSB | 0.19 LSB | 0.19 LSB | linearity | extracted blocks |
+| phase_margin | ≥ 50 deg, both phases, 0 and 7 kOhm | 59.7 deg | 62.4 deg | 57.3 deg | stability | extracted blocks |
+| startup_time | ≤ 50 us | 14.4 us | 14.8 us | 14.0 us | startup | extracted blocks |
+| startup_charge | ≤ 10 pC | 0.60 pC | 0.74 pC | 0.16 pC | startup | extracted blocks |
+| supply_current | ≤ 250 uA, tt, reference copy included | 101.8 uA |  |  | supply | extracted blocks |
+| pulse_typical | ±3 %, tt | -1.46 % |  |  | channel | extracted blocks |
+| pulse | ±10 % | -1.46 % | -1.63 % | -1.29 % | channel | extracted blocks |
+| sink_monitor_di | ±0.1 uA (own row) | +0.023 uA | +0.020 uA | +0.030 uA | sinkdc | extracted blocks |
 | core_current | ±3 % (signoff/core.toml) | +0.032 % | +0.015 % | +0.066 % | core | extracted core alone |
-| model_agreement | ≤ 2 % | 0.25 % | 0.41 % | 0.16 % | model | extracted core and the model |
-| model_vint | ≤ 50 mV (own row) | 4.3 mV | 8.3 mV | 6.0 mV | model | extracted core and the model |
-| model_full_scale | 303.8 to 316.2 uA (own row) | 306.2 uA | 305.3 uA | 307.0 uA | model | the model |
-| model_low_codes | ±2 %, codes 1 and 16, 3.5 kOhm (own row) | -1.10 % | -1.18 % | -1.08 % | model | extracted core and the model |
-| dac_full_scale | 30.38 to 31.62 uA (own row) | 30.88 uA | 30.78 uA | 30.94 uA | model | DAC schematic into the extracted core |
-| sequencer_bench | 0 failures | 0 of 1022 | | | seqbench | RTL in d_cosim around the model |
-| sequencer_reset | 0 unknown outputs | 0 | | | seqreset | RTL in Icarus |
-| flow_violations | 0 | 0 | | | flow | sky130hd, stock flow |
-| flow_setup | ≥ 0 ns, slow and fast Liberty, 5 % derate | 787.95 ns | | | flow | sky130hd, stock flow |
-| flow_hold | ≥ 0 ns, slow and fast Liberty, 5 % derate | 0.24 ns | | | flow | sky130hd, stock flow |
-| flow_unregistered_outputs | 0 (own row) | 0 | | | flow | routed netlist |
-| standby_current | ≤ 1 uA asleep, reference copy included (own row) | 0.6 nA | 0.5 nA | 2.9 nA | standby | extracted core |
-| wake_pulse | ±1 %, first pulse after a wake against awake, codes 1 and 31 (own row) | +0.71 % | +0.74 % | +0.62 % | wake | extracted core |
-| wake_charge | ≤ 10 pC through the electrode, sleep entry and wake (own row) | 0.049 pC | 0.045 pC | 0.050 pC | standby | extracted core |
-| standby_average | ≤ 5 uA, 100 Hz train of full-scale pulses, tt (own row; printed at the other corners) | 4.92 uA | 4.91 uA | 4.94 uA | standby | extracted core |
-| pulse_standby | ±3 %, channel bench with standby_en high, tt (own row) | -1.46 % | | | channel | extracted core |
-| precharge_residual | ±25 mV after one full-scale pulse with balancing, electrode pre-charged to +60 and -60 mV, tt (own row) | -5.49 and +7.19 mV | | | precharge | extracted core, sequencer in d_cosim |
-| precharge_status | 0 wrong readings or corrections (own row) | 0 | | | precharge | extracted core, sequencer in d_cosim |
-| residual_trip_hi | +15 to +25 mV, mean ± 3 sigma of 30 samples (own row) | +18.96 to +21.25 mV | +21.34 to +23.66 mV | +16.45 to +18.77 mV | residual | comparator schematic |
-| residual_trip_lo | -25 to -15 mV, mean ± 3 sigma of 30 samples (own row) | -21.15 to -19.09 mV | -23.59 to -21.46 mV | -18.65 to -16.59 mV | residual | comparator schematic |
-| residual_off_current | ≤ 10 nA from VDDH and VDD18 with SENSE low (own row) | 0.33 nA | 0.29 nA | 1.61 nA | residual | comparator schematic |
+| model_agreement | ≤ 2 % | 0.25 % | 0.42 % | 0.17 % | model | extracted blocks and the model |
+| model_vint | ≤ 50 mV (own row) | 4.5 mV | 8.3 mV | 6.1 mV | model | extracted blocks and the model |
+| model_full_scale | 303.8 to 316.2 uA (own row) | 306.1 uA | 305.1 uA | 306.9 uA | model | the model |
+| model_low_codes | ±2 %, codes 1 and 16, 3.5 kOhm (own row) | -1.16 % | -1.20 % | -1.16 % | model | extracted blocks and the model |
+| dac_full_scale | 30.38 to 31.62 uA (own row) | 30.86 uA | 30.76 uA | 30.93 uA | model | extracted DAC into the extracted core |
+| sequencer_bench | 0 failures | 0 of 1022 |  |  | seqbench | RTL in d_cosim around the model |
+| sequencer_reset | 0 unknown outputs | 0 |  |  | seqreset | RTL in Icarus |
+| flow_violations | 0 | 0 |  |  | flow | sky130hd, stock flow |
+| flow_setup | ≥ 0 ns, slow and fast Liberty, 5 % derate | 787.95 ns |  |  | flow | sky130hd, stock flow |
+| flow_hold | ≥ 0 ns, slow and fast Liberty, 5 % derate | 0.24 ns |  |  | flow | sky130hd, stock flow |
+| flow_unregistered_outputs | 0 (own row) | 0 |  |  | flow | routed netlist |
+| standby_current | ≤ 1 uA asleep, reference copy included (own row) | 0.8 nA | 0.7 nA | 3.2 nA | standby | extracted blocks |
+| wake_pulse | ±1 %, first pulse after a wake against awake, codes 1 and 31 (own row) | +0.74 % | +0.77 % | +0.62 % | wake | extracted blocks |
+| wake_charge | ≤ 10 pC through the electrode, sleep entry and wake (own row) | 0.040 pC | 0.033 pC | 0.047 pC | standby | extracted blocks |
+| standby_average | ≤ 5 uA, 100 Hz train of full-scale pulses, tt (own row; printed at the other corners) | 4.92 uA | 4.91 uA | 4.94 uA | standby | extracted blocks |
+| pulse_standby | ±3 %, channel bench with standby_en high, tt (own row) | -1.48 % |  |  | channel | extracted blocks |
+| precharge_residual | ±25 mV after one full-scale pulse with balancing, electrode pre-charged to +60 and -60 mV, tt (own row) | -5.49 and +7.13 mV |  |  | precharge | extracted blocks, sequencer in d_cosim |
+| precharge_status | 0 wrong readings or corrections (own row) | 0 |  |  | precharge | extracted blocks, sequencer in d_cosim |
+| residual_trip_hi | +15 to +25 mV, mean ± 3 sigma of 30 samples (own row) | +19.02 to +21.23 mV | +21.37 to +23.68 mV | +16.56 to +18.70 mV | residual | extracted comparator |
+| residual_trip_lo | -25 to -15 mV, mean ± 3 sigma of 30 samples (own row) | -21.49 to -18.79 mV | -23.95 to -21.16 mV | -19.01 to -16.28 mV | residual | extracted comparator |
+| residual_off_current | ≤ 10 nA from VDDH and VDD18 with SENSE low (own row) | 0.49 nA | 0.43 nA | 1.78 nA | residual | extracted comparator |
 
-model_low_codes was added after that run, and its figures are from
-`signoff sim` of the model bench at each corner.
+The drawn blocks' own configurations run the extracted block alone. Each
+also has zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, and an LVS match; signoff/macro.toml also checks the LEF.
+
+| Configuration | Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| signoff/dac.toml | dac_inl | ±0.25 LSB, end-point, codes 1 to 31 into 1 V (own row) | 0.006 LSB | 0.006 LSB | 0.005 LSB |
+| signoff/regulator.toml | regulator_rest | ±2 % of V_REF (1 + R1/R2), 100 uA load (own row) | +0.18 % | +0.22 % | +0.24 % |
+| signoff/level_shifter.toml | level_shifter_delay | ≤ 50 ns, V_INT at 2.1 V, 0.5 pF (own row) | | 9.2 ns | |
+| signoff/level_shifter.toml | level_shifter_static | ≤ 10 nA, VHI at 5.5 V (own row) | | | 1.1 nA |
+| signoff/residual.toml | residual_trip_hi, residual_trip_lo, residual_off_current | as in the table above | the figures of the table above, from the same bench on the same extracted comparator | | |
+| signoff/macro.toml | macro_supply_current | ≤ 250 uA, tt, the whole macro extracted (own row) | 101.8 uA | | |
 
 The phase mismatch row runs its 30 seeds at 0, 2, 2.5, 2.75, 3, 3.5 and
 7 kOhm at every corner (630 runs), and vint_1k_spread the same seeds at
@@ -149,16 +161,19 @@ rows stay missed, after three recorded attempts (runs/attempts/stretch_1 to
 stretch_3, doc/design_notes.rst). The core configuration also has zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, and an LVS
 match. The planted faults are caught: tests/faults/dI_to_tail.patch (the
-error mirror's output on the OTA tail) by current_error, at -42.5 %;
+error mirror's output on the OTA tail) by current_error, at -42.4 %;
 tests/faults/pm5_drain_on_pm9.patch (one PM5 unit's drain on PM9's node in
 the layout script) by LVS and by core_current, which reads -9.96 % to
 +10.01 % with it; tests/faults/dac_msb_unit_missing.patch (one of the
-sixteen units of the DAC's MSB bank left out) by model_full_scale, the
-model's own full-scale current, which reads 295.9 to 297.5 uA with it over
-the three corners; tests/faults/dead_cycle_dropped.patch (the
-sequencer's dead cycle left out, so that short rises with the last dac
-cycle) by sequencer_bench, with 250 failed checks, among them the rule that
-short rises only after a whole cycle with dac at zero;
+sixteen units of the DAC's MSB bank left out, in the schematic and in the
+DAC's layout script) by model_full_scale, the model's own full-scale
+current, which reads 295.7 to 297.4 uA with it over the three corners;
+tests/faults/dac_bank4_unit_open.patch (one bank-4 unit's drain riser left
+off the IOUT track in the DAC's layout script) by LVS and by dac_inl, at
+-0.51 LSB; tests/faults/dead_cycle_dropped.patch (the sequencer's dead
+cycle left out, so that short rises with the last dac cycle) by
+sequencer_bench, with 250 failed checks, among them the rule that short
+rises only after a whole cycle with dac at zero;
 tests/faults/reference_diverted.patch (the DAC's sleep line tied to VDDH,
 so that the reference branch stays closed and the NBIAS pull-down sinks the
 reference's 10 uA in sleep) by standby_current, which reads 10.0 uA at every
@@ -168,10 +183,12 @@ tests/faults/correction_wrong_sign.patch (a correction after HI made
 anodic) by sequencer_bench, with 36 failed checks;
 tests/faults/residual_threshold_half.patch (the comparator's upper
 threshold resistor drawn at half its length) by residual_trip_hi, which
-reads +8.2 to +13.0 mV with it; and
+reads +8.4 to +12.9 mV with it; and
 tests/faults/residual_input_unswitched.patch (the comparator's input pairs
 wired straight to CH, without the input switch) by phase_margin, at
--20.4 deg in the anodic phase at 7 kOhm, slow_cold.
+-20.3 deg in the anodic phase at 7 kOhm, slow_cold. A fault in a drawn
+block's schematic rebuilds its layout, which the scripts draw from the
+schematic, so that the extracted block carries it.
 
 The standby figures come from the standby and wake benches
 (benches/standby.py) on the transistor channel with the sequencer in
@@ -217,20 +234,16 @@ The Makefile makes a virtual environment under build/venv from
 requirements.txt (pytest, numpy, matplotlib and gdstk, with every version
 pinned) and runs every Python step in it, signoff's post commands included.
 `.ci/run` checks that the tools are there and calls `make check`. The
-figures above come from its run on a clean clone (commit 4d00794) in a
-fresh virtual environment holding no packages, with an empty HOME, which
-took 862 s of wall time on 8 cores, within the 30 minutes that CI aims at,
-and ended SIGNOFF PASS for the channel and for the core, with exit 0. In
-the channel's run the spec check took 615 s and the fault check 171 s.
-Three layout jobs outside CI shared the machine during that run; the run
-before it on dd694dc, alone on the machine, took 771 s (spec check 545 s,
-fault check 140 s) and gave the same figures except those of the channel,
-standby and pre-charge benches, whose electrode then started charged
-(doc/design_notes.rst, The electrode at the operating point). The runs on
-ea96878 and cf34f33, before the comparator, took 1605 and 1678 s on an
-earlier machine; the difference between the machines was not measured.
-The mismatch runs (720) take most of the spec check, on every core that
-the other benches leave. signoff/pending holds no open item.
+figures above come from its run on a clean clone (commit 863936c) in a
+fresh virtual environment holding no packages, with an empty HOME, alone
+on the machine, which took 1242 s of wall time on 8 cores, within the 30
+minutes that CI aims at, and ended SIGNOFF PASS for every configuration
+(channel, core, dac, level_shifter, macro, regulator and residual), with
+exit 0. In the channel's run the spec check took 833 s and the fault check
+245 s. The mismatch runs (720) take most of the spec check, on every core
+that the other benches leave. signoff/pending holds the open items of the
+macro: its area, the channel benches on the extracted macro, and the macro
+with resistance extracted.
 
 ## Tools
 
