@@ -3,6 +3,8 @@
 the tap, the res_high_po resistor, rows of them, and the schematic reader that the scripts
 check their drawing against. Shared by every tools/layout_*.py; it places and routes nothing."""
 
+import datetime
+
 import gdstk
 
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -459,3 +461,23 @@ def mim(cell, x0, y0, width, length):
 
 MET4_LABEL = (71, 5)
 MET4_PIN = (71, 16)
+
+
+# checking and writing a drawn cell
+
+def check_drawn(devices, expected=lambda device: 1 if device.model == RESISTOR else device.nf):
+    """Every schematic device is drawn as often as expected(device) says, fingers or units."""
+    wrong = [f"{d.name} ({d.drawn} of {expected(d)})" for d in devices.values() if d.drawn != expected(d)]
+    if wrong:
+        raise SystemExit("drawn counts differ from the schematic: " + ", ".join(wrong))
+
+
+def write_cell(cell, path):
+    """The cell and every cell it references to path, with a fixed timestamp so that the same
+    script gives the same file; returns the cell's width and height."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path, timestamp=datetime.datetime(2000, 1, 1))
+    (x_low, y_low), (x_high, y_high) = cell.bounding_box()
+    return x_high - x_low, y_high - y_low

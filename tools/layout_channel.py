@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The channel macro cuastim_channel: the drawn leaves placed as cells and joined by straight tracks."""
 
-import datetime
 import math
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (MET3, MET3_LABEL, MET3_PIN, MET4, MET4_LABEL, MET4_PIN, TRACK_SPACE, rect, snap,
+from kit import (write_cell, MET3, MET3_LABEL, MET3_PIN, MET4, MET4_LABEL, MET4_PIN, TRACK_SPACE, rect, snap,
                  via3_array)  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -278,12 +277,7 @@ def build():
 
 def main():
     cell, leaves = build()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT, timestamp=datetime.datetime(2000, 1, 1))
-    (x_low, y_low), (x_high, y_high) = cell.bounding_box()
-    width, height = x_high - x_low, y_high - y_low
+    width, height = write_cell(cell, OUTPUT)
     drawn = sum(leaf.width * leaf.height for leaf in leaves)
     print(f"{OUTPUT.relative_to(ROOT)}: {TOP}, {width:.1f} x {height:.1f} um, {width * height * 1e-6:.4f} mm2 "
           f"(leaves {drawn * 1e-6:.4f} mm2)")

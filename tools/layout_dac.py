@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 """Layout of cuastim_dac on the SKY130 5 V devices, drawn with gdstk."""
 
-import datetime
 import sys
 from pathlib import Path
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (CHANNEL_END, CHANNEL_START, HVI, HVI_GROW, MET2, MET3, MET3_LABEL, MET3_PIN,
-                 RESISTOR, RISER, ROW_BASE, Row, SPINE, SPINE_SPACE, SPINE_TO_ROWS, TRACK,
+from kit import (check_drawn, write_cell, CHANNEL_END, CHANNEL_START, HVI, HVI_GROW, MET2, MET3, MET3_LABEL, MET3_PIN,
+                 RISER, ROW_BASE, Row, SPINE, SPINE_SPACE, SPINE_TO_ROWS, TRACK,
                  TRACK_END, TRACK_MIN, TRACK_SPACE, VIA1_END, VIA1_SIZE, VIA2_END, VIA2_SIZE,
                  draw_row, flatten, grown, read_subcircuits, rect, short_names, snap, via2)  # noqa: E402
 
@@ -174,14 +173,6 @@ def build(devices):
     return cell
 
 
-def check_drawn(devices):
-    """Every schematic device is drawn with its fingers, once."""
-    wrong = [f"{d.name} ({d.drawn} of {d.nf})" for d in devices.values()
-             if d.drawn != (1 if d.model == RESISTOR else d.nf)]
-    if wrong:
-        raise SystemExit("drawn finger counts differ from the schematic: " + ", ".join(wrong))
-
-
 def main():
     devices = flatten(read_subcircuits(SCHEMATIC), TOP)
     short_names(devices)
@@ -189,12 +180,7 @@ def main():
         devices[name].nf = fingers
     cell = build(devices)
     check_drawn(devices)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT, timestamp=datetime.datetime(2000, 1, 1))
-    (x_low, y_low), (x_high, y_high) = cell.bounding_box()
-    width, height = x_high - x_low, y_high - y_low
+    width, height = write_cell(cell, OUTPUT)
     print(f"{OUTPUT.relative_to(ROOT)}: {TOP}, {width:.1f} x {height:.1f} um "
           f"({width * height / 1e6:.4f} mm2), {sum(d.nf for d in devices.values())} fingers")
     return 0

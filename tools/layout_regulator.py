@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Layout of cuastim_regulator on the SKY130 5 V devices, drawn with gdstk."""
 
-import datetime
 import sys
 from pathlib import Path
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (CAPM_CLEAR, CAPM_PLATE, CHANNEL_END, CHANNEL_START, GAP, HVI, HVI_GROW, HVNTM,
+from kit import (check_drawn, write_cell, CAPM_CLEAR, CAPM_PLATE, CHANNEL_END, CHANNEL_START, GAP, HVI, HVI_GROW, HVNTM,
                  HVNTM_GROW, IMPLANT_GROW, LVTN, LVTN_GROW, MET1, MET2, MET3, MET3_LABEL, MET3_PIN,
                  MET4, MIM, NARROW, NATIVE_NFET, NPC, NSDM, PSDM, RES_CLEAR, RES_GROW, RES_HEAD,
                  RES_NPC_GROW, RESISTOR, RISER, ROW_BASE, RPM, Row, SPINE, SPINE_SPACE,
@@ -339,35 +338,16 @@ def build(devices):
     return cell
 
 
-def check_drawn(devices):
-    """Every schematic device is drawn with its fingers, divider units or plate, once."""
-    wrong = []
-    for device in devices.values():
-        if device.model == RESISTOR and device.w == NARROW:
-            expected = round(device.l / UNIT_LENGTH)
-        elif device.model in (RESISTOR, MIM):
-            expected = 1
-        else:
-            expected = device.nf
-        if device.drawn != expected:
-            wrong.append(f"{device.name} ({device.drawn} of {expected})")
-    if wrong:
-        raise SystemExit("drawn counts differ from the schematic: " + ", ".join(wrong))
-
-
 def main():
     devices = flatten(read_subcircuits(SCHEMATIC), TOP)
     short_names(devices)
     for name, fingers in FINGERS.items():
         devices[name].nf = fingers
     cell = build(devices)
-    check_drawn(devices)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT, timestamp=datetime.datetime(2000, 1, 1))
-    (x_low, y_low), (x_high, y_high) = cell.bounding_box()
-    width, height = x_high - x_low, y_high - y_low
+    # the divider's units by length, every other resistor and plate once
+    check_drawn(devices, lambda d: round(d.l / UNIT_LENGTH) if d.model == RESISTOR and d.w == NARROW
+                else 1 if d.model in (RESISTOR, MIM) else d.nf)
+    width, height = write_cell(cell, OUTPUT)
     print(f"{OUTPUT.relative_to(ROOT)}: {TOP}, {width:.1f} x {height:.1f} um, "
           f"{width * height * 1e-6:.4f} mm2")
     return 0

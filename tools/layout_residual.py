@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Layout of cuastim_residual on the SKY130 5 V devices, drawn with gdstk."""
 
-import datetime
 import sys
 from pathlib import Path
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (CHANNEL_END, CHANNEL_START, HVI, HVI_GROW, MET2, MET3, MET3_LABEL, MET3_PIN,
+from kit import (check_drawn, write_cell, CHANNEL_END, CHANNEL_START, HVI, HVI_GROW, MET2, MET3, MET3_LABEL, MET3_PIN,
                  MET4, CAPM_CLEAR, CAPM_PLATE, NPC, PSDM, RES_CLEAR, RES_GROW, RES_HEAD, RES_NPC_GROW,
                  RESISTOR, RISER, ROW_BASE, RPM, Row, SPINE, SPINE_SPACE, SPINE_TO_ROWS, TRACK,
                  TRACK_END, TRACK_MIN, TRACK_SPACE, VIA1_END, VIA1_SIZE, VIA2_END, VIA2_SIZE,
@@ -333,15 +332,6 @@ def check_lanes(spans):
             raise SystemExit(f"{net} and {other} overlap on their lane")
 
 
-def check_drawn(devices):
-    """Every schematic device is drawn with its fingers or strips, once."""
-    loads = {name for side in LOADS for name in side}
-    wrong = [f"{name} ({d.drawn} of {UNITS if name in loads else d.nf})" for name, d in devices.items()
-             if d.drawn != (UNITS if name in loads else d.nf)]
-    if wrong:
-        raise SystemExit("drawn counts differ from the schematic: " + ", ".join(wrong))
-
-
 def read_devices():
     devices = flatten(read_subcircuits(SCHEMATIC), TOP)
     short_names(devices)
@@ -353,13 +343,9 @@ def read_devices():
 def main():
     devices = read_devices()
     cell = build(devices)
-    check_drawn(devices)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT, timestamp=datetime.datetime(2000, 1, 1))
-    (x_low, y_low), (x_high, y_high) = cell.bounding_box()
-    width, height = x_high - x_low, y_high - y_low
+    loads = {name for side in LOADS for name in side}
+    check_drawn(devices, lambda d: UNITS if d.name in loads else d.nf)
+    width, height = write_cell(cell, OUTPUT)
     print(f"{OUTPUT.relative_to(ROOT)}: {TOP}, {width:.1f} x {height:.1f} um, {width * height:.0f} um2")
     return 0
 
