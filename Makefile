@@ -83,8 +83,12 @@ define logged
 endef
 
 CROSSING_CORNERS := x_ss_cold x_ff_hot_low x_ss_plow_low x_ss_plow_high x_ff_phigh_low x_ff_phigh_high
-CROSSING_BENCHES := core sinkdc stability startup settle load linearity
+CROSSING_BENCHES := core sinkdc stability startup settle load linearity residual
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
+
+# the comparator's input pairs lose headroom hot with passives high, so it runs at ss there too
+RESIDUAL_CORNERS := x_ss_hot_phigh_low x_ss_hot_phigh_high
+CROSSING_LOGS += $(foreach corner,$(RESIDUAL_CORNERS),build/crossings/$(corner).residual.log)
 
 crossings: rtl layout
 	rm -rf build/crossings
@@ -93,6 +97,11 @@ crossings: rtl layout
 
 build/crossings/%.core.log:
 	$(call logged,$(SIGNOFF) sim crossings/core.toml core --corner $* --out build/crossings/$*.core)
+
+# the bench's own 2 mV/us over +-200 mV, because at ff hot with passives high the trips
+# lie beyond its +-40 mV ramp
+build/crossings/%.residual.log:
+	$(call logged,$(SIGNOFF) sim crossings/channel.toml residual --corner $* --samples 0 --at swing=200m --at tramp=200u --out build/crossings/$*.residual)
 
 build/crossings/%.log:
 	$(call logged,$(SIGNOFF) sim crossings/channel.toml $(subst .,,$(suffix $*)) --corner $(basename $*) --samples 0 --out build/crossings/$*)

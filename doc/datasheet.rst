@@ -355,8 +355,11 @@ shows the voltage left on its capacitor. SENSE enables the comparator
 (cuastim_residual), which compares CH with +20 mV (HI) and -20 mV (LO).
 The sequencer samples HI and LO at the clock edge that ends the second
 sense cycle and holds the result on status_hi and status_lo until the next
-sense. On the same edge SHORTC is asserted again, unless a correction
-follows, whose release opens both switches. The comparator draws no current from CH,
+sense. Enabling the comparator disturbs CH through the electrode's
+resistance, and at slow_cold with 3.5 kOhm or more a residual several
+millivolts beyond the lower trip is read as inside the window. On the same
+edge SHORTC is asserted again, unless a correction follows, whose release
+opens both switches. The comparator draws no current from CH,
 and its bias, four units off the DAC's NBIAS line, runs only while SENSE is
 high. CH reaches the comparator's input pairs only through a switch closed
 while SENSE is high, so that in a phase CH carries a few femtofarads of the
@@ -525,7 +528,7 @@ Each cell is the worst value at its corner: tt (5.0 V, 27 C), slow_cold (ss, 4.5
      - -1.16 %
      - ±2 % (own row)
    * - Residual comparator, upper trip
-     - comparator alone, ramp of CH at 2 mV/us, mean ± 3 sigma, 30 samples
+     - comparator alone, CH driven without series resistance, ramp of CH at 2 mV/us, mean ± 3 sigma, 30 samples
      - +19.02 to +21.23 mV
      - +21.37 to +23.68 mV
      - +16.56 to +18.70 mV
@@ -730,22 +733,52 @@ the VDDH-level translators.
 Crossings
 ~~~~~~~~~
 
-The core, sinkdc, stability, startup, settle, load and linearity benches
-were run once at six crossings of the specification's ranges (``make
-crossings``, runs/crossings.md, extracted core): ss at 0 C and 4.5 V with
-nominal passives, ff at 70 C and 4.5 V, ss with passives low and ff with
-passives high, each at 4.5 and 5.5 V. Every binding row is met there, and
-the current-error stretch row is missed at each of them. The worst current
-error is -3.82 % (ss, passives low, 4.5 V), the lowest phase margin
-68.7 deg (ff, 4.5 V; the record's stability runs are of the cathodic phase
-only, as the bench then ran) and the largest stray charge 0.90 pC. At ss with
-passives low and 4.5 V the source holds 293.6 uA at 7 kOhm, and the
-stability bench first refused that operating point, because it checked the
-current against 5 % of a fixed 310 uA. The bench now judges each phase's
-7 kOhm point against the same phase's current at 0 Ohm, within 5 %, and
-the 0 Ohm point against 310 uA, within 10 %. At that crossing the
+The core, sinkdc, stability, startup, settle, load, linearity and residual
+benches were run once, without mismatch, at six crossings of the
+specification's ranges (``make crossings``, runs/crossings.md, every block
+extracted): ss at 0 C and 4.5 V with nominal passives, ff at 70 C and
+4.5 V, ss with passives low and ff with passives high, each at 4.5 and
+5.5 V. The residual bench also ran at ss and 70 C with passives high, at
+4.5 and 5.5 V, and its ramp spans ±200 mV there at the same 2 mV/us. Every
+binding row is met at these crossings, and the current-error stretch row is
+missed at each of them. The worst current error is -3.78 % (ss, passives
+low, 5.5 V), the lowest phase margin 57.0 deg (ff, 4.5 V, passives low) and
+the largest stray charge 0.74 pC.
+
+At ss with passives low and 4.5 V the source holds 293.6 uA at 7 kOhm, and
+the stability bench first refused that operating point, because it checked
+the current against 5 % of a fixed 310 uA. The bench now judges each
+phase's 7 kOhm point against the same phase's current at 0 Ohm, within
+5 %, and the 0 Ohm point against 310 uA, within 10 %. At that crossing the
 cathodic phase holds 308.6 uA at 0 Ohm, so its 7 kOhm point lies 4.84 %
 below (``signoff sim``, both phases, not recorded).
+
+The comparator's trip rows are missed at 70 C with passives high, and the
+monitor's window is then much wider than ±20 mV (signoff/pending). There the
+200 kOhm loads drop nearly as much as TH stands above CH, so the input
+pairs leave saturation and the first stage's gain collapses. The trips at
+70 C with passives high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, supply
+     - Upper trip
+     - Lower trip
+   * - ss, 4.5 V
+     - +28.55 mV
+     - -36.06 mV
+   * - ss, 5.5 V
+     - +29.39 mV
+     - -37.88 mV
+   * - ff, 4.5 V
+     - +58.17 mV
+     - -145.44 mV
+   * - ff, 5.5 V
+     - +60.42 mV
+     - -159.66 mV
+
+At the other crossings the trips lie between ±17.0 and ±19.9 mV.
 
 Behavioural model
 -----------------

@@ -41,7 +41,7 @@ Stability bench operating-point check
    allowed 5 %, and FB must still sit within 20 mV of V_REF. With the error
    mirror at k_e = 0.75 the crossing of ss, low passives and 4.5 V holds
    293.6 uA at 7 kOhm (5.3 % low, with FB in regulation), and the bench
-   refused it (runs/crossings.md). The check then allowed the 10 % that the
+   refused it (an earlier record of ``make crossings``). The check then allowed the 10 % that the
    pulse row allows the delivered charge, still of a fixed 310 uA, although
    the current at 7 kOhm follows the corner's own current at 0 Ohm. Each
    phase's 7 kOhm point is now judged against the same phase's 0 Ohm point
@@ -640,6 +640,34 @@ The electrode at the operating point
    The bench runs then read -5.49 and +7.19 mV with two corrections each
    (pre-charge, tt) and -1.44 % (channel, tt), and the standby and wake
    rows did not move.
+
+Sense through the electrode's resistance
+   When SENSE rises, KICK steps TH and TL and the input switch joins CH to
+   the pairs' gates. The electrode's series resistance keeps CH from its
+   capacitor on that time scale, so CH is thrown up by about 0.5 to 0.6 V
+   for a few hundred nanoseconds, HI and LO both rise, and LO then
+   recovers with only a few millivolts of overdrive. In a deck outside the
+   project's benches (the extracted comparator alone at slow_cold, 100 nF
+   through a series resistance, 2 pF on CH in place of the H-bridge, SENSE
+   high from rest) LO rose 1.04 us after SENSE at -26 mV with no series
+   resistance, 2.00 us after it at -26 mV through 3.5 kOhm, and 2.12 us
+   after it at -27 mV through 7 kOhm, beyond the sampling edge at 2 us.
+   At -40 mV through 7 kOhm it rose after 1.55 us. The trip rows ramp CH
+   with no series resistance and the pre-charge rows run at tt from
+   ±60 mV, so no row sees the late decision. It is not mended. The
+   datasheet states it, and the trip rows name their condition.
+
+Trips at 70 C with passives high
+   The residual bench, added to ``make crossings`` with its ramp widened to
+   ±200 mV, misses both trip rows at 70 C with passives high: +28.55 and
+   -36.06 mV at ss and 4.5 V, up to +60.42 and -159.66 mV at ff and 5.5 V
+   (runs/crossings.md). The 200 kOhm res_high_po loads are then at their
+   highest, and their drop nearly reaches TH. With CH at 0 V and SENSE high
+   (a deck outside the project's benches, comparator from its schematic) TH
+   sat 35 mV above DAH at ff, 5.5 V, 70 C with passives high, against
+   161 mV at fast_hot, so the input pairs leave saturation and the first
+   stage's gain collapses. It is not mended. The miss is listed in
+   signoff/pending and stated in the datasheet.
 
 Drawn leaves
 ------------

@@ -11,7 +11,7 @@ the floorplan of the drawn core and the mismatch fix were read by a reviewer
 with no part in them while the first cut of the core was being drawn (cases
 L1 to L5), and each finding was applied to the design and the drawn core. Every case
 held for the design or plan it was found in, and each is fixed in the design
-that was built. No limit was eased.
+that was built, apart from case 42, which is documented. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -469,3 +469,10 @@ this one.
        sign, and its 7 kOhm current within 5 % of that 0 Ohm current.
      - phase_margin (the bench exits non-zero when the guard fails) and its
        unit tests
+   * - 42
+     - Hot with passives high the comparator's trips leave ±20 mV by far,
+       and at slow_cold a sense through 3.5 kOhm misreads residuals just
+       beyond the lower trip.
+     - medium
+     - Not mended. Both are documented and the trip misses listed.
+     - ``make crossings``, signoff/pending

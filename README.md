@@ -132,8 +132,8 @@ logic and run once.
 | pulse_standby | ±3 %, channel bench with standby_en high, tt (own row) | -1.48 % |  |  | channel | extracted blocks |
 | precharge_residual | ±25 mV after one full-scale pulse with balancing, electrode pre-charged to +60 and -60 mV, tt (own row) | -5.49 and +7.13 mV |  |  | precharge | extracted blocks, sequencer in d_cosim |
 | precharge_status | 0 wrong readings or corrections (own row) | 0 |  |  | precharge | extracted blocks, sequencer in d_cosim |
-| residual_trip_hi | +15 to +25 mV, mean ± 3 sigma of 30 samples (own row) | +19.02 to +21.23 mV | +21.37 to +23.68 mV | +16.56 to +18.70 mV | residual | extracted comparator |
-| residual_trip_lo | -25 to -15 mV, mean ± 3 sigma of 30 samples (own row) | -21.49 to -18.79 mV | -23.95 to -21.16 mV | -19.01 to -16.28 mV | residual | extracted comparator |
+| residual_trip_hi | +15 to +25 mV, mean ± 3 sigma of 30 samples, CH driven without series resistance (own row) | +19.02 to +21.23 mV | +21.37 to +23.68 mV | +16.56 to +18.70 mV | residual | extracted comparator |
+| residual_trip_lo | -25 to -15 mV, mean ± 3 sigma of 30 samples, CH driven without series resistance (own row) | -21.49 to -18.79 mV | -23.95 to -21.16 mV | -19.01 to -16.28 mV | residual | extracted comparator |
 | residual_off_current | ≤ 10 nA from VDDH and VDD18 with SENSE low (own row) | 0.49 nA | 0.43 nA | 1.78 nA | residual | extracted comparator |
 
 The drawn blocks' own configurations run the extracted block alone. Each
@@ -211,7 +211,7 @@ logs (tools/record_runs.py), failures included:
 | Target | Record | What it runs |
 |---|---|---|
 | `make sweep` | runs/mismatch_sweep.md | the mismatch row's 30 seeds at every 250 Ohm from 0 to 7 kOhm at each corner (2610 runs); worst -0.85 % (tt, 2.5 kOhm), and -0.81 % at 2.25 kOhm at slow_cold, between the row's loads |
-| `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load and linearity benches at six crossings of process, supply, temperature and passives (crossings/); every binding row met, current error -3.82 % at worst (ss, passives low), phase margin 68.7 deg at least, in the cathodic phase only (the record predates the bench's anodic runs) |
+| `make crossings` | runs/crossings.md | the core, sinkdc, stability, startup, settle, load, linearity and residual benches at six crossings of process, supply, temperature and passives (crossings/), every block extracted, and the residual bench also at ss and 70 C with passives high; every binding row met, current error -3.78 % at worst (ss, passives low), phase margin 57.0 deg at least. The comparator's trip rows are missed at 70 C with passives high (doc/datasheet.rst, Crossings; signoff/pending) |
 | `make mismatch-step` | runs/mismatch_step.md | the mismatch bench at 20, 100, 200 and 500 ns steps; 100 ns moves the figure by 0.0005 % against 20 ns (recorded on the core before its straps and the present error mirror, not run again); the bench now runs at 500 ns, from `make bench-step` |
 | `make bench-step` | runs/bench_step.md | the long benches at tt at two or three time steps, each with its run time; the steps that CI runs were chosen from it (doc/design_notes.rst, Time steps of the long benches) |
 | `make rc` | runs/rc.md | the core extracted with resistance (rc/): the core bench at each corner, the channel bench at tt and the load bench at slow_cold |
