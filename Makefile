@@ -98,13 +98,12 @@ crossings: rtl layout
 build/crossings/%.core.log:
 	$(call logged,$(SIGNOFF) sim crossings/core.toml core --corner $* --out build/crossings/$*.core)
 
-# the bench's own 2 mV/us over +-200 mV, because at ff hot with passives high the trips
-# lie beyond its +-40 mV ramp
-build/crossings/%.residual.log:
-	$(call logged,$(SIGNOFF) sim crossings/channel.toml residual --corner $* --samples 0 --at swing=200m --at tramp=200u --out build/crossings/$*.residual)
+# the residual bench's own 2 mV/us over +-200 mV, because at ff hot with passives high the
+# trips lie beyond its +-40 mV ramp
+CROSSING_AT_residual := --at swing=200m --at tramp=200u
 
 build/crossings/%.log:
-	$(call logged,$(SIGNOFF) sim crossings/channel.toml $(subst .,,$(suffix $*)) --corner $(basename $*) --samples 0 --out build/crossings/$*)
+	$(call logged,$(SIGNOFF) sim crossings/channel.toml $(subst .,,$(suffix $*)) --corner $(basename $*) --samples 0 $(CROSSING_AT_$(subst .,,$(suffix $*))) --out build/crossings/$*)
 
 SWEEP_CORNERS := tt slow_cold fast_hot
 SWEEP_LOADS := 0,250,500,750,1000,1250,1500,1750,2000,2250,2500,2750,3000,3250,3500,3750,4000,4250,4500,4750,5000,5250,5500,5750,6000,6250,6500,6750,7000

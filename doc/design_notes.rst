@@ -41,9 +41,10 @@ Stability bench operating-point check
    allowed 5 %, and FB must still sit within 20 mV of V_REF. With the error
    mirror at k_e = 0.75 the crossing of ss, low passives and 4.5 V holds
    293.6 uA at 7 kOhm (5.3 % low, with FB in regulation), and the bench
-   refused it (an earlier record of ``make crossings``). The check then allowed the 10 % that the
-   pulse row allows the delivered charge, still of a fixed 310 uA, although
-   the current at 7 kOhm follows the corner's own current at 0 Ohm. Each
+   refused it (an earlier record of ``make crossings``). The check then
+   allowed the 10 % that the pulse row allows the delivered charge, still
+   of a fixed 310 uA, although the current at 7 kOhm follows the corner's
+   own current at 0 Ohm. Each
    phase's 7 kOhm point is now judged against the same phase's 0 Ohm point
    within 5 %, and the 0 Ohm point against 310 uA within 10 % with the
    phase's sign, so that a dead or reversed channel still fails. At that
